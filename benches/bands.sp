@@ -1,0 +1,191 @@
+bands bench, lock range of every band at codes 0 and 63
+.option klu
+
+.include $ROOT/spice/interp.sp
+.include $ROOT/spice/matrix.sp
+
+.param code=0 band=0 period=2n
+
+vdd vdd 0 {vdd}
+
+* logic levels through kit buffers
+vcode0 code0_l 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+xcode0 c0 code0_l vdd 0 sg13g2_buf_1
+vcode1 code1_l 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+xcode1 c1 code1_l vdd 0 sg13g2_buf_1
+vcode2 code2_l 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+xcode2 c2 code2_l vdd 0 sg13g2_buf_1
+vcode3 code3_l 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+xcode3 c3 code3_l vdd 0 sg13g2_buf_1
+vcode4 code4_l 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+xcode4 c4 code4_l vdd 0 sg13g2_buf_1
+vcode5 code5_l 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+xcode5 c5 code5_l vdd 0 sg13g2_buf_1
+vband0 band0_l 0 {vdd*(floor(band/1) - 2*floor(band/2))}
+xband0 b0 band0_l vdd 0 sg13g2_buf_4 $ as at the top level
+vband1 band1_l 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+xband1 b1 band1_l vdd 0 sg13g2_buf_4 $ as at the top level
+vband2 band2_l 0 {vdd*(floor(band/4) - 2*floor(band/8))}
+xband2 b2 band2_l vdd 0 sg13g2_buf_4 $ as at the top level
+
+* input clock, 50 ohm source and 100 ps edges into a kit inverter
+* The first low phase lasts a whole period. The first edge after the operating point runs slow through the
+* matrix, and a normal first pulse can die before it reaches t36.
+vclk src 0 pwl(0 {vdd} 100p 0 {period} 0 {period + 100p} {vdd} {1.5*period} {vdd} {1.5*period + 100p} 0
++ {2*period} 0 {2*period + 100p} {vdd} {2.5*period} {vdd} {2.5*period + 100p} 0 {3*period} 0 {3*period + 100p} {vdd})
+rsrc src clk 50
+xdrv clk_in clk vdd 0 sg13g2_inv_2
+cdrv clk_in 0 20f $ wire estimate, clk_rx route
+
+* bias, interpolator and matrix
+xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac
+xinterp clk_in rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp
+xmatrix rin0 rin1 rin2 rin3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 vcp vcn b0 b1 b2 vdd 0 matrix
+
+* tap buffers, lane loads left out
+xobuf0 t0 out0 vdd 0 obuf
+xobuf1 t1 out1 vdd 0 obuf
+xobuf2 t2 out2 vdd 0 obuf
+xobuf3 t3 out3 vdd 0 obuf
+xobuf4 t4 out4 vdd 0 obuf
+xobuf5 t5 out5 vdd 0 obuf
+xobuf6 t6 out6 vdd 0 obuf
+xobuf7 t7 out7 vdd 0 obuf
+xobuf8 t8 out8 vdd 0 obuf
+xobuf9 t9 out9 vdd 0 obuf
+xobuf10 t10 out10 vdd 0 obuf
+xobuf11 t11 out11 vdd 0 obuf
+xobuf12 t12 out12 vdd 0 obuf
+xobuf13 t13 out13 vdd 0 obuf
+xobuf14 t14 out14 vdd 0 obuf
+xobuf15 t15 out15 vdd 0 obuf
+xobuf16 t16 out16 vdd 0 obuf
+xobuf17 t17 out17 vdd 0 obuf
+xobuf18 t18 out18 vdd 0 obuf
+xobuf19 t19 out19 vdd 0 obuf
+xobuf20 t20 out20 vdd 0 obuf
+xobuf21 t21 out21 vdd 0 obuf
+xobuf22 t22 out22 vdd 0 obuf
+xobuf23 t23 out23 vdd 0 obuf
+xobuf24 t24 out24 vdd 0 obuf
+xobuf25 t25 out25 vdd 0 obuf
+xobuf26 t26 out26 vdd 0 obuf
+xobuf27 t27 out27 vdd 0 obuf
+xobuf28 t28 out28 vdd 0 obuf
+xobuf29 t29 out29 vdd 0 obuf
+xobuf30 t30 out30 vdd 0 obuf
+xobuf31 t31 out31 vdd 0 obuf
+xobuf32 t32 out32 vdd 0 obuf
+xobuf33 t33 out33 vdd 0 obuf
+xobuf34 t34 out34 vdd 0 obuf
+xobuf35 t35 out35 vdd 0 obuf
+xobuf36 t36 out36 vdd 0 obuf
+xobuf37 t37 out37 vdd 0 obuf
+xobuf38 t38 out38 vdd 0 obuf
+xobuf39 t39 out39 vdd 0 obuf
+
+.control
+let spans = vector(16)
+let period = 2n
+let span = 0
+let case = 0
+let band = 0
+let code = 0
+let runs = 0
+let tries = 0
+let tstop = 0
+let tmax = 0
+let index = 0
+let span_low = 0
+let span_high = 0
+let last_low = 0
+let stretch = 1.8
+
+* rising wave from t4 to t36, the first one after the long first pulse
+* A second run at the measured span is made where the period was more than 10% off.
+while case < 16
+  let band = floor(case/2)
+  let code = 63*(case - 2*band)
+  let tries = 0
+  let tstop = 3.6*period
+  while tries < 2
+    alterparam band = $&band
+    alterparam code = $&code
+    alterparam period = $&period
+    reset
+    let tmax = period/50
+    tran 1p $&tstop 0 $&tmax
+    let runs = runs + 1
+    meas tran vsup find v(vdd) at=10p
+    let vhalf = vsup/2
+    meas tran edge4 when v(t4)=$&vhalf rise=1
+    meas tran edge8 when v(t8)=$&vhalf rise=1 td=$&edge4
+    meas tran edge12 when v(t12)=$&vhalf rise=1 td=$&edge8
+    meas tran edge16 when v(t16)=$&vhalf rise=1 td=$&edge12
+    meas tran edge20 when v(t20)=$&vhalf rise=1 td=$&edge16
+    meas tran edge24 when v(t24)=$&vhalf rise=1 td=$&edge20
+    meas tran edge28 when v(t28)=$&vhalf rise=1 td=$&edge24
+    meas tran edge32 when v(t32)=$&vhalf rise=1 td=$&edge28
+    meas tran edge36 when v(t36)=$&vhalf rise=1 td=$&edge32
+    let span = edge36 - edge4
+    let tries = tries + 1
+    if abs(span - period) < 0.1*period
+      let tries = 2
+    end
+    let period = span
+    let tstop = 2.9*period
+  end
+  let spans[$&case] = span
+  let span_ps = 1e12*span
+  echo "band $&band code $&code span $&span_ps ps"
+
+  * next guess from the spans already known
+  if code = 0
+    let span_low = span
+    let period = stretch*span
+  else
+    let span_high = span
+    let stretch = span_high/span_low
+    let period = 0.75*span_high
+    if band > 0
+      let period = span_low*span_low/last_low
+    end
+    let last_low = span_low
+  end
+  let case = case + 1
+end
+echo "transients = $&runs"
+
+* range and overlap
+let f_low = 1/spans[1]
+let f_high = 1/spans[0]
+let overlap = 100
+let n = 0
+while n < 8
+  let index = 2*n
+  let top = 1/spans[$&index]
+  let index = 2*n + 1
+  let bottom = 1/spans[$&index]
+  let f_low = (f_low + bottom - abs(f_low - bottom))/2
+  let f_high = (f_high + top + abs(f_high - top))/2
+  if n > 0
+    let upper = (top + last_top - abs(top - last_top))/2
+    let lower = (bottom + last_bottom + abs(bottom - last_bottom))/2
+    let width = top - bottom
+    let last_width = last_top - last_bottom
+    let wider = (width + last_width + abs(width - last_width))/2
+    let share = 100*(upper - lower)/wider
+    let overlap = (overlap + share - abs(overlap - share))/2
+  end
+  let last_top = top
+  let last_bottom = bottom
+  let n = n + 1
+end
+let f_low_mhz = 1e-6*f_low
+let f_high_mhz = 1e-6*f_high
+let overlap_pct = overlap
+echo "f_low_mhz = $&f_low_mhz"
+echo "f_high_mhz = $&f_high_mhz"
+echo "overlap_pct = $&overlap_pct"
+.endc
+.end

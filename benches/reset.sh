@@ -1,0 +1,9 @@
+#!/usr/bin/env bash
+# reset test of the logic in Icarus; tb_reset counts unknown outputs after reset
+set -euo pipefail
+cd "$(dirname "$0")/.."
+work=${SIGNOFF_DIR:-build/reset}
+mkdir -p "$work"
+iverilog -g2012 -o "$work/tb_reset.vvp" -s tb_reset rtl/*.sv tests/rtl/tb_reset.sv
+vvp -n "$work/tb_reset.vvp" | tee "$work/tb_reset.log"
+grep -q "^unknown_outputs = [0-9]" "$work/tb_reset.log"

@@ -1,0 +1,3 @@
+from measure.waves import MeasureError, read_wrdata
+
+__all__ = ["MeasureError", "read_wrdata"]

@@ -1,0 +1,83 @@
+`timescale 1ns / 1ps
+
+module lock_detect (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       update,
+    input  logic       up,
+    input  logic [5:0] code,
+    output logic       lock_met,
+    output logic       lock_lost
+);
+
+  localparam int Window = 16;
+  localparam int RunLimit = 32;
+  localparam int CodeSpan = 8;
+
+  logic [Window-2:0] decisions;
+  logic [5:0]        codes   [Window-1];
+  logic [4:0]        filled;
+  logic [5:0]        run;
+
+  logic [Window-1:0] next_decisions;
+  logic [5:0]        next_codes [Window];
+  logic              same_sign;
+  logic [5:0]        next_run;
+  logic [4:0]        changes;
+  logic [5:0]        lowest;
+  logic [5:0]        highest;
+
+  // window of this update and the previous ones
+  assign next_decisions = {decisions, up};
+
+  always_comb begin
+    next_codes[0] = code;
+    for (int i = 1; i < Window; i++) begin
+      next_codes[i] = codes[i-1];
+    end
+  end
+
+  assign same_sign = filled != 5'd0 && up == decisions[0];
+  assign next_run  = !same_sign ? 6'd1 : run >= 6'(RunLimit) ? run : run + 6'd1;
+
+  // sign changes and code span
+  always_comb begin
+    changes = '0;
+    for (int i = 1; i < Window; i++) begin
+      changes = changes + 5'(next_decisions[i] ^ next_decisions[i-1]);
+    end
+
+    lowest  = next_codes[0];
+    highest = next_codes[0];
+    for (int i = 1; i < Window; i++) begin
+      if (next_codes[i] < lowest) lowest = next_codes[i];
+      if (next_codes[i] > highest) highest = next_codes[i];
+    end
+  end
+
+  assign lock_met = update && filled >= 5'(Window - 1) && changes >= 5'd2 &&
+                    highest - lowest < 6'(CodeSpan) && lowest != 6'd0 && highest != 6'd63;
+
+  assign lock_lost = update && (next_run >= 6'(RunLimit) || code == 6'd0 || code == 6'd63);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      decisions <= '0;
+      filled    <= '0;
+      run       <= '0;
+      for (int i = 0; i < Window - 1; i++) begin
+        codes[i] <= '0;
+      end
+    end else if (update) begin
+      decisions <= next_decisions[Window-2:0];
+      run       <= next_run;
+      for (int i = 0; i < Window - 1; i++) begin
+        codes[i] <= next_codes[i];
+      end
+      if (filled < 5'(Window - 1)) begin
+        filled <= filled + 5'd1;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# Installs what the build, the benches and the tests use. Safe to run again.
+set -euo pipefail
+
+if command -v apt-get >/dev/null 2>&1 && [ "$(id -u)" = 0 ]; then
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -qq
+    apt-get install -y -qq --no-install-recommends make g++ ccache >/dev/null
+fi
+
+python3 -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "pytest>=7"
+
+missing=()
+for tool in ngspice verilator iverilog vvp yosys signoff; do
+    command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
+done
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "${PDK_ROOT}/ihp-sg13g2" ]; then
+    missing+=("PDK_ROOT with ihp-sg13g2")
+fi
+if [ ${#missing[@]} -gt 0 ]; then
+    echo "setup: missing ${missing[*]}; these come with the machine image and cannot be installed here" >&2
+    exit 1
+fi
