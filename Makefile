@@ -4,9 +4,9 @@ CONFIG := signoff/tidal_taps.toml
 PYTHON ?= python3
 BUILD := build
 
-BLOCK_BENCHES := rx dcell interp matrix dac pd div8 obuf hcheck bands
+BLOCK_BENCHES := rx dcell interp taps dac pd div8 obuf hcheck bands
 
-.PHONY: all setup rtl cosim loop bench $(BLOCK_BENCHES) test test-own signoff clean
+.PHONY: all setup rtl cosim loop bench $(BLOCK_BENCHES) test test-own signoff plots clean
 
 all: rtl cosim
 
@@ -22,7 +22,7 @@ rtl: | $(BUILD)
 cosim:
 	bash cosim/build.sh $(BUILD)/cosim
 
-loop: cosim
+loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 bench:
@@ -43,3 +43,6 @@ test: all test-own signoff
 
 clean:
 	rm -rf $(BUILD)
+
+plots:
+	$(PYTHON) doc/plots.py

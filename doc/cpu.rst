@@ -35,9 +35,10 @@ rejected ones, at about 5 Newton iterations a step.
      - 8 s at tt
    * - transistor run of the loop bench (reset, preset load, 64 cycles after the load)
      - 1530 MOS
-     - 203 ns, 99 cycles
-     - 14,080 accepted, 4,612 rejected
-     - 1,627 s at tt, 16.4 s a cycle
+     - 197 ns, 96 cycles
+     - about 14,000 accepted, 4,600 rejected
+     - 16.4 s a cycle at tt alone on the machine; 19.0 s at tt and 14.9 s at
+       ss while the sign-off run had eight simulations going
    * - settling run of the loop bench (logic around a behavioural line)
      - none
      - 80 updates, 640 cycles
@@ -56,10 +57,13 @@ cycle that is about 87 minutes a corner, far over the 25 minutes that a
 corner may take. The loop bench therefore uses the specification's two-run
 substitute at every corner. Its transistor part is 64 reference cycles after
 the preset load, started four codes below lock, and takes about 27 minutes.
-The figures at ss and ff come from the same decks, whose device count does
-not change, so their cost a cycle is expected within 20% of tt's. Their
-measured times are in the sign-off report of each landing
-(``build/signoff/tidal_taps/``).
+The loop bench prints its own seconds a cycle (``tr_seconds_per_cycle``),
+so every sign-off run records the cost at each corner. The loop decks use a
+40 ps step limit. Against a 10 ps limit, which costs about four times as
+long, the span moves by +8.8 ps at code 20 and -10.5 ps at code 22 (span
+deck, tt), about one code step. The settling run therefore fits the span
+table with a non-decreasing least-squares curve, and the transistor run's
+errors carry about 10 ps of simulation error.
 
 Block benches
 -------------
@@ -82,7 +86,7 @@ Block benches
    * - interp
      - interp and matrix, code search for a 2 ns span
      - 6 to 7 min
-   * - matrix
+   * - taps
      - interp, matrix, dac and 40 obufs, code search, nominal DNL and INL
      - 5 to 7 min
    * - bands

@@ -89,7 +89,7 @@ Plan review
      - The DNL split closed only as a root sum of squares.
      - moderate
      - Linear budget of 0.44 LSB.
-     - matrix bench prints a nominal DNL and INL. The phases bench is
+     - taps bench prints a nominal DNL and INL. The phases bench is
        pending (``tidal_taps:spec:phase_dnl`` and the nominal rows).
    * - R11
      - A 5-bit trim cannot give 4 ps steps and +-48 ps of range over corners.

@@ -5,7 +5,7 @@ set -euo pipefail
 if command -v apt-get >/dev/null 2>&1 && [ "$(id -u)" = 0 ]; then
     export DEBIAN_FRONTEND=noninteractive
     apt-get update -qq
-    apt-get install -y -qq --no-install-recommends make g++ ccache >/dev/null
+    apt-get install -y -qq --no-install-recommends make g++ >/dev/null
 fi
 
 python3 -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "pytest>=7"

@@ -114,3 +114,26 @@ def test_settling_tau_bad_records():
         bench.settling_tau(time, np.full_like(time, 0.6), 20e-9)
     with pytest.raises(bench.BenchError):
         bench.settling_tau(time, np.linspace(0.6, 0.7, time.size), 90e-9)
+
+
+# monotonic
+
+def test_monotonic_keeps_a_rising_table():
+    table = [(0, 1.8e-9), (19, 1.99e-9), (20, 2.0e-9), (63, 4.7e-9)]
+    assert bench.monotonic(table) == table
+
+
+def test_monotonic_pools_an_inverted_pair():
+    table = [(0, 1.8e-9), (20, 2.01e-9), (22, 1.99e-9), (63, 4.7e-9)]
+    fitted = dict(bench.monotonic(table))
+    assert fitted[20] == pytest.approx(2.0e-9) and fitted[22] == pytest.approx(2.0e-9)
+    assert fitted[0] == 1.8e-9 and fitted[63] == 4.7e-9
+
+
+def test_monotonic_sorts_and_pools_a_run():
+    table = [(63, 4.7e-9), (22, 1.96e-9), (0, 1.8e-9), (20, 2.0e-9), (21, 1.97e-9)]
+    fitted = bench.monotonic(table)
+    assert [code for code, _ in fitted] == [0, 20, 21, 22, 63]
+    values = [value for _, value in fitted]
+    assert values[1:4] == pytest.approx([1.9767e-9] * 3, rel=1e-4)
+    assert all(a <= b for a, b in zip(values, values[1:]))

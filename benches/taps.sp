@@ -1,4 +1,4 @@
-matrix bench, interpolator and matrix at 500 MHz
+taps bench, interpolator and matrix at 500 MHz, nominal phase spacing
 .option klu
 
 .include $ROOT/spice/interp.sp

@@ -24,7 +24,54 @@ clk_in -50R-> rx --clk_rx--> interp --rin[3:0]--> matrix 4 x 10 --t[39:0]--> obu
 
 ## Results
 
-RESULTS_TABLE
+All figures are from transistor simulations of the schematics (no layout
+yet) at 500 MHz unless the row says otherwise. "sign-off run" is `signoff run
+signoff/tidal_taps.toml` of this landing (the run that CI repeats); the block
+figures come from each block's own bench at the named corner.
+
+| Row | Limit | tt | ss | ff | Run | Status |
+|---|---|---|---|---|---|---|
+| Lowest lock frequency | ≤ 250 MHz | 150.7 | 152.2 | 159.9 | bands bench, sign-off run | met |
+| Highest lock frequency | ≥ 500 MHz | 559.1 | 532.7 | 593.2 | bands bench, sign-off run | met |
+| Least band overlap | ≥ 10 % | 55.9 | 42.1 | 62.4 | bands bench, sign-off run | met |
+| Closed loop locks at 500 MHz | locked | 1 | 1 | see CI | loop bench, two-run substitute (see below), sign-off run | met at tt and ss |
+| Power, locked | ≤ 12 mW | 7.36 | | | loop bench, transistor run, last 4 updates | met |
+| Static phase error after trim | ≤ 16 ps | | | | trim loop not built | pending |
+| Phase DNL / INL, mismatch, ss | ≤ 0.5 / 1.0 LSB | | | | phases bench not built | pending |
+| Supply-ripple jitter | ≤ 25 ps pp | | | | ripple bench not built | pending |
+| Random jitter (estimate) | ≤ 3 ps rms | | | | model not built | pending |
+| Lock time, start cases | ≤ 4,000 cycles, 0 failures | | | | model not built | pending |
+| Outputs unknown after reset | 0 | 0 | | | reset test in Icarus | met |
+
+The loop bench judges lock by the specification's two runs, because the whole
+transistor loop to a held lock would take about 87 minutes a corner
+(doc/cpu.rst). The transistor run holds every block on transistors with the
+logic in d_cosim. It starts from a preset code below lock and runs 64
+reference cycles after the preset loads. At tt it shows 8 reference cycles in
+every update and the code rising from 15 to 21 while the error of tap (0, 9)
+falls at 10.9 ps an update (7.5 ps at ss). The settling run closes the same
+logic around a delay line and bias fitted to the transistors at the same
+corner, and declares lock 23 updates after reset at tt (20 at ss), holding it
+with the code dithering by one code.
+
+![lock transient at tt](doc/lock_transient.png)
+
+Block figures from their own benches (schematic):
+
+| Block | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| dcell | delay at band 0, code 0 / band 7, code 63 (ps) | 191.6 / 807.2 | 200.3 / 795.1 | 182.5 / 760.9 |
+| dcell | code 63 to code 0 delay ratio, least over bands | 1.58 | 1.43 | 1.67 |
+| dac | settling after a one-code step (ns), power (uW) | 12.4, 393 | 14.5, 449 | 10.9, 388 |
+| interp | A-to-B delay over D | 1.023 | 1.009 | not run |
+| taps | nominal DNL / INL (LSB), no mismatch | 0.075 / 0.103 | 0.136 / 0.132 | 0.084 / 0.094 |
+| pd | trim step, worst (ps) | 2.74 | 3.73 | 2.00 |
+| pd | trim range below / above code 32 (ps) | 89.6 / 73.3 | 120.3 / 93.6 | 65.5 / 56.9 |
+| pd | aperture offset at code 32, swap 0 (ps) | 20.3 | 46.8 | 7.3 |
+| rx | duty error at 500 MHz (%) | 0.02 | 0.06 | 0.04 |
+| div8 | division ratio at 250 and 500 MHz | 8 | 8 | 8 |
+| obuf | 20 to 80 % edge at the lane inputs (ps) | 73.9 | 101.6 | 54.6 |
+| hcheck | pattern at one and two periods | 240, 204 | 240, 204 | 240, 204 |
 
 Every figure names the run that made it and whether it comes from the
 schematic (transistors, no layout yet), a behavioural stand-in fitted to the
