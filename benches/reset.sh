@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# reset test of the logic in Icarus; tb_reset counts unknown outputs after reset
 set -euo pipefail
 cd "$(dirname "$0")/.."
 work=${SIGNOFF_DIR:-build/reset}

@@ -37,8 +37,9 @@ rejected ones, at about 5 Newton iterations a step.
      - 1530 MOS
      - 197 ns, 96 cycles
      - about 14,000 accepted, 4,600 rejected
-     - 16.4 s a cycle at tt alone on the machine; 19.0 s at tt and 14.9 s at
-       ss while the sign-off run had eight simulations going
+     - 16.4 s a cycle at tt with the default tolerance, alone on the machine.
+       With reltol = 2e-3 and the sign-off run's other simulations going:
+       12.6 s at tt, 9.8 s at ss and 14.5 s at ff
    * - settling run of the loop bench (logic around a behavioural line)
      - none
      - 80 updates, 640 cycles
@@ -56,7 +57,10 @@ from four codes off, and 16 updates held after gain shift 2. At 16.4 s a
 cycle that is about 87 minutes a corner, far over the 25 minutes that a
 corner may take. The loop bench therefore uses the specification's two-run
 substitute at every corner. Its transistor part is 64 reference cycles after
-the preset load, started four codes below lock, and takes about 27 minutes.
+the preset load, started four codes below lock, and takes 16 to 23 minutes.
+With the lock search of about 10 minutes, a corner takes 26 to 33 minutes,
+and the whole sign-off run of the first landing took 30 minutes on 8 cores
+(its spec check 1,772 s), 36 minutes with set-up and tests.
 The loop bench prints its own seconds a cycle (``tr_seconds_per_cycle``),
 so every sign-off run records the cost at each corner. The loop decks use a
 40 ps step limit. Against a 10 ps limit, which costs about four times as

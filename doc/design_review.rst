@@ -145,8 +145,9 @@ project does about it now.
      - Judge the pattern on phases 6, 10, 22 and 26 only (low, low, high,
        high), which have 375 ps of margin, and require the lock flag in the
        loop bench.
-     - hcheck keeps all eight flip-flops. Its bench measured 50 to 200 ps of
-       margin on the four near phases over corners. The pattern rule is part
+     - hcheck keeps all eight flip-flops. A one-off aperture run of its
+       flip-flops, not kept as a bench, gave 50 to 200 ps of margin on the
+       four near phases over corners, least on phase 18's hold at ss. The pattern rule is part
        of the unbuilt harmonic use (``harmonic``). The settling run of the loop
        bench requires the lock flag.
    * - S3

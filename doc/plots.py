@@ -57,7 +57,8 @@ def main(argv):
     bottom.step(steps, tr_codes, where="mid", label="code")
     bottom.set_ylabel("code")
     bottom.set_xlabel("update (8 reference cycles)")
-    bottom.set_title("Transistor run at tt, 500 MHz, preset four codes below lock", fontsize=9)
+    bottom.set_title("Transistor run at tt, 500 MHz, preset four codes below the searched lock code",
+                     fontsize=9)
     right = bottom.twinx()
     right.plot(steps, tr_errors * 1e12, "o-", color="tab:red", ms=3, lw=0.8)
     right.axhline(0, color="grey", lw=0.5)

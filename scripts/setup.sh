@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Installs what the build, the benches and the tests use. Safe to run again.
 set -euo pipefail
 
 if command -v apt-get >/dev/null 2>&1 && [ "$(id -u)" = 0 ]; then

@@ -34,8 +34,8 @@ figures come from each block's own bench at the named corner.
 | Lowest lock frequency | ≤ 250 MHz | 150.7 | 152.2 | 159.9 | bands bench, sign-off run | met |
 | Highest lock frequency | ≥ 500 MHz | 559.1 | 532.7 | 593.2 | bands bench, sign-off run | met |
 | Least band overlap | ≥ 10 % | 55.9 | 42.1 | 62.4 | bands bench, sign-off run | met |
-| Closed loop locks at 500 MHz | locked | 1 | 1 | see CI | loop bench, two-run substitute (see below), sign-off run | met at tt and ss |
-| Power, locked | ≤ 12 mW | 7.36 | | | loop bench, transistor run, last 4 updates | met |
+| Closed loop locks at 500 MHz | locked | 1 | 1 | 1 | loop bench, two-run substitute (see below), sign-off run | met |
+| Power, near lock | ≤ 12 mW | 7.36 | 6.89 | 8.04 | loop bench, transistor run, last 4 updates (held at tt only) | met |
 | Static phase error after trim | ≤ 16 ps | | | | trim loop not built | pending |
 | Phase DNL / INL, mismatch, ss | ≤ 0.5 / 1.0 LSB | | | | phases bench not built | pending |
 | Supply-ripple jitter | ≤ 25 ps pp | | | | ripple bench not built | pending |
@@ -47,14 +47,19 @@ The loop bench judges lock by the specification's two runs, because the whole
 transistor loop to a held lock would take about 87 minutes a corner
 (doc/cpu.rst). The transistor run holds every block on transistors with the
 logic in d_cosim. It starts from a preset code below lock and runs 64
-reference cycles after the preset loads. At tt it shows 8 reference cycles in
-every update and the code rising from 15 to 21 while the error of tap (0, 9)
-falls at 10.9 ps an update (7.5 ps at ss). The settling run closes the same
+reference cycles after the preset loads. At every corner it shows 8 reference
+cycles in every update and the code rising from the preset while the error of
+tap (0, 9) falls, by 10.8 ps an update at tt (codes 15 to 21), 7.5 ps at ss
+(12 to 18) and 13.4 ps at ff (21 to 27). The settling run closes the same
 logic around a delay line and bias fitted to the transistors at the same
-corner, and declares lock 23 updates after reset at tt (20 at ss), holding it
-with the code dithering by one code.
+corner, declares lock 20 updates after reset at every corner, and holds it
+with the code dithering by one code. Its line comes from span runs with a
+40 ps step limit, whose timing error is about one code step (doc/cpu.rst).
 
 ![lock transient at tt](doc/lock_transient.png)
+
+The plot is made by `make plots` (doc/plots.py, which needs matplotlib) from
+the tt folder of the sign-off run.
 
 Block figures from their own benches (schematic):
 
