@@ -1,6 +1,6 @@
 """Makes doc/lock_transient.png from the loop bench's run folder.
 
-Usage: python3 doc/plots.py [RUN_FOLDER]  (default: the tt run of `make loop`)
+Usage: python3 doc/plots.py [RUN_FOLDER]  (default: the tt folder of `make signoff`)
 """
 
 import importlib.util
@@ -35,7 +35,7 @@ def settling(folder, vdd):
 
 def main(argv):
     folder = pathlib.Path(argv[1]) if len(argv) > 1 else (
-        ROOT / "build/signoff/tidal_taps.sim.loop/spec/loop/tt")
+        ROOT / "build/signoff/tidal_taps/spec/loop/tt")
     vdd = 1.2
     code, lock, error = settling(folder, vdd)
     transistor = waves.read_wrdata(folder / "transistor.txt")

@@ -35,7 +35,7 @@ figures come from each block's own bench at the named corner.
 | Highest lock frequency | ≥ 500 MHz | 559.1 | 532.7 | 593.2 | bands bench, sign-off run | met |
 | Least band overlap | ≥ 10 % | 55.9 | 42.1 | 62.4 | bands bench, sign-off run | met |
 | Closed loop locks at 500 MHz | locked | 1 | 1 | 1 | loop bench, two-run substitute (see below), sign-off run | met |
-| Power, near lock | ≤ 12 mW | 7.36 | 6.89 | 8.04 | loop bench, transistor run, last 4 updates (held at tt only) | met |
+| Power, near lock | ≤ 12 mW | 7.36 | 6.89 | 8.04 | loop bench, transistor run, last 4 updates; the row holds at tt | met |
 | Static phase error after trim | ≤ 16 ps | | | | trim loop not built | pending |
 | Phase DNL / INL, mismatch, ss | ≤ 0.5 / 1.0 LSB | | | | phases bench not built | pending |
 | Supply-ripple jitter | ≤ 25 ps pp | | | | ripple bench not built | pending |
@@ -77,6 +77,9 @@ Block figures from their own benches (schematic):
 | div8 | division ratio at 250 and 500 MHz | 8 | 8 | 8 |
 | obuf | 20 to 80 % edge at the lane inputs (ps) | 73.9 | 101.6 | 54.6 |
 | hcheck | pattern at one and two periods | 240, 204 | 240, 204 | 240, 204 |
+
+The pd figures at ss and ff come from the previous version of the pd deck,
+which differed from the kept one in the load on one flip-flop pin.
 
 Every figure names the run that made it and whether it comes from the
 schematic (transistors, no layout yet), a behavioural stand-in fitted to the
