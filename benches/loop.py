@@ -227,13 +227,20 @@ def settling_tau(time_axis, values, step_at, band=0.1):
     return float((last - step_at) / np.log(1 / band))
 
 
+def slower_tau(data, names, step_at):
+    """Time constant of the slowest of the named lines, with the name that set it."""
+    taus = {name: settling_tau(data["time"], data[name], step_at) for name in names}
+    slowest = max(taus, key=taus.get)
+    return taus[slowest], slowest
+
+
 def bias_tau(env, work, code):
     deck = work / "bias.sp"
     deck.write_text(bias_deck(env, code))
     run_ngspice(deck, work / "bias.log")
     data = waves.read_wrdata(work / "bias.txt")
     # the slower of the two bias lines sets the span's response
-    tau = max(settling_tau(data["time"], data[name], 20.05e-9) for name in ("vcp", "vcn"))
+    tau, _ = slower_tau(data, ("vcp", "vcn"), 20.05e-9)
     if not 0 < tau < 200e-9:
         raise BenchError(f"bias time constant {tau * 1e9:.3g} ns is not plausible")
     return tau

@@ -137,3 +137,25 @@ def test_monotonic_sorts_and_pools_a_run():
     values = [value for _, value in fitted]
     assert values[1:4] == pytest.approx([1.9767e-9] * 3, rel=1e-4)
     assert all(a <= b for a, b in zip(values, values[1:]))
+
+
+# slower_tau
+
+def _two_lines(tau_p, tau_n):
+    time = np.arange(0, 80e-9, 10e-12)
+    after = time >= 20e-9
+    vcp = 0.5 + np.where(after, 1e-3 * (1 - np.exp(-(time - 20e-9) / tau_p)), 0.0)
+    vcn = 0.7 - np.where(after, 1e-3 * (1 - np.exp(-(time - 20e-9) / tau_n)), 0.0)
+    return {"time": time, "vcp": vcp, "vcn": vcn}
+
+
+@pytest.mark.parametrize("tau_p, tau_n, slowest", [(5e-9, 2e-9, "vcp"), (2e-9, 5e-9, "vcn")])
+def test_slower_tau_both_orders(tau_p, tau_n, slowest):
+    tau, name = bench.slower_tau(_two_lines(tau_p, tau_n), ("vcp", "vcn"), 20e-9)
+    assert name == slowest
+    assert tau == pytest.approx(5e-9, rel=0.01)
+
+
+def test_slower_tau_missing_line():
+    with pytest.raises(KeyError):
+        bench.slower_tau(_two_lines(5e-9, 2e-9), ("vcp", "vbias"), 20e-9)
