@@ -6,7 +6,7 @@ BUILD := build
 
 BLOCK_BENCHES := rx dcell interp taps dac pd div8 obuf hcheck bands
 
-.PHONY: all setup rtl cosim loop bench $(BLOCK_BENCHES) test test-own signoff plots clean
+.PHONY: all setup rtl cosim loop model logic bench $(BLOCK_BENCHES) test test-own signoff plots clean
 
 all: rtl cosim
 
@@ -17,7 +17,11 @@ $(BUILD):
 	mkdir -p $(BUILD)
 
 rtl: | $(BUILD)
-	yosys -q -p "read_slang rtl/*.sv; synth -top tidal_cosim; stat" > $(BUILD)/rtl_synth.log 2>&1 || (cat $(BUILD)/rtl_synth.log; exit 1)
+	yosys -p "read_slang --top tidal_logic rtl/*.sv; synth -top tidal_logic; check -assert; stat" > $(BUILD)/rtl_synth.log 2>&1 || (cat $(BUILD)/rtl_synth.log; exit 1)
+	sed -n '/Printing statistics/,$$p' $(BUILD)/rtl_synth.log > $(BUILD)/rtl_cells.log
+	grep -q " cells" $(BUILD)/rtl_cells.log
+	! grep -q -i "latch\|\$$mem" $(BUILD)/rtl_cells.log
+	verilator --lint-only -Wall --top-module tidal_logic rtl/*.sv
 
 cosim:
 	bash cosim/build.sh $(BUILD)/cosim
@@ -25,11 +29,41 @@ cosim:
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+.PHONY: phases phases-samples ripple
+
+phases ripple:
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+phases-samples:
+	signoff sim $(CONFIG) phases --corner ss --samples 16
+
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 $(BLOCK_BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# drawn matrix unit and its extracted-to-schematic delay ratio
+.PHONY: layout cell-ratio
+
+UNIT_CONFIG := layout/unit.toml
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# LVS reads the dcell schematic without its wire estimates, which the drawn cell replaces
+layout: | $(BUILD)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/matrix.py
+	sed '/^[cC]/d' spice/dcell.sp > $(BUILD)/layout/dcell.sp
+	$(PYTHON) layout/check.py $(BUILD)/layout
+	signoff run $(UNIT_CONFIG) --only drc,lvs
+
+cell-ratio: layout
+	signoff sim $(UNIT_CONFIG) cell_ratio --corner $(CORNER)
 
 test-own:
 	$(PYTHON) -m pytest -q tests

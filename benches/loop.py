@@ -1,11 +1,4 @@
-"""Closed loop at one corner, 500 MHz, preset four codes below lock.
-
-The whole transistor loop needs about 320 reference cycles to declare and hold
-lock, about 87 minutes a corner, so the specification's two runs stand in its
-place: a transistor run of the whole deck for 64 cycles after the preset loads,
-and a settling run of the same logic around a delay line, bias and divider
-fitted to transistor runs at the same corner.
-"""
+"""Closed loop at one corner, 500 MHz: settling part, then transistor part."""
 
 import argparse
 import os
@@ -14,24 +7,36 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import edges, waves  # noqa: E402
-from measure import loop as loop_measure  # noqa: E402
+from measure import loop as judge  # noqa: E402
+from measure import waves  # noqa: E402
+from model import fit as fit_model  # noqa: E402
 
 FREQUENCY = 500e6
 PERIOD = 1.0 / FREQUENCY
 CYCLES_PER_UPDATE = 8
-CODE_OFFSET = 4
-TRANSISTOR_CYCLES = 64
-SETTLING_UPDATES = 80
+SETTLING_OFFSET = 4
+TRANSISTOR_OFFSET = {"tt": 4}
+TRANSISTOR_OFFSET_OTHER = 2
+MID_TRIM = 32
+STEP_AT = 20e-9
+FIT_REACH = 5
+SETTLING_LIMIT = 200
+SETTLING_CHUNK = 16
+TRANSISTOR_LIMIT = 24
 MAX_STEP = "40p"
-RESET_NS = 5.0
+DIVIDER_RESET_NS = 3.0
+CLOCK_START = 0.3e-9
+PARALLEL = 2
 LEVELS = ("spice/interp.sp", "spice/matrix.sp", "spice/tidal_taps.sp")
+SOLVER_OPTIONS = [".option klu"]
+XTRTOL = None
 
 
 class BenchError(RuntimeError):
@@ -50,19 +55,37 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def run_ngspice(deck_path, log_path):
+def preamble(env, title, levels=()):
+    lines = [f"* {title} at {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}"]
+    return lines + [f".include {ROOT / level}" for level in levels]
+
+
+FAILURE = re.compile(r"^\s*Error|simulation aborted|timestep too small|cannot open",
+                     re.MULTILINE | re.IGNORECASE)
+
+
+def log_failure(text):
+    found = FAILURE.search(text)
+    return found.group(0).strip() if found else None
+
+
+def run_batch(deck_path):
+    log_path = deck_path.with_suffix(".log")
     began = time.monotonic()
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
                                 stdout=log, stderr=subprocess.STDOUT)
-    text = pathlib.Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted|"
-                                           r"timestep too small", text,
-                                           re.MULTILINE | re.IGNORECASE):
-        raise BenchError(f"ngspice failed, see {log_path}")
-    seconds = time.monotonic() - began
-    print(f"loop bench: {deck_path.name} took {seconds:.0f} s", file=sys.stderr)
-    return text, seconds
+    text = log_path.read_text(errors="replace")
+    failure = log_failure(text)
+    if result.returncode != 0 or failure:
+        raise BenchError(f"ngspice failed ({failure or result.returncode}), see {log_path}")
+    return text, time.monotonic() - began
+
+
+def run_all(decks):
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        return list(pool.map(run_batch, decks))
 
 
 def figure(text, name):
@@ -72,432 +95,747 @@ def figure(text, name):
     return float(found[-1])
 
 
-def preamble(env, title):
-    return [f"* {title} at {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
-            f".include {env['SIGNOFF_NETLIST']}"]
+class Session:
+    """ngspice driven through a pipe, so that a transient can stop, be judged and resume."""
+
+    def __init__(self, deck_path):
+        self.log = open(deck_path.with_suffix(".log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=deck_path.parent,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.marks = 0
+        self.started = False
+        self.began = time.monotonic()
+        self.send([f"source {deck_path.name}"])
+
+    def send(self, commands):
+        self.marks += 1
+        mark = f"done_{self.marks}"
+        for command in commands:
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.write(f"echo {mark}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise BenchError(f"ngspice ended early, see {self.log.name}")
+            lines.append(line)
+            if line.strip() == mark:
+                break
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.flush()
+        failure = log_failure(text)
+        if failure:
+            raise BenchError(f"ngspice failed ({failure}), see {self.log.name}")
+        return text
+
+    def run(self, stops, limit, options=()):
+        """Start the transient with a pause at every time of stops.
+
+        Every pause is set before the start, because deleting a pause and
+        setting a new one before resume lost the time step of an XSPICE deck
+        (Timestep too small) where the same deck run straight through did not.
+        """
+        commands = list(options) + [f"stop at {stop:.6e}" for stop in stops]
+        self.send(commands + [f"tran 5p {limit:.6e} 0 {MAX_STEP}"])
+
+    def resume(self):
+        self.send(["resume"])
+
+    def close(self):
+        try:
+            self.send(["rusage all"])
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        finally:
+            self.process.wait()
+            self.log.close()
+        return time.monotonic() - self.began
 
 
-def clock_lines(vdd):
-    high = PERIOD / 2 - 100e-12
-    return [
-        "* forwarded clock, 50 ohm source with 100 ps edges",
-        f"vclk clk_src 0 pulse(0 {vdd} 0.3n 100p 100p {high:.4e} {PERIOD:.4e})",
-        "rclk clk_src clk_in 50",
-    ]
+# fits: span of the line, divider delay, bias points
+
+def clock_source(vdd, cycles, long_first_high):
+    """Forwarded clock through 50 ohm with 100 ps edges, rising at CLOCK_START + k T.
+
+    With long_first_high the clock rises at 0 and stays high for a whole
+    period. The interpolator inverts, so the taps then fall out of the
+    operating point and stay low for a period before their first rise.
+    """
+    edge = 100e-12
+    if long_first_high:
+        points = [(0.0, 0.0), (edge, vdd), (PERIOD, vdd), (PERIOD + edge, 0.0)]
+        starts = [PERIOD * (cycle + 0.5) for cycle in range(1, cycles)]
+    else:
+        points = [(0.0, 0.0)]
+        starts = [CLOCK_START + PERIOD * cycle for cycle in range(cycles)]
+    for start in starts:
+        points += [(start, 0.0), (start + edge, vdd), (start + PERIOD / 2, vdd),
+                   (start + PERIOD / 2 + edge, 0.0)]
+    text = " ".join(f"{at:.5e} {level:g}" for at, level in points)
+    return ["* forwarded clock, 50 ohm source with 100 ps edges",
+            f"vclk clk_src 0 pwl({text})", "rclk clk_src clk_in 50"]
 
 
-# lock code, from the delay path alone
+def control_lines(vdd, code, band):
+    lines = ["* control word through kit buffers, as at the top level"]
+    for index, level in enumerate(bits(code, 6)):
+        lines += [f"vc{index} c{index}_a 0 {level * vdd}",
+                  f"xc{index} c{index} c{index}_a vdd 0 sg13g2_buf_1"]
+    for index, level in enumerate(bits(band, 3)):
+        lines += [f"vb{index} b{index}_a 0 {level * vdd}",
+                  f"xb{index} b{index} b{index}_a vdd 0 sg13g2_buf_4"]
+    return lines
+
 
 def span_deck(env, code, band):
-    """rx, interp, matrix, dac and every tap buffer, with the code and band held."""
+    """rx, interp, matrix, dac and 40 obufs with lane loads, code and band held.
+
+    The span is timed from tap (0, 1) to tap (0, 9) on their second rising
+    edges. Both follow a whole low period, because the first edge out of the
+    operating point runs slow.
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    taps = " ".join(f"t{i}" for i in range(40))
-    lines = preamble(env, f"span at band {band}, code {code}")
-    lines += [f".include {ROOT / level}" for level in LEVELS[:2]]
-    lines += [f"vdd vdd 0 {vdd}"] + clock_lines(vdd)
-    lines += [f"vc{i} c{i} 0 {level * vdd}" for i, level in enumerate(bits(code, 6))]
-    lines += [f"vb{i} b{i} 0 {level * vdd}" for i, level in enumerate(bits(band, 3))]
+    taps = " ".join(f"t{index}" for index in range(40))
+    half = vdd / 2
+    lines = preamble(env, f"span at band {band}, code {code}", LEVELS[:2]) + SOLVER_OPTIONS
+    lines += [f"vdd vdd 0 {vdd}"] + clock_source(vdd, 5, True) + control_lines(vdd, code, band)
     lines += [
         "xrx clk_in clk_rx vdd 0 rx",
         "xinterp clk_rx rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp",
         f"xmatrix rin0 rin1 rin2 rin3 {taps} vcp vcn b0 b1 b2 vdd 0 matrix",
         "xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
     ]
-    for i in range(40):
-        lines.append(f"xob{i} t{i} o{i} vdd 0 obuf")
-        if 4 <= i <= 36:
-            lines.append(f"xlane{i} o{i} vdd 0 lane")
-    stop = 6 * PERIOD
+    for index in range(40):
+        lines += [f"xob{index} t{index} o{index} vdd 0 obuf", f"xlane{index} o{index} vdd 0 lane"]
+    stop = 4 * PERIOD + 0.2e-9
     lines += [
         ".control",
         f"tran 5p {stop:.4e} 0 {MAX_STEP}",
-        f"meas tran tref1 when v(o4)={vdd / 2} rise=1",
-        f"meas tran tfb1 when v(o36)={vdd / 2} rise=1",
-        f"meas tran tref when v(o4)={vdd / 2} rise=4",
-        f"meas tran tfb when v(o36)={vdd / 2} rise=1 td=$&tref",
-        "let first_ps = (tfb1 - tref1) * 1e12",
-        "let steady_ps = (tfb - tref) * 1e12",
-        'echo "first_ps = $&first_ps"',
-        'echo "steady_ps = $&steady_ps"',
+        f"meas tran clock when v(clk_in)={half} fall=2",
+        f"meas tran first when v(t4)={half} rise=2",
+        f"meas tran last when v(t36)={half} rise=2",
+        f"meas tran low when v(t36)={0.2 * vdd} rise=2",
+        f"meas tran high when v(t36)={0.8 * vdd} rise=2",
+        f"meas tran high_f when v(t36)={0.8 * vdd} fall=2",
+        f"meas tran low_f when v(t36)={0.2 * vdd} fall=2",
+        f"meas tran vcp_mean avg v(vcp) from={2 * PERIOD:.4e} to={4 * PERIOD:.4e}",
+        f"meas tran vcn_mean avg v(vcn) from={2 * PERIOD:.4e} to={4 * PERIOD:.4e}",
+        "let span_ps = (last - first) * 1e12",
+        "let delay_ps = (first - clock) * 1e12",
+        "let rise_ps = (high - low) * 1e12",
+        "let fall_ps = (low_f - high_f) * 1e12",
+        'echo "span_ps = $&span_ps"',
+        'echo "delay_ps = $&delay_ps"',
+        'echo "rise_ps = $&rise_ps"',
+        'echo "fall_ps = $&fall_ps"',
+        'echo "vcp = $&vcp_mean"',
+        'echo "vcn = $&vcn_mean"',
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def unwrap_span(first, steady, period):
-    """Steady span, taken to the period count that the first edge's span shows.
-
-    The k-th edges of phase 0 and tap (0, 9) need not be one input edge once the
-    line is longer than a period, so the steady figure is known only modulo the
-    period; the first edge out of rest fixes the count.
-    """
-    turns = round((first - steady) / period)
-    return steady + turns * period
-
-
-def span(env, work, code, band, cache):
-    if (band, code) in cache:
-        return cache[(band, code)]
-    deck = work / f"span_b{band}_c{code}.sp"
-    deck.write_text(span_deck(env, code, band))
-    text, _ = run_ngspice(deck, deck.with_suffix(".log"))
-    value = unwrap_span(figure(text, "first_ps") * 1e-12, figure(text, "steady_ps") * 1e-12,
-                        PERIOD)
-    cache[(band, code)] = value
-    return value
-
-
-def find_lock(env, work, first_band):
-    """Band and code whose span brackets one period, by interpolated bisection."""
-    cache = {}
-    for band in range(first_band, 8):
-        if span(env, work, 63, band, cache) >= PERIOD:
-            break
-    else:
-        raise BenchError("no band reaches one period at code 63")
-    low, high = 0, 63
-    if span(env, work, low, band, cache) > PERIOD:
-        raise BenchError(f"band {band} is longer than one period at code 0")
-    step = 0
-    while high - low > 1:
-        span_low, span_high = cache[(band, low)], cache[(band, high)]
-        guess = low + (PERIOD - span_low) / (span_high - span_low) * (high - low)
-        # the span is convex in code, so interpolation alone creeps up from below
-        if step % 2:
-            guess = 0.5 * (guess + (low + high) / 2)
-        step += 1
-        middle = int(min(max(round(guess), low + 1), high - 1))
-        if span(env, work, middle, band, cache) < PERIOD:
-            low = middle
-        else:
-            high = middle
-    table = sorted((code, value) for (each, code), value in cache.items() if each == band)
-    return band, low, table
-
-
-# bias settling, from the dac alone
-
-def bias_deck(env, code):
+def divider_deck(env):
+    """rx into div8, loaded as at the top level, for the divider's delay from clk_in."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, "bias step")
-    lines += [f"vdd vdd 0 {vdd}"]
-    for i, (before, after) in enumerate(zip(bits(code, 6), bits(code + 1, 6))):
-        lines.append(f"vc{i} c{i}_in 0 pwl(0 {before * vdd} 20n {before * vdd} 20.05n "
-                     f"{after * vdd})")
-        lines.append(f"xc{i} c{i} c{i}_in vdd 0 sg13g2_buf_1")
+    half = vdd / 2
+    lines = preamble(env, "divider delay") + SOLVER_OPTIONS
+    lines += [f"vdd vdd 0 {vdd}"] + clock_source(vdd, 14, False)
     lines += [
-        "xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
-        "* starving gates of the 48 cells",
-        "xload_n d_n vcn 0 0 sg13_lv_nmos w=3u l=0.26u ng=1 m=96",
-        "xload_p d_p vcp vdd vdd sg13_lv_pmos w=14u l=0.26u ng=1 m=96",
-        "vd_n d_n 0 0.1",
-        f"vd_p d_p 0 {vdd - 0.1}",
+        f"vrst rst_a 0 pwl(0 {vdd} {DIVIDER_RESET_NS}n {vdd} {DIVIDER_RESET_NS + 0.1}n 0)",
+        "xrst rst rst_a vdd 0 sg13g2_buf_1",
+        "xrx clk_in clk_rx vdd 0 rx",
+        "xdiv clk_rx clk_div rst vdd 0 div8",
+        "* the logic's clock input and wire",
+        "xload clk_div_b clk_div vdd 0 sg13g2_buf_1",
         ".control",
-        "tran 20p 80n",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "let vcp = v(vcp)",
-        "let vcn = v(vcn)",
-        "wrdata bias.txt vcp vcn",
+        f"tran 5p {15 * PERIOD:.4e} 0 {MAX_STEP}",
+        f"meas tran clock when v(clk_in)={half} rise=1",
+        f"meas tran divided when v(clk_div)={half} rise=1",
+        f"meas tran later when v(clk_div)={half} rise=2",
+        'echo "clock_s = $&clock"',
+        'echo "divided_s = $&divided"',
+        "let update = later - divided",
+        'echo "update_s = $&update"',
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def settling_tau(time_axis, values, step_at, band=0.1):
-    """Single-pole time constant that settles a step into a +-band of its size.
+def bias_deck(env):
+    """DC bias points of the dac at every code, code bits through kit buffers."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = preamble(env, "bias points") + control_lines(vdd, 0, 0)[:13]
+    lines += [f"vdd vdd 0 {vdd}", "xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
+              ".control", "let code = 0", "while code < 64"]
+    for index in range(6):
+        lines.append(f"  let level = {vdd} * (floor(code / {1 << index}) - "
+                     f"2 * floor(code / {2 << index}))")
+        lines.append(f"  alter vc{index} dc = $&level")
+    lines += ["  op", '  echo "bias $&code $&v(vcp) $&v(vcn)"', "  let code = code + 1", "end",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-    The level before step_at and the last sample give the step; the time of the
-    last sample outside the band, divided by ln(1/band), is the time constant.
+
+def bias_points(text):
+    found = re.findall(r"^bias\s+(\d+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)", text, re.MULTILINE)
+    points = {int(code): (float(vcp), float(vcn)) for code, vcp, vcn in found}
+    if sorted(points) != list(range(64)):
+        raise BenchError(f"bias points for {len(points)} codes, 64 expected")
+    return points
+
+
+def monotonic(table):
+    """(code, span) points with the spans made non-decreasing by the model's least-squares fit."""
+    points = sorted(table)
+    values = fit_model.monotonic([span for _, span in points])
+    return [(code, float(value)) for (code, _), value in zip(points, values)]
+
+
+def next_guess(table, period):
+    """Code to simulate next, or None once two neighbouring codes bracket the period."""
+    points = monotonic(table)
+    below = [(code, span) for code, span in points if span < period]
+    above = [(code, span) for code, span in points if span >= period]
+    if not below:
+        code, _ = points[0]
+        return max(code - 16, 0) if code > 0 else None
+    if not above:
+        code, _ = points[-1]
+        return min(code + 16, 63) if code < 63 else None
+    (low, span_low), (high, span_high) = below[-1], above[0]
+    if high - low <= 1:
+        return None
+    guess = low + (period - span_low) / (span_high - span_low) * (high - low)
+    return int(min(max(round(guess), low + 1), high - 1))
+
+
+def lock_code(table, period):
+    """Code whose fitted span lies nearest one period, once it is bracketed."""
+    points = monotonic(table)
+    if points[0][1] >= period or points[-1][1] < period:
+        raise BenchError(f"codes {points[0][0]} to {points[-1][0]} do not bracket one period")
+    return min(points, key=lambda point: abs(point[1] - period))[0]
+
+
+def bias_tables(spans, points):
+    """Span against vcp and against vcn, each sorted by voltage, from the fitted codes."""
+    fitted = monotonic(spans)
+    tables = []
+    for index, name in enumerate(("vcp", "vcn")):
+        steps = np.diff([points[code][index] for code, _ in fitted])
+        if not (np.all(steps > 0) or np.all(steps < 0)):
+            raise BenchError(f"{name} does not change monotonically with code")
+        tables.append(sorted((points[code][index], span) for code, span in fitted))
+    return tuple(tables)
+
+
+def fit_line(env, work, band):
+    """Spans around the lock code of the band, and the stand-in's edge figures."""
+    spans, figures = {}, {}
+
+    def measure(codes):
+        codes = [code for code in dict.fromkeys(codes) if code not in spans]
+        decks = []
+        for code in codes:
+            deck = work / f"span_b{band}_c{code}.sp"
+            deck.write_text(span_deck(env, code, band))
+            decks.append(deck)
+        for code, (text, _) in zip(codes, run_all(decks)):
+            spans[code] = figure(text, "span_ps") * 1e-12
+            figures[code] = {name: figure(text, name)
+                             for name in ("delay_ps", "rise_ps", "fall_ps", "vcp", "vcn")}
+
+    measure([16, 32])
+    while True:
+        guess = next_guess(sorted(spans.items()), PERIOD)
+        if guess is None:
+            break
+        table = monotonic(sorted(spans.items()))
+        partner = guess + 1 if all(span < PERIOD for code, span in table if code <= guess) \
+            else guess - 1
+        measure([guess, min(max(partner, 0), 63)])
+    code = lock_code(sorted(spans.items()), PERIOD)
+    reach = [min(max(code + step, 0), 63) for step in (-FIT_REACH, FIT_REACH)]
+    measure([each for each in reach if all(abs(each - known) > 1 for known in spans)])
+    return code, sorted(spans.items()), figures[min(figures, key=lambda each: abs(each - code))]
+
+
+def starving_loads(dcell_text, line_texts):
+    """Gate loads of the line on the bias lines: every starving device of every cell.
+
+    The devices whose gate is vcp or vcn are copied from the cell with the
+    number of cells as their multiplier, and their drains are held at the
+    levels they sit at in a conducting cell.
     """
-    before = values[time_axis < step_at]
-    if before.size == 0 or time_axis[-1] <= step_at:
-        raise BenchError("the record does not hold both sides of the step")
-    start, final = float(before[-1]), float(values[-1])
-    step = final - start
-    if abs(step) < 1e-6:
-        raise BenchError(f"the step of {step * 1e3:.3g} mV is too small to time")
-    after = time_axis >= step_at
-    outside = np.abs(values[after] - final) > band * abs(step)
-    if not np.any(outside):
-        return 0.0
-    last = time_axis[after][np.flatnonzero(outside)[-1]]
-    return float((last - step_at) / np.log(1 / band))
+    body = dcell_text.split(".subckt dcell", 1)
+    if len(body) < 2:
+        raise BenchError("no dcell subcircuit")
+    cell = body[1].split(".ends", 1)[0]
+    count = sum(len(re.findall(r"^x\S+\s.*\bdcell\s*$", text, re.MULTILINE | re.IGNORECASE))
+                for text in line_texts)
+    if count == 0:
+        raise BenchError("no dcell instance in the line")
+    lines = []
+    for line in cell.splitlines():
+        tokens = line.split("$")[0].split()
+        if len(tokens) < 6 or not tokens[0].lower().startswith("x"):
+            continue
+        drain, gate, source, bulk, model = tokens[1:6]
+        if gate not in ("vcp", "vcn"):
+            continue
+        parameters = [token for token in tokens[6:] if not token.startswith("m=")]
+        sink = "load_p" if gate == "vcp" else "load_n"
+        lines.append(f"{tokens[0]}_load {sink} {gate} {source} {bulk} {model} "
+                     + " ".join(parameters) + f" m={count}")
+    if not any(line.split()[2] == "vcp" for line in lines) or \
+            not any(line.split()[2] == "vcn" for line in lines):
+        raise BenchError("the dcell has no starving device on vcp or on vcn")
+    return count, lines
 
 
-def slower_tau(data, names, step_at):
-    """Time constant of the slowest of the named lines, with the name that set it."""
-    taus = {name: settling_tau(data["time"], data[name], step_at) for name in names}
-    slowest = max(taus, key=taus.get)
-    return taus[slowest], slowest
+# logic in d_cosim
+
+INPUTS = (["clk_div", "rst_n", "dec"] + [f"pattern{index}" for index in range(8)]
+          + ["pclk", "test_start"] + [f"test_code{index}" for index in range(6)]
+          + [f"test_band{index}" for index in range(3)] + [f"test_trim{index}" for index in range(6)])
+OUTPUTS = ([f"code{index}" for index in range(6)] + [f"band{index}" for index in range(3)]
+           + ["swap"] + [f"trim{index}" for index in range(6)]
+           + ["lock", "gain_fine", "loss_of_lock", "trim_done", "search_failed", "trim_limit",
+              "irq", "phase_update", "trim_update", "applied_dec", "running"])
+DRIVEN = [f"code{index}" for index in range(6)] + [f"band{index}" for index in range(3)] \
+    + ["swap"] + [f"trim{index}" for index in range(6)]
+RECORDED = ["lock", "gain_fine", "loss_of_lock", "trim_done", "running", "phase_update",
+            "applied_dec"]
 
 
-def bias_tau(env, work, code):
-    deck = work / "bias.sp"
-    deck.write_text(bias_deck(env, code))
-    run_ngspice(deck, work / "bias.log")
-    data = waves.read_wrdata(work / "bias.txt")
-    # the slower of the two bias lines sets the span's response
-    tau, _ = slower_tau(data, ("vcp", "vcn"), 20.05e-9)
-    if not 0 < tau < 200e-9:
-        raise BenchError(f"bias time constant {tau * 1e9:.3g} ns is not plausible")
-    return tau
+def logic_lines(vdd, library, code, band, trim, analog_inputs):
+    """d_cosim logic started through test_start, with bridges to and from the analog side.
 
-
-# logic in d_cosim, shared by both runs
-
-def logic_lines(vdd, library, preset_code, preset_band, preset_trim, clock):
+    analog_inputs maps clk_div, dec and pattern0 to pattern7 to analog nodes.
+    Driven outputs come out on <name>_a nodes, recorded ones on v_<name>.
+    """
     half = vdd / 2
-    pattern = " ".join(f"d_pat{i}" for i in reversed(range(8)))
-    presets = (["one" if bit else "zero" for bit in reversed(bits(preset_trim, 6))]
-               + ["one" if bit else "zero" for bit in reversed(bits(preset_band, 3))]
-               + ["one" if bit else "zero" for bit in reversed(bits(preset_code, 6))])
-    # digital names must differ from the vectors that wrdata writes
-    outputs = ("d_loss d_gain d_lock d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_swap "
-               "d_band2 d_band1 d_band0 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0")
-    analog = ("v_loss v_gain v_lock tr5_in tr4_in tr3_in tr2_in tr1_in tr0_in swap_in "
-              "b2_in b1_in b0_in c5_in c4_in c3_in c2_in c1_in c0_in")
+    fixed = {"rst_n": 1, "pclk": 0, "test_start": 1}
+    fixed = {name: level for name, level in fixed.items() if name not in analog_inputs}
+    fixed.update({f"test_code{index}": level for index, level in enumerate(bits(code, 6))})
+    fixed.update({f"test_band{index}": level for index, level in enumerate(bits(band, 3))})
+    fixed.update({f"test_trim{index}": level for index, level in enumerate(bits(trim, 6))})
+    sampled = [name for name in INPUTS if name in analog_inputs]
+    inputs = [f"d_{name}" if name in analog_inputs else ("d_one" if fixed[name] else "d_zero")
+              for name in INPUTS]
+    outputs = [f"d_{name}" for name in OUTPUTS]
+    bridged = DRIVEN + RECORDED
+    analog_out = [f"{name}_a" if name in DRIVEN else f"v_{name}" for name in bridged]
     return [
-        "* logic levels and reset",
+        "* logic, started at the preset's operating point through test_start",
         f"vhigh high 0 {vdd}",
         "vlow low 0 0",
-        f"vrstn rstn_a 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})",
-        "alevels [high low rstn_a] [one zero rst_n] tobits",
-        f".model tobits adc_bridge in_low={half} in_high={half} rise_delay=10p fall_delay=10p",
-        "* into the logic",
-        "asample [" + " ".join(f"pat{i}" for i in reversed(range(8))) + f" dec {clock}] ["
-        + pattern + " d_dec d_clk] sampler",
+        "alevels [high low] [d_one d_zero] levels",
+        f".model levels adc_bridge in_low={half} in_high={half} rise_delay=10p fall_delay=10p",
+        "asample [" + " ".join(analog_inputs[name] for name in sampled) + "] ["
+        + " ".join(f"d_{name}" for name in sampled) + "] sampler",
         f".model sampler adc_bridge in_low={half} in_high={half} rise_delay=10p fall_delay=10p",
-        "alogic [" + pattern + " " + " ".join(presets) + " one d_dec rst_n d_clk] [" + outputs
+        # vlnggen orders a vector from its top bit down
+        "alogic [" + " ".join(reversed(inputs)) + "] [" + " ".join(reversed(outputs))
         + "] tidal",
         f'.model tidal d_cosim simulation="{library}" delay=10p',
-        "* out of the logic",
-        f"adrive [{outputs}] [{analog}] todrive",
-        f".model todrive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
+        "adrive [" + " ".join(f"d_{name}" for name in bridged) + "] [" + " ".join(analog_out)
+        + "] drive",
+        f".model drive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
     ]
-
-
-def code_expression(vdd):
-    return "(" + "+".join(f"{1 << i}*v(c{i}_in)" for i in range(6)) + f")/{vdd}"
 
 
 def build_logic(work):
     target = work / "cosim"
-    subprocess.run(["bash", str(ROOT / "cosim" / "build.sh"), str(target)], check=True,
-                   stdout=subprocess.DEVNULL)
+    done = subprocess.run(["bash", str(ROOT / "cosim" / "build.sh"), str(target)],
+                          capture_output=True, text=True)
     library = target / "tidal_cosim.so"
-    if not library.is_file():
-        raise BenchError(f"no logic library at {library}")
+    if done.returncode != 0 or not library.is_file():
+        raise BenchError(f"no logic library: {done.stderr.strip()[-300:]}")
     return library
 
 
-# transistor run
-
-def transistor_deck(env, library, preset_code, band, trim, stop):
-    vdd = float(env["SIGNOFF_VDD"])
-    phases = " ".join(f"p{k}" for k in range(32))
-    patterns = " ".join(f"pat{i}" for i in range(8))
-    control = " ".join([f"c{i}_in" for i in range(6)] + [f"b{i}_in" for i in range(3)]
-                       + ["swap_in"] + [f"tr{i}_in" for i in range(6)])
-    lines = preamble(env, "closed loop on transistors")
-    lines += [f".include {ROOT / level}" for level in LEVELS]
-    lines += [f"vdd vdd 0 {vdd}"] + clock_lines(vdd)
-    lines += ["* lane loads"] + [f"xlane{k} p{k} vdd 0 lane" for k in range(32)]
-    lines.append(f"vdivrst rst 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)")
-    lines += logic_lines(vdd, library, preset_code, band, trim, "clk_div")
-    lines.append(f"xdut clk_in {phases} {control} dec {patterns} clk_div rst vdd 0 tidal_taps")
-    lines += [
-        "* a looser relative tolerance saves about a quarter of the time of this long run",
-        ".option reltol=2e-3",
-        ".control",
-        "save v(p0) v(xdut.fb) v(clk_div) v(clk_in) v(v_lock) i(vdd) v(dec) "
-        + " ".join(f"v(c{i}_in)" for i in range(6)),
-        f"tran 5p {stop:.4e} 0 {MAX_STEP}",
-        "rusage all",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "let ref = v(p0)",
-        "let fb = v(xdut.fb)",
-        "let clk_div = v(clk_div)",
-        "let clk_in = v(clk_in)",
-        "let dec = v(dec)",
-        f"let code = {code_expression(vdd)}",
-        "let lock = v(v_lock)",
-        "let i_vdd = i(vdd)",
-        "wrdata transistor.txt ref fb clk_div clk_in dec code lock i_vdd",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def word(data, prefix, width, vdd):
+    return sum((1 << index) * data[f"v({prefix}{index}_a)"] for index in range(width)) / vdd
 
 
-def per_update(data, vdd):
-    """Per-update mean error of tap (0, 9), code and the reference count of each update."""
-    half = vdd / 2
-    time_axis = data["time"]
-    refs = edges.crossings(time_axis, data["ref"], half, "rise")
-    fbs = edges.crossings(time_axis, data["fb"], half, "rise")
-    inputs = edges.crossings(time_axis, data["clk_in"], half, "rise")
-    divs = edges.crossings(time_axis, data["clk_div"], half, "rise")
-    if divs.size < 3:
-        raise BenchError(f"clk_div rose {divs.size} times, the divider does not run")
-    fbs = fbs[(fbs > refs[0]) & (fbs < refs[-1])]
-    index = np.clip(np.searchsorted(refs, fbs), 1, refs.size - 1)
-    late = fbs - refs[index - 1]
-    early = fbs - refs[index]
-    errors_each = np.where(late <= -early, late, early)
-    errors, codes, counts = [], [], []
-    for start, stop in zip(divs[:-1], divs[1:]):
-        inside = (fbs >= start) & (fbs < stop)
-        if not np.any(inside):
-            continue
-        errors.append(float(np.mean(errors_each[inside])))
-        codes.append(int(round(float(np.interp(0.5 * (start + stop), time_axis, data["code"])))))
-        counts.append(int(np.count_nonzero((inputs >= start) & (inputs < stop))))
-    return np.array(errors), np.array(codes), np.array(counts), divs
-
-
-def transistor_run(env, work, library, preset_code, band, trim):
-    vdd = float(env["SIGNOFF_VDD"])
-    # the preset loads on the third clk_div edge after reset
-    stop = RESET_NS * 1e-9 + (3 * CYCLES_PER_UPDATE + TRANSISTOR_CYCLES + 6) * PERIOD
-    deck = work / "transistor.sp"
-    deck.write_text(transistor_deck(env, library, preset_code, band, trim, stop))
-    _, seconds = run_ngspice(deck, work / "transistor.log")
-    data = waves.read_wrdata(work / "transistor.txt")
-    errors, codes, counts, divs = per_update(data, vdd)
-    start, end = divs[-5], divs[-1]
-    power = edges.average_power(data["time"], vdd, data["i_vdd"], start, end)
-    slew = loop_measure.approach_slew(errors, codes, preset_code)
-    settled_counts = counts[1:]
+def record_signals(data, vdd, ref, fb):
     return {
-        "errors": errors, "codes": codes, "counts": counts, "slew": slew, "power": power,
-        "seconds": seconds, "cycles": stop / PERIOD,
-        "count_ok": int(settled_counts.size > 0 and np.all(settled_counts == CYCLES_PER_UPDATE)),
-        # the code must rise from the preset while the line is short
-        "correction_ok": int(codes.max() > preset_code and slew > 0),
+        "clk_in": data["v(clk_in)"], "clk_div": data["v(clk_div)"], "ref": data[ref],
+        "fb": data[fb], "dec": data["v(dec)"], "code": word(data, "code", 6, vdd),
+        "trim": word(data, "trim", 6, vdd), "swap": data["v(swap_a)"],
+        "lock": data["v(v_lock)"],
     }
 
 
-# settling run
+SAVED = (["v(clk_in)", "v(clk_div)", "v(dec)", "v(swap_a)"]
+         + [f"v(code{index}_a)" for index in range(6)] + [f"v(trim{index}_a)" for index in range(6)]
+         + [f"v(band{index}_a)" for index in range(3)] + [f"v(v_{name})" for name in RECORDED])
 
-def monotonic(table):
-    """Least-squares non-decreasing fit of (code, span) points, by pooling neighbours.
 
-    The spans come from transient runs whose edge timing carries 10 to 20 ps of
-    time-step error, which can invert neighbouring codes; the behavioural line
-    must not, or its loop would lock on a step that the transistors do not have.
+# settling part
+
+def square(start, period, rise, fall, vdd):
+    """B-source expression of a clock whose rising edges cross mid-level at start + k period.
+
+    The edges are linear ramps of the given 20 to 80% times.
     """
-    points = sorted(table)
-    blocks = [[value, 1] for _, value in points]
-    merged = []
-    for value, weight in blocks:
-        merged.append([value, weight])
-        while len(merged) > 1 and merged[-2][0] > merged[-1][0]:
-            high, low = merged.pop(), merged.pop()
-            total = low[1] + high[1]
-            merged.append([(low[0] * low[1] + high[0] * high[1]) / total, total])
-    values = [value for value, weight in merged for _ in range(weight)]
-    return [(code, value) for (code, _), value in zip(points, values)]
+    rise_full, fall_full = rise / 0.6, fall / 0.6
+    phase = f"((time - ({start})) / {period:.6e} + {rise_full / 2 / period:.6e})"
+    fraction = f"({phase} - floor({phase}))"
+    up = f"min(1, max(0, {fraction} * {period / rise_full:.6e}))"
+    down = (f"min(1, max(0, ({fraction} - {0.5 + (rise_full - fall_full) / 2 / period:.6e})"
+            f" * {period / fall_full:.6e}))")
+    return f"{vdd} * ({up} - {down})"
 
 
-def settling_deck(env, library, preset_code, band, trim, table, tau, stop):
+def settling_first_edge(fit):
+    """First rise of the stand-in clk_div, in the second reference cycle.
+
+    clk_div must start low, or the logic would take its first level for a
+    rising edge at t = 0.
+    """
+    return fit["clock_s"] + PERIOD + fit["divider_ps"] * 1e-12
+
+
+def start_bias(prefix, bias):
+    """Hold the bias lines at the preset's DC point while the operating point is found.
+
+    XSPICE outputs are still low when the operating point is solved, so
+    without it the run would start from code 0's bias and spend its first
+    ten cycles settling.
+    """
+    return [f".ic v({prefix}vcp)={bias[0]:.6f} v({prefix}vcn)={bias[1]:.6f}"]
+
+
+def settling_deck(env, library, band, code, trim, fit, reltol):
+    """pd and dac on transistors, logic in d_cosim, line and div8 as stand-ins.
+
+    Phase 0 and tap (0, 9) are clocks with the fitted tap edges, tap (0, 9)
+    later by the span that the fit gives for the dac's live vcp and vcn. Each
+    edge sees the span of about half a span before it, so the span reaches the
+    tap through a lag of half a period, as an edge that crosses the line
+    averages the bias over its flight.
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    points = ", ".join(f"{code}, {value * 1e9:.6f}" for code, value in monotonic(table))
-    lines = [f"* settling run at {env['SIGNOFF_CORNER']}, behavioural delay line and bias"]
-    lines += logic_lines(vdd, library, preset_code, band, trim, "clk_div")
+    by_vcp, by_vcn = fit["by_vcp"], fit["by_vcn"]
+    table_p = ", ".join(f"{voltage:.6f}, {span * 1e9:.6f}" for voltage, span in by_vcp)
+    table_n = ", ".join(f"{voltage:.6f}, {span * 1e9:.6f}" for voltage, span in by_vcn)
+    rise, fall = fit["rise_ps"] * 1e-12, fit["fall_ps"] * 1e-12
+    clock = f"{fit['clock_s']:.6e}"
+    # phase 0 rises after a falling edge of clk_in, because the interpolator inverts
+    phase0 = fit["clock_s"] + PERIOD / 2 + fit["delay_ps"] * 1e-12
+    divided = settling_first_edge(fit)
+    pattern = {}
+    lines = preamble(env, "settling part") + SOLVER_OPTIONS + [f".option reltol={reltol}"]
+    lines += start_bias("", fit["points"][code])
     lines += [
-        "* divider: the reference divided by 8",
-        "vcntl cntl 0 0",
-        "adivider cntl clk_div_d divclock",
-        f".model divclock d_osc cntl_array=[-1 1] freq_array=[{FREQUENCY / 8:.6e} "
-        f"{FREQUENCY / 8:.6e}] duty_cycle=0.5 init_phase=180 rise_delay=10p fall_delay=10p",
-        "adiv [clk_div_d] [clk_div] divout",
-        f".model divout dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-        "* harmonic pattern of a one-period lock",
-        *[f"vpat{i} pat{i} 0 {vdd if i >= 4 else 0}" for i in range(8)],
-        "* bias: the code's span reached through the bias time constant",
-        f"bcode code 0 v={code_expression(vdd)}",
-        f"btarget target 0 v=pwl(v(code), {points})",
-        f"rbias target span {tau / 1e-12:.6e}",
-        "cbias span 0 1p",
-        "* detector: dec is high while the line is short of one period",
-        f"bdec dec 0 v={vdd}*0.5*(1+tanh((({PERIOD * 1e9:.6f})-v(span))*2000))",
-        ".control",
-        f"tran 50p {stop:.4e} 0 200p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "let clk_div = v(clk_div)",
-        "let code = v(code)",
-        "let lock = v(v_lock)",
-        f"let error = (v(span) - {PERIOD * 1e9:.6f}) * 1e-9",
-        "wrdata settling.txt clk_div code lock error",
-        ".endc",
-        ".end",
+        f"vdd vdd 0 {vdd}",
+        "* reference clock and divided clock (stand-in for rx and div8)",
+        f"bclk clk_in 0 v={square(clock, PERIOD, 60e-12, 60e-12, vdd)}",
+        f"bdiv clk_div 0 v={square(f'{divided:.6e}', CYCLES_PER_UPDATE * PERIOD, 60e-12, 60e-12, vdd)}",
+        "* span from the live bias, through half a period of lag",
+        f"bspan span_live 0 v=0.5 * (pwl(v(vcp), {table_p}) + pwl(v(vcn), {table_n}))",
+        "rlag span_live span 1k",
+        f"clag span 0 {PERIOD / 2 / 1e3:.4e}",
+        "* phase 0 and tap (0, 9), stand-ins for rx, interp and matrix",
+        f"btap0 tap0 0 v={square(f'{phase0:.6e}', PERIOD, rise, fall, vdd)}",
+        f"btap9 tap9 0 v={square(f'({phase0:.6e} + v(span) * 1e-9)', PERIOD, rise, fall, vdd)}",
+        "xob0 tap0 p0 vdd 0 obuf",
+        "xob9 tap9 fb vdd 0 obuf",
+        "xlane0 p0 vdd 0 lane",
+        "xlane9 fb vdd 0 lane",
+        "xload0 p0_load p0 vdd 0 sg13g2_buf_1",
+        "xload9 fb_load fb vdd 0 sg13g2_buf_1",
+        "* harmonic pattern from the same span",
     ]
+    for index in range(8):
+        k = 2 + 4 * index
+        # phase k is high at phase 0's rising edge when its delay modulo T is over T/2
+        lines.append(f"bpat{index} pat{index} 0 v={vdd} * (0.5 + 0.5 * tanh(50 * sin("
+                     f"2 * pi * ({k} * v(span) * 1e-9 / 32 / {PERIOD:.6e}) - pi)))")
+        pattern[f"pattern{index}"] = f"pat{index}"
+    lines += [
+        "* detector and bias on transistors",
+        "xpd p0 fb swap trim0 trim1 trim2 trim3 trim4 trim5 dec vdd 0 pd",
+        "xdac code0 code1 code2 code3 code4 code5 vcp vcn vdd 0 dac",
+        f"* starving gates of the line's {fit['cells']} cells",
+        f"vload_p load_p 0 {vdd - 0.1:g}",
+        "vload_n load_n 0 0.1",
+        *fit["loads"],
+        "* logic outputs through kit buffers",
+    ]
+    for name in DRIVEN:
+        if not name.startswith("band"):
+            lines.append(f"x{name} {name} {name}_a vdd 0 sg13g2_buf_1")
+    inputs = {"clk_div": "clk_div", "dec": "dec", **pattern}
+    lines += logic_lines(vdd, library, code, band, trim, inputs)
+    saved = SAVED + ["v(p0)", "v(fb)", "v(span)", "v(vcp)", "v(vcn)"]
+    lines += [".save " + " ".join(saved), ".end"]
+    return "\n".join(lines) + "\n", saved
+
+
+def update_time(first_edge, count):
+    """Time just after the clk_div edge that closes record entry count - 1."""
+    return first_edge + (count - 1) * CYCLES_PER_UPDATE * PERIOD + 0.5e-9
+
+
+def read_record(path, vdd, ref, fb):
+    data = waves.read_wrdata(path)
+    return data, judge.updates(data["time"], record_signals(data, vdd, ref, fb), vdd, PERIOD)
+
+
+def held_levels(data, name, vdd):
+    return bool(np.all(data[f"v(v_{name})"][data["time"] > 0.2e-9] > vdd / 2))
+
+
+def settling_part(env, work, library, band, code, fit, options):
+    vdd = float(env["SIGNOFF_VDD"])
+    settings = [f"set xtrtol={options['xtrtol']}"] if options["xtrtol"] else []
+    deck = work / "settling.sp"
+    text, saved = settling_deck(env, library, band, code, MID_TRIM, fit, options["reltol"])
+    deck.write_text(text)
+    session = Session(deck)
+    session.send(["set wr_singlescale", "set wr_vecnames"])
+    first_edge = settling_first_edge(fit)
+    counts = list(range(3 * judge.HOLD_UPDATES, SETTLING_LIMIT, SETTLING_CHUNK)) + [SETTLING_LIMIT]
+    try:
+        session.run([update_time(first_edge, count) for count in counts],
+                    update_time(first_edge, SETTLING_LIMIT + 1), settings)
+        for count in counts:
+            if count != counts[0]:
+                session.resume()
+            session.send([f"wrdata settling.txt {' '.join(saved)}"])
+            data, record = read_record(work / "settling.txt", vdd, "v(p0)", "v(fb)")
+            verdict = judge.judge_settling(record, PERIOD)
+            if verdict.passed:
+                break
+    finally:
+        seconds = session.close()
+    band_codes = np.rint(word(data, "band", 3, vdd)).astype(int)
+    if verdict.passed and np.any(band_codes[data["time"] > 1e-9] != band):
+        verdict = judge.Verdict(False, "the band left the fitted band", dither=verdict.dither)
+    if verdict.passed and not held_levels(data, "running", vdd):
+        verdict = judge.Verdict(False, "the clk_div domain was not running from the start")
+    return {"verdict": verdict, "record": record, "data": data, "seconds": seconds,
+            "cycles": record.ends[-1] / PERIOD, "trim": int(record.trims[-1]),
+            "updates": len(record)}
+
+
+# transistor part
+
+def transistor_deck(env, library, band, code, trim, reltol, bias, solver=SOLVER_OPTIONS,
+                    release=None):
+    vdd = float(env["SIGNOFF_VDD"])
+    phases = " ".join(f"p{k}" for k in range(32))
+    patterns = " ".join(f"pat{index}" for index in range(8))
+    control = " ".join([f"code{index}_a" for index in range(6)]
+                       + [f"band{index}_a" for index in range(3)] + ["swap_a"]
+                       + [f"trim{index}_a" for index in range(6)])
+    lines = preamble(env, "whole loop on transistors", LEVELS) + list(solver)
+    lines += [f".option reltol={reltol}"] + start_bias("xdut.", bias) + [f"vdd vdd 0 {vdd}"]
+    lines += clock_source(vdd, TRANSISTOR_LIMIT * CYCLES_PER_UPDATE + 16, False)
+    lines += ["* lane loads"] + [f"xlane{k} p{k} vdd 0 lane" for k in range(32)]
+    lines += [f"vrst rst 0 pwl(0 {vdd} {DIVIDER_RESET_NS}n {vdd} {DIVIDER_RESET_NS + 0.1}n 0)",
+              f"xdut clk_in {phases} {control} dec {patterns} clk_div rst vdd 0 tidal_taps"]
+    inputs = {"clk_div": "clk_div", "dec": "dec",
+              **{f"pattern{index}": f"pat{index}" for index in range(8)}}
+    if release is not None:
+        # the logic held in reset until release, for comparison with a start at t = 0
+        lines.append(f"vrstn rst_n 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd})")
+        inputs["rst_n"] = "rst_n"
+    lines += logic_lines(vdd, library, code, band, trim, inputs)
+    saved = SAVED + ["v(p0)", "v(xdut.fb)", "i(vdd)"]
+    lines += [".save " + " ".join(saved), ".end"]
+    return "\n".join(lines) + "\n", saved
+
+
+def transistor_part(env, work, library, band, code, trim, lock, fit, options):
+    vdd = float(env["SIGNOFF_VDD"])
+    offset = lock - code
+    deck = work / "transistor.sp"
+    text, saved = transistor_deck(env, library, band, code, trim, options["reltol"],
+                                  fit["points"][code])
+    divided = fit["divided_s"]
+    deck.write_text(text)
+    session = Session(deck)
+    session.send(["set wr_singlescale", "set wr_vecnames"])
+    # the first decision of the other sign is taken about 2 offset + 1 updates in
+    first = min(2 * abs(offset) + 2 * judge.PIPELINE + 1, options["updates"])
+    counts = list(range(first, options["updates"] + 1))
+    settings = [f"set xtrtol={options['xtrtol']}"] if options["xtrtol"] else []
+    try:
+        session.run([update_time(divided, count) for count in counts],
+                    update_time(divided, options["updates"] + 1), settings)
+        for count in counts:
+            if count != counts[0]:
+                session.resume()
+            session.send([f"wrdata transistor.txt {' '.join(saved)}"])
+            data, record = read_record(work / "transistor.txt", vdd, "v(p0)", "v(xdut.fb)")
+            verdict = judge.judge_transistor(record, lock)
+            if verdict.passed:
+                break
+    finally:
+        seconds = session.close()
+    if verdict.passed and not held_levels(data, "running", vdd):
+        verdict = judge.Verdict(False, "the clk_div domain was not running from the start")
+    result = {"verdict": verdict, "record": record, "seconds": seconds,
+              "cycles": record.ends[-1] / PERIOD, "updates": len(record)}
+    if verdict.passed:
+        result["spe"] = judge.mean_error(record, verdict.dither)
+        result["slew"] = judge.slew(record, verdict.approach)
+        result["power"] = judge.window_power(record, verdict.dither, data["time"], vdd,
+                                             data["i(vdd)"])
+    return result
+
+
+# model from the same start state
+
+def step_deck(env, code, loads):
+    """dac with the line's starving gates, one code step up at STEP_AT."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = preamble(env, f"bias step from code {code}") + SOLVER_OPTIONS
+    lines += [f"vdd vdd 0 {vdd}"]
+    for index, (before, after) in enumerate(zip(bits(code, 6), bits(code + 1, 6))):
+        lines += [f"vc{index} c{index}_a 0 pwl(0 {before * vdd} {STEP_AT:.4e} {before * vdd} "
+                  f"{STEP_AT + 50e-12:.4e} {after * vdd})",
+                  f"xc{index} c{index} c{index}_a vdd 0 sg13g2_buf_1"]
+    lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
+              f"vload_p load_p 0 {vdd - 0.1:g}", "vload_n load_n 0 0.1", *loads,
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 20p {STEP_AT + 80e-9:.4e}", "wrdata step.txt v(vcp) v(vcn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def settling_run(env, work, library, preset_code, band, trim, table, tau):
-    vdd = float(env["SIGNOFF_VDD"])
-    stop = RESET_NS * 1e-9 + (SETTLING_UPDATES + 3) * CYCLES_PER_UPDATE * PERIOD
-    deck = work / "settling.sp"
-    deck.write_text(settling_deck(env, library, preset_code, band, trim, table, tau, stop))
-    run_ngspice(deck, work / "settling.log")
-    data = waves.read_wrdata(work / "settling.txt")
-    divs = edges.crossings(data["time"], data["clk_div"], vdd / 2, "rise")
-    middle = 0.5 * (divs[:-1] + divs[1:])
-    errors = np.interp(middle, data["time"], data["error"])
-    codes = np.rint(np.interp(middle, data["time"], data["code"])).astype(int)
-    lock = (np.interp(middle, data["time"], data["lock"]) > vdd / 2).astype(int)
-    locked, reason = loop_measure.judge_updates(errors, codes, lock, PERIOD)
-    first = np.flatnonzero(lock)
-    return {"locked": locked, "reason": reason, "errors": errors, "codes": codes,
-            "lock_update": int(first[0]) if first.size else -1}
+def model_params(corner, band, spans, points, step, trim):
+    """Model parameters from this bench's own fits, with the detector at its trimmed threshold.
+
+    The comparison starts in tracking, where the trim does not move, so the
+    detector enters at the threshold that the settling part's trim left
+    (zero) and its trim step only sets the scale of that trim.
+    """
+    codes = [code for code, _ in spans]
+    coordinate = fit_model.bias_coordinate([points[code][0] for code in range(64)],
+                                           [points[code][1] for code in range(64)])
+    row = fit_model.span_against_code(codes, [span for _, span in spans], coordinate)
+    return {
+        "run": f"loop bench, {corner}, schematic, band {band} fitted and used in every band",
+        "span_ps": [[float(value) * 1e12 for value in row]] * 8,
+        "bias_step": step,
+        "pd_offset_ps": -(trim - MID_TRIM) * 1.0,
+        "pd_trim_step_ps": 1.0,
+        "pd_window_ps": 0.0,
+        "phase_error_ps": [0.0] * 32,
+        "duty": 0.5,
+    }
+
+
+def model_slew(work, params, band, code, trim, updates):
+    from model.harness import run_cases
+
+    case = {"name": "loop", "mode": "preset", "freq_hz": FREQUENCY, "band": band, "code": code,
+            "trim": trim, "bias_code": code, "max_updates": updates, "start": "test_start",
+            "seed": 1}
+    result = run_cases(params, [case], work / "model")[0]
+    trace = np.array(result["trace"], dtype=float)
+    window = judge.approach_from_codes(trace[:, 1])
+    return judge.trace_slew(trace[:, 5] * 1e-12, window), window
+
+
+def fits(env, work, offset):
+    began = time.monotonic()
+    band = 0
+    code, spans, edges = fit_line(env, work, band)
+    cells, loads = starving_loads((ROOT / "spice/dcell.sp").read_text(),
+                                  [(ROOT / level).read_text() for level in LEVELS[:2]])
+    bias = work / "bias.sp"
+    bias.write_text(bias_deck(env))
+    divider = work / "divider.sp"
+    divider.write_text(divider_deck(env))
+    step = work / "step.sp"
+    step.write_text(step_deck(env, code - offset, loads))
+    (bias_text, _), (divider_text, _), _ = run_all([bias, divider, step])
+    data = waves.read_wrdata(work / "step.txt")
+    response = fit_model.bias_step(data["time"], data["v(vcp)"], data["v(vcn)"], STEP_AT)
+    points = bias_points(bias_text)
+    by_vcp, by_vcn = bias_tables(spans, points)
+    clock, divided = figure(divider_text, "clock_s"), figure(divider_text, "divided_s")
+    if abs(figure(divider_text, "update_s") / (CYCLES_PER_UPDATE * PERIOD) - 1) > 0.01:
+        raise BenchError("div8 does not divide the reference by 8")
+    fit = {"by_vcp": by_vcp, "by_vcn": by_vcn, "cells": cells, "loads": loads, "points": points,
+           "clock_s": clock, "divided_s": divided,
+           "divider_ps": ((divided - clock) % PERIOD) * 1e12, "bias_step": response, **edges}
+    return band, code, spans, points, fit, time.monotonic() - began
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--band", type=int, default=0, help="first band of the lock search")
-    parser.add_argument("--trim", type=int, default=32)
+    parser.add_argument("--xtrtol", type=float, default=XTRTOL)
+    parser.add_argument("--reltol", type=float, default=2e-3)
+    parser.add_argument("--updates", type=int, default=TRANSISTOR_LIMIT,
+                        help="count limit of the transistor part")
     args = parser.parse_args(argv)
     env = environment()
+    corner = env["SIGNOFF_CORNER"]
     work = pathlib.Path(env["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
 
-    band, lock_code, table = find_lock(env, work, args.band)
-    preset = lock_code - CODE_OFFSET
-    if preset < 1:
-        raise BenchError(f"lock code {lock_code} leaves no room four codes below it")
-    print(f"lock_band = {band}")
-    print(f"lock_code = {lock_code}")
-    print(f"preset_code = {preset}")
-    for code, value in table:
-        print(f"span_c{code}_ps = {value * 1e12:.2f}")
-    tau = bias_tau(env, work, preset)
-    print(f"bias_tau_ns = {tau * 1e9:.3f}")
+    offset = TRANSISTOR_OFFSET.get(corner, TRANSISTOR_OFFSET_OTHER)
+    band, code, spans, points, fit, fit_seconds = fits(env, work, offset)
+    print(f"fit_band = {band}")
+    print(f"fit_lock_code = {code}")
+    for each, span in spans:
+        print(f"fit_span_c{each}_ps = {span * 1e12:.2f}")
+    print(f"fit_vcp_lock = {points[code][0]:.4f}")
+    print(f"fit_vcn_lock = {points[code][1]:.4f}")
+    print(f"fit_divider_ps = {fit['divider_ps']:.1f}")
+    print(f"fit_seconds = {fit_seconds:.0f}")
 
     library = build_logic(work)
-    transistor = transistor_run(env, work, library, preset, band, args.trim)
-    settling = settling_run(env, work, library, preset, band, args.trim, table, tau)
+    settling = settling_part(env, work, library, band, code - SETTLING_OFFSET, fit, vars(args))
+    print(f"st_start_code = {code - SETTLING_OFFSET}")
+    print(f"st_updates = {settling['updates']}")
+    print(f"st_locked = {int(settling['verdict'].passed)}")
+    print(f"st_trim = {settling['trim']}")
+    print(f"st_seconds = {settling['seconds']:.0f}")
+    print(f"st_seconds_per_cycle = {settling['seconds'] / settling['cycles']:.3f}")
+    if not settling["verdict"].passed:
+        print(f"loop bench: settling part, {settling['verdict'].reason}", file=sys.stderr)
 
-    print(f"tr_cycles = {transistor['cycles']:.0f}")
+    transistor = transistor_part(env, work, library, band, code - offset, settling["trim"],
+                                 code, fit, vars(args))
+    record = transistor["record"]
+    print(f"tr_start_code = {code - offset}")
+    print(f"tr_updates = {transistor['updates']}")
+    for index in range(1, len(record)):
+        print(f"tr_update{index}_cycles = {record.counts[index]}")
+    print(f"tr_passed = {int(transistor['verdict'].passed)}")
+    print(f"tr_seconds = {transistor['seconds']:.0f}")
     print(f"tr_seconds_per_cycle = {transistor['seconds'] / transistor['cycles']:.2f}")
-    print(f"tr_count_ok = {transistor['count_ok']}")
-    print(f"tr_correction_ok = {transistor['correction_ok']}")
-    print(f"tr_code_first = {transistor['codes'][0]}")
-    print(f"tr_code_last = {transistor['codes'][-1]}")
-    print(f"slew_ps_per_update = {transistor['slew']:.3f}")
-    print(f"tr_error_last_ps = {transistor['errors'][-1] * 1e12:.2f}")
-    print(f"power_mw = {transistor['power'] * 1e3:.4f}")
-    print(f"settling_locked = {settling['locked']}")
-    print(f"settling_lock_update = {settling['lock_update']}")
-    locked = int(settling["locked"] and transistor["count_ok"] and transistor["correction_ok"])
+    if transistor["verdict"].passed:
+        print(f"slew_ps_per_update = {transistor['slew'] * 1e12:.3f}")
+        print(f"tr_mean_error_ps = {transistor['spe'] * 1e12:.3f}")
+        print(f"spe_ps = {abs(transistor['spe']) * 1e12:.3f}")
+        print(f"power_mw = {transistor['power'] * 1e3:.4f}")
+    else:
+        print(f"loop bench: transistor part, {transistor['verdict'].reason}", file=sys.stderr)
+    if transistor["verdict"].passed:
+        params = model_params(corner, band, spans, points, fit["bias_step"], settling["trim"])
+        slew, window = model_slew(work, params, band, code - offset, settling["trim"],
+                                  len(record) + 2)
+        print(f"model_slew_ps_per_update = {slew * 1e12:.3f}")
+        print(f"model_approach_updates = {window[1] - window[0] + 1}")
+        error = abs(slew / transistor["slew"] - 1) * 100
+        print(f"model_error_pct = {error:.2f}")
+    locked = int(settling["verdict"].passed and transistor["verdict"].passed)
     print(f"locked = {locked}")
-    if not settling["locked"]:
-        print(f"loop bench: settling run not locked, {settling['reason']}", file=sys.stderr)
     return 0
 
 

@@ -1,29 +1,63 @@
-import argparse
-import sys
 from dataclasses import dataclass
 
 import numpy as np
 
 from measure.edges import average_power, crossings
-from measure.waves import MeasureError, read_wrdata
+from measure.waves import MeasureError
 
-WINDOW = 16
-CODE_SPAN = 3
+CYCLES_PER_UPDATE = 8
+PIPELINE = 3
+DITHER_UPDATES = 4
+DITHER_CODES = 4
+HOLD_UPDATES = 16
 CODE_MAX = 63
-PERIOD_TOLERANCE = 0.05
 
 
 @dataclass
-class LoopResult:
-    errors: np.ndarray  # per-update mean, s
+class Updates:
+    """One entry an update: the interval from one clk_div rising edge to the next.
+
+    Entry 0 runs from the start of the record to the first clk_div edge, so its
+    reference count is not judged. decisions holds dec at the clk_div edge that
+    closes the update, which is the decision that the first synchronizer flop
+    captures. errors holds the mean error of tap (0, 9) against one period over
+    the fb edges inside the update (nan where there is none).
+    """
+    starts: np.ndarray
+    ends: np.ndarray
+    counts: np.ndarray
+    decisions: np.ndarray
     codes: np.ndarray
+    trims: np.ndarray
+    swaps: np.ndarray
     lock: np.ndarray
-    locked: int
+    errors: np.ndarray
+    edge_times: np.ndarray
+    edge_errors: np.ndarray
+
+    def __len__(self):
+        return self.codes.size
+
+
+@dataclass
+class Verdict:
+    passed: bool
     reason: str
-    spe_ps: float
-    slew_ps_per_update: float
-    updates: int
-    window: tuple  # span of the judged updates, s
+    approach: tuple = None  # first and last update of the approach
+    dither: tuple = None  # first and last update of the dither
+
+
+def _levels(name, values, time, at, vdd, whole, top):
+    levels = np.interp(at, time, values)
+    if not whole:
+        return (levels > vdd / 2).astype(int)
+    numbers = np.rint(levels)
+    wrong = (np.abs(levels - numbers) > 0.25) | (numbers < 0) | (numbers > top)
+    if np.any(wrong):
+        first = int(np.flatnonzero(wrong)[0])
+        raise MeasureError(f"{name}: {levels[first]:.3g} at {at[first] * 1e9:.3f} ns is not a "
+                           f"whole number from 0 to {top}")
+    return numbers.astype(int)
 
 
 def _rising(name, time, values, level):
@@ -33,247 +67,254 @@ def _rising(name, time, values, level):
         raise MeasureError(f"{name}: {error}") from None
 
 
-def _inputs(time, signals, vdd_level, period):
-    if not (np.isfinite(vdd_level) and vdd_level > 0):
-        raise MeasureError(f"vdd level {vdd_level!r} must be a positive number")
-    if not (np.isfinite(period) and period > 0):
-        raise MeasureError(f"period {period!r} must be a positive number of seconds")
+def tap_errors(ref_edges, fb_edges, period):
+    """Error of every fb edge against the nearest phase 0 edge, in (-T/2, T/2].
 
-    time = np.asarray(time, dtype=float)
-    if time.ndim != 1 or time.size < 2:
-        raise MeasureError("time must be one array of at least two samples")
-    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not finite and increasing")
-
-    arrays = {}
-    for name, values in signals.items():
-        values = np.asarray(values, dtype=float)
-        if values.shape != time.shape:
-            raise MeasureError(f"{name} has shape {values.shape}, time has {time.shape}")
-        if not np.all(np.isfinite(values)):
-            raise MeasureError(f"{name} holds a value that is not finite")
-        arrays[name] = values
-    return time, arrays
-
-
-def _slew(errors):
-    # approach runs up to and including the first update of the other sign
-    nonzero = np.flatnonzero(errors)
-    end = errors.size
-    if nonzero.size:
-        start = nonzero[0]
-        turned = np.flatnonzero(errors[start:] * np.sign(errors[start]) < 0)
-        if turned.size:
-            end = start + turned[0] + 1
-    approach = errors[:end]
-
-    index = np.arange(approach.size, dtype=float)
-    index -= index.mean()
-    return float(np.sum(index * (approach - approach.mean())) / np.sum(index * index))
-
-
-def _judge(errors, codes, lock, lock_at_end, period):
-    if not lock[-1]:
-        return 0, "lock is low in the last update"
-    if not lock_at_end:
-        return 0, "lock fell after the last complete update"
-
-    held = lock.size - (np.flatnonzero(~lock)[-1] + 1 if np.any(~lock) else 0)
-    if held < WINDOW:
-        return 0, f"only {held} updates after lock rose, {WINDOW} needed"
-
-    steps = np.diff(codes[-WINDOW:])
-    if not (np.any(steps > 0) and np.any(steps < 0)):
-        return 0, f"code did not move both up and down in the last {WINDOW} updates"
-    span = int(codes[-WINDOW:].max() - codes[-WINDOW:].min())
-    if span > CODE_SPAN:
-        return 0, f"code spans {span} steps in the last {WINDOW} updates, at most {CODE_SPAN}"
-    mean = float(np.mean(errors[-WINDOW:]))
-    if not abs(mean) < period / 32:
-        return 0, f"mean error {mean * 1e12:.1f} ps is not below period/32"
-    return 1, "locked"
-
-
-def judge_updates(errors, codes, lock, period):
-    """Judge per-update records: mean error (s), code and lock flag of each update.
-
-    The same rule as analyse, for a run that gives per-update values directly.
+    Both taps are timed edge against edge, so an fb edge that comes a whole
+    period late (the first edge out of rest) reads its true offset and never
+    a period.
     """
-    errors = np.asarray(errors, dtype=float)
-    codes = np.asarray(codes)
-    lock = np.asarray(lock)
-    if errors.ndim != 1 or errors.size < 2:
-        raise MeasureError("errors must be one array of at least two updates")
-    if codes.shape != errors.shape or lock.shape != errors.shape:
-        raise MeasureError("errors, codes and lock must have one value an update each")
-    if not np.all(np.isfinite(errors)):
-        raise MeasureError("an update error is not finite")
-    if not np.all((codes >= 0) & (codes <= CODE_MAX) & (codes == np.rint(codes))):
-        raise MeasureError(f"codes must be whole numbers from 0 to {CODE_MAX}")
-    if not np.all((lock == 0) | (lock == 1)):
-        raise MeasureError("lock must hold 0 or 1 an update")
-    if not (np.isfinite(period) and period > 0):
-        raise MeasureError(f"period {period!r} must be a positive number of seconds")
-    lock = lock.astype(bool)
-    return _judge(errors, codes.astype(int), lock, bool(lock[-1]), period)
-
-
-def approach_slew(errors, codes, preset):
-    """Slope of the per-update error in ps an update while the code leaves the preset.
-
-    The fit starts at the last update that holds the preset code before the code
-    first moves, and ends with the first update whose error has the other sign.
-    """
-    errors = np.asarray(errors, dtype=float)
-    codes = np.asarray(codes)
-    if errors.shape != codes.shape or errors.ndim != 1:
-        raise MeasureError("errors and codes must have one value an update each")
-    held = np.flatnonzero(codes == preset)
-    if held.size == 0:
-        raise MeasureError(f"the code never holds the preset {preset}")
-    moved = np.flatnonzero((codes != preset) & (np.arange(codes.size) > held[0]))
-    if moved.size == 0:
-        raise MeasureError(f"the code never leaves the preset {preset}")
-    start = moved[0] - 1
-    tail = errors[start:] * 1e12
-    if tail.size < 2:
-        raise MeasureError("fewer than two updates after the code moved")
-    return _slew(tail)
-
-
-def analyse(time, ref, fb, clk_div, code, lock, vdd_level, period):
-    """Judge a closed-loop transient of the DLL.
-
-    ref and fb are the outputs of the phase 0 and tap (0, 9) buffers,
-    clk_div the logic clock and lock the lock flag, all as voltages from 0
-    to vdd_level, sampled at time. code is the decoded DAC code, one value
-    a sample (a voltage equal to the code number). period is the reference
-    period in seconds.
-
-    Every fb rising edge gives an error against the nearest ref rising
-    edge, positive when fb is late (the line is long). An update runs from
-    one clk_div rising edge to the next, and code and lock are read in its
-    middle. locked is 1 when the last 16 updates all follow the last rise
-    of lock, their code moves both up and down within 4 codes, their mean
-    error is below period/32 in magnitude and lock is still high at the
-    end. slew_ps_per_update is the least-squares slope of the per-update
-    error from the first update up to and including the first one of
-    opposite sign (all updates if the sign never changes).
-
-    A short or unlocked record gives locked = 0 and a reason. Raises
-    MeasureError on a missing or garbled input, or on fewer than 2 updates.
-    """
-    time, signals = _inputs(
-        time, {"ref": ref, "fb": fb, "clk_div": clk_div, "code": code, "lock": lock},
-        vdd_level, period)
-    half = vdd_level / 2
-
-    # reference edges
-    ref_edges = _rising("ref", time, signals["ref"], half)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
     if ref_edges.size < 2:
-        raise MeasureError("ref: one rising crossing, its period cannot be checked")
-    # a wrong period would move the period/32 limit, so ref must agree with it
-    ref_period = float(np.median(np.diff(ref_edges)))
-    if abs(ref_period / period - 1) > PERIOD_TOLERANCE:
-        raise MeasureError(
-            f"ref period {ref_period * 1e9:.4g} ns does not match the given "
-            f"period {period * 1e9:.4g} ns")
-
-    # error of every fb edge against its nearest ref edge
-    fb_edges = _rising("fb", time, signals["fb"], half)
-    fb_edges = fb_edges[(fb_edges >= ref_edges[0]) & (fb_edges <= ref_edges[-1])]
+        raise MeasureError("ref: fewer than two rising edges")
+    inside = (fb_edges > ref_edges[0] - period / 2) & (fb_edges <= ref_edges[-1] + period / 2)
+    fb_edges = fb_edges[inside]
     if fb_edges.size == 0:
-        raise MeasureError("fb: no rising crossing between the first and last ref edges")
+        raise MeasureError("fb: no rising edge among the ref edges")
     after = np.clip(np.searchsorted(ref_edges, fb_edges), 1, ref_edges.size - 1)
     late = fb_edges - ref_edges[after - 1]
     early = fb_edges - ref_edges[after]
-    edge_errors = np.where(late <= -early, late, early)
+    errors = np.where(late <= -early, late, early)
+    if np.any(np.abs(errors) > period / 2):
+        raise MeasureError("ref edges are more than a period apart")
+    return fb_edges, errors
 
-    # per-update means
-    div_edges = _rising("clk_div", time, signals["clk_div"], half)
-    updates = div_edges.size - 1
-    if updates < 2:
-        raise MeasureError(f"clk_div: {div_edges.size} rising crossings, at least 3 needed")
-    bounds = np.searchsorted(fb_edges, div_edges, side="left")
-    counts = np.diff(bounds)
-    if np.any(counts == 0):
-        empty = int(np.flatnonzero(counts == 0)[0])
-        raise MeasureError(f"update {empty} holds no fb edge")
+
+def updates(time, signals, vdd, period):
+    """Per-update record of a closed-loop transient.
+
+    signals holds clk_in, clk_div, ref (phase 0 at its obuf), fb (tap (0, 9)
+    at its obuf) and dec as voltages from 0 to vdd, code and trim as voltages
+    equal to their numbers, and swap and lock as logic levels.
+    """
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"vdd {vdd!r} must be a positive number")
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError(f"period {period!r} must be a positive number of seconds")
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) \
+            or np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not one finite, increasing array")
+    names = ("clk_in", "clk_div", "ref", "fb", "dec", "code", "trim", "swap", "lock")
+    values = {}
+    for name in names:
+        if name not in signals:
+            raise MeasureError(f"no signal {name}")
+        array = np.asarray(signals[name], dtype=float)
+        if array.shape != time.shape:
+            raise MeasureError(f"{name} has shape {array.shape}, time has {time.shape}")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError(f"{name} holds a value that is not finite")
+        values[name] = array
+    half = vdd / 2
+
+    divs = _rising("clk_div", time, values["clk_div"], half)
+    if divs.size < 2:
+        raise MeasureError(f"clk_div: {divs.size} rising edge, at least 2 needed")
+    inputs = _rising("clk_in", time, values["clk_in"], half)
+    ref_edges = _rising("ref", time, values["ref"], half)
+    fb_edges = _rising("fb", time, values["fb"], half)
+    edge_times, edge_errors = tap_errors(ref_edges, fb_edges, period)
+
+    starts = np.concatenate(([time[0]], divs[:-1]))
+    ends = divs
+    counts = np.searchsorted(inputs, ends) - np.searchsorted(inputs, starts)
+    middle = 0.5 * (starts + ends)
+    first = np.searchsorted(edge_times, starts)
+    last = np.searchsorted(edge_times, ends)
     totals = np.concatenate(([0.0], np.cumsum(edge_errors)))
-    errors = (totals[bounds[1:]] - totals[bounds[:-1]]) / counts
-
-    # code and lock at mid-update
-    middle = 0.5 * (div_edges[:-1] + div_edges[1:])
-    levels = np.interp(middle, time, signals["code"])
-    codes = np.rint(levels)
-    invalid = (np.abs(levels - codes) > 0.25) | (codes < 0) | (codes > CODE_MAX)
-    if np.any(invalid):
-        bad = int(np.flatnonzero(invalid)[0])
-        raise MeasureError(
-            f"code: {levels[bad]:.3g} in update {bad} is not a code from 0 to {CODE_MAX}")
-    codes = codes.astype(int)
-    lock_high = np.interp(middle, time, signals["lock"]) > half
-    lock_at_end = bool(signals["lock"][-1] > half)
-
-    # figures
-    judged = min(WINDOW, updates)
-    locked, reason = _judge(errors, codes, lock_high, lock_at_end, period)
-    return LoopResult(
-        errors=errors,
-        codes=codes,
-        lock=lock_high,
-        locked=locked,
-        reason=reason,
-        spe_ps=abs(float(np.mean(errors[-judged:]))) * 1e12,
-        slew_ps_per_update=_slew(errors * 1e12),
-        updates=updates,
-        window=(float(div_edges[-judged - 1]), float(div_edges[-1])),
-    )
+    with np.errstate(invalid="ignore", divide="ignore"):
+        errors = (totals[last] - totals[first]) / (last - first)
+    return Updates(
+        starts=starts, ends=ends, counts=counts,
+        decisions=_levels("dec", values["dec"], time, ends, vdd, False, 1),
+        codes=_levels("code", values["code"], time, middle, vdd, True, CODE_MAX),
+        trims=_levels("trim", values["trim"], time, middle, vdd, True, CODE_MAX),
+        swaps=_levels("swap", values["swap"], time, middle, vdd, False, 1),
+        lock=_levels("lock", values["lock"], time, middle, vdd, False, 1),
+        errors=errors, edge_times=edge_times, edge_errors=edge_errors)
 
 
-def _vector(data, name):
-    for key in (name, f"v({name})"):
-        if key in data:
-            return data[key]
-    raise MeasureError(f"no vector {name!r} in the file (has {', '.join(sorted(data))})")
+def count_failure(record):
+    """Reason why a whole update does not hold 8 reference cycles, or None."""
+    for index in range(1, len(record)):
+        if record.counts[index] != CYCLES_PER_UPDATE:
+            return (f"update {index} holds {record.counts[index]} reference cycles, "
+                    f"{CYCLES_PER_UPDATE} expected")
+    return None
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m measure.loop",
-        description="Judge a closed-loop wrdata file with vectors ref, fb, clk_div, "
-                    "code (a voltage equal to the code number), lock and i_vdd (the "
-                    "ngspice current of the supply source, negative while it supplies).")
-    parser.add_argument("file")
-    parser.add_argument("--period", type=float, required=True, help="reference period, s")
-    parser.add_argument("--vdd", type=float, required=True, help="supply level, V")
-    arguments = parser.parse_args(argv)
-
-    try:
-        data = read_wrdata(arguments.file)
-        result = analyse(
-            data["time"], _vector(data, "ref"), _vector(data, "fb"),
-            _vector(data, "clk_div"), _vector(data, "code"), _vector(data, "lock"),
-            arguments.vdd, arguments.period)
-        power = average_power(data["time"], arguments.vdd, _vector(data, "i_vdd"),
-                              *result.window)
-    except (OSError, MeasureError) as error:
-        parser.exit(2, f"{parser.prog}: error: {error}\n")
-
-    # a load never returns power, so a negative figure means i_vdd has the wrong sign
-    if power <= 0:
-        parser.exit(2, f"{parser.prog}: error: mean supply power {power * 1e3:.4g} mW "
-                       "is not positive (i_vdd must be the ngspice source current)\n")
-
-    print(f"locked = {result.locked}")
-    print(f"spe_ps = {result.spe_ps:.4f}")
-    print(f"slew_ps_per_update = {result.slew_ps_per_update:.4f}")
-    print(f"updates = {result.updates}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    if not result.locked:
-        print(f"not locked: {result.reason}", file=sys.stderr)
-    return 0
+def decision_failure(record, index):
+    """Reason why decision index did not move the loop by one step at edge index + 3."""
+    after, before = index + PIPELINE, index + PIPELINE - 1
+    code_step = int(record.codes[after] - record.codes[before])
+    trim_step = int(record.trims[after] - record.trims[before])
+    sign = 1 if record.decisions[index] else -1
+    if record.swaps[index]:
+        expected, moved, held = (0, -sign), ("code", "trim"), (code_step, trim_step)
+    else:
+        expected, moved, held = (sign, 0), ("code", "trim"), (code_step, trim_step)
+    for name, want, got in zip(moved, expected, held):
+        if got != want:
+            return (f"dec = {record.decisions[index]} with swap = {record.swaps[index]} taken "
+                    f"in update {index} moved the {name} by {got:+d} at edge {after}, "
+                    f"{want:+d} expected")
+    return None
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def judge_transistor(record, lock_code):
+    """Judge a transistor run started in tracking below or above its lock code.
+
+    Decisions of both signs must reach the filter, every decision must move
+    the code (or, with swap high, the trim) by one step its own way exactly
+    three clk_div edges after it was taken, and at least four updates must
+    follow the first decision of the second sign, with the code within four
+    of lock_code. The approach runs from the first code step to the update
+    before that decision reached the filter, and the dither after it.
+    """
+    failure = count_failure(record)
+    if failure:
+        return Verdict(False, failure)
+    judged = len(record) - PIPELINE
+    if judged < 1:
+        return Verdict(False, f"{len(record)} updates hold no decision that reached the filter")
+    for index in range(judged):
+        failure = decision_failure(record, index)
+        if failure:
+            return Verdict(False, failure)
+
+    phase = [index for index in range(judged) if not record.swaps[index]]
+    signs = {int(record.decisions[index]) for index in phase}
+    if len(signs) < 2:
+        return Verdict(False, f"only dec = {signs.pop() if signs else '-'} reached the filter "
+                              f"in {len(phase)} decisions of the phase loop")
+    other = next(index for index in phase
+                 if record.decisions[index] != record.decisions[phase[0]])
+    turn = other + PIPELINE
+    moved = np.flatnonzero(record.codes != record.codes[0])
+    if moved.size == 0 or moved[0] >= turn - 1:
+        return Verdict(False, "fewer than two updates of approach before the turn")
+    approach = (int(moved[0]), turn - 1)
+    dither = (turn, len(record) - 1)
+    if dither[1] - dither[0] + 1 < DITHER_UPDATES:
+        return Verdict(False, f"{dither[1] - dither[0] + 1} updates of dither after the turn, "
+                              f"{DITHER_UPDATES} needed", approach, dither)
+    distance = np.abs(record.codes[dither[0]:] - lock_code)
+    if np.any(distance > DITHER_CODES):
+        far = dither[0] + int(np.argmax(distance))
+        return Verdict(False, f"code {record.codes[far]} in update {far} is more than "
+                              f"{DITHER_CODES} from the lock code {lock_code}", approach, dither)
+    return Verdict(True, "both signs corrected in three edges, then dither", approach, dither)
+
+
+def approach_from_codes(codes):
+    """First and last update of the approach in a code trace: from the first code step
+    to the update before the code first steps the other way."""
+    codes = np.asarray(codes)
+    steps = np.diff(codes)
+    moved = np.flatnonzero(steps)
+    if moved.size == 0:
+        raise MeasureError("the code never moves")
+    first = int(moved[0]) + 1
+    direction = np.sign(steps[moved[0]])
+    back = np.flatnonzero(np.sign(steps[first - 1:]) == -direction)
+    if back.size == 0:
+        raise MeasureError("the code never turns")
+    last = first - 1 + int(back[0])
+    if last - first < 1:
+        raise MeasureError("an approach of fewer than two updates")
+    return first, last
+
+
+def trace_slew(errors, window):
+    """Least-squares slope of per-update errors over an inclusive window, in their unit an update."""
+    errors = np.asarray(errors, dtype=float)
+    first, last = window
+    if not (0 <= first < last < errors.size):
+        raise MeasureError(f"window {first} to {last} is outside {errors.size} updates")
+    part = errors[first:last + 1]
+    if not np.all(np.isfinite(part)):
+        raise MeasureError("an error in the window is not finite")
+    index = np.arange(part.size, dtype=float) - (part.size - 1) / 2
+    return float(np.sum(index * (part - part.mean())) / np.sum(index * index))
+
+
+def _window_errors(record, window):
+    if window is None:
+        raise MeasureError("no window to measure over")
+    first, last = window
+    inside = (record.edge_times >= record.starts[first]) & (record.edge_times < record.ends[last])
+    if not np.any(inside):
+        raise MeasureError(f"no fb edge in updates {first} to {last}")
+    empty = [index for index in range(first, last + 1) if not np.isfinite(record.errors[index])]
+    if empty:
+        raise MeasureError(f"update {empty[0]} holds no fb edge")
+    return record.edge_errors[inside]
+
+
+def mean_error(record, window):
+    """Mean error of tap (0, 9) over every fb edge of the window, in seconds."""
+    return float(np.mean(_window_errors(record, window)))
+
+
+def slew(record, window):
+    """Least-squares slope of the per-update error over the window, in seconds an update."""
+    _window_errors(record, window)
+    first, last = window
+    if last <= first:
+        raise MeasureError("a slope needs two updates")
+    index = np.arange(first, last + 1, dtype=float)
+    errors = record.errors[first:last + 1]
+    index -= index.mean()
+    return float(np.sum(index * (errors - errors.mean())) / np.sum(index * index))
+
+
+def window_power(record, window, time, vdd, current):
+    """Mean supply power over the updates of the window, in watts."""
+    if window is None:
+        raise MeasureError("no window to measure over")
+    return average_power(time, vdd, current, record.starts[window[0]], record.ends[window[1]])
+
+
+def judge_settling(record, period):
+    """Judge a run that must reach and hold lock with the lock flag raised.
+
+    The last 16 updates must all hold the lock flag, swap low and one trim,
+    the code must stay within four codes, and the mean error of tap (0, 9)
+    over them must be under a phase step (T/32).
+    """
+    failure = count_failure(record)
+    if failure:
+        return Verdict(False, failure)
+    if len(record) < HOLD_UPDATES + 1:
+        return Verdict(False, f"{len(record)} updates, lock must hold for {HOLD_UPDATES}")
+    window = (len(record) - HOLD_UPDATES, len(record) - 1)
+    tail = slice(window[0], None)
+    if not np.all(record.lock[tail]):
+        low = window[0] + int(np.flatnonzero(record.lock[tail] == 0)[-1])
+        return Verdict(False, f"lock flag low in update {low}, of the last {HOLD_UPDATES}",
+                       dither=window)
+    if np.any(record.swaps[tail]):
+        return Verdict(False, "swap high while lock is held", dither=window)
+    if np.ptp(record.trims[tail]) != 0:
+        return Verdict(False, "trim moves while lock is held", dither=window)
+    spread = int(np.ptp(record.codes[tail]))
+    if spread > DITHER_CODES:
+        return Verdict(False, f"code spans {spread} while lock is held, at most {DITHER_CODES}",
+                       dither=window)
+    error = mean_error(record, window)
+    if not abs(error) < period / 32:
+        return Verdict(False, f"mean error {error * 1e12:.1f} ps while lock is held is not "
+                              "under T/32", dither=window)
+    return Verdict(True, "lock held", dither=window)

@@ -1,36 +1,39 @@
 `timescale 1ns / 1ps
 
-module decision_sync (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic dec,
-    input  logic valid,
-    input  logic swap,
-    output logic dec_sync,
-    output logic valid_sync,
-    output logic swap_sync
+module decision_sync #(
+    parameter int TagWidth = 1
+) (
+    input  logic                clk,
+    input  logic                rst_n,
+    input  logic                dec,
+    input  logic [7:0]          pattern,
+    input  logic [TagWidth-1:0] tag,
+    output logic                dec_sync,
+    output logic [7:0]          pattern_sync,
+    output logic [TagWidth-1:0] tag_sync
 );
 
-  logic dec_meta;
-  logic valid_meta;
-  logic swap_meta;
+  logic                dec_meta;
+  logic [7:0]          pattern_meta;
+  logic [TagWidth-1:0] tag_meta;
 
-  // valid and swap ride beside dec so each decision keeps the state it was taken under
+  // the tag (state, swap, code of the interval) rides beside dec so each decision keeps the
+  // state it was taken under
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      dec_meta   <= 1'b0;
-      valid_meta <= 1'b0;
-      swap_meta  <= 1'b0;
-      dec_sync   <= 1'b0;
-      valid_sync <= 1'b0;
-      swap_sync  <= 1'b0;
+      dec_meta     <= 1'b0;
+      pattern_meta <= '0;
+      tag_meta     <= '0;
+      dec_sync     <= 1'b0;
+      pattern_sync <= '0;
+      tag_sync     <= '0;
     end else begin
-      dec_meta   <= dec;
-      valid_meta <= valid;
-      swap_meta  <= swap;
-      dec_sync   <= dec_meta;
-      valid_sync <= valid_meta;
-      swap_sync  <= swap_meta;
+      dec_meta     <= dec;
+      pattern_meta <= pattern;
+      tag_meta     <= tag;
+      dec_sync     <= dec_meta;
+      pattern_sync <= pattern_meta;
+      tag_sync     <= tag_meta;
     end
   end
 

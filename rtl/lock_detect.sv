@@ -3,11 +3,17 @@
 module lock_detect (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       clear,
     input  logic       update,
     input  logic       up,
     input  logic [5:0] code,
+    /* verilator lint_off UNUSEDSIGNAL */
+    // phases 2, 14, 18, 30 sit too near phase 0's edge to be judged
+    input  logic [7:0] pattern,
+    /* verilator lint_on UNUSEDSIGNAL */
     output logic       lock_met,
-    output logic       lock_lost
+    output logic       lock_lost,
+    output logic       harmonic
 );
 
   localparam int Window = 16;
@@ -26,6 +32,10 @@ module lock_detect (
   logic [4:0]        changes;
   logic [5:0]        lowest;
   logic [5:0]        highest;
+  logic              pattern_ok;
+
+  // phases 6, 10, 22, 26 low, low, high, high
+  assign pattern_ok = !pattern[1] && !pattern[2] && pattern[5] && pattern[6];
 
   // window of this update and the previous ones
   assign next_decisions = {decisions, up};
@@ -56,9 +66,12 @@ module lock_detect (
   end
 
   assign lock_met = update && filled >= 5'(Window - 1) && changes >= 5'd2 &&
-                    highest - lowest < 6'(CodeSpan) && lowest != 6'd0 && highest != 6'd63;
+                    highest - lowest < 6'(CodeSpan) && lowest != 6'd0 && highest != 6'd63 &&
+                    pattern_ok;
 
-  assign lock_lost = update && (next_run >= 6'(RunLimit) || code == 6'd0 || code == 6'd63);
+  assign harmonic  = update && !pattern_ok;
+  assign lock_lost = update && (next_run >= 6'(RunLimit) || code == 6'd0 || code == 6'd63 ||
+                                !pattern_ok);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -68,6 +81,9 @@ module lock_detect (
       for (int i = 0; i < Window - 1; i++) begin
         codes[i] <= '0;
       end
+    end else if (clear) begin
+      filled <= '0;
+      run    <= '0;
     end else if (update) begin
       decisions <= next_decisions[Window-2:0];
       run       <= next_run;

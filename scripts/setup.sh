@@ -8,6 +8,7 @@ if command -v apt-get >/dev/null 2>&1 && [ "$(id -u)" = 0 ]; then
 fi
 
 python3 -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "pytest>=7"
+python3 -m pip install --quiet --disable-pip-version-check "cocotb>=2,<3"
 
 missing=()
 for tool in ngspice verilator iverilog vvp yosys signoff; do

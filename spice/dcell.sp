@@ -1,33 +1,39 @@
-.subckt dcell in out vcp vcn b0 b1 b2 vdd vss
+.subckt dcell in out vcp vcn b0 b1 b2 bb0 bb1 bb2 vdd vss
 
 * first starved inverter
-xps1 sp1 vcp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ wide enough to hold vcp near 0.4 V at ss code 0, minimum length keeps the vcp load small for settling
-xp1 mid in sp1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong enough that the starving device sets the current
-xn1 mid in sn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the pmos width for an even trip point
-xns1 sn1 vcn vss vss sg13_lv_nmos w=5u l=0.18u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ wide enough to hold vcn near 0.7 V at ss code 0, 0.18 um length keeps the vcn load small for settling
+xps1 sp1 vcp vdd vdd sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ twice the minimum length for flicker and output resistance, twice the nmos width for an even trip point
+xp1 mid in sp1 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ as wide as its starving device so that the bias sets the current
+xn1 mid in sn1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ as wide as its starving device so that the bias sets the current
+xns1 sn1 vcn vss vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ carries band 0 at 530 MHz at ss with vcn below 0.9 V, twice the minimum length
 
 * second starved inverter
-xps2 sp2 vcp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ same as the first stage
-xp2 out mid sp2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as the first stage
-xn2 out mid sn2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as the first stage
-xns2 sn2 vcn vss vss sg13_lv_nmos w=5u l=0.18u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ same as the first stage
+xps2 sp2 vcp vdd vdd sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as the first stage
+xp2 out mid sp2 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ same as the first stage
+xn2 out mid sn2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ same as the first stage
+xns2 sn2 vcn vss vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ same as the first stage
 
 * band capacitors on mid
-* an off plate floats, so the first fall of mid after power-up or a band change pulls it below ground and its switch clamps it, which slows that one edge
-xc10 mid cm0 cap_cmim w=1.98u l=1.98u $ 6 fF unit, sized for band overlap at ss
-xs10 cm0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small switch keeps the off residue low
-xc11 mid cm1 cap_cmim w=2.8u l=2.8u $ two units
-xs11 cm1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with its capacitor
-xc12 mid cm2 cap_cmim w=3.96u l=3.96u $ four units
-xs12 cm2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with its capacitor
+* an off bottom plate is tied to its top plate by a small nmos, because a floating plate drifts below ground and its switch clamps it on the next falling edge
+xcm0 mid bm0 cap_cmim w=2.53u l=2.53u $ 10 fF, sets the band step for 35% overlap
+xsm0 bm0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 20 ps of rc with its capacitor at ss
+xtm0 bm0 bb0 mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ only holds the dc level
+xcm1 mid bm1 cap_cmim w=3.75u l=3.75u $ 21.6 fF, a little over two units so that the steps into bands 2 and 4 keep their overlap
+xsm1 bm1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with its capacitor
+xtm1 bm1 bb1 mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as xtm0
+xcm2 mid bm2 cap_cmim w=5.49u l=5.49u $ 46 fF
+xsm2 bm2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with its capacitor
+xtm2 bm2 bb2 mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as xtm0
 
 * band capacitors on out
-xc20 out co0 cap_cmim w=1.98u l=1.98u $ as on mid
-xs20 co0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as on mid
-xc21 out co1 cap_cmim w=2.8u l=2.8u $ as on mid
-xs21 co1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as on mid
-xc22 out co2 cap_cmim w=3.96u l=3.96u $ as on mid
-xs22 co2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as on mid
+xco0 out bo0 cap_cmim w=2.53u l=2.53u $ as on mid
+xso0 bo0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as on mid
+xto0 bo0 bb0 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as on mid
+xco1 out bo1 cap_cmim w=3.75u l=3.75u $ as on mid
+xso1 bo1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as on mid
+xto1 bo1 bb1 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as on mid
+xco2 out bo2 cap_cmim w=5.49u l=5.49u $ as on mid
+xso2 bo2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as on mid
+xto2 bo2 bb2 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as on mid
 
 * wire estimates
 cwmid mid vss 1f

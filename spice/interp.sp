@@ -1,8 +1,13 @@
 .subckt interp in rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd vss
 
+* band complements for the plate ties
+xbinv0 bb0 b0 vdd vss sg13g2_inv_1 $ static line, the smallest inverter serves
+xbinv1 bb1 b1 vdd vss sg13g2_inv_1 $ same as xbinv0
+xbinv2 bb2 b2 vdd vss sg13g2_inv_1 $ same as xbinv0
+
 * cells a and b
-xcell_a in a vcp vcn b0 b1 b2 vdd vss dcell
-xcell_b a b vcp vcn b0 b1 b2 vdd vss dcell
+xcell_a in a vcp vcn b0 b1 b2 bb0 bb1 bb2 vdd vss dcell
+xcell_b a b vcp vcn b0 b1 b2 bb0 bb1 bb2 vdd vss dcell
 
 * rin0, four from a
 xp_0_0 rin0 a vdd vdd sg13_lv_pmos w=0.32u l=0.13u ng=1 as=0.1088p ad=0.1088p ps=1.32u pd=1.32u $ twice the nmos for a trip point near vdd/2
@@ -57,8 +62,8 @@ xn_4_3 pad b vss vss sg13_lv_nmos w=0.16u l=0.13u ng=1 as=0.0544p ad=0.0544p ps=
 
 * dummy cell inputs
 * a drives the input of cell b, so b and pad get one dummy cell input each.
-xload_b b load_b vcp vcn b0 b1 b2 vdd vss dcell
-xload_pad pad load_pad vcp vcn b0 b1 b2 vdd vss dcell
+xload_b b load_b vcp vcn b0 b1 b2 bb0 bb1 bb2 vdd vss dcell
+xload_pad pad load_pad vcp vcn b0 b1 b2 bb0 bb1 bb2 vdd vss dcell
 
 * wire estimates
 cwire_a a vss 5f

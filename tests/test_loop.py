@@ -1,418 +1,423 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure import loop
-from measure.loop import analyse, main
 from measure.waves import MeasureError
 
 PERIOD = 2e-9
+UPDATE = 8 * PERIOD
 VDD = 1.2
 EDGE = 60e-12
-STEP = 7e-12
-CYCLES = 8
-ROOT = Path(__file__).resolve().parents[1]
+STEP_PS = 10.0
 
 
-def pulses(t, rises, width):
-    corners_t, corners_v = [t[0]], [0.0]
+def tracking(lock_code=20, start=16, count=14, lag=3, inverted=False, stuck=None):
+    """Codes and decisions of a bang-bang loop with a pipeline of lag edges."""
+    codes = [start] * count
+    decisions = []
+    for index in range(count):
+        dec = int(codes[index] < lock_code) if stuck is None else stuck
+        decisions.append(dec)
+        step = (1 if dec else -1) * (-1 if inverted else 1)
+        for later in range(index + lag, count):
+            codes[later] += step
+    return np.array(codes), np.array(decisions)
+
+
+def record(codes, decisions, lock_code=20, swaps=None, trims=None, lock=None, offset_ps=0.0,
+           counts=None):
+    count = len(codes)
+    codes = np.asarray(codes)
+    errors_ps = (codes - lock_code + 0.5) * STEP_PS + offset_ps
+    starts = np.arange(count) * UPDATE
+    edge_times = (starts[:, None] + (np.arange(8) + 0.5) * PERIOD).ravel()
+    return loop.Updates(
+        starts=starts, ends=starts + UPDATE,
+        counts=np.full(count, 8) if counts is None else np.asarray(counts),
+        decisions=np.asarray(decisions), codes=codes,
+        trims=np.full(count, 32) if trims is None else np.asarray(trims),
+        swaps=np.zeros(count, int) if swaps is None else np.asarray(swaps),
+        lock=np.zeros(count, int) if lock is None else np.asarray(lock),
+        errors=errors_ps * 1e-12, edge_times=edge_times,
+        edge_errors=np.repeat(errors_ps * 1e-12, 8))
+
+
+def delayed(lag):
+    """Record whose code follows each decision lag edges after it was taken."""
+    codes, _ = tracking(lag=lag)
+    decisions = (codes < 20).astype(int)
+    return record(codes, decisions)
+
+
+# transistor judgement
+
+def test_tracking_from_four_below_passes():
+    codes, decisions = tracking()
+    verdict = loop.judge_transistor(record(codes, decisions), 20)
+
+    assert verdict.passed, verdict.reason
+    assert list(codes[:10]) == [16, 16, 16, 17, 18, 19, 20, 21, 22, 21]
+    assert verdict.approach == (3, 8)
+    assert verdict.dither == (9, 13)
+
+
+def test_tracking_from_above_passes():
+    codes, decisions = tracking(start=24)
+    verdict = loop.judge_transistor(record(codes, decisions), 20)
+
+    assert verdict.passed, verdict.reason
+    assert codes[3] == 23
+
+
+def test_stuck_high_fails():
+    codes, decisions = tracking(stuck=1)
+    verdict = loop.judge_transistor(record(codes, decisions), 20)
+
+    assert not verdict.passed
+    assert "only dec = 1 reached the filter" in verdict.reason
+
+
+def test_stuck_low_fails():
+    codes, decisions = tracking(start=24, stuck=0)
+    verdict = loop.judge_transistor(record(codes, decisions), 20)
+
+    assert not verdict.passed
+    assert "only dec = 0" in verdict.reason
+
+
+def test_inverted_loop_fails():
+    codes, decisions = tracking(inverted=True)
+    verdict = loop.judge_transistor(record(codes, decisions), 20)
+
+    assert not verdict.passed
+    assert "moved the code by -1 at edge 3, +1 expected" in verdict.reason
+
+
+@pytest.mark.parametrize("lag", [2, 4])
+def test_correction_off_by_one_edge_fails(lag):
+    verdict = loop.judge_transistor(delayed(lag), 20)
+
+    assert not verdict.passed
+    assert "moved the code by" in verdict.reason
+
+
+def test_correction_in_three_edges_passes():
+    assert loop.judge_transistor(delayed(3), 20).passed
+
+
+def test_decision_with_swap_moves_the_trim():
+    codes, decisions = tracking(count=16)
+    swaps = np.zeros(16, int)
+    swaps[11] = 1
+    codes = codes.copy()
+    codes[14:] -= 1 if decisions[11] else -1
+    trims = np.full(16, 32)
+    trims[14:] = 31 if decisions[11] else 33
+    verdict = loop.judge_transistor(record(codes, decisions, swaps=swaps, trims=trims), 20)
+    assert verdict.passed, verdict.reason
+
+    wrong = trims.copy()
+    wrong[14:] = 33 if decisions[11] else 31
+    verdict = loop.judge_transistor(record(codes, decisions, swaps=swaps, trims=wrong), 20)
+    assert not verdict.passed
+    assert "moved the trim by" in verdict.reason
+
+
+def test_three_dither_updates_are_too_few():
+    codes, decisions = tracking(count=12)
+    verdict = loop.judge_transistor(record(codes, decisions), 20)
+
+    assert not verdict.passed
+    assert "3 updates of dither" in verdict.reason
+    codes, decisions = tracking(count=13)
+    assert loop.judge_transistor(record(codes, decisions), 20).passed
+
+
+@pytest.mark.parametrize("lock_code, passed", [(20, True), (21, True), (15, False), (25, False)])
+def test_dither_about_the_lock_code(lock_code, passed):
+    codes, decisions = tracking()
+    verdict = loop.judge_transistor(record(codes, decisions), lock_code)
+
+    assert verdict.passed == passed
+    if not passed:
+        assert f"from the lock code {lock_code}" in verdict.reason
+
+
+@pytest.mark.parametrize("cycles", [7, 9])
+def test_update_of_wrong_length_fails(cycles):
+    codes, decisions = tracking()
+    counts = np.full(codes.size, 8)
+    counts[5] = cycles
+    verdict = loop.judge_transistor(record(codes, decisions, counts=counts), 20)
+
+    assert not verdict.passed
+    assert f"update 5 holds {cycles} reference cycles" in verdict.reason
+
+
+def test_first_update_count_is_not_judged():
+    codes, decisions = tracking()
+    counts = np.full(codes.size, 8)
+    counts[0] = 3
+    assert loop.judge_transistor(record(codes, decisions, counts=counts), 20).passed
+
+
+def test_record_without_decisions_fails():
+    verdict = loop.judge_transistor(record([16, 16, 16], [1, 1, 1]), 20)
+    assert not verdict.passed
+    assert "no decision" in verdict.reason
+
+
+# figures over the windows
+
+def test_static_phase_error_over_the_dither():
+    codes, decisions = tracking()
+    for offset in (0.0, 7.0, -7.0):
+        updates = record(codes, decisions, offset_ps=offset)
+        verdict = loop.judge_transistor(updates, 20)
+        # codes 21, 20, 19, 18, 17 over the dither
+        expected = np.mean((codes[9:] - 19.5) * STEP_PS) + offset
+        assert loop.mean_error(updates, verdict.dither) * 1e12 == pytest.approx(expected)
+    assert expected == pytest.approx(-7.0 - 5.0)
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0, -1.0])
+def test_slew_over_the_approach(scale):
+    codes, decisions = tracking()
+    updates = record(codes, decisions)
+    updates.errors = updates.errors * scale
+    verdict = loop.judge_transistor(updates, 20)
+
+    assert loop.slew(updates, verdict.approach) * 1e12 == pytest.approx(STEP_PS * scale)
+
+
+def test_window_without_fb_edge_fails():
+    codes, decisions = tracking()
+    updates = record(codes, decisions)
+    updates.errors[10] = np.nan
+    verdict = loop.judge_transistor(updates, 20)
+    with pytest.raises(MeasureError, match="update 10 holds no fb edge"):
+        loop.mean_error(updates, verdict.dither)
+    with pytest.raises(MeasureError, match="no window"):
+        loop.mean_error(updates, None)
+
+
+def test_power_over_the_window():
+    codes, decisions = tracking()
+    updates = record(codes, decisions)
+    verdict = loop.judge_transistor(updates, 20)
+    time = np.linspace(0, 14 * UPDATE, 5001)
+    current = np.where(time < updates.starts[verdict.dither[0]], -10e-3, -7.5e-3)
+    power = loop.window_power(updates, verdict.dither, time, VDD, current)
+    assert power == pytest.approx(VDD * 7.5e-3, rel=1e-3)
+
+
+# settling judgement
+
+def held(count=40, lock_from=20):
+    codes = np.array([20 + (index % 2) for index in range(count)])
+    lock = (np.arange(count) >= lock_from).astype(int)
+    return record(codes, (codes < 21).astype(int), lock_code=21, lock=lock)
+
+
+def test_settling_holds_lock():
+    verdict = loop.judge_settling(held(), PERIOD)
+    assert verdict.passed, verdict.reason
+    assert verdict.dither == (24, 39)
+
+
+@pytest.mark.parametrize("lock_from, passed", [(24, True), (25, False)])
+def test_settling_needs_sixteen_updates(lock_from, passed):
+    verdict = loop.judge_settling(held(lock_from=lock_from), PERIOD)
+    assert verdict.passed == passed
+    if not passed:
+        assert "lock flag low in update 24" in verdict.reason
+
+
+def test_settling_rejects_moving_trim_and_swap():
+    updates = held()
+    updates.trims = updates.trims.copy()
+    updates.trims[30] = 33
+    assert "trim moves" in loop.judge_settling(updates, PERIOD).reason
+    updates = held()
+    updates.swaps = updates.swaps.copy()
+    updates.swaps[35] = 1
+    assert "swap high" in loop.judge_settling(updates, PERIOD).reason
+
+
+@pytest.mark.parametrize("offset, passed", [(60.0, True), (63.0, False), (-63.0, False)])
+def test_settling_mean_error(offset, passed):
+    updates = held()
+    updates.edge_errors = updates.edge_errors + offset * 1e-12
+    verdict = loop.judge_settling(updates, PERIOD)
+    assert verdict.passed == passed
+    if not passed:
+        assert "not under T/32" in verdict.reason
+
+
+@pytest.mark.parametrize("cycles", [7, 9])
+def test_settling_update_of_wrong_length(cycles):
+    updates = held()
+    updates.counts = updates.counts.copy()
+    updates.counts[12] = cycles
+    assert f"update 12 holds {cycles}" in loop.judge_settling(updates, PERIOD).reason
+
+
+# waveforms to updates
+
+def pulses(time, rises, width):
+    corners_t, corners_v = [time[0]], [0.0]
     for rise in rises:
         corners_t += [rise - EDGE / 2, rise + EDGE / 2, rise + width - EDGE / 2,
                       rise + width + EDGE / 2]
         corners_v += [0.0, VDD, VDD, 0.0]
-    corners_t.append(t[-1])
+    corners_t.append(time[-1])
     corners_v.append(0.0)
-    return np.interp(t, corners_t, corners_v)
+    return np.interp(time, corners_t, corners_v)
 
 
-def steps(t, edges, values):
-    corners_t = [t[0]]
-    corners_v = [values[0]]
-    for edge, before, after in zip(edges[1:], values[:-1], values[1:]):
-        corners_t += [edge - EDGE / 2, edge + EDGE / 2]
-        corners_v += [before, after]
-    corners_t.append(t[-1])
-    corners_v.append(values[-1])
-    return np.interp(t, corners_t, corners_v)
+def levels(time, edges, values, scale):
+    index = np.searchsorted(edges, time, side="right")
+    return np.asarray(values, dtype=float)[index] * scale
 
 
-# fb edges in update j sit errors_ps[j] off one period, and the supply current
-# steps from supply_ma[0] to supply_ma[1] where the last 16 updates begin
-def build(errors_ps, codes, lock=None, supply_ma=(10.0, 7.5)):
-    updates = len(errors_ps)
-    lock = np.ones(updates) if lock is None else np.asarray(lock, dtype=float)
-    cycles = CYCLES * (updates + 1) + 3
-    t = np.arange(0, (cycles + 1) * PERIOD, STEP)
-
-    ref_edges = 1e-9 + PERIOD * np.arange(cycles)
-    divider = ref_edges[1::CYCLES][:updates + 1] + 0.8e-9
-
-    # fb edge at ref edge m lies in the update that holds m
-    owner = np.searchsorted(divider, ref_edges[1:], side="right") - 1
-    shift = np.asarray(errors_ps, dtype=float)[np.clip(owner, 0, updates - 1)] * 1e-12
-    fb_edges = ref_edges[1:] + shift
-
-    window = divider[max(updates - 16, 0)]
-    return {
-        "time": t,
-        "ref": pulses(t, ref_edges, PERIOD / 2),
-        "fb": pulses(t, fb_edges, PERIOD / 2),
-        "clk_div": pulses(t, divider, CYCLES * PERIOD / 2),
-        "code": steps(t, divider[:-1], np.asarray(codes, dtype=float)),
-        "lock": steps(t, divider[:-1], lock * VDD),
-        "i_vdd": np.where(t < window, -supply_ma[0], -supply_ma[1]) * 1e-3,
+def waves(errors_ps, codes, decisions, lengths=None, late_first=False):
+    count = len(codes)
+    lengths = [8] * count if lengths is None else lengths
+    cycles = sum(lengths) + 4
+    time = np.arange(0, cycles * PERIOD, 5e-12)
+    inputs = 0.5e-9 + PERIOD * np.arange(cycles)
+    divs = inputs[np.cumsum(lengths)[:-1]] + 0.2e-9
+    divs = np.concatenate(([inputs[0] + 3 * PERIOD + 0.2e-9], divs + 3 * PERIOD))
+    refs = inputs + 0.4e-9
+    owner = np.searchsorted(divs, refs[:-1] + PERIOD, side="right")
+    shift = np.asarray(errors_ps, dtype=float)[np.clip(owner, 0, count - 1)] * 1e-12
+    fbs = refs[:-1] + PERIOD + shift
+    if late_first:
+        fbs = fbs[1:]
+    dec_edges = divs - 0.6e-9
+    return time, {
+        "clk_in": pulses(time, inputs, PERIOD / 2),
+        "clk_div": pulses(time, divs, 4 * PERIOD),
+        "ref": pulses(time, refs, PERIOD / 2),
+        "fb": pulses(time, fbs, PERIOD / 2),
+        "dec": levels(time, dec_edges, [decisions[0]] + list(decisions), VDD),
+        "code": levels(time, divs, list(codes) + [codes[-1]], 1.0),
+        "trim": np.full_like(time, 32.0),
+        "swap": np.zeros_like(time),
+        "lock": np.zeros_like(time),
     }
 
 
-def run(record, vdd=VDD, period=PERIOD):
-    return analyse(record["time"], record["ref"], record["fb"], record["clk_div"],
-                   record["code"], record["lock"], vdd, period)
+def test_updates_from_waveforms():
+    codes = [16, 16, 16, 17, 18, 19]
+    errors = [-35.0, -35.0, -35.0, -25.0, -15.0, 8.0]
+    decisions = [1, 1, 0, 1, 0, 1]
+    time, signals = waves(errors, codes, decisions)
+    result = loop.updates(time, signals, VDD, PERIOD)
+
+    assert list(result.codes[:6]) == codes
+    assert list(result.decisions[:6]) == decisions
+    assert list(result.counts[1:6]) == [8] * 5
+    assert result.errors[1:6] * 1e12 == pytest.approx(errors[1:6], abs=0.05)
 
 
-def approach(first_ps, step_ps, count):
-    return [first_ps + step_ps * k for k in range(count)]
+@pytest.mark.parametrize("cycles", [7, 9])
+def test_update_counts_from_waveforms(cycles):
+    codes = [16] * 6
+    time, signals = waves([0.0] * 6, codes, [1] * 6, lengths=[8, 8, cycles, 8, 8, 8])
+    result = loop.updates(time, signals, VDD, PERIOD)
+
+    assert cycles in list(result.counts)
+    assert f"holds {cycles} reference cycles" in loop.count_failure(result)
 
 
-def dither(high, low, count):
-    return [high if k % 2 == 0 else low for k in range(count)]
+@pytest.mark.parametrize("error", [30.0, -30.0])
+def test_late_first_edge_reads_its_offset(error):
+    time, signals = waves([error] * 5, [16] * 5, [1] * 5, late_first=True)
+    result = loop.updates(time, signals, VDD, PERIOD)
+
+    assert result.edge_errors * 1e12 == pytest.approx(error, abs=0.05)
 
 
-# an approach of 6 updates from -54 ps in 12 ps steps, then a dither about +3 ps
-NOMINAL_ERRORS = approach(-54, 12, 6) + dither(9, -3, 34)
-NOMINAL_CODES = approach(28, 1, 6) + dither(34, 33, 34)
-NOMINAL_LOCK = [0] * 12 + [1] * 28
+def test_tap_errors_swapped_edges_change_sign():
+    refs = np.arange(6) * PERIOD
+    _, late = loop.tap_errors(refs, refs[1:] + 20e-12, PERIOD)
+    _, early = loop.tap_errors(refs, refs[1:] - 20e-12, PERIOD)
+    assert late * 1e12 == pytest.approx([20.0] * 5)
+    assert early * 1e12 == pytest.approx([-20.0] * 5)
 
 
-@pytest.fixture(scope="module")
-def nominal():
-    return build(NOMINAL_ERRORS, NOMINAL_CODES, NOMINAL_LOCK)
+# garbled input
+
+def test_missing_signal():
+    time, signals = waves([0.0] * 4, [16] * 4, [1] * 4)
+    del signals["dec"]
+    with pytest.raises(MeasureError, match="no signal dec"):
+        loop.updates(time, signals, VDD, PERIOD)
 
 
-@pytest.fixture(scope="module")
-def nominal_file(nominal, tmp_path_factory):
-    return write_wrdata(tmp_path_factory.mktemp("loop") / "loop.txt", nominal)
+def test_short_or_bad_signal():
+    time, signals = waves([0.0] * 4, [16] * 4, [1] * 4)
+    signals["fb"] = signals["fb"][:-1]
+    with pytest.raises(MeasureError, match="fb has shape"):
+        loop.updates(time, signals, VDD, PERIOD)
+    time, signals = waves([0.0] * 4, [16] * 4, [1] * 4)
+    signals["code"][100] = np.nan
+    with pytest.raises(MeasureError, match="code holds a value that is not finite"):
+        loop.updates(time, signals, VDD, PERIOD)
 
 
-def test_nominal_lock(nominal):
-    result = run(nominal)
-
-    assert result.locked == 1, result.reason
-    assert result.updates == 40
-    assert result.errors * 1e12 == pytest.approx(NOMINAL_ERRORS, abs=1e-3)
-    assert list(result.codes) == NOMINAL_CODES
-    assert list(result.lock) == [bool(level) for level in NOMINAL_LOCK]
-    assert result.spe_ps == pytest.approx(3.0, abs=1e-3)
-    assert result.slew_ps_per_update == pytest.approx(12.0, abs=1e-3)
+@pytest.mark.parametrize("name", ["clk_div", "clk_in", "ref", "fb"])
+def test_flat_clock(name):
+    time, signals = waves([0.0] * 4, [16] * 4, [1] * 4)
+    signals[name] = np.zeros_like(time)
+    with pytest.raises(MeasureError, match=f"{name}: no rise"):
+        loop.updates(time, signals, VDD, PERIOD)
 
 
-@pytest.mark.parametrize("first, step, slew", [(-54, 12, 12.0), (-51, 6, 6.0),
-                                                (54, -12, -12.0), (51, -6, -6.0)])
-def test_slew_size_and_sign(first, step, slew):
-    count = int(abs(first) // abs(step)) + 2
-    errors = approach(first, step, count)
-    errors += dither(4, -4, 24)
-    codes = approach(20, 1 if step > 0 else -1, count) + dither(30, 31, 24)
-    result = run(build(errors, codes))
-
-    assert result.slew_ps_per_update == pytest.approx(slew, abs=1e-3)
+@pytest.mark.parametrize("scale, shift", [(1.0, 0.5), (2.0, 0.3), (1.0, 60.0)])
+def test_code_that_is_no_code(scale, shift):
+    time, signals = waves([0.0] * 4, [16] * 4, [1] * 4)
+    signals["code"] = signals["code"] * scale + shift
+    with pytest.raises(MeasureError, match="code: .* is not a whole number from 0 to 63"):
+        loop.updates(time, signals, VDD, PERIOD)
 
 
-def test_slew_ends_with_first_update_of_other_sign():
-    # the fit takes -40 to +20 ps (slope 14) and leaves out the runaway after it
-    errors = [-40, -30, -20, -10, 20, 60, 100, 140]
-    result = run(build(errors, [30] * 8))
-
-    assert result.slew_ps_per_update == pytest.approx(14.0, abs=1e-3)
-
-
-@pytest.mark.parametrize("high, low, spe", [(9, -3, 3.0), (3, -9, 3.0), (14, -2, 6.0)])
-def test_spe_is_magnitude_of_mean(high, low, spe):
-    errors = approach(-54, 12, 6) + dither(high, low, 20)
-    codes = approach(28, 1, 6) + dither(34, 33, 20)
-    result = run(build(errors, codes))
-
-    assert result.spe_ps == pytest.approx(spe, abs=1e-3)
-    assert result.locked == 1
-
-
-@pytest.mark.parametrize("offset, locked", [(60, 1), (65, 0), (-60, 1), (-65, 0)])
-def test_mean_error_against_period_over_32(offset, locked):
-    errors = approach(-54, 12, 6) + dither(offset + 6, offset - 6, 20)
-    codes = approach(28, 1, 6) + dither(34, 33, 20)
-    result = run(build(errors, codes))
-
-    assert result.locked == locked
-    if not locked:
-        assert "period/32" in result.reason
-
-
-@pytest.mark.parametrize("tail, locked", [
-    ([30, 31, 32, 33] * 4, 1),
-    ([33, 32, 31, 30] * 4, 1),
-    ([30, 31, 32, 34] * 4, 0),
-    ([34, 32, 31, 30] * 4, 0),
-])
-def test_code_window(tail, locked):
-    errors = approach(-54, 12, 6) + dither(6, -6, 16)
-    result = run(build(errors, approach(24, 1, 6) + tail))
-
-    assert result.locked == locked
-    if not locked:
-        assert "spans 4" in result.reason
-
-
-@pytest.mark.parametrize("tail", [list(range(30, 46)), list(range(45, 29, -1)), [32] * 16])
-def test_code_must_move_both_ways(tail):
-    errors = approach(-54, 12, 6) + dither(6, -6, 16)
-    codes = approach(24, 1, 6) + [min(max(code, 0), 63) for code in tail]
-    result = run(build(errors, codes))
-
-    assert result.locked == 0
-    assert "both up and down" in result.reason
-
-
-@pytest.mark.parametrize("held, locked", [(16, 1), (15, 0), (4, 0)])
-def test_updates_after_lock(held, locked):
-    lock = [0] * (40 - held) + [1] * held
-    result = run(build(NOMINAL_ERRORS, NOMINAL_CODES, lock))
-
-    assert result.locked == locked
-    if not locked:
-        assert f"only {held} updates" in result.reason
-
-
-def test_short_record_is_not_locked():
-    errors = approach(-35, 10, 5) + dither(-5, 5, 5)
-    codes = approach(28, 1, 5) + dither(32, 31, 5)
-    result = run(build(errors, codes))
-
-    assert result.locked == 0
-    assert result.updates == 10
-    assert "only 10 updates" in result.reason
-    assert result.slew_ps_per_update == pytest.approx(10.0, abs=1e-3)
-
-
-def test_lock_lost_and_regained():
-    lock = [1] * 10 + [0] * 5 + [1] * 25
-    assert run(build(NOMINAL_ERRORS, NOMINAL_CODES, lock)).locked == 1
-
-    lock = [1] * 20 + [0] * 5 + [1] * 15
-    result = run(build(NOMINAL_ERRORS, NOMINAL_CODES, lock))
-    assert result.locked == 0
-    assert "only 15 updates" in result.reason
-
-
-def test_lock_low_at_end(nominal):
-    record = dict(nominal)
-    record["lock"] = nominal["lock"].copy()
-    record["lock"][-1] = 0.0
-    result = run(record)
-    assert result.locked == 0
-    assert "fell" in result.reason
-
-    lock = [1] * 39 + [0]
-    result = run(build(NOMINAL_ERRORS, NOMINAL_CODES, lock))
-    assert result.locked == 0
-    assert "low in the last update" in result.reason
-
-
-# garbled inputs
-
-def garbled(nominal, name, values):
-    record = dict(nominal)
-    record[name] = values
-    return record
-
-
-def test_wrong_period_or_level(nominal):
-    with pytest.raises(MeasureError, match="does not match"):
-        run(nominal, period=2 * PERIOD)
-    with pytest.raises(MeasureError, match="does not match"):
-        run(nominal, period=PERIOD / 2)
-    with pytest.raises(MeasureError, match="vdd level"):
-        run(nominal, vdd=-1.2)
+def test_bad_period_and_supply():
+    time, signals = waves([0.0] * 4, [16] * 4, [1] * 4)
     with pytest.raises(MeasureError, match="period"):
-        run(nominal, period=float("nan"))
+        loop.updates(time, signals, VDD, float("nan"))
+    with pytest.raises(MeasureError, match="vdd"):
+        loop.updates(time, signals, -1.2, PERIOD)
 
 
-@pytest.mark.parametrize("name, message", [
-    ("ref", "ref: no rise"), ("fb", "fb: no rise"), ("clk_div", "clk_div: no rise")])
-def test_flat_signal(nominal, name, message):
-    record = garbled(nominal, name, np.zeros_like(nominal["time"]))
+def test_missing_ref_edges():
+    time, signals = waves([0.0] * 4, [16] * 4, [1] * 4)
+    signals["ref"][(time > 20e-9) & (time < 27e-9)] = 0.0
+    with pytest.raises(MeasureError, match="more than a period apart"):
+        loop.updates(time, signals, VDD, PERIOD)
+
+
+# code traces of the model
+
+def test_approach_from_codes_matches_the_record():
+    codes, decisions = tracking()
+    verdict = loop.judge_transistor(record(codes, decisions), 20)
+    assert loop.approach_from_codes(codes) == verdict.approach
+    assert loop.approach_from_codes(tracking(start=24)[0]) == (3, 9)
+
+
+@pytest.mark.parametrize("codes, message", [([16] * 6, "never moves"),
+                                             ([16, 16, 16, 17, 18, 19], "never turns"),
+                                             ([16, 16, 17, 16, 15], "fewer than two")])
+def test_approach_from_codes_rejects(codes, message):
     with pytest.raises(MeasureError, match=message):
-        run(record)
+        loop.approach_from_codes(codes)
 
 
-def test_missing_fb_edges(nominal):
-    fb = nominal["fb"].copy()
-    fb[(nominal["time"] > 300e-9) & (nominal["time"] < 340e-9)] = 0.0
-    with pytest.raises(MeasureError, match="holds no fb edge"):
-        run(garbled(nominal, "fb", fb))
-
-
-def test_short_or_bad_arrays(nominal):
-    with pytest.raises(MeasureError, match="code has shape"):
-        run(garbled(nominal, "code", nominal["code"][:-1]))
-    fb = nominal["fb"].copy()
-    fb[1000] = np.nan
-    with pytest.raises(MeasureError, match="fb holds a value that is not finite"):
-        run(garbled(nominal, "fb", fb))
-    time = nominal["time"].copy()
-    time[500] = time[499]
-    with pytest.raises(MeasureError, match="time is not finite and increasing"):
-        run(garbled(nominal, "time", time))
-
-
-def test_too_few_updates(nominal):
-    clk_div = nominal["clk_div"].copy()
-    clk_div[nominal["time"] > 25e-9] = 0.0
-    with pytest.raises(MeasureError, match="at least 3 needed"):
-        run(garbled(nominal, "clk_div", clk_div))
-
-
-@pytest.mark.parametrize("scale, shift, message", [
-    (1.0, 0.5, "is not a code"), (1.0, -40.0, "is not a code"), (2.0, 0.0, "is not a code")])
-def test_garbled_code(nominal, scale, shift, message):
-    record = garbled(nominal, "code", nominal["code"] * scale + shift)
-    with pytest.raises(MeasureError, match=message):
-        run(record)
-
-
-# command line
-
-def write_wrdata(path, record):
-    names = ["time", "ref", "fb", "clk_div", "code", "lock", "i_vdd"]
-    table = np.column_stack([record[name] for name in names])
-    np.savetxt(path, table, fmt="% .8e", header=" ".join(names), comments=" ")
-    return path
-
-
-def figures(text):
-    pairs = (line.split(" = ") for line in text.strip().splitlines())
-    return {name: float(value) for name, value in pairs}
-
-
-def test_command_line(nominal_file, capsys):
-    assert main([str(nominal_file), "--period", "2e-9", "--vdd", "1.2"]) == 0
-
-    output = capsys.readouterr().out
-    assert [line.split(" = ")[0] for line in output.splitlines()] == [
-        "locked", "spe_ps", "slew_ps_per_update", "updates", "power_mw"]
-    values = figures(output)
-    assert values["locked"] == 1
-    assert values["spe_ps"] == pytest.approx(3.0, abs=0.01)
-    assert values["slew_ps_per_update"] == pytest.approx(12.0, abs=0.01)
-    assert values["updates"] == 40
-    assert values["power_mw"] == pytest.approx(1.2 * 7.5, rel=1e-3)
-
-
-def test_command_line_as_module(nominal_file):
-    path = nominal_file
-    done = subprocess.run(
-        [sys.executable, "-m", "measure.loop", str(path), "--period", "2e-9", "--vdd", "1.2"],
-        cwd=ROOT, capture_output=True, text=True, check=False)
-    assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["locked"] == 1
-
-    done = subprocess.run(
-        [sys.executable, "-m", "measure.loop", str(path), "--period", "4e-9", "--vdd", "1.2"],
-        cwd=ROOT, capture_output=True, text=True, check=False)
-    assert done.returncode != 0
-    assert "does not match" in done.stderr
-    assert done.stdout == ""
-
-
-def test_command_line_bad_input(tmp_path, nominal, capsys):
-    arguments = ["--period", "2e-9", "--vdd", "1.2"]
-    with pytest.raises(SystemExit) as stop:
-        main([str(tmp_path / "absent.txt")] + arguments)
-    assert stop.value.code != 0
-    assert "no such wrdata file" in capsys.readouterr().err
-
-    names = ["time", "ref", "fb", "clk_div", "code", "lock"]
-    path = tmp_path / "no_supply.txt"
-    np.savetxt(path, np.column_stack([nominal[name] for name in names]),
-               fmt="% .8e", header=" ".join(names), comments=" ")
-    with pytest.raises(SystemExit) as stop:
-        main([str(path)] + arguments)
-    assert stop.value.code != 0
-    assert "no vector 'i_vdd'" in capsys.readouterr().err
-
-    reversed_supply = dict(nominal, i_vdd=-nominal["i_vdd"])
-    path = write_wrdata(tmp_path / "reversed.txt", reversed_supply)
-    with pytest.raises(SystemExit) as stop:
-        main([str(path)] + arguments)
-    assert stop.value.code != 0
-    assert "not positive" in capsys.readouterr().err
-
-    with pytest.raises(SystemExit) as stop:
-        main([str(path), "--vdd", "1.2"])
-    assert stop.value.code != 0
-
-
-def test_command_line_reports_reason(tmp_path, capsys):
-    lock = [0] * 30 + [1] * 10
-    path = write_wrdata(tmp_path / "late.txt", build(NOMINAL_ERRORS, NOMINAL_CODES, lock))
-    assert main([str(path), "--period", "2e-9", "--vdd", "1.2"]) == 0
-
-    captured = capsys.readouterr()
-    assert figures(captured.out)["locked"] == 0
-    assert "only 10 updates after lock rose" in captured.err
-
-
-# per-update judgement and approach slew
-
-def _dithered(lock_at, length, centre=20):
-    codes = np.full(length, centre)
-    codes[lock_at::2] = centre + 1
-    errors = np.where(codes > centre, 8e-12, -6e-12)
-    lock = (np.arange(length) >= lock_at).astype(int)
-    return errors, codes, lock
-
-
-def test_judge_updates_locked():
-    errors, codes, lock = _dithered(10, 30)
-    assert loop.judge_updates(errors, codes, lock, 2e-9) == (1, "locked")
-
-
-@pytest.mark.parametrize("offset, locked", [(60e-12, 1), (70e-12, 0), (-70e-12, 0)])
-def test_judge_updates_error_limit(offset, locked):
-    errors, codes, lock = _dithered(10, 30)
-    assert loop.judge_updates(errors + offset, codes, lock, 2e-9)[0] == locked
-
-
-def test_judge_updates_short_lock():
-    errors, codes, lock = _dithered(16, 30)
-    result, reason = loop.judge_updates(errors, codes, lock, 2e-9)
-    assert result == 0 and "14 updates" in reason
-
-
-@pytest.mark.parametrize("field", ["errors", "codes", "lock"])
-def test_judge_updates_garbled(field):
-    values = dict(zip(("errors", "codes", "lock"), _dithered(10, 30)))
-    values[field] = values[field][:-1] if field != "lock" else values[field] * 2
-    with pytest.raises(MeasureError):
-        loop.judge_updates(values["errors"], values["codes"], values["lock"], 2e-9)
-
-
-def test_approach_slew_sign_and_size():
-    codes = np.array([0, 0, 16, 16, 16, 17, 18, 19, 20, 21, 20])
-    step = 12e-12
-    errors = (codes - 20.5) * step
-    assert loop.approach_slew(errors, codes, 16) == pytest.approx(12.0, rel=0.01)
-    assert loop.approach_slew(-errors, 40 - codes, 24) == pytest.approx(-12.0, rel=0.01)
-
-
-def test_approach_slew_factor_two():
-    codes = np.array([16, 16, 17, 18, 19, 20, 21])
-    assert loop.approach_slew((codes - 20.5) * 24e-12, codes, 16) == pytest.approx(
-        2 * loop.approach_slew((codes - 20.5) * 12e-12, codes, 16))
-
-
-@pytest.mark.parametrize("codes", [[15, 15, 15], [16, 16, 16]])
-def test_approach_slew_needs_movement(codes):
-    with pytest.raises(MeasureError):
-        loop.approach_slew(np.zeros(3), np.array(codes), 16)
+@pytest.mark.parametrize("step", [10.0, 20.0, -10.0])
+def test_trace_slew(step):
+    errors = [0.0, 0.0, 0.0] + [step * index for index in range(6)] + [99.0]
+    assert loop.trace_slew(errors, (3, 8)) == pytest.approx(step)
+    with pytest.raises(MeasureError, match="outside"):
+        loop.trace_slew(errors, (3, 10))

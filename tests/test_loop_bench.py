@@ -1,7 +1,8 @@
 import importlib.util
+import math
+import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -10,113 +11,9 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 PERIOD = 2e-9
-VDD = 1.2
 
 
-def square(time, delay, period, edge=50e-12):
-    phase = np.mod(time - delay, period) / period
-    rise = np.clip(phase * period / edge, 0, 1)
-    fall = np.clip((phase - 0.5) * period / edge, 0, 1)
-    return VDD * (rise - fall)
-
-
-def record(errors_per_update, codes_per_update):
-    """ref, fb late by T plus each update's error, clk_div every eight cycles."""
-    updates = len(errors_per_update)
-    stop = (updates * 8 + 4) * PERIOD
-    time = np.arange(0, stop, 5e-12)
-    ref = square(time, 0.3e-9, PERIOD)
-    clk_in = square(time, 0.1e-9, PERIOD)
-    clk_div = square(time, 0.2e-9, 8 * PERIOD)
-    fb = np.zeros_like(time)
-    code = np.zeros_like(time)
-    for index, (error, value) in enumerate(zip(errors_per_update, codes_per_update)):
-        start = 0.2e-9 + index * 8 * PERIOD
-        inside = (time >= start) & (time < start + 8 * PERIOD)
-        fb[inside] = square(time[inside], 0.3e-9 + PERIOD + error, PERIOD)
-        code[inside] = value
-    return {"time": time, "ref": ref, "fb": fb, "clk_in": clk_in, "clk_div": clk_div,
-            "code": code}
-
-
-# unwrap_span
-
-@pytest.mark.parametrize("first, steady, expected", [
-    (1.52e-9, 1.49e-9, 1.49e-9),
-    (3.52e-9, 1.49e-9, 3.49e-9),
-    (1.47e-9, 3.49e-9, 1.49e-9),
-    (4.40e-9, 0.45e-9, 4.45e-9),
-])
-def test_unwrap_span(first, steady, expected):
-    assert bench.unwrap_span(first, steady, PERIOD) == pytest.approx(expected)
-
-
-def test_unwrap_span_keeps_the_sign():
-    assert bench.unwrap_span(2.05e-9, 0.03e-9, PERIOD) == pytest.approx(2.03e-9)
-    assert bench.unwrap_span(1.95e-9, -0.03e-9, PERIOD) == pytest.approx(1.97e-9)
-
-
-# per_update
-
-def test_per_update_errors_codes_and_count():
-    errors = [-40e-12, -28e-12, -16e-12, -4e-12, 8e-12, -4e-12]
-    codes = [16, 17, 18, 19, 20, 19]
-    measured, seen, counts, divs = bench.per_update(record(errors, codes), VDD)
-    assert divs.size >= len(errors)
-    assert np.allclose(measured[:len(errors)], errors, atol=0.5e-12)
-    assert list(seen[:len(codes)]) == codes
-    assert np.all(counts[:len(errors)] == 8)
-
-
-def test_per_update_sign_of_late_and_early():
-    late, _, _, _ = bench.per_update(record([30e-12] * 3, [20] * 3), VDD)
-    early, _, _, _ = bench.per_update(record([-30e-12] * 3, [20] * 3), VDD)
-    assert late[0] == pytest.approx(30e-12, abs=0.5e-12)
-    assert early[0] == pytest.approx(-30e-12, abs=0.5e-12)
-
-
-def test_per_update_divider_that_does_not_run():
-    data = record([0.0] * 3, [20] * 3)
-    data["clk_div"] = np.zeros_like(data["time"])
-    with pytest.raises(Exception):
-        bench.per_update(data, VDD)
-
-
-def test_per_update_garbled_input():
-    data = record([0.0] * 3, [20] * 3)
-    data["fb"] = data["fb"][:-1]
-    with pytest.raises(Exception):
-        bench.per_update(data, VDD)
-
-
-# settling_tau
-
-@pytest.mark.parametrize("tau, step", [(5e-9, 2e-3), (2.5e-9, 2e-3), (5e-9, -3e-3)])
-def test_settling_tau_known_pole(tau, step):
-    time = np.arange(0, 80e-9, 10e-12)
-    values = 0.6 + np.where(time < 20e-9, 0.0, step * (1 - np.exp(-(time - 20e-9) / tau)))
-    assert bench.settling_tau(time, values, 20e-9) == pytest.approx(tau, rel=0.01)
-
-
-def test_settling_tau_reads_the_slow_tail():
-    time = np.arange(0, 80e-9, 10e-12)
-    fast = 0.8 * (1 - np.exp(-(time - 20e-9) / 0.2e-9))
-    slow = 0.2 * (1 - np.exp(-(time - 20e-9) / 6e-9))
-    values = 0.5 + 1e-3 * np.where(time < 20e-9, 0.0, fast + slow)
-    # the slow fifth must fall below 10% of the whole step: 6 ns * ln(2)
-    expected = 6e-9 * np.log(2) / np.log(10)
-    assert bench.settling_tau(time, values, 20e-9) == pytest.approx(expected, rel=0.02)
-
-
-def test_settling_tau_bad_records():
-    time = np.arange(0, 80e-9, 10e-12)
-    with pytest.raises(bench.BenchError):
-        bench.settling_tau(time, np.full_like(time, 0.6), 20e-9)
-    with pytest.raises(bench.BenchError):
-        bench.settling_tau(time, np.linspace(0.6, 0.7, time.size), 90e-9)
-
-
-# monotonic
+# span fits
 
 def test_monotonic_keeps_a_rising_table():
     table = [(0, 1.8e-9), (19, 1.99e-9), (20, 2.0e-9), (63, 4.7e-9)]
@@ -130,32 +27,167 @@ def test_monotonic_pools_an_inverted_pair():
     assert fitted[0] == 1.8e-9 and fitted[63] == 4.7e-9
 
 
-def test_monotonic_sorts_and_pools_a_run():
-    table = [(63, 4.7e-9), (22, 1.96e-9), (0, 1.8e-9), (20, 2.0e-9), (21, 1.97e-9)]
-    fitted = bench.monotonic(table)
-    assert [code for code, _ in fitted] == [0, 20, 21, 22, 63]
-    values = [value for _, value in fitted]
-    assert values[1:4] == pytest.approx([1.9767e-9] * 3, rel=1e-4)
-    assert all(a <= b for a, b in zip(values, values[1:]))
+def line(code):
+    return 1.8e-9 + 10e-12 * code + 0.05e-12 * code * code
 
 
-# slower_tau
+@pytest.mark.parametrize("start", [[16, 32], [40, 50], [0, 4]])
+def test_search_brackets_one_period(start):
+    table = {code: line(code) for code in start}
+    for _ in range(12):
+        guess = bench.next_guess(sorted(table.items()), PERIOD)
+        if guess is None:
+            break
+        table[guess] = line(guess)
+    else:
+        pytest.fail("the search did not converge")
+    code = bench.lock_code(sorted(table.items()), PERIOD)
+    assert line(code - 1) < PERIOD <= line(code + 1)
+    assert abs(line(code) - PERIOD) <= min(abs(line(code - 1) - PERIOD),
+                                           abs(line(code + 1) - PERIOD))
 
-def _two_lines(tau_p, tau_n):
-    time = np.arange(0, 80e-9, 10e-12)
-    after = time >= 20e-9
-    vcp = 0.5 + np.where(after, 1e-3 * (1 - np.exp(-(time - 20e-9) / tau_p)), 0.0)
-    vcn = 0.7 - np.where(after, 1e-3 * (1 - np.exp(-(time - 20e-9) / tau_n)), 0.0)
-    return {"time": time, "vcp": vcp, "vcn": vcn}
+
+def test_lock_code_needs_a_bracket():
+    with pytest.raises(bench.BenchError, match="do not bracket"):
+        bench.lock_code([(16, 1.9e-9), (32, 1.95e-9)], PERIOD)
+    with pytest.raises(bench.BenchError, match="do not bracket"):
+        bench.lock_code([(16, 2.1e-9), (32, 2.3e-9)], PERIOD)
 
 
-@pytest.mark.parametrize("tau_p, tau_n, slowest", [(5e-9, 2e-9, "vcp"), (2e-9, 5e-9, "vcn")])
-def test_slower_tau_both_orders(tau_p, tau_n, slowest):
-    tau, name = bench.slower_tau(_two_lines(tau_p, tau_n), ("vcp", "vcn"), 20e-9)
-    assert name == slowest
-    assert tau == pytest.approx(5e-9, rel=0.01)
+def test_next_guess_at_the_rails():
+    assert bench.next_guess([(0, 2.1e-9), (10, 2.2e-9)], PERIOD) is None
+    assert bench.next_guess([(50, 1.8e-9), (63, 1.9e-9)], PERIOD) is None
 
 
-def test_slower_tau_missing_line():
-    with pytest.raises(KeyError):
-        bench.slower_tau(_two_lines(5e-9, 2e-9), ("vcp", "vbias"), 20e-9)
+def points_for(codes):
+    return {code: (0.50 + 0.002 * code, 0.65 - 0.002 * code) for code in codes}
+
+
+def test_bias_tables_follow_the_code():
+    spans = [(16, 1.95e-9), (21, 2.0e-9), (26, 2.06e-9)]
+    by_vcp, by_vcn = bench.bias_tables(spans, points_for([16, 21, 26]))
+    assert by_vcp == [(pytest.approx(0.532), 1.95e-9), (pytest.approx(0.542), 2.0e-9),
+                      (pytest.approx(0.552), 2.06e-9)]
+    assert [span for _, span in by_vcn] == [2.06e-9, 2.0e-9, 1.95e-9]
+
+
+def test_bias_tables_reject_a_bias_that_folds():
+    points = points_for([16, 21, 26])
+    points[21] = (0.542, 0.66)
+    with pytest.raises(bench.BenchError, match="vcn does not change monotonically"):
+        bench.bias_tables([(16, 1.95e-9), (21, 2.0e-9), (26, 2.06e-9)], points)
+
+
+def test_bias_points_parse():
+    text = "\n".join(f"bias {code} {0.5 + code / 1000} {0.6}" for code in range(64))
+    points = bench.bias_points(text)
+    assert points[10] == (pytest.approx(0.51), pytest.approx(0.6))
+    with pytest.raises(bench.BenchError, match="63 codes"):
+        bench.bias_points("\n".join(text.splitlines()[:-1]))
+
+
+# stand-ins
+
+def evaluate(expression, at):
+    python = expression.replace("time", repr(at))
+    return eval(python, {"floor": math.floor, "min": min, "max": max})
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 100e-12), (200e-12, 120e-12)])
+def test_square_crosses_mid_level_at_its_edges(rise, fall):
+    expression = bench.square("1e-09", PERIOD, rise, fall, 1.2)
+    for cycle in range(3):
+        edge = 1e-9 + cycle * PERIOD
+        assert evaluate(expression, edge) == pytest.approx(0.6, abs=1e-6)
+        assert evaluate(expression, edge + PERIOD / 2) == pytest.approx(0.6, abs=1e-6)
+        assert evaluate(expression, edge + PERIOD / 4) == pytest.approx(1.2)
+        assert evaluate(expression, edge - PERIOD / 4) == pytest.approx(0.0)
+    # 20 to 80% in the given rise time
+    low = evaluate(expression, 1e-9 - 0.5 * rise)
+    high = evaluate(expression, 1e-9 + 0.5 * rise)
+    assert low == pytest.approx(0.24) and high == pytest.approx(0.96)
+
+
+def test_settling_clock_starts_low():
+    fit = {"clock_s": 0.35e-9, "divider_ps": 856.0}
+    first = bench.settling_first_edge(fit)
+    expression = bench.square(f"{first:.6e}", 8 * PERIOD, 60e-12, 60e-12, 1.2)
+    assert evaluate(expression, 0.0) == pytest.approx(0.0)
+    assert evaluate(expression, first) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_clock_source_long_first_high():
+    lines = bench.clock_source(1.2, 3, True)
+    values = [float(token) for token in re.search(r"pwl\((.*)\)", lines[1]).group(1).split()]
+    points = list(zip(values[::2], values[1::2]))
+    assert points[:4] == [(0.0, 0.0), (1e-10, 1.2), (PERIOD, 1.2), (PERIOD + 1e-10, 0.0)]
+    assert points[4] == (pytest.approx(1.5 * PERIOD), 0.0)
+    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
+
+
+# loads and logic
+
+DCELL = """.subckt dcell in out vcp vcn b0 b1 b2 vdd vss
+xps1 sp1 vcp vdd vdd sg13_lv_pmos w=10u l=0.26u ng=1 $ starving
+xp1 mid in sp1 vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xns1 sn1 vcn vss vss sg13_lv_nmos w=5u l=0.26u ng=1
+xps2 sp2 vcp vdd vdd sg13_lv_pmos w=10u l=0.26u ng=1
+xns2 sn2 vcn vss vss sg13_lv_nmos w=5u l=0.26u ng=1
+.ends dcell
+"""
+MATRIX = "xcell_0_0 rin0 t0 vcp vcn b0 b1 b2 vdd vss dcell\nxcell_1_0 rin1 t1 vcp vcn b0 b1 b2 vdd vss dcell\n"
+
+
+def test_starving_loads_copy_the_cell():
+    count, lines = bench.starving_loads(DCELL, [MATRIX, "xcell_a in a vcp vcn b0 b1 b2 vdd vss dcell"])
+    assert count == 3
+    assert lines == [
+        "xps1_load load_p vcp vdd vdd sg13_lv_pmos w=10u l=0.26u ng=1 m=3",
+        "xns1_load load_n vcn vss vss sg13_lv_nmos w=5u l=0.26u ng=1 m=3",
+        "xps2_load load_p vcp vdd vdd sg13_lv_pmos w=10u l=0.26u ng=1 m=3",
+        "xns2_load load_n vcn vss vss sg13_lv_nmos w=5u l=0.26u ng=1 m=3",
+    ]
+
+
+def test_starving_loads_need_both_lines():
+    cell = "\n".join(line for line in DCELL.splitlines() if "vcn" not in line.split()[2:3])
+    with pytest.raises(bench.BenchError, match="no starving device"):
+        bench.starving_loads(cell, [MATRIX])
+    with pytest.raises(bench.BenchError, match="no dcell instance"):
+        bench.starving_loads(DCELL, ["* empty"])
+
+
+def logic_vectors(code, band, trim):
+    inputs = {"clk_div": "clk_div", "dec": "dec",
+              **{f"pattern{index}": f"pat{index}" for index in range(8)}}
+    lines = bench.logic_lines(1.2, "lib.so", code, band, trim, inputs)
+    logic = next(line for line in lines if line.startswith("alogic"))
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", logic)
+    return inputs.split(), outputs.split()
+
+
+def test_logic_vectors_follow_the_bit_map():
+    inputs, outputs = logic_vectors(0b000101, 0b010, 0b100000)
+    # the vectors are written from the top bit down
+    bit = {index: name for index, name in enumerate(reversed(inputs))}
+    assert len(inputs) == 28 and len(outputs) == 27
+    assert (bit[0], bit[1], bit[2], bit[3], bit[10], bit[11], bit[12]) == (
+        "d_clk_div", "d_one", "d_dec", "d_pattern0", "d_pattern7", "d_zero", "d_one")
+    assert [bit[index] for index in range(13, 19)] == [
+        "d_one", "d_zero", "d_one", "d_zero", "d_zero", "d_zero"]
+    assert [bit[index] for index in range(19, 22)] == ["d_zero", "d_one", "d_zero"]
+    assert [bit[index] for index in range(22, 28)] == ["d_zero"] * 5 + ["d_one"]
+    out = {index: name for index, name in enumerate(reversed(outputs))}
+    assert (out[0], out[9], out[16], out[23], out[26]) == (
+        "d_code0", "d_swap", "d_lock", "d_phase_update", "d_running")
+
+
+def test_update_time_follows_the_divider():
+    assert bench.update_time(11e-9, 1) == pytest.approx(11.5e-9)
+    assert bench.update_time(11e-9, 4) == pytest.approx(11e-9 + 3 * 16e-9 + 0.5e-9)
+
+
+def test_log_failures():
+    assert bench.log_failure("Error: measure last out of interval") == "Error"
+    assert bench.log_failure("doAnalyses: TRAN:  Timestep too small") == "Timestep too small"
+    assert bench.log_failure("Warning: singular matrix, gmin stepping") is None

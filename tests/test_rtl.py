@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -38,51 +39,99 @@ def test_cosim_smoke(build):
     assert not failures, output
 
 
-def test_yosys_reads_rtl():
-    result = subprocess.run(["yosys", "-q", "-p", "read_slang rtl/*.sv; synth -top tidal_cosim"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+def test_reset_probe_counts_an_unknown_output(build):
+    passed, failed, output = run.run_bench("tb_reset", build / "probe", ("+unknown_probe",))
+    found = re.findall(r"^unknown_outputs = (\d+)$", output, re.MULTILINE)
+    assert failed > 0 and len(found) == 1 and int(found[0]) > 0, output
+
+
+def register_map():
+    with open(ROOT / "rtl" / "registers.toml", "rb") as file:
+        return tomllib.load(file)
+
+
+def test_register_fields_fit_and_do_not_overlap():
+    description = register_map()
+    offsets = [register["offset"] for register in description["register"]]
+    assert offsets == [0x00, 0x04, 0x08, 0x0C, 0x10, 0x14]
+    for register in description["register"]:
+        used = 0
+        for field in register["field"]:
+            msb, lsb = field["bits"]
+            assert 31 >= msb >= lsb >= 0, field
+            mask = ((1 << (msb - lsb + 1)) - 1) << lsb
+            assert not used & mask, field
+            assert field["access"] in description["access"], field
+            assert 0 <= field["reset"] < 1 << (msb - lsb + 1), field
+            used |= mask
+
+
+def test_reset_reads_match_register_description(results):
+    _, _, output = results["tb_apb"]
+    read = {int(offset, 16): int(value, 16)
+            for offset, value in re.findall(r"^reset 0x(\w+) = 0x(\w+)$", output, re.MULTILINE)}
+    expected = {register["offset"]: sum(field["reset"] << field["bits"][1]
+                                        for field in register["field"])
+                for register in register_map()["register"]}
+    assert read == expected, output
+
+
+@pytest.mark.parametrize("top", ["tidal_logic", "tidal_cosim"])
+def test_yosys_synthesises_without_latches(top):
+    result = subprocess.run(
+        ["yosys", "-p", f"read_slang --top {top} rtl/*.sv; synth -top {top}; check -assert; stat"],
+        cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
+    cells = result.stdout[result.stdout.rindex("Printing statistics"):]
+    assert "DLATCH" not in cells and "$mem" not in cells, cells
 
 
-def test_verilator_lint():
-    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "tidal_cosim",
+@pytest.mark.parametrize("top", ["tidal_logic", "tidal_cosim"])
+def test_verilator_lint(top):
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", top,
                              *run.sources()], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
 # smoke checker on printouts with a known answer
-def printout(codes, band=5, trim=40, flags=0):
-    lines = [f"code_{edge} = {code}" for edge, code in enumerate(codes, start=1)]
-    lines += [f"band = {band}", f"trim = {trim}", f"flags = {flags}"]
+GOOD = [20, 20, 20] + list(range(21, 39))
+UPDATES = [0, 0] + [1] * 18
+
+
+def printout(codes=GOOD, updates=UPDATES, running=1, band=5, trim=40, flags=0):
+    lines = [f"code_{edge} = {code}" for edge, code in enumerate(codes)]
+    lines += [f"update_{edge} = {update}" for edge, update in enumerate(updates, start=1)]
+    lines += [f"running = {running}", f"band = {band}", f"trim = {trim}", f"flags = {flags}"]
     return "\n".join(lines) + "\n"
 
 
-GOOD = [0, 0, 0, 0, 20, 20, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32, 33]
-
-
 def test_smoke_checker_accepts_good_run():
-    assert run.check_smoke(printout(GOOD))[0] == []
+    assert run.check_smoke(printout())[0] == []
 
 
 @pytest.mark.parametrize("codes", [
-    [0, 0, 0, 0, 20, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32, 33, 34],
-    [0, 0, 0, 0, 20, 20, 20, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32],
-    [0, 0, 0, 0, 20, 20, 20, 19, 18, 17, 16, 15, 14, 13, 12, 11, 10, 9, 8, 7],
-    [0, 0, 0, 0, 20, 20, 20, 22, 24, 26, 28, 30, 32, 34, 36, 38, 40, 42, 44, 46],
-    [0] * 20,
+    [20, 20, 21] + list(range(22, 40)),
+    [20, 20, 20, 20] + list(range(21, 38)),
+    [0, 20, 20] + list(range(21, 39)),
+    [20, 20, 20] + list(range(19, 1, -1)),
+    [20, 20, 20] + list(range(22, 58, 2)),
+    [0] * 21,
 ])
 def test_smoke_checker_rejects_wrong_codes(codes):
-    assert run.check_smoke(printout(codes))[0]
+    assert run.check_smoke(printout(codes=codes))[0]
 
 
 def test_smoke_checker_rejects_wrong_fields():
-    assert run.check_smoke(printout(GOOD, band=2))[0]
-    assert run.check_smoke(printout(GOOD, trim=5))[0]
-    assert run.check_smoke(printout(GOOD, flags=2))[0]
+    assert run.check_smoke(printout(updates=[0, 0, 0] + [1] * 17))[0]
+    assert run.check_smoke(printout(running=0))[0]
+    assert run.check_smoke(printout(band=2))[0]
+    assert run.check_smoke(printout(trim=5))[0]
+    assert run.check_smoke(printout(flags=2))[0]
 
 
 def test_smoke_checker_rejects_missing_or_garbled_input():
-    assert run.check_smoke("")[0]
-    assert run.check_smoke(printout(GOOD[:12]))[0]
-    assert run.check_smoke(printout(GOOD).replace("code_9 = 22", "code_9 = nan?"))[0]
-    assert run.check_smoke(printout(GOOD).replace("band = 5\n", ""))[0]
+    assert run.check_smoke("")[0] == ["code or update missing"]
+    assert run.check_smoke(printout(codes=GOOD[:12]))[0] == ["code or update missing"]
+    assert run.check_smoke(printout().replace("code_9 = 27", "code_9 = nan?"))[0] == [
+        "code or update missing"]
+    assert run.check_smoke(printout().replace("band = 5\n", ""))[0] == ["band missing"]

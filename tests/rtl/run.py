@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-BENCHES = ("tb_loop", "tb_reset")
+BENCHES = ("tb_lock", "tb_loop", "tb_search", "tb_monitor", "tb_apb", "tb_reset")
 CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 
 
@@ -16,17 +16,19 @@ def sources():
     return sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 
 
-def run_bench(name, build):
+def run_bench(name, build, plusargs=()):
     """Compile one testbench with Icarus and return (passed, failed, output)."""
     build.mkdir(parents=True, exist_ok=True)
     image = build / f"{name}.vvp"
-    bench = ROOT / "tests" / "rtl" / f"{name}.sv"
+    folder = ROOT / "tests" / "rtl"
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), "-s", name, *sources(), str(bench)],
+        ["iverilog", "-g2012", "-I", str(folder), "-o", str(image), "-s", name, *sources(),
+         str(folder / f"{name}.sv")],
         capture_output=True, text=True)
     if compiled.returncode != 0:
         return 0, 1, compiled.stdout + compiled.stderr
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True,
+                            timeout=600)
     output = result.stdout + result.stderr
     counts = CLOSING.findall(output)
     if result.returncode != 0 or not counts:
@@ -36,33 +38,34 @@ def run_bench(name, build):
 
 
 def check_smoke(output):
-    """Return the failed checks of the smoke deck's printout."""
+    """Return the failed checks of the smoke deck's printout and the codes it read."""
     values = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
+
+    def number(name):
+        try:
+            return round(float(values[name]))
+        except (KeyError, ValueError):
+            return None
+
     failures = []
-    codes = []
-    for edge in range(1, 21):
-        try:
-            codes.append(round(float(values[f"code_{edge}"])))
-        except (KeyError, ValueError):
-            failures.append(f"code_{edge} missing")
-            return failures, codes
-    if 20 not in codes:
-        failures.append("preset code 20 never loaded")
+    codes = [number(f"code_{edge}") for edge in range(21)]
+    updates = [number(f"update_{edge}") for edge in range(1, 21)]
+    if None in codes or None in updates:
+        failures.append("code or update missing")
         return failures, codes
-    load = codes.index(20)
-    if any(code != 0 for code in codes[:load]):
-        failures.append("code not 0 before the load")
-    if codes[load:load + 3] != [20, 20, 20]:
-        failures.append("code not held for the three-edge pipeline")
-    rising = codes[load + 2:]
-    if len(rising) < 8 or any(b - a != 1 for a, b in zip(rising, rising[1:])):
-        failures.append("code does not rise one per edge")
-    for name, expected in (("band", 5), ("trim", 40), ("flags", 0)):
-        try:
-            if round(float(values[name])) != expected:
-                failures.append(f"{name} is {values[name]}, not {expected}")
-        except (KeyError, ValueError):
+    # test start: the test code from t = 0, held for the three-edge pipeline, then one per edge
+    if codes[:3] != [20, 20, 20]:
+        failures.append("test code not held from t = 0 to edge 2")
+    if codes[3:] != list(range(21, 39)):
+        failures.append("code does not rise one per edge from edge 3")
+    if updates != [0, 0] + [1] * 18:
+        failures.append("phase_update not high from edge 3 on")
+    for name, expected in (("running", 1), ("band", 5), ("trim", 40), ("flags", 0)):
+        found = number(name)
+        if found is None:
             failures.append(f"{name} missing")
+        elif found != expected:
+            failures.append(f"{name} is {found}, not {expected}")
     return failures, codes
 
 

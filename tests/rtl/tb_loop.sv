@@ -2,261 +2,242 @@
 
 module tb_loop;
 
-  localparam real Period = 16.0;
-  localparam real StepPs = 10.0;
+  `include "harness.svh"
 
-  logic        clk_div = 1'b0;
-  logic        rst_n = 1'b0;
-  logic        dec = 1'b0;
-  logic        preset_mode = 1'b1;
-  logic [5:0]  preset_code = 6'd0;
-  logic [2:0]  preset_band = 3'd3;
-  logic [5:0]  preset_trim = 6'd33;
-  logic [7:0]  pattern = 8'hf0;
-  logic [18:0] outp;
-
-  logic [5:0] code;
-  logic [2:0] band;
-  logic       swap;
-  logic [5:0] trim;
-  logic       lock;
-  logic       gain_fine;
-  logic       loss_of_lock;
-
-  real         lock_point = 20.5;
-  real         noise = 0.0;
-  logic [31:0] seed = 32'h1234_5678;
-  int          passed = 0;
-  int          failed = 0;
-
-  tidal_cosim dut (
-      .inp ({pattern, preset_trim, preset_band, preset_code, preset_mode, dec, rst_n, clk_div}),
-      .outp(outp)
-  );
-
-  assign {loss_of_lock, gain_fine, lock, trim, swap, band, code} = outp;
-
-  always #(Period / 2) clk_div = ~clk_div;
-
-  // xorshift, uniform in [-1, 1)
-  function automatic real draw();
-    seed = seed ^ (seed << 13);
-    seed = seed ^ (seed >> 17);
-    seed = seed ^ (seed << 5);
-    return $itor(seed[23:0]) / 8388608.0 - 1.0;
-  endfunction
-
-  // plant: span error follows the code in force, dec settles 3 ns after the edge
-  always @(posedge clk_div) begin
-    real error_ps;
-    #3;
-    error_ps = ($itor(code) - lock_point + noise * draw()) * StepPs;
-    dec = error_ps < 0.0;
-  end
-
-  task automatic check(input bit ok, input string name);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s (t = %0t)", name, $time);
-    end
-  endtask
-
-  // reset, release between edges, and return just after the load edge
-  task automatic start(input int first_code, input real point, input bit preset);
-    @(negedge clk_div);
+  // test start from t = 0, as a transistor run begins
+  task automatic test_run(input int first_code, input int first_band, input int first_trim);
+    div_running = 1'b0;
+    wait (clk_div == 1'b0);
+    #20;
     rst_n = 1'b0;
-    lock_point = point;
-    preset_code = 6'(first_code);
-    preset_mode = preset;
-    repeat (2) @(negedge clk_div);
+    test_start = 1'b1;
+    test_code = 6'(first_code);
+    test_band = 3'(first_band);
+    test_trim = 6'(first_trim);
+    #1;
     rst_n = 1'b1;
-    repeat (3) @(negedge clk_div);
+    settle_plant();
+    div_running = 1'b1;
   endtask
 
-  task automatic wait_lock(input int limit, output int cycles);
-    cycles = 0;
-    while (!lock && cycles < limit) begin
-      @(negedge clk_div);
-      cycles++;
-    end
-  endtask
-
-  // lock within 64 updates, then two codes for 64 updates after at most 16 to settle
-  task automatic lock_case(input int first_code, input real point);
-    int    cycles;
-    int    settle;
-    int    lowest;
-    int    highest;
-    bit    held;
-    string name;
-    name = $sformatf("lock point %0.1f from code %0d", point, first_code);
-    start(first_code, point, 1'b1);
-    wait_lock(64, cycles);
-    check(lock === 1'b1, {name, ": lock within 64 updates"});
-    lowest = 63;
-    highest = 0;
-    settle = 0;
-    held = 1'b1;
-    for (int update = 1; update <= 80; update++) begin
-      @(negedge clk_div);
-      if (code != $floor(point) && code != $floor(point) + 1) begin
-        settle = update;
-      end else if (update > 16) begin
-        if (code < lowest) lowest = code;
-        if (code > highest) highest = code;
-      end
-      held &= lock && gain_fine && !loss_of_lock;
-    end
-    check(held, {name, ": lock held with gain shift 2"});
-    check(settle <= 16 && lowest == $floor(point) && highest == lowest + 1,
-          {name, ": two codes around the lock point"});
-    $display("%s: lock after %0d updates, settled %0d updates later, then codes %0d to %0d",
-             name, cycles, settle, lowest, highest);
-  endtask
-
-  // no lock and a loss of lock within 128 updates
-  task automatic rail_case(input int first_code, input real point);
-    bit    locked;
-    bit    lost;
-    string name;
-    name = $sformatf("lock point %0.1f from code %0d", point, first_code);
-    start(first_code, point, 1'b1);
-    locked = 1'b0;
-    lost = 1'b0;
-    repeat (128) begin
-      @(negedge clk_div);
-      locked |= lock;
-      lost |= loss_of_lock;
-    end
-    check(!locked && lost, {name, ": no lock, loss of lock at the rail"});
+  // lock rule at several lock points, from below and from above, trim idle
+  task automatic rule_case(input int first_code, input real point);
+    int edges;
+    offset_ps = 0.0;
+    trim_step_ps = 0.0;
+    base_ps[3] = period_ps - point * step_ps;
+    test_run(first_code, 3, 32);
+    wait_state(StateTrim, 64, edges);
+    check(edges > 0, $sformatf("lock rule met within 64 updates, point %0.1f from %0d", point,
+                               first_code));
+    check(code >= $floor(point) - 2 && code <= $floor(point) + 3,
+          $sformatf("lock rule met near point %0.1f", point));
+    $display("lock point %0.1f from code %0d: lock rule after %0d updates at code %0d", point,
+             first_code, edges, code);
   endtask
 
   initial begin
-    int cycles;
-    int lowest;
-    int highest;
-    bit flag;
-    int first_drop;
+    int   edges;
+    int   lowest;
+    int   highest;
+    bit   flag;
+    bit   alternated;
+    int   stepped[$];
+    int   previous_trim;
+    int   block;
+    int   earlier;
+    int   settle_sums;
+    int   sum_last;
+    int   sum_before;
+    logic last_swap;
 
-    // three-edge pipeline
-    start(20, 100.0, 1'b1);
-    check(code == 6'd20 && band == 3'd3 && trim == 6'd33 && !swap, "pipeline: preset loaded");
-    @(negedge clk_div);
-    check(code == 6'd20, "pipeline: code held at edge j+1");
-    @(negedge clk_div);
-    check(code == 6'd20, "pipeline: code held at edge j+2");
-    @(negedge clk_div);
-    check(code == 6'd21, "pipeline: first step at edge j+3");
-    @(negedge clk_div);
+    // outputs at t = 0 and the three-edge pipeline
+    base_ps[3] = 1800.0;
+    extra_ps = -500.0;
+    test_run(20, 3, 33);
+    #0.5;
+    check(code == 6'd20 && band == 3'd3 && trim == 6'd33 && running,
+          "test start: values at the outputs before the first edge");
+    @(posedge clk_div);
+    #1;
+    check(code == 6'd20 && !phase_update, "pipeline: code held at edge 1");
+    @(posedge clk_div);
+    #1;
+    check(code == 6'd20 && !phase_update, "pipeline: code held at edge 2");
+    @(posedge clk_div);
+    #1;
+    check(code == 6'd21 && phase_update && applied_dec, "pipeline: first step at edge 3");
+    @(posedge clk_div);
+    #1;
     check(code == 6'd22, "pipeline: one code per update");
-    lock_point = -10.0;
-    repeat (3) @(negedge clk_div);
+    @(negedge clk_div);
+    extra_ps = 400.0;
+    clock_edges(3);
+    #1;
     check(code == 6'd25, "pipeline: steps up for three more edges");
-    @(negedge clk_div);
-    check(code == 6'd24, "pipeline: reverses at the fourth edge");
+    @(posedge clk_div);
+    #1;
+    check(code == 6'd24 && !applied_dec, "pipeline: reverses at the fourth edge");
+    extra_ps = 0.0;
 
-    // lock between two codes, from below and from above
-    lock_case(16, 20.1);
-    lock_case(16, 20.3);
-    lock_case(16, 20.5);
-    lock_case(16, 20.7);
-    lock_case(16, 20.9);
-    lock_case(24, 20.1);
-    lock_case(24, 20.9);
-    lock_case(1, 3.5);
-    lock_case(29, 33.3);
-    lock_case(55, 59.5);
-    lock_case(63, 59.5);
+    // lock rule with the three-edge pipeline
+    rule_case(16, 20.1);
+    rule_case(16, 20.5);
+    rule_case(16, 20.9);
+    rule_case(24, 20.1);
+    rule_case(24, 20.9);
+    rule_case(5, 8.5);
+    rule_case(50, 52.5);
+    trim_step_ps = 2.0;
 
-    // the acquisition dither spans six codes, so it reaches a rail from lock points 2.5 and 60.5
-    rail_case(1, 2.5);
-    rail_case(56, 60.5);
-
-    // lock point beyond code 63
-    start(59, 70.0, 1'b1);
-    flag = 1'b0;
-    first_drop = -1;
-    cycles = 0;
-    repeat (200) begin
-      @(negedge clk_div);
-      cycles++;
-      flag |= lock;
-      if (loss_of_lock && first_drop < 0) first_drop = cycles;
+    // trim with an offset of 25 ps balances at trim 19.5
+    offset_ps = 25.0;
+    base_ps[3] = 1800.0;
+    test_run(16, 3, 32);
+    wait_state(StateTrim, 80, edges);
+    check(edges > 0, "trim: lock rule met");
+    alternated = 1'b1;
+    flag = 1'b1;
+    previous_trim = trim;
+    last_swap = swap;
+    stepped.delete();
+    edges = 0;
+    while (dut.sequencer.state == StateTrim && edges < 400) begin
+      @(posedge clk_div);
+      #1;
+      edges++;
+      if (dut.sequencer.state == StateTrim) begin
+        alternated &= swap != last_swap;
+        flag &= dut.sequencer.gain_shift == 2'd0;
+      end
+      last_swap = swap;
+      if (trim_update) begin
+        stepped.push_back(applied_dec ? (previous_trim == 0 ? 0 : previous_trim - 1) :
+                                        (previous_trim == 63 ? 63 : previous_trim + 1));
+      end
+      previous_trim = trim;
     end
-    check(!flag, "beyond 63: lock never declared");
-    check(code == 6'd63 && !gain_fine, "beyond 63: code held at the rail");
-    check(loss_of_lock && first_drop > 0 && first_drop <= 12, "beyond 63: loss of lock at the rail");
-    $display("beyond 63: loss of lock after %0d updates", first_drop);
+    check(dut.sequencer.state == StateFinal && trim_done && !swap, "trim: ends, swap back to 0");
+    check(alternated, "trim: swap alternates every update");
+    check(flag, "trim: gain shift 0 through the trim");
+    check(stepped.size() % 16 == 0 && stepped.size() >= 32, "trim: ends at a block of 16");
 
-    // lock point below code 0
-    start(4, -3.0, 1'b1);
-    flag = 1'b0;
-    repeat (100) begin
-      @(negedge clk_div);
-      flag |= lock;
+    // the first pair of blocks whose means lie within one step ends the trim
+    settle_sums = -1;
+    earlier = -1;
+    for (block = 1; block < stepped.size() / 16; block++) begin
+      sum_last = 0;
+      sum_before = 0;
+      for (int i = 0; i < 16; i++) begin
+        sum_last += stepped[block * 16 + i];
+        sum_before += stepped[(block - 1) * 16 + i];
+      end
+      if (sum_last - sum_before < 16 && sum_before - sum_last < 16 && settle_sums < 0) begin
+        settle_sums = block;
+        earlier = (sum_last + 8) / 16;
+      end
     end
-    check(!flag && code == 6'd0 && loss_of_lock, "below 0: no lock, code at 0, loss of lock");
+    check(settle_sums == stepped.size() / 16 - 1, "trim: ends on the first settled block");
+    check(trim == earlier, "trim: holds the rounded mean of its last 16 values");
+    check(trim >= 6'd18 && trim <= 6'd21, "trim: mean near the balance at 19.5");
+    $display("trim: %0d trim updates, held %0d", stepped.size(), trim);
 
-    // 32 updates of one sign while locked, after one low decision
-    lock_case(16, 20.5);
-    lock_point = -100.0;
-    @(negedge clk_div);
-    lock_point = 100.0;
-    cycles = 1;
-    while (lock && cycles < 64) begin
-      @(negedge clk_div);
-      cycles++;
-    end
-    check(!lock && loss_of_lock && !gain_fine, "step: loss of lock");
-    check(cycles == 36, "step: loss at the 32nd update of one sign");
-    $display("step: loss of lock %0d edges after the step", cycles);
-    lock_point = 45.5;
-    wait_lock(128, cycles);
-    check(lock && !loss_of_lock && code >= 6'd42 && code <= 6'd48, "step: relock clears loss of lock");
-    $display("step: relock after %0d updates at code %0d", cycles, code);
-
-    // rail while locked
-    lock_case(56, 59.5);
-    lock_point = 70.0;
-    cycles = 0;
-    while (lock && cycles < 64) begin
-      @(negedge clk_div);
-      cycles++;
-    end
-    check(!lock && loss_of_lock && code == 6'd63 && cycles < 32, "rail while locked: loss of lock");
-
-    // noisy plant
-    noise = 0.3;
-    start(29, 33.4, 1'b1);
-    wait_lock(64, cycles);
-    check(lock === 1'b1, "noisy plant: lock within 64 updates");
+    wait_state(StateLocked, 64, edges);
+    check(edges >= 15 && lock && gain_fine && dut.sequencer.gain_shift == 2'd2,
+          "final lock after the window fills again at gain shift 2");
     lowest = 63;
     highest = 0;
     flag = 1'b1;
-    repeat (16) @(negedge clk_div);
     repeat (128) begin
-      @(negedge clk_div);
+      @(posedge clk_div);
+      #1;
       if (code < lowest) lowest = code;
       if (code > highest) highest = code;
-      flag &= lock && !loss_of_lock;
+      flag &= lock && !loss_of_lock && !swap && trim == earlier;
     end
-    check(flag && lowest >= 32 && highest <= 35, "noisy plant: lock held near the lock point");
-    $display("noisy plant: lock after %0d updates, codes %0d to %0d", cycles, lowest, highest);
-    noise = 0.0;
+    check(flag, "final lock held, trim held");
+    check(highest - lowest <= 2 && $itor(lowest) >= lock_point(3) - 2.0 &&
+          $itor(highest) <= lock_point(3) + 2.0, "final lock: code at the lock point");
+    $display("final lock: codes %0d to %0d, lock point %0.2f", lowest, highest, lock_point(3));
 
-    // auto mode holds the least delay
-    start(40, 100.0, 1'b0);
-    flag = 1'b1;
-    repeat (40) begin
-      @(negedge clk_div);
-      flag &= code == 6'd0 && band == 3'd0 && trim == 6'd0 && !lock && !loss_of_lock;
+    // loss by 32 updates of one sign, restart from the test values
+    extra_ps = 400.0;
+    edges = 0;
+    while (lock && edges < 64) begin
+      @(posedge clk_div);
+      #2;
+      edges++;
     end
-    check(flag, "auto mode: band 0 and code 0 held");
+    check(!lock && loss_of_lock && sign_run == 32 && !sign_last,
+          "loss: at the 32nd update of one sign");
+    check(dut.sequencer.state == StateTrack && code == 6'd16 && band == 3'd3 && trim == 6'd32,
+          "loss: locked preset run restarts from its preset");
+    $display("loss of lock %0d edges after the step", edges);
+    extra_ps = 0.0;
+    wait_state(StateLocked, 600, edges);
+    check(edges > 0 && !loss_of_lock, "loss: relock clears loss of lock");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish;
+    // harmonic pattern restarts an auto search
+    pattern_forced = 1'b1;
+    pattern_force = 8'hcc;
+    clock_edges(4);
+    #1;
+    check(!lock && loss_of_lock && dut.sequencer.state == StateSettle && band == 3'd0 &&
+          code == 6'd0, "harmonic pattern: auto restart from band 0");
+    pattern_forced = 1'b0;
+
+    // no restart on loss: tracking goes on from the code it has
+    test_run(16, 3, 32);
+    wait_state(StateLocked, 600, edges);
+    apb_write(Ctrl, 32'h20);
+    extra_ps = 400.0;
+    edges = 0;
+    previous_trim = code;
+    while (lock && edges < 64) begin
+      previous_trim = code;
+      @(posedge clk_div);
+      #1;
+      edges++;
+    end
+    check(loss_of_lock && dut.sequencer.state == StateTrack && code <= previous_trim &&
+          code + 1 >= previous_trim && trim == earlier, "no restart: tracking goes on");
+    extra_ps = 0.0;
+    apb_write(Ctrl, 32'h28);
+
+    // rail before any lock: a preset run falls back to an auto search
+    base_ps[3] = period_ps - 62.6 * step_ps;
+    offset_ps = 0.0;
+    test_run(60, 3, 32);
+    flag = 1'b0;
+    edges = 0;
+    while (dut.sequencer.state != StateSettle && edges < 64) begin
+      @(posedge clk_div);
+      #1;
+      flag |= lock;
+      edges++;
+    end
+    check(!flag && loss_of_lock && dut.sequencer.state == StateSettle && band == 3'd0,
+          "rail: loss at code 63 and an auto restart");
+    $display("rail: loss %0d edges after the start", edges);
+
+    // trim at the end of its range
+    base_ps[3] = 1800.0;
+    offset_ps = 100.0;
+    test_run(16, 3, 32);
+    flag = 1'b0;
+    edges = 0;
+    while (!trim_limit && edges < 600) begin
+      @(posedge clk_div);
+      #1;
+      flag |= lock;
+      edges++;
+    end
+    clock_edges(40);
+    #1;
+    check(trim_limit && trim == 6'd0 && !flag && !lock && dut.sequencer.state == StateHalt,
+          "trim limit: flagged, no lock");
+
+    finish();
   end
 
 endmodule

@@ -1,0 +1,955 @@
+"""Model bench: fit the loop model to the blocks at one corner, then run it.
+
+The fits time the blocks through the corner's netlist: span against code in
+every band (dcell chains on the dac at five codes, scaled by two spans of the
+whole path), the bias step under the matrix's own starving gates, the
+detector's flip points, trim step and metastability window behind obufs, and
+.noise at the switching points for the random-jitter figure. rj_rms_ps is an
+estimate from .noise and kick sensitivities, because ngspice has no periodic
+noise analysis and its devices are silent in a transient.
+"""
+
+import argparse
+import concurrent.futures
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import edges, waves  # noqa: E402
+from model import fit, noise  # noqa: E402
+
+BANDS = 8
+CODES = 64
+CHAIN_CODES = (0, 21, 42, 63)
+SCALE_POINTS = ((0, 8), (7, 55))
+CHAIN_PERIOD = 4e-9
+CHAIN_WAVES = 4
+# off band plates settle over several periods through their small tie devices
+CHAIN_SPREAD = 15e-12
+BIAS_STEP = (23, 24)
+MATRIX_CELLS = 48
+PD_PERIOD = 2e-9
+PD_TRIMS = (24, 40)
+JITTER_FREQUENCY = 500e6
+NOISE_LOW = 10e3
+KICK_CHARGE = 1e-15
+KICKS_PER_NODE = 6
+PARALLEL = 2
+LEVELS = ("spice/interp.sp", "spice/matrix.sp")
+PRESET_FREQUENCIES = (250e6, 375e6, 500e6)
+PRESET_UPDATES = 400
+FULL_UPDATES = 1200
+# the monitor's power-up hold takes up to about 55 updates before the 16 of the settle
+SETTLE_UPDATES = 80
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def preamble(env, title, levels=()):
+    lines = [f"* {title} at {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / level}" for level in levels]
+    return lines + [f"vdd vdd 0 {env['SIGNOFF_VDD']}"]
+
+
+def word_lines(prefix, value, width, vdd, driver="sg13g2_buf_1", suffix=""):
+    """Static logic word through kit buffers, nets {prefix}0.. ."""
+    lines = []
+    for i, level in enumerate(bits(value, width)):
+        lines.append(f"v{prefix}{i}{suffix} {prefix}{i}{suffix}_l 0 {level * vdd}")
+        lines.append(f"x{prefix}{i}{suffix} {prefix}{i}{suffix} {prefix}{i}{suffix}_l vdd 0 {driver}")
+    return lines
+
+
+def band_lines(band, vdd, suffix=""):
+    """Band word through the top's buffers, and its complement as interp and matrix make it."""
+    lines = word_lines("b", band, 3, vdd, "sg13g2_buf_4", suffix)
+    lines += [f"xbinv{i}{suffix} bb{i}{suffix} b{i}{suffix} vdd 0 sg13g2_inv_1" for i in range(3)]
+    return lines
+
+
+def cell_ports(env):
+    """Port names of the dcell in the corner's netlist."""
+    text = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+    found = re.search(r"^\.subckt\s+dcell\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise BenchError("no dcell in the netlist")
+    return found.group(1).split()
+
+
+def cell_line(env, name, node_in, node_out, suffix="", vcp="vcp", vcn="vcn"):
+    nets = {"in": node_in, "out": node_out, "vcp": vcp, "vcn": vcn, "vdd": "vdd", "vss": "0"}
+    nets.update({f"b{i}": f"b{i}{suffix}" for i in range(3)})
+    nets.update({f"bb{i}": f"bb{i}{suffix}" for i in range(3)})
+    ports = cell_ports(env)
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise BenchError("dcell has ports the bench cannot connect: " + ", ".join(unknown))
+    return f"{name} " + " ".join(nets[port] for port in ports) + " dcell"
+
+
+def clock_pwl(name, node, vdd, period, stop, first_low=None, edge=100e-12):
+    """Clock from a 50 ohm source whose first low phase lasts a whole period."""
+    points = [(0.0, 0.0)]
+    rise = period if first_low is None else first_low
+    while rise < stop:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + period / 2, vdd),
+                   (rise + period / 2 + edge, 0.0)]
+        rise += period
+    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return [f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {node} 50"]
+
+
+def write_lines(name, vectors):
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name} " + " ".join(vectors)]
+
+
+# ngspice runs, at most PARALLEL at once
+
+class Runner:
+    def __init__(self, work):
+        self.work = pathlib.Path(work).resolve()
+        self.cpu = {}
+        self.wall = {}
+        self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL)
+
+    def _run(self, name, text):
+        deck = self.work / f"{name}.sp"
+        deck.write_text(text)
+        log_path = self.work / f"{name}.log"
+        began = time.monotonic()
+        with open(log_path, "w") as log:
+            result = subprocess.run(["/usr/bin/time", "-f", "cpu_seconds %U %S", "ngspice",
+                                     "-b", str(deck)], cwd=self.work, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        log_text = log_path.read_text(errors="replace")
+        self.wall[name] = time.monotonic() - began
+        found = re.findall(r"^cpu_seconds ([0-9.]+) ([0-9.]+)", log_text, re.MULTILINE)
+        self.cpu[name] = sum(float(value) for value in found[-1]) if found else float("nan")
+        if result.returncode != 0 or re.search(r"Error\b|simulation interrupted|aborted|"
+                                               r"timestep too small|no such vector",
+                                               log_text, re.MULTILINE | re.IGNORECASE):
+            raise BenchError(f"ngspice failed, see {log_path}")
+        print(f"model bench: {name} took {self.cpu[name]:.1f} s of CPU", file=sys.stderr)
+        return log_text
+
+    def submit(self, name, text):
+        return self.pool.submit(self._run, name, text)
+
+
+def figure(text, name):
+    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not found:
+        raise BenchError(f"no figure {name} in ngspice output")
+    return float(found[-1])
+
+
+def read(work, name):
+    return waves.read_wrdata(work / name)
+
+
+def rises(data, vector, vdd):
+    return edges.crossings(data["time"], data[vector], vdd / 2, "rise")
+
+
+# dac sweep
+
+def dac_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = preamble(env, "dac sweep")
+    lines += word_lines("c", 0, 6, vdd)
+    lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac", ".control", "let code = 0",
+              "while code < 64"]
+    for i in range(6):
+        lines.append(f"  let level = {vdd}*(floor(code/{1 << i}) - 2*floor(code/{2 << i}))")
+        lines.append(f"  alter vc{i} dc = $&level")
+    lines += ["  op", "  let vcp_now = v(vcp)", "  let vcn_now = v(vcn)",
+              '  echo "dac_point $&code $&vcp_now $&vcn_now"', "  destroy all",
+              "  let code = code + 1", "end"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def read_dac(text):
+    rows = re.findall(r"^dac_point (\S+) (\S+) (\S+)", text, re.MULTILINE)
+    if [int(float(code)) for code, _, _ in rows] != list(range(CODES)):
+        raise BenchError("the dac sweep did not report every code once")
+    vcp = np.array([float(value) for _, value, _ in rows])
+    vcn = np.array([float(value) for _, _, value in rows])
+    return vcp, vcn
+
+
+# span: dcell chains at a few codes, one dac each
+
+def chain_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    stop = CHAIN_WAVES * CHAIN_PERIOD + 3.5e-9
+    lines = preamble(env, "dcell chains at four codes")
+    lines += clock_pwl("clk", "clk", vdd, CHAIN_PERIOD, stop)
+    for band in range(BANDS):
+        lines += band_lines(band, vdd, f"_{band}")
+    saved = []
+    for index, code in enumerate(CHAIN_CODES):
+        lines += word_lines("c", code, 6, vdd, suffix=f"_{index}")
+        control = " ".join(f"c{i}_{index}" for i in range(6))
+        lines.append(f"xdac{index} {control} vcp{index} vcn{index} vdd 0 dac")
+        bias = {"suffix": None, "vcp": f"vcp{index}", "vcn": f"vcn{index}"}
+        for band in range(BANDS):
+            node = f"k{index}b{band}"
+            bias["suffix"] = f"_{band}"
+            lines += [
+                f"xin_{node} {node}n0 clk vdd 0 sg13g2_buf_1",
+                cell_line(env, f"xshape_{node}", f"{node}n0", f"{node}n1", **bias),
+                cell_line(env, f"xcell_{node}", f"{node}n1", f"{node}n2", **bias),
+                cell_line(env, f"xload_{node}", f"{node}n2", f"{node}n3", **bias),
+                f"xob1_{node} {node}n1 {node}o1 vdd 0 obuf",
+                f"xob2_{node} {node}n2 {node}o2 vdd 0 obuf",
+                f"cw1_{node} {node}n1 0 6f",
+                f"cw2_{node} {node}n2 0 6f",
+                f"cw3_{node} {node}n3 0 6f",
+            ]
+            saved += [f"{node}n1", f"{node}n2"]
+    lines += [".control", f"tran 1p {stop:.4e} 0 {CHAIN_PERIOD / 50:.4e}"]
+    lines += write_lines("chain.txt", saved)
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def read_chain(work, vdd):
+    data = read(work, "chain.txt")
+    delays = np.zeros((BANDS, len(CHAIN_CODES)))
+    for index in range(len(CHAIN_CODES)):
+        for band in range(BANDS):
+            node = f"k{index}b{band}"
+            delays[band, index] = fit.steady_span(rises(data, f"{node}n1", vdd),
+                                                  [rises(data, f"{node}n2", vdd)],
+                                                  skip=CHAIN_WAVES - 2, spread=CHAIN_SPREAD)
+    return delays
+
+
+# span of the whole path at a few points
+
+def path_deck(env, band, code, period):
+    vdd = float(env["SIGNOFF_VDD"])
+    stop = 3 * period + 1.4 * period + 0.5e-9
+    taps = " ".join(f"t{i}" for i in range(40))
+    lines = preamble(env, f"whole path at band {band}, code {code}", LEVELS)
+    lines += clock_pwl("clk", "clk_in", vdd, period, stop)
+    lines += word_lines("c", code, 6, vdd)
+    lines += word_lines("b", band, 3, vdd, "sg13g2_buf_4")
+    lines += [
+        "xrx clk_in clk_rx vdd 0 rx",
+        "xinterp clk_rx rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp",
+        f"xmatrix rin0 rin1 rin2 rin3 {taps} vcp vcn b0 b1 b2 vdd 0 matrix",
+        "xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
+    ]
+    for i in range(40):
+        lines.append(f"xob{i} t{i} o{i} vdd 0 obuf")
+        if 4 <= i <= 36:
+            lines.append(f"xlane{i} o{i} vdd 0 lane")
+    lines.append("xfbload fbx o36 vdd 0 sg13g2_buf_1")
+    lines += [".control", f"tran 1p {stop:.4e} 0 {period / 50:.4e}"]
+    lines += write_lines(f"path_b{band}_c{code}.txt", [f"o{i}" for i in range(4, 37, 4)])
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def read_path(work, band, code, vdd):
+    data = read(work, f"path_b{band}_c{code}.txt")
+    names = [f"o{i}" for i in range(8, 37, 4)]
+    # hop one column at a time, each hop well under a period
+    return fit.steady_span(rises(data, "o4", vdd), [rises(data, name, vdd) for name in names],
+                           skip=1, names=names)
+
+
+# bias step under the matrix's starving gates
+
+def load_cells(env, count):
+    lines = []
+    for k in range(count):
+        # half the cells rest high and half low, as the line does between edges
+        source = "0" if k % 2 == 0 else "vdd"
+        lines.append(cell_line(env, f"xload{k}", source, f"load{k}"))
+    return lines
+
+
+def bias_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    before, after = BIAS_STEP
+    lines = preamble(env, "bias step under the matrix load")
+    for i, (a, b) in enumerate(zip(bits(before, 6), bits(after, 6))):
+        lines.append(f"vc{i} c{i}_l 0 pwl(0 {a * vdd} 2n {a * vdd} 2.05n {b * vdd})")
+        lines.append(f"xc{i} c{i} c{i}_l vdd 0 sg13g2_buf_1")
+    lines += band_lines(0, vdd)
+    lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac"]
+    lines += load_cells(env, MATRIX_CELLS)
+    lines += [".control", "tran 20p 62n 0 200p"]
+    lines += write_lines("bias.txt", ["vcp", "vcn"])
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def read_bias(work):
+    data = read(work, "bias.txt")
+    return fit.bias_step(data["time"], data["vcp"], data["vcn"], 2.05e-9)
+
+
+# detector
+
+def pd_skews(center, half, step):
+    count = int(round(2 * half / step)) + 1
+    return center - half + step * np.arange(count)
+
+
+def pd_deck(env, name, conditions):
+    """conditions: list of (trim, swap, skews); one ref edge a period, fb offset by the skew."""
+    vdd = float(env["SIGNOFF_VDD"])
+    edge = 100e-12
+    ref, fb, trim_points, swap_points = [(0.0, 0.0)], [(0.0, 0.0)], [], []
+    schedule = []
+    now = 2 * PD_PERIOD
+    for trim, swap, skews in conditions:
+        # two settling periods after each change of trim or swap
+        level_time = now - 1.5 * PD_PERIOD
+        trim_points.append((level_time, trim))
+        swap_points.append((level_time, swap))
+        for skew in list(skews[:1]) * 2 + list(skews):
+            schedule.append((now, skew))
+            now += PD_PERIOD
+        schedule[-len(skews) - 2:-len(skews)] = [(t, None) for t, _ in
+                                                 schedule[-len(skews) - 2:-len(skews)]]
+    stop = now + 0.5 * PD_PERIOD
+    for start, skew in schedule:
+        shift = 0.0 if skew is None else skew
+        ref += [(start, 0.0), (start + edge, vdd), (start + PD_PERIOD / 2, vdd),
+                (start + PD_PERIOD / 2 + edge, 0.0)]
+        fb += [(start + shift, 0.0), (start + shift + edge, vdd),
+               (start + shift + PD_PERIOD / 2, vdd), (start + shift + PD_PERIOD / 2 + edge, 0.0)]
+    lines = preamble(env, "detector flip points")
+    for label, points in (("ref", ref), ("fb", fb)):
+        text = " ".join(f"{t:.7e} {v:g}" for t, v in points)
+        lines += [f"v{label} {label}_src 0 pwl({text})", f"r{label} {label}_src {label}_in 50",
+                  f"xdrv_{label} {label}_tap {label}_in vdd 0 sg13g2_buf_1",
+                  f"cw_{label} {label}_tap 0 6f",
+                  f"xob_{label} {label}_tap {label} vdd 0 obuf",
+                  f"xlane_{label} {label} vdd 0 lane",
+                  f"xhc_{label} {label}_x {label} vdd 0 sg13g2_buf_1"]
+    for i in range(6):
+        points = []
+        for t, trim in trim_points:
+            level = ((trim >> i) & 1) * vdd
+            points += [(t, level), (t + 0.5 * PD_PERIOD, level)]
+        lines.append(f"vtr{i} tr{i}_l 0 pwl({' '.join(f'{t:.6e} {v:g}' for t, v in points)})")
+        lines.append(f"xtr{i} tr{i} tr{i}_l vdd 0 sg13g2_buf_1")
+    points = []
+    for t, swap in swap_points:
+        points += [(t, swap * vdd), (t + 0.5 * PD_PERIOD, swap * vdd)]
+    lines.append(f"vswap swap_l 0 pwl({' '.join(f'{t:.6e} {v:g}' for t, v in points)})")
+    lines.append("xswap swap swap_l vdd 0 sg13g2_buf_1")
+    lines.append("xdut ref fb swap tr0 tr1 tr2 tr3 tr4 tr5 dec vdd 0 pd")
+    lines.append("xsync dec_sync dec vdd 0 sg13g2_buf_1")
+    lines += [".control", f"tran 1p {stop:.5e} 0 5p"]
+    lines += write_lines(f"{name}.txt", ["dec", "xdut.clk", "xdut.out_d", "xdut.out_r"])
+    return "\n".join(lines + [".endc", ".end"]) + "\n", schedule
+
+
+def read_pd(work, name, conditions, schedule, vdd):
+    data = read(work, f"{name}.txt")
+    time_axis = data["time"]
+    clock = edges.crossings(time_axis, data["xdut.clk"], vdd / 2, "rise")
+    low_side = np.minimum(data["xdut.out_d"], data["xdut.out_r"])
+    falls = edges.crossings(time_axis, low_side, vdd / 2, "fall")
+    results = []
+    position = 0
+    for trim, swap, skews in conditions:
+        position += 2
+        decisions, resolve = [], []
+        for skew in skews:
+            start, _ = schedule[position]
+            position += 1
+            level = float(np.interp(start + 0.9 * PD_PERIOD, time_axis, data["dec"]))
+            decision = int(level > vdd / 2)
+            decisions.append(1 - decision if swap else decision)
+            sampled = clock[(clock > start) & (clock < start + PD_PERIOD / 2)]
+            resolved = falls[falls > sampled[0]] if sampled.size else np.array([])
+            resolve.append(resolved[0] - sampled[0] if resolved.size else np.nan)
+        results.append((np.array(decisions), np.array(resolve)))
+    return results
+
+
+def pd_fit(runner, env, work):
+    """Flip points at trim 32 with swap 0 and 1 and at two more trims, coarse then fine."""
+    vdd = float(env["SIGNOFF_VDD"])
+    coarse = [(32, 0, pd_skews(0.0, 144e-12, 12e-12)), (32, 1, pd_skews(0.0, 144e-12, 12e-12))]
+    text, schedule = pd_deck(env, "pd_coarse", coarse)
+    runner.submit("pd_coarse", text).result()
+    found = [fit.flip_point(skews, decisions)[0] for (_, _, skews), (decisions, _) in
+             zip(coarse, read_pd(work, "pd_coarse", coarse, schedule, vdd))]
+    guess_step = 2.5e-12
+    fine = [(32, 0, pd_skews(found[0], 7e-12, 1e-12)),
+            (32, 1, pd_skews(found[1], 7e-12, 1e-12))]
+    for trim in PD_TRIMS:
+        fine.append((trim, 0, pd_skews(found[0] + guess_step * (trim - 32), 12e-12, 1e-12)))
+    text, schedule = pd_deck(env, "pd_fine", fine)
+    runner.submit("pd_fine", text).result()
+    measured = read_pd(work, "pd_fine", fine, schedule, vdd)
+    flips = [fit.flip_point(skews, decisions)[0] for (_, _, skews), (decisions, _) in
+             zip(fine, measured)]
+    for (trim, swap, skews), flip in zip(fine, flips):
+        if not skews[0] < flip < skews[-1]:
+            raise BenchError(f"detector flip at trim {trim}, swap {swap} lies outside its sweep")
+    # with swap 1 the decisions were inverted, so flips[1] is the flip in fb's frame
+    offset = 0.5 * (flips[0] - flips[1])
+    preswap = 0.5 * (flips[0] + flips[1])
+    step = fit.slope(PD_TRIMS, flips[2:])
+    skews, (decisions, resolve) = fine[0][2], measured[0]
+    distance = skews - flips[0]
+    usable = np.isfinite(resolve) & (np.abs(distance) > 0.2e-12)
+    window, tau = fit.metastable_window(distance[usable], resolve[usable], PD_PERIOD / 2)
+    return {"offset": offset, "preswap": preswap, "step": step, "window": window,
+            "tau": tau, "flips": flips}
+
+
+# noise at the switching points
+
+PROBES = {"cell_mid": "xcut.mid", "cell_out": "cell_out", "rx_mid": "xrx.mid", "rx_out": "rx_out",
+          "int_mid": "xint.xcell_a.mid", "int_a": "xint.a", "int_rin0": "irin0"}
+STAGES = {"cell": ("vcell", "cell_out"), "rx": ("vrx", "rx_out"), "int": ("vint", "irin0")}
+
+
+def noise_lines(outputs, first=1):
+    """One .noise a probe, each probe a zero current source at its node."""
+    lines = []
+    for number, (name, node) in enumerate(outputs.items()):
+        lines += [f"noise v({node}) i{name} dec 10 {NOISE_LOW / 10:g} 20g",
+                  f"setplot noise{2 * (number + first - 1) + 1}"]
+        lines += write_lines(f"noise_{name}.txt", ["onoise_spectrum", "inoise_spectrum"])
+    return lines
+
+
+def bias_noise_deck(env, band, code):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = preamble(env, f"bias noise at code {code}")
+    lines += word_lines("c", code, 6, vdd)
+    lines += band_lines(band, vdd)
+    lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac"]
+    lines += load_cells(env, MATRIX_CELLS)
+    lines += ["ivcp 0 vcp dc 0 ac 1", "ivcn 0 vcn dc 0 ac 1", ".control", "op",
+              'echo "vcp_op = $&v(vcp)"', 'echo "vcn_op = $&v(vcn)"']
+    lines += noise_lines({"vcp": "vcp", "vcn": "vcn"})
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def stage_noise_deck(env, band, code):
+    """A dcell, the receiver and the interpolator, each held at its switching point."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = preamble(env, f"stage noise at band {band}, code {code}", ("spice/interp.sp",))
+    lines += word_lines("c", code, 6, vdd)
+    lines += band_lines(band, vdd)
+    lines += [
+        "xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
+        "* one dcell with a tap's load",
+        f"vcell cell_in 0 {vdd / 2}",
+        cell_line(env, "xcut", "cell_in", "cell_out"),
+        cell_line(env, "xcut_next", "cell_out", "cell_next"),
+        "xcut_ob cell_out cell_ob vdd 0 obuf",
+        "ccut cell_out 0 6f",
+        "* receiver into the interpolator",
+        f"vrx rx_src 0 {vdd / 2}",
+        "rrx rx_src rx_in 50",
+        "xrx rx_in rx_out vdd 0 rx",
+        "xrx_load rx_out rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp",
+        "* interpolator with its column 0 cells",
+        f"vint int_in 0 {vdd / 2}",
+        "xint int_in irin0 irin1 irin2 irin3 vcp vcn b0 b1 b2 vdd 0 interp",
+    ]
+    lines += [cell_line(env, f"xint_col{r}", f"irin{r}", f"icol{r}") for r in range(4)]
+    lines += [f"i{name} 0 {node} dc 0 ac 1" for name, node in PROBES.items()]
+    lines += [".control"]
+    for stage, (source, node) in STAGES.items():
+        # coarse then fine, because the interpolator's three stages switch within a few mV
+        lines += [
+            f"dc {source} 0 {vdd} 2m",
+            f"meas dc {stage}_c when v({node})={vdd / 2}",
+            f"let lo = {stage}_c - 3m",
+            f"let hi = {stage}_c + 3m",
+            f"dc {source} $&lo $&hi 20u",
+            f"meas dc {stage}_f when v({node})={vdd / 2}",
+            f"alter {source} dc = $&{stage}_f",
+        ]
+    lines += ["op"] + [f'echo "{stage}_level = $&v({node})"' for stage, (_, node) in STAGES.items()]
+    lines += noise_lines(PROBES)
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def read_noise(work, name):
+    data = read(work, f"noise_{name}.txt")
+    # wrdata puts the frequency in the first column
+    return data["time"], data["onoise_spectrum"] ** 2, data["inoise_spectrum"] ** 2
+
+
+# impulse sensitivity: kicks on the path's nodes, one kick a wave
+
+KICK_NODES = {"rx_mid": ("xrx.mid", "rise"), "rx_out": ("clk_rx", "fall"),
+              "int_mid": ("xinterp.xcell_a.mid", "rise"), "int_a": ("xinterp.a", "fall"),
+              "int_rin0": ("rin0", "rise"), "cell_mid": ("xc1.mid", "fall"),
+              "cell_out": ("k1", "rise")}
+KICK_PERIOD = 2e-9
+KICK_EDGE = 100e-12
+
+
+def kick_deck(env, name, band, code, waves_count, kicks):
+    """rx, interpolator and a column of dcells on the dac; kicks: {node: [(time, charge)]}."""
+    vdd = float(env["SIGNOFF_VDD"])
+    stop = (waves_count + 1.5) * KICK_PERIOD + 1.5e-9
+    lines = preamble(env, f"kicked path at band {band}, code {code}", ("spice/interp.sp",))
+    lines += clock_pwl("clk", "clk_in", vdd, KICK_PERIOD, stop, edge=KICK_EDGE)
+    lines += word_lines("c", code, 6, vdd)
+    lines += band_lines(band, vdd)
+    lines += [
+        "xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
+        "xrx clk_in clk_rx vdd 0 rx",
+        "xinterp clk_rx rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp",
+        cell_line(env, "xc1", "rin0", "k1"),
+        cell_line(env, "xc2", "k1", "k2"),
+        cell_line(env, "xc3", "k2", "k3"),
+        "xob1 k1 o1 vdd 0 obuf",
+        "xob2 k2 o2 vdd 0 obuf",
+        "cw1 k1 0 6f",
+        "cw2 k2 0 6f",
+        "cw3 k3 0 6f",
+    ]
+    lines += [cell_line(env, f"xcol{r}", f"rin{r}", f"col{r}") for r in range(1, 4)]
+    for label, (node, _) in KICK_NODES.items():
+        points = [(0.0, 0.0)]
+        for moment, charge in kicks.get(label, []):
+            # 15 ps of full current carries the charge
+            current = charge / 15e-12
+            points += [(moment - 10e-12, 0.0), (moment - 5e-12, current),
+                       (moment + 5e-12, current), (moment + 10e-12, 0.0)]
+        text = " ".join(f"{t:.7e} {v:.6e}" for t, v in points + [(stop, 0.0)])
+        lines.append(f"ik_{label} 0 {node} pwl({text})")
+    lines += [".control", f"tran 1p {stop:.5e} 0 {KICK_PERIOD / 200:.4e}"]
+    lines += write_lines(f"{name}.txt", ["clk_in"] + [node for node, _ in KICK_NODES.values()]
+                         + ["k2"])
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def wave_starts(count):
+    """Falling input edges, which make the taps' rising edges."""
+    return np.array([(k + 1) * KICK_PERIOD + KICK_PERIOD / 2 + KICK_EDGE / 2
+                     for k in range(count)])
+
+
+def kick_record(work, name, count, vdd):
+    data = read(work, f"{name}.txt")
+    order = list(KICK_NODES.values()) + [("k2", "rise")]
+    hops = [edges.crossings(data["time"], data[node], vdd / 2, edge) for node, edge in order]
+    starts = wave_starts(count)
+    arrivals = {}
+    for (label, _), index in zip(list(KICK_NODES.items()) + [("k2", None)], range(len(order))):
+        arrivals[label] = np.array([fit.follow_wave(start, hops[:index + 1]) for start in starts])
+    return data, arrivals, starts
+
+
+def kick_fit(runner, env, work, band, code):
+    vdd = float(env["SIGNOFF_VDD"])
+    reference_waves = 4
+    runner.submit("kick_reference", kick_deck(env, "kick_reference", band, code,
+                                              reference_waves, {})).result()
+    data, arrivals, starts = kick_record(work, "kick_reference", reference_waves, vdd)
+    if any(value is None for values in arrivals.values() for value in values):
+        raise BenchError("a wave of the unkicked path did not reach the last cell")
+    kicks, moments = {}, {}
+    wave = 2
+    for label, (node, edge) in KICK_NODES.items():
+        # transition from 10 to 90% in the last unkicked wave
+        crossing = arrivals[label][-1] - starts[-1]
+        low = edges.crossings(data["time"], data[node], 0.1 * vdd, edge)
+        high = edges.crossings(data["time"], data[node], 0.9 * vdd, edge)
+        first, last = (low, high) if edge == "rise" else (high, low)
+        begin = first[first < arrivals[label][-1]][-1]
+        end = last[last > arrivals[label][-1]][0]
+        offsets = np.linspace(begin - arrivals[label][-1] - 0.3 * (end - begin),
+                              end - arrivals[label][-1] + 0.3 * (end - begin), KICKS_PER_NODE)
+        moments[label] = offsets
+        kicks[label] = []
+        for offset in offsets:
+            kicks[label].append((wave_starts(wave + 1)[-1] + crossing + offset, KICK_CHARGE))
+            wave += 1
+    total = wave + 2
+    runner.submit("kick", kick_deck(env, "kick", band, code, total, kicks)).result()
+    _, arrivals, starts = kick_record(work, "kick", total, vdd)
+    delays = arrivals["k2"] - starts
+    if np.any(~np.isfinite(delays.astype(float))):
+        raise BenchError("a kicked wave did not reach the last cell")
+    delays = delays.astype(float)
+    reference = float(np.mean(delays[[1, total - 2, total - 1]]))
+    if np.ptp(delays[[1, total - 2, total - 1]]) > 0.05e-12:
+        raise BenchError("unkicked waves differ by more than 0.05 ps, the path has not settled")
+    sensitivity = {}
+    wave = 2
+    for label in KICK_NODES:
+        kicked = delays[wave:wave + KICKS_PER_NODE]
+        sensitivity[label] = noise.kick_sensitivity(kicked, reference, KICK_CHARGE)
+        wave += KICKS_PER_NODE
+    return moments, sensitivity, reference
+
+
+def jitter(work, env, moments, sensitivity, lock, vdd_points, table, frequency):
+    """Random-jitter estimate at tap (0, 9), with its parts."""
+    corner = noise.loop_corner(frequency)
+    nyquist = frequency / 2
+    node_edge, node_slow = {}, {}
+    for label in KICK_NODES:
+        freq, _, current = read_noise(work, label)
+        white = noise.white_level(freq, current, 200e6, 2e9)
+        flat = np.full_like(moments[label], white)
+        node_edge[label] = noise.edge_jitter(moments[label], sensitivity[label], flat)
+        excess = np.clip(current - white, 0.0, None)
+        slow = abs(noise.slow_sensitivity(moments[label], sensitivity[label]))
+        highpass = corner if label.startswith("cell") else 0.0
+        node_slow[label] = slow * noise.psd_rms(freq, excess, NOISE_LOW, nyquist, highpass)
+
+    def part(labels):
+        return noise.combine([node_edge[label] for label in labels]
+                             + [node_slow[label] for label in labels])
+
+    cell = part(["cell_mid", "cell_out"])
+    # every one of the ten cells in row 0 adds its own, with no credit for averaging
+    cells = cell * np.sqrt(10)
+    rx_interp = part(["rx_mid", "rx_out", "int_mid", "int_a", "int_rin0"])
+
+    band, code = lock
+    vcp_all, vcn_all = vdd_points
+    low, high = max(code - 2, 0), min(code + 2, CODES - 1)
+    span_slope = (table[band][high] - table[band][low]) / (high - low) * 1e-12
+    path = 11.0 / 8.0
+    parts = []
+    for name, values in (("vcp", vcp_all), ("vcn", vcn_all)):
+        slope_v = (values[high] - values[low]) / (high - low)
+        if abs(slope_v) < 1e-6:
+            raise BenchError(f"{name} does not move with code near code {code}")
+        # each bias line carries half of a code step's delay
+        gain = path * span_slope / (2 * abs(slope_v))
+        freq, voltage, _ = read_noise(work, name)
+        parts.append(gain * noise.psd_rms(freq, voltage, NOISE_LOW, nyquist, corner))
+    # the two lines share the reference, so their parts add, not in quadrature
+    bias = float(sum(parts))
+    total = noise.combine([cells, bias, rx_interp])
+    return {"cells": cells, "bias": bias, "rx_interp": rx_interp, "total": total,
+            "cell_edge": cell, "corner": corner}
+
+
+# span table and lock points
+
+def span_table(chain, path_points, dac_sweep):
+    """Span of tap (0, 9) against code in every band (s), with the scale's offset and gain."""
+    vcp_all, vcn_all = dac_sweep
+    coordinate = fit.bias_coordinate(vcp_all, vcn_all)
+    chain_all = np.array([fit.span_against_code(CHAIN_CODES, chain[band], coordinate)
+                          for band in range(BANDS)])
+    x = [chain_all[band, code] for band, code in SCALE_POINTS]
+    y = [path_points[(band, code)] for band, code in SCALE_POINTS]
+    offset, gain, _ = fit.affine(x, y)
+    return offset + gain * chain_all, offset, gain
+
+
+def sorted_pairs(coordinate, chain, band):
+    x = coordinate[list(CHAIN_CODES)]
+    order = np.argsort(x)
+    return x[order], chain[band][order]
+
+
+def check_table(table):
+    for band in range(BANDS):
+        fall = fit.largest_fall(table[band])
+        if fall > 0:
+            raise BenchError(f"span falls by {fall * 1e12:.2f} ps with code in band {band}")
+
+
+def lock_point(table, period):
+    """Band and code the band search settles on, the lowest band locking at code 55 or
+    below; None where no band does."""
+    for band in range(BANDS):
+        row = table[band]
+        if row[0] <= period <= row[55]:
+            code = int(np.searchsorted(row, period))
+            return band, min(max(code, 1), CODES - 1)
+    return None
+
+
+def nearest_point(table, period):
+    """Band and code whose span lies nearest to the period."""
+    distance = np.abs(np.asarray(table) - period)
+    band, code = np.unravel_index(np.argmin(distance), distance.shape)
+    return int(band), int(max(code, 1))
+
+
+def worst_step(table, low_hz=250e6, high_hz=500e6, points=251):
+    """Largest code step at the lock point of any frequency in range, as a share of T,
+    and the frequencies where no band locks."""
+    worst, where, holes = 0.0, None, []
+    for frequency in np.linspace(low_hz, high_hz, points):
+        period = 1.0 / frequency
+        point = lock_point(table, period)
+        if point is None:
+            holes.append(frequency)
+            continue
+        band, code = point
+        row = table[band]
+        step = max(row[code] - row[code - 1], row[min(code + 1, CODES - 1)] - row[code])
+        if step / period > worst:
+            worst, where = step / period, (frequency, band, code)
+    return worst, where, holes
+
+
+def band_edges(table):
+    """Frequencies of every band's codes 0 and 63."""
+    return sorted({1.0 / table[band][code] for band in range(BANDS) for code in (0, CODES - 1)})
+
+
+# model runs
+
+def start_cases(max_updates):
+    cases = []
+    for frequency in PRESET_FREQUENCIES:
+        for band in range(BANDS):
+            for code in range(CODES):
+                cases.append({"name": f"preset_{frequency / 1e6:.0f}_b{band}_c{code}",
+                              "mode": "preset", "freq_hz": frequency, "band": band,
+                              "code": code, "trim": 32, "bias_code": code,
+                              "start": "test_start", "max_updates": max_updates,
+                              "seed": band * CODES + code})
+    return cases
+
+
+def edge_frequencies(table):
+    """Just below and above every band edge inside the lock range."""
+    chosen = []
+    for edge in band_edges(table):
+        for factor in (0.995, 1.005):
+            frequency = edge * factor
+            if 250e6 <= frequency <= 500e6:
+                chosen.append(frequency)
+    return chosen
+
+
+def auto_case(frequency, max_updates, state=None):
+    name = f"auto_{frequency / 1e6:.3f}"
+    case = {"name": name, "mode": "auto", "freq_hz": frequency, "start": "rst_n",
+            "pclk_hz": 10e6, "max_updates": max_updates, "seed": 1}
+    if state is not None:
+        band, code = state
+        case.update({"name": f"{name}_b{band}_c{code}", "bias_band": band, "bias_code": code,
+                     "bias_start": "running"})
+    return case
+
+
+def model_runs(params, frequencies, work):
+    from model.harness import run_cases
+
+    # Auto mode holds band 0 and code 0 for 16 updates once the sequencer runs, and the bias
+    # step settles well inside them, so a bias starting state runs only to the end of that
+    # settle. Where its last settle update matches the full run's in state and error, every
+    # later update is the full run's too, because the model's bias then holds no trace of its
+    # start, and the full run's lock time stands for it.
+    states = [(band, code) for band in range(BANDS) for code in range(CODES)]
+    groups = {
+        "presets": start_cases(PRESET_UPDATES),
+        "full": [auto_case(frequency, FULL_UPDATES) for frequency in frequencies],
+        "bias": [auto_case(frequency, SETTLE_UPDATES, state) for frequency in frequencies
+                 for state in states],
+    }
+    results = {}
+    for name, cases in groups.items():
+        began = time.monotonic()
+        results[name] = run_cases(params, cases, work / f"model_{name}")
+        print(f"model bench: {len(cases)} {name} cases took {time.monotonic() - began:.0f} s",
+              file=sys.stderr)
+    return results
+
+
+RUNNING = 1 << 8
+
+
+def settle_row(trace):
+    """Last update of the 16-update settle after the sequencer starts running."""
+    running = [i for i, row in enumerate(trace) if int(row[8]) & RUNNING]
+    if not running or running[0] + 15 >= len(trace):
+        return None
+    return trace[running[0] + 15]
+
+
+def judge_runs(results, full_updates):
+    """Failed starts, worst lock time in reference cycles, and bias states that still show."""
+    failed = [result["name"] for name in ("presets", "full") for result in results[name]
+              if not result["locked"] or result["multiple"] != 1]
+    worst = 0
+    for result in results["full"]:
+        cycles = result["lock_cycles"]
+        # a run that never locked counts as longer than it ran
+        worst = max(worst, cycles if cycles >= 0 else 8 * full_updates + 1)
+    full = {result["name"]: result["trace"] for result in results["full"]}
+    still = []
+    for result in results["bias"]:
+        own = settle_row(result["trace"])
+        base = full[result["name"].rsplit("_b", 1)[0]]
+        match = [row for row in base if own is not None and abs(row[0] - own[0]) < 1e-3]
+        if (own is None or not match or list(match[0][1:5]) != list(own[1:5])
+                or abs(match[0][5] - own[5]) > 0.01):
+            still.append(result["name"])
+    return failed, worst, still
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--fits-only", action="store_true",
+                        help="fit and print the parameters without the model runs")
+    args = parser.parse_args(argv)
+    env = environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    work = pathlib.Path(env["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
+    runner = Runner(work)
+    began = time.monotonic()
+    cpu_began = os.times()
+
+    # fits that need nothing else
+    chain_job = runner.submit("chain", chain_deck(env))
+    dac_job = runner.submit("dac", dac_deck(env))
+    orchestration = concurrent.futures.ThreadPoolExecutor(max_workers=2)
+    pd_job = orchestration.submit(pd_fit, runner, env, work)
+    bias_job = runner.submit("bias", bias_deck(env))
+
+    dac_sweep = read_dac(dac_job.result())
+    chain_job.result()
+    chain = read_chain(work, vdd)
+    coordinate = fit.bias_coordinate(*dac_sweep)
+    path_jobs = {}
+    for band, code in SCALE_POINTS:
+        estimate = 8 * float(np.interp(coordinate[code], *sorted_pairs(coordinate, chain, band)))
+        # clock the whole path near its own lock frequency, since its bias load depends on it
+        period = min(max(estimate, 1.6e-9), 4.5e-9)
+        path_jobs[(band, code)] = runner.submit(f"path_b{band}_c{code}",
+                                                path_deck(env, band, code, period))
+    path_points = {}
+    for (band, code), job in path_jobs.items():
+        job.result()
+        path_points[(band, code)] = read_path(work, band, code, vdd)
+    table, offset, gain = span_table(chain, path_points, dac_sweep)
+    check_table(table)
+    lock = lock_point(table, 1.0 / JITTER_FREQUENCY)
+    if lock is None:
+        lock = nearest_point(table, 1.0 / JITTER_FREQUENCY)
+        print(f"model bench: no band locks at {JITTER_FREQUENCY / 1e6:.0f} MHz, the jitter is "
+              f"estimated at band {lock[0]}, code {lock[1]}", file=sys.stderr)
+
+    noise_jobs = [runner.submit("noise_bias", bias_noise_deck(env, *lock)),
+                  runner.submit("noise_stages", stage_noise_deck(env, *lock))]
+    kick_job = orchestration.submit(kick_fit, runner, env, work, *lock)
+    bias_job.result()
+    step = read_bias(work)
+    detector = pd_job.result()
+    for job in noise_jobs:
+        job.result()
+    moments, sensitivity, _ = kick_job.result()
+    rj = jitter(work, env, moments, sensitivity, lock, dac_sweep, table * 1e12,
+                JITTER_FREQUENCY)
+    fit_seconds = sum(runner.cpu.values())
+
+    params = {
+        "run": f"model bench, {env['SIGNOFF_CORNER']}, schematic",
+        "span_ps": [[float(value * 1e12) for value in row] for row in table],
+        "bias_step": step,
+        "pd_offset_ps": detector["offset"] * 1e12,
+        "pd_trim_step_ps": detector["step"] * 1e12,
+        "pd_window_ps": detector["window"] * 1e12,
+        "phase_error_ps": [0.0] * 32,
+        "duty": 0.5,
+    }
+    (work / "params.json").write_text(json.dumps(params, indent=1))
+
+    for band in range(BANDS):
+        for code in (0, 8, 55, 63):
+            print(f"span_b{band}_c{code}_ps = {table[band][code] * 1e12:.1f}")
+    share, where, holes = worst_step(table)
+    print(f"code_step_share_t = {share:.5f}")
+    if where:
+        print(f"code_step_worst_mhz = {where[0] / 1e6:.1f}")
+        print(f"code_step_worst_band = {where[1]}")
+        print(f"code_step_worst_code = {where[2]}")
+    print(f"lock_holes = {len(holes)}")
+    if holes:
+        print(f"model bench: no band locks at {len(holes)} of 251 frequencies from "
+              f"{min(holes) / 1e6:.0f} to {max(holes) / 1e6:.0f} MHz", file=sys.stderr)
+    print(f"span_scale_offset_ps = {offset * 1e12:.1f}")
+    print(f"span_scale_gain = {gain:.4f}")
+    for (band, code), value in path_points.items():
+        print(f"path_b{band}_c{code}_ps = {value * 1e12:.1f}")
+    print(f"bias_tau_ns = {fit.time_constant(step):.2f}")
+    print(f"pd_offset_ps = {params['pd_offset_ps']:.2f}")
+    print(f"pd_preswap_ps = {detector['preswap'] * 1e12:.2f}")
+    print(f"pd_trim_step_ps = {params['pd_trim_step_ps']:.3f}")
+    print(f"pd_window_ps = {params['pd_window_ps']:.3g}")
+    print(f"pd_resolve_tau_ps = {detector['tau'] * 1e12:.2f}")
+    print(f"rj_lock_band = {lock[0]}")
+    print(f"rj_lock_code = {lock[1]}")
+    print(f"rj_cells_ps = {rj['cells'] * 1e12:.3f}")
+    print(f"rj_bias_ps = {rj['bias'] * 1e12:.3f}")
+    print(f"rj_rx_interp_ps = {rj['rx_interp'] * 1e12:.3f}")
+    print(f"rj_rms_ps = {rj['total'] * 1e12:.3f}")
+    print("model bench: rj_rms_ps is an estimate from .noise at the switching points and kick "
+          "sensitivities, not a noise transient", file=sys.stderr)
+    print(f"fit_cpu_s = {fit_seconds:.0f}")
+    for name in sorted(runner.cpu):
+        print(f"model bench: {name} {runner.cpu[name]:.1f} s CPU, {runner.wall[name]:.1f} s wall",
+              file=sys.stderr)
+    if args.fits_only:
+        return 0
+
+    model_began = time.monotonic()
+    frequencies = list(PRESET_FREQUENCIES) + edge_frequencies(table)
+    results = model_runs(params, frequencies, work)
+    failed, worst, unsettled = judge_runs(results, FULL_UPDATES)
+    for name in failed[:20]:
+        print(f"model bench: failed start {name}", file=sys.stderr)
+    for name in unsettled[:20]:
+        print(f"model bench: bias state {name} still shows after the settle", file=sys.stderr)
+    counted = sum(len(results[name]) for name in ("presets", "full"))
+    print(f"start_cases = {len(results['presets'])}")
+    print(f"auto_cases = {counted - len(results['presets'])}")
+    print(f"failed_starts = {len(failed) + len(unsettled)}")
+    print(f"lock_cycles = {worst}")
+    spent = os.times()
+    print(f"model_wall_s = {time.monotonic() - model_began:.0f}")
+    print(f"bench_wall_s = {time.monotonic() - began:.0f}")
+    print(f"bench_cpu_s = {fit_seconds + spent.user - cpu_began.user:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, fit.FitError, noise.NoiseError, waves.MeasureError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

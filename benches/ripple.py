@@ -1,0 +1,102 @@
+"""Supply-ripple jitter at 500 MHz with the code frozen at the lock code.
+
+One transient holds a null window with a clean supply, then 20 mV pp at
+10 MHz for a little over one ripple period. Tap (0, 9)'s obuf output is timed
+against the ideal input edges, with the mean delay removed.
+"""
+
+import argparse
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import phases as line  # noqa: E402
+from measure import edges, jitter, waves  # noqa: E402
+from measure.waves import MeasureError  # noqa: E402
+
+PERIOD = line.PERIOD
+RIPPLE_HZ = 10e6
+RIPPLE_PP = 20e-3
+NULL_CYCLES = 8
+RIPPLE_CYCLES = 52
+MAX_STEP = "10p"
+NULL_LIMIT_PS = 2.0
+
+
+def ripple_deck(env, band, code, ripple_at, stop, data_file):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = line.preamble(env, f"ripple, band {band}, code {code}")
+    lines += [f"vdd vdd 0 dc {vdd} sin({vdd} {RIPPLE_PP / 2} {RIPPLE_HZ:.6e} {ripple_at:.6e})"]
+    lines += line.clock_source(vdd, PERIOD)
+    lines += line.code_sources(vdd, code) + line.band_sources(vdd, band)
+    lines += line.path_lines(vdd, hcheck=False)
+    lines += [
+        ".control",
+        "save v(fb) v(vdd)",
+        f"tran 1p {stop:.6e} 0 {MAX_STEP}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data_file} v(fb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.parse_args(argv)
+    env = line.environment()
+    work = pathlib.Path(env["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
+    vdd = float(env["SIGNOFF_VDD"])
+
+    band, estimate, _ = line.search(env, work)
+    code = min(max(round(estimate), 0), 63)
+
+    # null window from the second timed wave, then the ripple from a whole cycle later
+    ripple_at = (NULL_CYCLES + 2) * PERIOD
+    stop = ripple_at + RIPPLE_CYCLES * PERIOD + 0.5 * PERIOD
+    deck = work / "ripple.sp"
+    deck.write_text(ripple_deck(env, band, code, ripple_at, stop, "ripple.txt"))
+    _, seconds = line.run_ngspice(deck, "ripple")
+
+    data = waves.read_wrdata(work / "ripple.txt")
+    if "v(fb)" not in data:
+        raise MeasureError("ripple.txt: no vector v(fb)")
+    rises = edges.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    origin = line.falling_inputs(PERIOD)
+
+    quiet = rises[1:][rises[1:] < ripple_at]
+    if quiet.size < NULL_CYCLES - 1:
+        raise MeasureError(f"{quiet.size} edges in the null window, {NULL_CYCLES - 1} needed")
+    null_pp = jitter.peak_to_peak(jitter.time_error(quiet, PERIOD, origin)) * 1e12
+
+    loud = rises[rises >= ripple_at]
+    if loud.size < RIPPLE_CYCLES - 2 or loud[-1] - loud[0] < 1 / RIPPLE_HZ:
+        raise MeasureError(f"{loud.size} edges cover less than one ripple period")
+    errors = jitter.time_error(loud, PERIOD, origin) * 1e12
+    dj_pp = jitter.peak_to_peak(errors)
+    path = jitter.sensitivity(loud, errors, RIPPLE_HZ, RIPPLE_PP * 1e3)
+
+    print(f"band = {band}")
+    print(f"code = {code}")
+    print(f"null_pp_ps = {null_pp:.3f}")
+    print(f"path_ps_per_mv = {path:.4f}")
+    print(f"transient_seconds = {seconds:.0f}")
+    if null_pp >= NULL_LIMIT_PS:
+        raise MeasureError(f"the null window shows {null_pp:.2f} ps pp of numerical jitter, "
+                           f"{NULL_LIMIT_PS} ps is the most the bench can resolve")
+    print(f"dj_pp_ps = {dj_pp:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (line.BenchError, MeasureError, OSError) as error:
+        print(f"ripple bench: {error}", file=sys.stderr)
+        sys.exit(1)

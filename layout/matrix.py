@@ -1,0 +1,401 @@
+import json
+import os
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import schematic  # noqa: E402
+
+# device sizes, equal to the dcell schematic
+# name: (type, w, l, drain, gate, source)
+DEVICES = {
+    "xps1": ("pmos", 16.0, 0.26, "sp1", "vcp", "vdd"),
+    "xp1": ("pmos", 16.0, 0.13, "mid", "in", "sp1"),
+    "xn1": ("nmos", 8.0, 0.13, "mid", "in", "sn1"),
+    "xns1": ("nmos", 8.0, 0.26, "sn1", "vcn", "vss"),
+    "xps2": ("pmos", 16.0, 0.26, "sp2", "vcp", "vdd"),
+    "xp2": ("pmos", 16.0, 0.13, "out", "mid", "sp2"),
+    "xn2": ("nmos", 8.0, 0.13, "out", "mid", "sn2"),
+    "xns2": ("nmos", 8.0, 0.26, "sn2", "vcn", "vss"),
+    "xsm0": ("nmos", 0.5, 0.13, "bm0", "b0", "vss"),
+    "xtm0": ("nmos", 0.15, 0.13, "bm0", "bb0", "mid"),
+    "xsm1": ("nmos", 1.0, 0.13, "bm1", "b1", "vss"),
+    "xtm1": ("nmos", 0.15, 0.13, "bm1", "bb1", "mid"),
+    "xsm2": ("nmos", 2.0, 0.13, "bm2", "b2", "vss"),
+    "xtm2": ("nmos", 0.15, 0.13, "bm2", "bb2", "mid"),
+    "xso0": ("nmos", 0.5, 0.13, "bo0", "b0", "vss"),
+    "xto0": ("nmos", 0.15, 0.13, "bo0", "bb0", "out"),
+    "xso1": ("nmos", 1.0, 0.13, "bo1", "b1", "vss"),
+    "xto1": ("nmos", 0.15, 0.13, "bo1", "bb1", "out"),
+    "xso2": ("nmos", 2.0, 0.13, "bo2", "b2", "vss"),
+    "xto2": ("nmos", 0.15, 0.13, "bo2", "bb2", "out"),
+}
+
+# band capacitors: name: (side, top plate, bottom plate)
+CAPACITORS = {
+    "xcm0": (2.53, "mid", "bm0"),
+    "xcm1": (3.75, "mid", "bm1"),
+    "xcm2": (5.49, "mid", "bm2"),
+    "xco0": (2.53, "out", "bo0"),
+    "xco1": (3.75, "out", "bo1"),
+    "xco2": (5.49, "out", "bo2"),
+}
+
+# dcell ports; in and out share one track, the other signals run through the row
+PORTS = ["in", "out", "vcp", "vcn", "b0", "b1", "b2", "bb0", "bb1", "bb2", "vdd", "vss"]
+
+# chain resistor, as in the matrix schematic
+RESISTOR_W = 1.0
+RESISTOR_L = 23.0
+
+# left to right, one group a stage
+ORDER = [
+    ["xps1", "xp1", "xns1", "xn1", "xsm0", "xtm0", "xsm1", "xtm1", "xsm2", "xtm2"],
+    ["xps2", "xp2", "xns2", "xn2", "xso0", "xto0", "xso1", "xto1", "xso2", "xto2"],
+]
+STAGE_CAPACITORS = [["xcm0", "xcm1", "xcm2"], ["xco0", "xco1", "xco2"]]
+
+FINGER_MAX = {"nmos": 4.0, "pmos": 4.0}
+
+# unit frame, the height is the resistor's pitch so that a column of units strings the chain
+HEIGHT = 25.0
+RESISTOR_Y = 0.8
+VSS_RAIL = (1.0, 1.6)
+VDD_RAIL = (22.9, 23.5)
+NMOS_Y = 2.3
+TRACK_PITCH = 0.46
+TRACK_PITCH_MAX = 1.2
+TRACK_WIDTH = 0.2
+DEVICE_GAP = 0.75
+EDGE = 0.9
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+}
+TEXT = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25)}
+VIAS = {1: "via1", 2: "via2", 3: "via3", 4: "via4"}
+METALS = {1: "metal1", 2: "metal2", 3: "metal3", 4: "metal4", 5: "metal5"}
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def fingers_of(kind, width):
+    count = 1
+    while width / count > FINGER_MAX[kind] + 1e-9:
+        count += 1
+    if abs(round(width / count, 2) * count - width) > 1e-6:
+        raise ValueError(f"{width} um does not split into {count} fingers on the 10 nm grid")
+    return count
+
+
+def schematic_ports():
+    return ["in", "tap", "chain"] + [port for port in PORTS if port not in ("in", "out")]
+
+
+class Unit:
+    def __init__(self, layout):
+        self.layout = layout
+        self.cell = layout.create_cell("unit")
+        self.layers = {key: layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.pins = []
+        self.record = {"devices": {}, "capacitors": {}, "resistor": {}, "labels": [], "tracks": {}}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.layers[layer]).insert(pya.DBox(x0, y0, x1, y1))
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*TEXT[layer])
+        self.cell.shapes(index).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+        self.record["labels"].append({"text": text, "layer": layer, "x": snap(x), "y": snap(y)})
+
+    def via(self, level, x, y):
+        self.box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # stacked vias from one metal to another, with landing pads between
+    def stack(self, low, high, x, y):
+        for level in range(low, high):
+            self.via(level, x, y)
+        for level in range(low + 1, high):
+            self.box(METALS[level], x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+    def instance(self, cell, x, y, mirror=False):
+        rotation = pya.DTrans.M0 if mirror else pya.DTrans.R0
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(snap(x), snap(y)))))
+
+    # one transistor with its gate strap and a via on every strip that leaves for a track
+    def transistor(self, name, x, y):
+        kind, width, length, drain, gate, source = DEVICES[name]
+        fingers = fingers_of(kind, width)
+        pcell = self.layout.create_cell(kind, "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)})
+        if pcell is None:
+            raise RuntimeError("PCell library SG13_dev is not loaded")
+        flip = kind == "pmos"
+        self.instance(pcell, x, y, flip)
+        self.record["devices"][name] = {"type": kind, "w": width, "l": length, "ng": fingers,
+                                        "x": snap(x), "y": snap(y), "mirror": flip}
+
+        strips = sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3))
+                         for s in pcell.each_shape(self.layers["metal1"])})
+        active = pya.DBox()
+        for shape in pcell.each_shape(self.layers["activ"]):
+            active += shape.dbbox()
+        poly = pya.DBox()
+        for shape in pcell.each_shape(self.layers["gatpoly"]):
+            poly += shape.dbbox()
+        sign = -1.0 if flip else 1.0
+
+        def rect(layer, x0, y0, x1, y1):
+            self.box(layer, x + x0, y + sign * y0, x + x1, y + sign * y1)
+
+        def pin(net, local_x, local_y):
+            self.pins.append({"net": net, "x": snap(x + local_x), "y": snap(y + sign * local_y), "side": sign, "device": name})
+
+        # gate strap on the track side, contact left of the first strip
+        strap = max(poly.top - 0.08, active.top + 0.1)
+        pad_y = strap + 0.15
+        gate_x = strips[0][0] + 0.08 - 0.51
+        rect("gatpoly", gate_x - 0.15, strap, poly.right, strap + 0.3)
+        rect("cont", gate_x - 0.08, pad_y - 0.08, gate_x + 0.08, pad_y + 0.08)
+        rect("metal1", gate_x - 0.15, pad_y - 0.16, gate_x + 0.15, pad_y + 0.16)
+        pin(gate, gate_x, pad_y)
+
+        # even strips are sources; supply strips run to their rail
+        rail = VSS_RAIL[1] if kind == "nmos" else VDD_RAIL[0]
+        for index, (left, right) in enumerate(strips):
+            net = source if index % 2 == 0 else drain
+            centre = (left + right) / 2
+            if net in ("vdd", "vss"):
+                if net != ("vss" if kind == "nmos" else "vdd"):
+                    raise ValueError(f"{name}: {net} on a {kind} strip")
+                rect("metal1", left, 0, right, sign * (rail - y))
+            else:
+                rect("metal1", centre - 0.105, active.top - 0.2, centre + 0.105, pad_y + 0.145)
+                pin(net, centre, pad_y)
+        return active.width()
+
+    # cmim with its bottom plate via in the plate margin
+    def capacitor(self, name, x, y):
+        side, top, bottom = CAPACITORS[name]
+        pcell = self.layout.create_cell("cmim", "SG13_dev", {"w": f"{side:g}u", "l": f"{side:g}u"})
+        self.instance(pcell, x, y)
+        self.record["capacitors"][name] = {"side": side, "x": snap(x), "y": snap(y)}
+        drop = (snap(x + side / 2), snap(y - 0.3))
+        self.via(4, *drop)
+        return drop
+
+
+def slot_width(name):
+    kind, width, length = DEVICES[name][:3]
+    fingers = fingers_of(kind, width)
+    pitch = length + 0.38 if width / fingers >= 0.3 else length + 0.44
+    return fingers * pitch + 0.3
+
+
+def assign_tracks(intervals, start):
+    # left-edge packing of local nets, each on one track
+    tracks = []
+    result = {}
+    for net, (low, high) in sorted(intervals.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(tracks):
+            if low > end + 0.3:
+                tracks[index] = high
+                result[net] = start + index
+                break
+        else:
+            tracks.append(high)
+            result[net] = start + len(tracks) - 1
+    return result, len(tracks)
+
+
+def differences():
+    """Where the sizes above differ from the dcell, matrix and unit schematics."""
+    faults = []
+    drawn = schematic.transistors(os.path.join(ROOT, "spice", "dcell.sp"))
+    for name in sorted(set(drawn) | set(DEVICES)):
+        if drawn.get(name) != DEVICES.get(name):
+            faults.append(f"{name}: schematic {drawn.get(name)}, layout {DEVICES.get(name)}")
+    plates = schematic.capacitors(os.path.join(ROOT, "spice", "dcell.sp"))
+    for name in sorted(set(plates) | set(CAPACITORS)):
+        if plates.get(name) != CAPACITORS.get(name):
+            faults.append(f"{name}: schematic {plates.get(name)}, layout {CAPACITORS.get(name)}")
+    ports, _ = schematic.subcircuit(os.path.join(ROOT, "spice", "dcell.sp"), "dcell")
+    if ports != PORTS:
+        faults.append(f"dcell ports: schematic {ports}, layout {PORTS}")
+    for path, name, device in (("spice/matrix.sp", "matrix", "xres_0"), ("layout/unit.sp", "unit", "xres")):
+        _, devices = schematic.subcircuit(os.path.join(ROOT, path), name)
+        size = devices[device][2]
+        if (round(size["w"] * 1e6, 4), round(size["l"] * 1e6, 4)) != (RESISTOR_W, RESISTOR_L):
+            faults.append(f"{path} {device}: w={size['w']:g} l={size['l']:g}, layout {RESISTOR_W} x {RESISTOR_L} um")
+    return faults
+
+
+def build(out_dir):
+    faults = differences()
+    if faults:
+        raise ValueError("layout sizes differ from the schematic:\n  " + "\n  ".join(faults))
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    unit = Unit(layout)
+
+    # device slots, left to right
+    x = EDGE
+    slots = []
+    for group in ORDER:
+        for name in group:
+            slots.append((name, snap(x)))
+            x += slot_width(name) + 0.51 + DEVICE_GAP
+    device_end = x - DEVICE_GAP
+    resistor_x = snap(device_end + 0.8)
+    width = snap(resistor_x + RESISTOR_W + 0.2 + 0.7)
+    spine_x = resistor_x + RESISTOR_W / 2
+
+    # nmos row on the vss rail, pmos row hanging from the vdd rail
+    pmos_y = snap(VDD_RAIL[0] - 0.7)
+    for name, xpos in slots:
+        unit.transistor(name, xpos, NMOS_Y if DEVICES[name][0] == "nmos" else pmos_y)
+    nmos_pins = [p["y"] for p in unit.pins if p["side"] > 0]
+    pmos_pins = [p["y"] for p in unit.pins if p["side"] < 0]
+    channel_low = max(nmos_pins) + 0.145 + 0.5
+    channel_high = min(pmos_pins) - 0.145 - 0.5
+    middle = (channel_low + channel_high) / 2
+
+    # capacitor rows over each stage, top plates joined on TopMetal1
+    drops = []
+    for stage, names in enumerate(STAGE_CAPACITORS):
+        cx = next(xpos for name, xpos in slots if name == ORDER[stage][0]) - 0.5
+        centres = []
+        for name in names:
+            side, top, bottom = CAPACITORS[name]
+            cx += 0.6
+            drops.append({"net": bottom, "x": snap(cx + side / 2), "y": snap(middle - side / 2 - 0.3)})
+            unit.capacitor(name, cx, middle - side / 2)
+            centres.append(cx + side / 2)
+            cx += side + 0.6 + 0.3
+        landing = snap(cx + 0.31)
+        top = CAPACITORS[names[0]][1]
+        unit.box("metal5", landing - 0.31, middle - 0.31, landing + 0.31, middle + 0.31)
+        unit.box("topvia1", landing - 0.21, middle - 0.21, landing + 0.21, middle + 0.21)
+        # one TopMetal1 plate over the whole row, because strips between the caps leave notches under 1.64 um
+        reach = max(0.82, max(CAPACITORS[name][0] for name in names) / 2 - 0.36)
+        unit.box("topmetal1", centres[0] - 0.82, middle - reach, landing + 0.82, middle + reach)
+        unit.via(4, landing, middle)
+        drops.append({"net": top, "x": landing, "y": snap(middle)})
+
+    # tracks: lines through the row, packed local nets, and in and out on the top track
+    # The tap track sits on top, away from the starved source nodes that swing against it.
+    through = [port for port in PORTS if port not in ("in", "out", "vdd", "vss")]
+    index = {net: position for position, net in enumerate(through)}
+    spans = {}
+    for item in unit.pins + drops:
+        if item["net"] in index or item["net"] in ("in", "out"):
+            continue
+        low, high = spans.get(item["net"], (item["x"], item["x"]))
+        spans[item["net"]] = (min(low, item["x"]), max(high, item["x"]))
+    local, count = assign_tracks({net: (low - 0.3, high + 0.3) for net, (low, high) in spans.items()}, len(through))
+    index.update(local)
+    index["in"] = index["out"] = len(through) + count
+    tracks = len(through) + count + 1
+    pitch = min(TRACK_PITCH_MAX, (channel_high - channel_low) / tracks)
+    pitch = int(pitch / 0.01) * 0.01
+    if pitch < TRACK_PITCH:
+        raise ValueError(f"{tracks} tracks do not fit between the device rows")
+    base = middle - (tracks - 1) * pitch / 2
+    unit.record["track_pitch"] = round(pitch, 3)
+
+    def track_y(net):
+        return snap(base + index[net] * pitch)
+
+    pins_of = {}
+    for item in unit.pins + drops:
+        pins_of.setdefault(item["net"], []).append(item["x"])
+    for net in through:
+        extent = (0.0, width)
+        unit.box("metal3", 0.0, track_y(net) - TRACK_WIDTH / 2, width, track_y(net) + TRACK_WIDTH / 2)
+        unit.record["tracks"][net] = [track_y(net), *extent]
+    in_end = max(pins_of["in"]) + 0.3
+    out_start = min(pins_of["out"]) - 0.3
+    if out_start - in_end < 0.5:
+        raise ValueError("in and out overlap on their track")
+    y = track_y("in")
+    unit.box("metal3", 0.0, y - TRACK_WIDTH / 2, in_end, y + TRACK_WIDTH / 2)
+    unit.box("metal3", out_start, y - TRACK_WIDTH / 2, width, y + TRACK_WIDTH / 2)
+    unit.record["tracks"]["in"] = [y, 0.0, snap(in_end)]
+    unit.record["tracks"]["out"] = [y, snap(out_start), width]
+    for net in local:
+        low, high = spans[net]
+        y = track_y(net)
+        unit.box("metal3", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
+        unit.record["tracks"][net] = [y, snap(low - 0.3), snap(high + 0.3)]
+
+    # device columns on Metal2, capacitor drops on Metal4
+    for item in unit.pins:
+        y = track_y(item["net"])
+        unit.via(1, item["x"], item["y"])
+        unit.box("metal2", item["x"] - 0.1, item["y"] - item["side"] * 0.145, item["x"] + 0.1, y + item["side"] * 0.145)
+        unit.via(2, item["x"], y)
+    for item in drops:
+        y = track_y(item["net"])
+        reach = 0.145 if y > item["y"] else -0.145
+        unit.box("metal4", item["x"] - 0.1, item["y"] - reach, item["x"] + 0.1, y + reach)
+        unit.box("metal4", item["x"] - 0.19, item["y"] - 0.19, item["x"] + 0.19, item["y"] + 0.19)
+        unit.via(3, item["x"], y)
+
+    # chain resistor at the right edge, its bottom head on the tap and its top head on the chain port
+    resistor = layout.create_cell("rppd", "SG13_dev", {"w": f"{RESISTOR_W:g}u", "l": f"{RESISTOR_L:g}u", "b": "0"})
+    unit.instance(resistor, resistor_x, RESISTOR_Y)
+    unit.record["resistor"] = {"w": RESISTOR_W, "l": RESISTOR_L, "x": resistor_x, "y": RESISTOR_Y}
+    head = RESISTOR_Y - 0.28
+    unit.box("metal1", resistor_x + 0.02, 0.0, resistor_x + RESISTOR_W - 0.02, RESISTOR_Y - 0.13)
+    unit.box("metal1", resistor_x + 0.02, RESISTOR_Y + RESISTOR_L + 0.13, resistor_x + RESISTOR_W - 0.02, HEIGHT)
+    unit.stack(1, 4, spine_x, head)
+    tap_y = track_y("out")
+    obuf_y = snap(tap_y + 1.5)
+    unit.box("metal4", spine_x - 0.1, head - 0.19, spine_x + 0.1, obuf_y + 0.2)
+    unit.via(3, spine_x, tap_y)
+
+    # rails with substrate and well ties, stopped short of the resistor
+    tie_end = resistor_x - 0.8
+    for low, high, well in ((VSS_RAIL[0], VSS_RAIL[1], False), (VDD_RAIL[0], VDD_RAIL[1], True)):
+        unit.box("metal1", 0.0, low, width, high)
+        unit.box("activ", 0.5, low + 0.1, tie_end, high - 0.1)
+        if not well:
+            unit.box("psd", 0.47, low + 0.07, tie_end + 0.03, high - 0.07)
+        contact = 0.6
+        while contact + 0.16 < tie_end - 0.07:
+            unit.box("cont", contact, (low + high) / 2 - 0.08, contact + 0.16, (low + high) / 2 + 0.08)
+            contact += 0.5
+    pmos_low = min(d["y"] - max(DEVICES[n][1] / d["ng"], 0.3) for n, d in unit.record["devices"].items() if d["type"] == "pmos")
+    unit.box("nwell", 0.2, pmos_low - 0.6, resistor_x - 0.5, VDD_RAIL[1] + 0.2)
+
+    # ports on metal
+    for net in through:
+        unit.label("metal3", net, 0.2, track_y(net))
+    unit.label("metal3", "in", 0.2, track_y("in"))
+    unit.label("metal3", "tap", width - 0.2, tap_y)
+    unit.label("metal4", "tap", spine_x, obuf_y)
+    unit.label("metal1", "chain", spine_x, HEIGHT - 0.2)
+    unit.label("metal1", "vss", 0.3, sum(VSS_RAIL) / 2)
+    unit.label("metal1", "vdd", 0.3, sum(VDD_RAIL) / 2)
+
+    unit.record["width"] = width
+    unit.record["height"] = HEIGHT
+    unit.record["ports"] = schematic_ports()
+    os.makedirs(out_dir, exist_ok=True)
+    layout.write(os.path.join(out_dir, "unit.gds"))
+    with open(os.path.join(out_dir, "unit.json"), "w") as handle:
+        json.dump(unit.record, handle, indent=1)
+    return unit.record
+
+
+record = build(os.environ.get("LAYOUT_OUT", "build/layout"))
+print(f"unit {record['width']:.2f} x {record['height']:.2f} um")

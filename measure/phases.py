@@ -1,0 +1,108 @@
+from collections import namedtuple
+
+import numpy as np
+
+from measure.waves import MeasureError
+
+PHASES = 32
+
+Wave = namedtuple("Wave", "zero positions span")
+Linearity = namedtuple("Linearity", "steps integral dnl dnl_at inl inl_at")
+
+
+def _positive(value, name):
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise MeasureError(f"{name} must be a positive number, got {value!r}")
+    return value
+
+
+def _edges(edges, name):
+    if name not in edges:
+        raise MeasureError(f"no edges of {name}")
+    times = np.asarray(edges[name], dtype=float)
+    if times.ndim != 1 or times.size == 0:
+        raise MeasureError(f"no edges of {name}")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise MeasureError(f"edge times of {name} are not finite and increasing")
+    return times
+
+
+def _nearest(times, name, expected, tolerance):
+    index = int(np.argmin(np.abs(times - expected)))
+    if abs(times[index] - expected) > tolerance:
+        raise MeasureError(f"no edge of {name} within {tolerance * 1e12:.0f} ps of "
+                           f"{expected * 1e9:.4f} ns")
+    return float(times[index])
+
+
+def wave(edges, zero, period, phase_names=None, feedback="fb"):
+    """One rising wave of the 32 phases that starts at phase 0's edge zero.
+
+    edges maps each phase name (p0 to p31 unless given) and the feedback tap
+    to its rising edge times. Phase k is the edge nearest zero + k T/32, and
+    the wave ends at the next edge of phase 0. Positions are taken from zero,
+    33 of them, and span runs from phase 0 to the feedback edge nearest one
+    period later.
+    """
+    period = _positive(period, "period")
+    names = phase_names or [f"p{index}" for index in range(PHASES)]
+    if len(names) != PHASES:
+        raise MeasureError(f"{len(names)} phase names, {PHASES} expected")
+    lsb = period / PHASES
+
+    # an edge more than a quarter period from its place is a broken wave, not a phase error
+    tolerance = period / 4
+    first = _edges(edges, names[0])
+    zero = _nearest(first, names[0], zero, lsb / 2)
+    times = [zero]
+    for index, name in enumerate(names[1:], 1):
+        times.append(_nearest(_edges(edges, name), name, zero + index * lsb, tolerance))
+    times.append(_nearest(first, names[0], zero + period, tolerance))
+    closing = _nearest(_edges(edges, feedback), feedback, zero + period, tolerance)
+    return Wave(zero, np.array(times) - zero, closing - zero)
+
+
+def at_span(first, second, period):
+    """Positions interpolated between two waves to the point where the span is one period.
+
+    The two spans must bracket the period, so the result is never an
+    extrapolation.
+    """
+    period = _positive(period, "period")
+    low, high = first.span, second.span
+    if not (min(low, high) <= period <= max(low, high)):
+        raise MeasureError(f"spans {low * 1e12:.2f} and {high * 1e12:.2f} ps do not bracket "
+                           f"the period of {period * 1e12:.2f} ps")
+    if high == low:
+        return np.array(first.positions, dtype=float)
+    share = (period - low) / (high - low)
+    return first.positions + share * (second.positions - first.positions)
+
+
+def linearity(positions, period):
+    """DNL and INL in LSB of T/32 from 33 positions, phase 0 to the next phase 0.
+
+    steps[k] is the error of the step from phase k to phase k + 1, and steps[31]
+    is the wrap step from phase 31 to the next phase 0. integral[k] is the
+    error of phase k against k LSB after phase 0. The worst values are
+    magnitudes, each with the index where it first occurs. Phases out of
+    order are a result (a step below zero), not an error.
+    """
+    period = _positive(period, "period")
+    positions = np.asarray(positions, dtype=float)
+    if positions.shape != (PHASES + 1,):
+        raise MeasureError(f"{positions.size} positions, {PHASES + 1} expected "
+                           "(phases 0 to 31 and the next phase 0)")
+    if not np.all(np.isfinite(positions)):
+        raise MeasureError("a position is not finite")
+    if positions[-1] <= positions[0]:
+        raise MeasureError("the next phase 0 does not follow phase 0")
+
+    lsb = period / PHASES
+    steps = np.diff(positions) / lsb - 1
+    integral = (positions[:PHASES] - positions[0]) / lsb - np.arange(PHASES)
+    dnl_at = int(np.argmax(np.abs(steps)))
+    inl_at = int(np.argmax(np.abs(integral)))
+    return Linearity(steps, integral, float(abs(steps[dnl_at])), dnl_at,
+                     float(abs(integral[inl_at])), inl_at)

@@ -1,0 +1,203 @@
+import numpy as np
+import pytest
+
+from model import fit
+
+PERIOD = 2e-9
+SPAN = 2.3e-9
+HOPS = 8
+
+
+def line_record(slow_first=True, waves=6):
+    """Start edges and hop arrivals of a line whose span exceeds a period.
+
+    The first wave out of rest runs slow and dies before the last tap, as a
+    pulse from rest can in a starved line.
+    """
+    starts = PERIOD * np.arange(1, waves + 1)
+    hops = []
+    for hop in range(HOPS):
+        arrivals = []
+        for wave, start in enumerate(starts):
+            delay = (hop + 1) * SPAN / HOPS
+            if wave == 0 and slow_first:
+                if hop == HOPS - 1:
+                    continue
+                delay *= 1.3
+            arrivals.append(start + delay)
+        hops.append(np.array(sorted(arrivals)))
+    return starts, hops
+
+
+def test_steady_span_ignores_a_late_first_edge():
+    starts, hops = line_record()
+    assert fit.steady_span(starts, hops) == pytest.approx(SPAN, abs=1e-15)
+
+
+def test_pairing_the_kth_edges_would_read_a_period_long():
+    starts, hops = line_record()
+    naive = hops[-1][1] - starts[1]
+    assert naive == pytest.approx(SPAN + PERIOD, abs=1e-15)
+    assert fit.steady_span(starts, hops) != pytest.approx(naive, abs=1e-12)
+
+
+def test_steady_span_rejects_waves_that_disagree():
+    starts, hops = line_record()
+    hops[-1] = hops[-1] + np.linspace(0, 5e-12, hops[-1].size)
+    with pytest.raises(fit.FitError, match="has not settled"):
+        fit.steady_span(starts, hops)
+
+
+def test_steady_span_needs_a_wave_that_arrives():
+    starts, hops = line_record(waves=3)
+    hops[-1] = hops[-1][:1]
+    with pytest.raises(fit.FitError, match="no wave after the first 2"):
+        fit.steady_span(starts, hops)
+
+
+def test_garbled_edge_times_fail():
+    starts, hops = line_record()
+    hops[3] = hops[3][::-1]
+    with pytest.raises(fit.FitError, match="tap 4 edge times are not finite and increasing"):
+        fit.steady_span(starts, hops)
+    with pytest.raises(fit.FitError, match="start edge times"):
+        fit.steady_span([1e-9, np.nan, 3e-9], hops)
+
+
+def test_segment_spans_time_each_window():
+    starts = np.arange(1, 13) * PERIOD
+    spans = np.where(starts < 12e-9, 1.1e-9, 1.5e-9)
+    hops = [starts + spans]
+    found = fit.segment_spans(starts, hops, [(0, 12e-9), (12e-9, 30e-9)], skip=1)
+    assert found == pytest.approx([1.1e-9, 1.5e-9], abs=1e-15)
+    with pytest.raises(fit.FitError, match="too few"):
+        fit.segment_spans(starts, hops, [(0, 3e-9)])
+
+
+def test_monotonic_pools_an_inversion_only():
+    assert fit.monotonic([1, 3, 2, 4]) == pytest.approx([1, 2.5, 2.5, 4])
+    assert fit.monotonic([1, 2, 3, 4]) == pytest.approx([1, 2, 3, 4])
+    with pytest.raises(fit.FitError, match="finite sequence"):
+        fit.monotonic([1, np.nan])
+
+
+def test_largest_fall_in_both_orders():
+    assert fit.largest_fall([1, 5, 2]) == pytest.approx(3)
+    assert fit.largest_fall([2, 5, 1]) == pytest.approx(4)
+    assert fit.largest_fall([1, 2, 3]) == 0
+
+
+def test_span_against_code_follows_the_dac_steps():
+    # bias coordinate falls with code, with a carry step at code 32
+    coordinate = np.linspace(0.3, 0.1, 64)
+    coordinate[32:] -= 0.01
+    codes = (0, 21, 42, 63)
+    delays = [200e-12 + 1e-9 * (0.3 - coordinate[code]) for code in codes]
+    table = fit.span_against_code(codes, delays, coordinate)
+    expected = 200e-12 + 1e-9 * (0.3 - coordinate)
+    assert table == pytest.approx(expected, abs=1e-16)
+    assert table[32] - table[31] == pytest.approx(1e-9 * (0.2 / 63 + 0.01), rel=1e-6)
+
+
+def test_span_against_code_rejects_a_delay_that_rises_with_current():
+    coordinate = np.linspace(0.3, 0.1, 64)
+    delays = [300e-12, 250e-12, 200e-12, 150e-12]
+    with pytest.raises(fit.FitError, match="rises by 150.0 ps"):
+        fit.span_against_code((0, 21, 42, 63), delays, coordinate)
+
+
+def test_span_against_code_rejects_missing_points():
+    coordinate = np.linspace(0.3, 0.1, 64)
+    with pytest.raises(fit.FitError, match="three or more"):
+        fit.span_against_code((0, 63), [1e-10, 2e-10], coordinate)
+    with pytest.raises(fit.FitError, match="outside the dac sweep"):
+        fit.span_against_code((0, 21, 64), [1e-10, 2e-10, 3e-10], coordinate)
+
+
+def test_affine_recovers_a_line():
+    offset, gain, residual = fit.affine([1, 2, 4], [5, 7, 11])
+    assert (offset, gain) == pytest.approx((3, 2))
+    assert residual == pytest.approx(0, abs=1e-12)
+    with pytest.raises(fit.FitError, match="two distinct"):
+        fit.affine([1, 1], [2, 3])
+
+
+def exponential_step(tau, ripple=0.0):
+    time_axis = np.linspace(0, 60e-9, 6001)
+    rise = np.where(time_axis > 2e-9, 1 - np.exp(-(time_axis - 2e-9) / tau), 0.0)
+    wobble = ripple * np.sin(2 * np.pi * time_axis / 2e-9)
+    vcp = 0.55 + 2e-3 * rise + wobble
+    vcn = 0.65 - 3e-3 * rise - wobble
+    return time_axis, vcp, vcn
+
+
+@pytest.mark.parametrize("tau", [3e-9, 6e-9])
+def test_bias_step_has_the_known_time_constant(tau):
+    time_axis, vcp, vcn = exponential_step(tau)
+    step = fit.bias_step(time_axis, vcp, vcn, 2e-9)
+    assert step[0] == [0.0, 0.0]
+    assert step[-1][1] == 1.0
+    assert fit.time_constant(step) == pytest.approx(tau * 1e9, rel=0.02)
+
+
+def test_bias_step_removes_the_clock_ripple():
+    time_axis, vcp, vcn = exponential_step(3e-9, ripple=0.5e-3)
+    step = fit.bias_step(time_axis, vcp, vcn, 2e-9, ripple_period=2e-9)
+    # the moving mean lags by half a ripple period
+    assert fit.time_constant(step) == pytest.approx(4.0, rel=0.05)
+
+
+def test_bias_step_fails_on_bad_records():
+    time_axis, vcp, vcn = exponential_step(3e-9)
+    with pytest.raises(fit.FitError, match="too small to time"):
+        fit.bias_step(time_axis, np.full_like(vcp, 0.5), vcn, 2e-9)
+    with pytest.raises(fit.FitError, match="both sides"):
+        fit.bias_step(time_axis, vcp, vcn, 70e-9)
+    time_axis, vcp, vcn = exponential_step(40e-9)
+    with pytest.raises(fit.FitError, match="has not settled"):
+        fit.bias_step(time_axis, vcp, vcn, 2e-9)
+
+
+def test_flip_point_in_the_middle_of_the_change():
+    skews = np.arange(-5, 6) * 1e-12
+    decisions = (skews < 1.5e-12).astype(int)
+    flip, width = fit.flip_point(skews, decisions)
+    assert flip == pytest.approx(1.5e-12)
+    assert width == 0
+
+
+def test_flip_point_of_a_mixed_band():
+    skews = np.arange(6) * 1e-12
+    flip, width = fit.flip_point(skews, [1, 1, 0, 1, 0, 0])
+    assert flip == pytest.approx(2.5e-12)
+    assert width == pytest.approx(1e-12)
+
+
+def test_flip_point_rejects_an_inverted_or_flat_sweep():
+    skews = np.arange(4) * 1e-12
+    with pytest.raises(fit.FitError, match="sense is inverted"):
+        fit.flip_point(skews, [0, 0, 1, 1])
+    with pytest.raises(fit.FitError, match="does not change"):
+        fit.flip_point(skews, [1, 1, 1, 1])
+    with pytest.raises(fit.FitError, match="0 or 1"):
+        fit.flip_point(skews, [1, 2, 0, 0])
+    with pytest.raises(fit.FitError, match="skews must rise"):
+        fit.flip_point(skews[::-1], [1, 1, 0, 0])
+
+
+def test_trim_step_keeps_its_sign():
+    assert fit.slope([24, 40], [-10e-12, 30e-12]) == pytest.approx(2.5e-12)
+    assert fit.slope([24, 40], [30e-12, -10e-12]) == pytest.approx(-2.5e-12)
+
+
+def test_metastable_window_from_resolve_times():
+    tau, at_one_ps, limit = 10e-12, 200e-12, 1e-9
+    distances = np.array([0.5, 1, 2, 4]) * 1e-12
+    resolve = at_one_ps - tau * np.log(distances / 1e-12)
+    window, fitted = fit.metastable_window(distances, resolve, limit)
+    assert fitted == pytest.approx(tau, rel=1e-6)
+    assert window == pytest.approx(2e-12 * np.exp((at_one_ps - limit) / tau), rel=1e-6)
+    with pytest.raises(fit.FitError, match="does not grow"):
+        fit.metastable_window(distances, resolve[::-1], limit)
+    with pytest.raises(fit.FitError, match="non-zero"):
+        fit.metastable_window([0, 1e-12], [1e-10, 2e-10], limit)

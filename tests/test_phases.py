@@ -1,0 +1,172 @@
+import numpy as np
+import pytest
+
+from measure.phases import Wave, at_span, linearity, wave
+from measure.waves import MeasureError
+
+PERIOD = 2e-9
+LSB = PERIOD / 32
+
+
+def even(period=PERIOD):
+    return np.arange(33) * period / 32
+
+
+def edges_of(positions, zero, span, periods=3):
+    """Rising edges of p0 to p31 and fb for a few periods of one wave shape."""
+    edges = {}
+    for index in range(32):
+        edges[f"p{index}"] = zero + positions[index] + PERIOD * np.arange(periods)
+    edges["fb"] = zero + span + PERIOD * np.arange(periods)
+    return edges
+
+
+# linearity
+
+def test_even_phases_give_zero():
+    result = linearity(even(), PERIOD)
+
+    assert result.dnl == pytest.approx(0, abs=1e-12)
+    assert result.inl == pytest.approx(0, abs=1e-12)
+
+
+def test_half_lsb_late_phase():
+    positions = even()
+    positions[5] += LSB / 2
+    result = linearity(positions, PERIOD)
+
+    assert result.steps[4] == pytest.approx(0.5)
+    assert result.steps[5] == pytest.approx(-0.5)
+    assert result.integral[5] == pytest.approx(0.5)
+    assert result.dnl == pytest.approx(0.5)
+    assert result.dnl_at == 4
+    assert result.inl == pytest.approx(0.5)
+    assert result.inl_at == 5
+    assert np.count_nonzero(np.abs(result.steps) > 1e-9) == 2
+
+
+def test_early_phase_has_negative_sign():
+    positions = even()
+    positions[9] -= 0.3 * LSB
+    result = linearity(positions, PERIOD)
+
+    assert result.steps[8] == pytest.approx(-0.3)
+    assert result.integral[9] == pytest.approx(-0.3)
+
+
+def test_lsb_is_a_thirty_second_of_the_period():
+    positions = even()
+    positions[12] += 0.25 * LSB
+
+    assert linearity(positions, PERIOD).dnl == pytest.approx(0.25)
+    assert linearity(even(PERIOD / 2) * 2, PERIOD).dnl == pytest.approx(0, abs=1e-12)
+    assert linearity(even(), 2 * PERIOD).dnl == pytest.approx(0.5)
+
+
+def test_wrap_step_counts():
+    # 31 short steps and a wrap step of 1.5 LSB
+    positions = np.append(np.arange(32) * (PERIOD - 1.5 * LSB) / 31, PERIOD)
+    result = linearity(positions, PERIOD)
+
+    assert result.dnl == pytest.approx(0.5)
+    assert result.dnl_at == 31
+    assert result.inl == pytest.approx(0.5)
+    assert result.inl_at == 31
+
+
+def test_swapped_phases_are_measured():
+    positions = even()
+    positions[[3, 4]] = positions[[4, 3]]
+    result = linearity(positions, PERIOD)
+
+    assert result.steps[2:5] == pytest.approx([1, -2, 1])
+    assert result.dnl == pytest.approx(2)
+    assert result.dnl_at == 3
+    assert result.integral[3:5] == pytest.approx([1, -1])
+
+
+@pytest.mark.parametrize("first, second", [(2, 20), (20, 2)])
+def test_worst_is_picked_in_either_order(first, second):
+    positions = even()
+    positions[first] += 0.4 * LSB
+    positions[second] -= 0.2 * LSB
+    result = linearity(positions, PERIOD)
+
+    assert result.dnl == pytest.approx(0.4)
+    assert result.inl == pytest.approx(0.4)
+    assert result.inl_at == first
+    assert result.dnl_at == first - 1
+
+
+def test_linearity_rejects_bad_records():
+    with pytest.raises(MeasureError, match="33 expected"):
+        linearity(even()[:32], PERIOD)
+    garbled = even()
+    garbled[7] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        linearity(garbled, PERIOD)
+    backwards = even()
+    backwards[32] = 0
+    with pytest.raises(MeasureError, match="does not follow"):
+        linearity(backwards, PERIOD)
+    with pytest.raises(MeasureError, match="positive"):
+        linearity(even(), 0)
+
+
+# waves from edge records
+
+def test_wave_reads_positions_and_span():
+    positions = even()
+    positions[3] += 0.1 * LSB
+    edges = edges_of(positions, 1e-9, PERIOD + 5e-12)
+    found = wave(edges, 1e-9 + PERIOD, PERIOD)
+
+    assert found.zero == pytest.approx(1e-9 + PERIOD)
+    assert found.positions == pytest.approx(positions, abs=1e-16)
+    assert found.span == pytest.approx(PERIOD + 5e-12)
+
+
+def test_wave_rejects_missing_and_garbled_records():
+    edges = edges_of(even(), 1e-9, PERIOD)
+    missing = dict(edges)
+    del missing["p17"]
+    with pytest.raises(MeasureError, match="no edges of p17"):
+        wave(missing, 1e-9, PERIOD)
+    no_feedback = dict(edges)
+    del no_feedback["fb"]
+    with pytest.raises(MeasureError, match="no edges of fb"):
+        wave(no_feedback, 1e-9, PERIOD)
+    garbled = dict(edges)
+    garbled["p4"] = garbled["p4"][::-1]
+    with pytest.raises(MeasureError, match="p4 are not finite and increasing"):
+        wave(garbled, 1e-9, PERIOD)
+    with pytest.raises(MeasureError, match="no edge of p0 within"):
+        wave(edges, 1.3e-9, PERIOD)
+    lost = dict(edges)
+    lost["p8"] = lost["p8"] + PERIOD / 2
+    with pytest.raises(MeasureError, match="no edge of p8 within"):
+        wave(lost, 1e-9, PERIOD)
+    swapped = dict(edges)
+    swapped["p3"], swapped["p4"] = edges["p4"], edges["p3"]
+    assert wave(swapped, 1e-9, PERIOD).positions[3] == pytest.approx(4 * LSB)
+    # the last wave has no next phase 0
+    with pytest.raises(MeasureError, match="no edge of p0 within"):
+        wave(edges, 1e-9 + 2 * PERIOD, PERIOD)
+
+
+# interpolation to one period
+
+def test_interpolation_to_one_period():
+    short = Wave(0.0, even() * 0.99, PERIOD - 10e-12)
+    long = Wave(0.0, even() * 1.01, PERIOD + 30e-12)
+
+    assert at_span(short, long, PERIOD) == pytest.approx(even() * 0.995, abs=1e-16)
+    assert at_span(long, short, PERIOD) == pytest.approx(even() * 0.995, abs=1e-16)
+
+
+def test_interpolation_needs_a_bracket():
+    short = Wave(0.0, even(), PERIOD - 10e-12)
+    shorter = Wave(0.0, even(), PERIOD - 20e-12)
+
+    with pytest.raises(MeasureError, match="do not bracket"):
+        at_span(short, shorter, PERIOD)
