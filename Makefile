@@ -49,6 +49,16 @@ bench:
 $(BLOCK_BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+.PHONY: bands-crossings tuning
+
+# bands at the crossings of the specification's ranges: slow and cold, fast and hot, both at low supply
+bands-crossings:
+	signoff sim $(CONFIG) bands --corner ss --at temp=-40 --at vdd=1.14 --out $(BUILD)/bands_ss_cold
+	signoff sim $(CONFIG) bands --corner ff --at temp=125 --at vdd=1.14 --out $(BUILD)/bands_ff_hot
+
+tuning:
+	$(PYTHON) doc/tuning.py
+
 # drawn matrix unit and its extracted-to-schematic delay ratio
 .PHONY: layout cell-ratio
 

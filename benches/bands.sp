@@ -1,10 +1,10 @@
-bands bench, lock range of every band at codes 0 and 63
+bands bench, lock range of every band at the lock-code limits 8 and 55
 .option klu
 
 .include $ROOT/spice/interp.sp
 .include $ROOT/spice/matrix.sp
 
-.param code=0 band=0 period=2n
+.param code=8 band=0 period=1.9n
 
 vdd vdd 0 {vdd}
 
@@ -28,21 +28,20 @@ xband1 b1 band1_l vdd 0 sg13g2_buf_4 $ as at the top level
 vband2 band2_l 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 xband2 b2 band2_l vdd 0 sg13g2_buf_4 $ as at the top level
 
-* input clock, 50 ohm source and 100 ps edges into a kit inverter
-* The first low phase lasts a whole period. The first edge after the operating point runs slow through the
-* matrix, and a normal first pulse can die before it reaches t36.
+* input clock, 50 ohm source and 100 ps edges into the receiver
+* The first low phase lasts a whole period, so that the timed rising wave follows a long low phase
+* and not the edge out of the operating point.
 vclk src 0 pwl(0 {vdd} 100p 0 {period} 0 {period + 100p} {vdd} {1.5*period} {vdd} {1.5*period + 100p} 0
 + {2*period} 0 {2*period + 100p} {vdd} {2.5*period} {vdd} {2.5*period + 100p} 0 {3*period} 0 {3*period + 100p} {vdd})
 rsrc src clk 50
-xdrv clk_in clk vdd 0 sg13g2_inv_2
-cdrv clk_in 0 20f $ wire estimate, clk_rx route
+xrx clk clk_rx vdd 0 rx
 
 * bias, interpolator and matrix
 xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac
-xinterp clk_in rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp
+xinterp clk_rx rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp
 xmatrix rin0 rin1 rin2 rin3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 vcp vcn b0 b1 b2 vdd 0 matrix
 
-* tap buffers, lane loads left out
+* tap buffers with their lane loads
 xobuf0 t0 out0 vdd 0 obuf
 xobuf1 t1 out1 vdd 0 obuf
 xobuf2 t2 out2 vdd 0 obuf
@@ -83,10 +82,51 @@ xobuf36 t36 out36 vdd 0 obuf
 xobuf37 t37 out37 vdd 0 obuf
 xobuf38 t38 out38 vdd 0 obuf
 xobuf39 t39 out39 vdd 0 obuf
+xlane0 out0 vdd 0 lane
+xlane1 out1 vdd 0 lane
+xlane2 out2 vdd 0 lane
+xlane3 out3 vdd 0 lane
+xlane4 out4 vdd 0 lane
+xlane5 out5 vdd 0 lane
+xlane6 out6 vdd 0 lane
+xlane7 out7 vdd 0 lane
+xlane8 out8 vdd 0 lane
+xlane9 out9 vdd 0 lane
+xlane10 out10 vdd 0 lane
+xlane11 out11 vdd 0 lane
+xlane12 out12 vdd 0 lane
+xlane13 out13 vdd 0 lane
+xlane14 out14 vdd 0 lane
+xlane15 out15 vdd 0 lane
+xlane16 out16 vdd 0 lane
+xlane17 out17 vdd 0 lane
+xlane18 out18 vdd 0 lane
+xlane19 out19 vdd 0 lane
+xlane20 out20 vdd 0 lane
+xlane21 out21 vdd 0 lane
+xlane22 out22 vdd 0 lane
+xlane23 out23 vdd 0 lane
+xlane24 out24 vdd 0 lane
+xlane25 out25 vdd 0 lane
+xlane26 out26 vdd 0 lane
+xlane27 out27 vdd 0 lane
+xlane28 out28 vdd 0 lane
+xlane29 out29 vdd 0 lane
+xlane30 out30 vdd 0 lane
+xlane31 out31 vdd 0 lane
+xlane32 out32 vdd 0 lane
+xlane33 out33 vdd 0 lane
+xlane34 out34 vdd 0 lane
+xlane35 out35 vdd 0 lane
+xlane36 out36 vdd 0 lane
+xlane37 out37 vdd 0 lane
+xlane38 out38 vdd 0 lane
+xlane39 out39 vdd 0 lane
 
 .control
 let spans = vector(16)
-let period = 2n
+let guess = vector(16)
+let period = 1.9n
 let span = 0
 let case = 0
 let band = 0
@@ -96,29 +136,32 @@ let tries = 0
 let tstop = 0
 let tmax = 0
 let index = 0
-let span_low = 0
-let span_high = 0
-let last_low = 0
-let stretch = 1.8
+let step_band = 1.13
+let stretch = 1.22
+let good = 1
 
-* rising wave from t4 to t36, the first one after the long first pulse
-* A second run at the measured span is made where the period was more than 10% off.
+* rising wave from t4 to t36, the first one after the long first low phase
+* The input period is the expected span. The run stops once the wave can have reached t36 and is
+* repeated with a longer period only where the edge at t36 was not reached.
 while case < 16
   let band = floor(case/2)
-  let code = 63*(case - 2*band)
+  let code = 8 + 47*(case - 2*band)
   let tries = 0
-  let tstop = 3.6*period
+  let span = 0
   while tries < 2
     alterparam band = $&band
     alterparam code = $&code
     alterparam period = $&period
     reset
     let tmax = period/50
+    let tstop = 2.8*period
     tran 1p $&tstop 0 $&tmax
     let runs = runs + 1
     meas tran vsup find v(vdd) at=10p
     let vhalf = vsup/2
-    meas tran edge4 when v(t4)=$&vhalf rise=1
+    let edge4 = 0
+    let edge36 = 0
+    meas tran edge4 when v(t4)=$&vhalf rise=1 td=$&period
     meas tran edge8 when v(t8)=$&vhalf rise=1 td=$&edge4
     meas tran edge12 when v(t12)=$&vhalf rise=1 td=$&edge8
     meas tran edge16 when v(t16)=$&vhalf rise=1 td=$&edge12
@@ -127,65 +170,70 @@ while case < 16
     meas tran edge28 when v(t28)=$&vhalf rise=1 td=$&edge24
     meas tran edge32 when v(t32)=$&vhalf rise=1 td=$&edge28
     meas tran edge36 when v(t36)=$&vhalf rise=1 td=$&edge32
-    let span = edge36 - edge4
     let tries = tries + 1
-    if abs(span - period) < 0.1*period
+    if edge36 > edge4 & edge4 > period
+      let span = edge36 - edge4
       let tries = 2
+    else
+      let period = 1.4*period
     end
-    let period = span
-    let tstop = 2.9*period
+  end
+  if span = 0
+    let good = 0
   end
   let spans[$&case] = span
   let span_ps = 1e12*span
   echo "band $&band code $&code span $&span_ps ps"
 
   * next guess from the spans already known
-  if code = 0
-    let span_low = span
+  if code = 8
     let period = stretch*span
   else
-    let span_high = span
-    let stretch = span_high/span_low
-    let period = 0.75*span_high
+    let index = case - 1
+    let low = spans[$&index]
+    let stretch = span/low
     if band > 0
-      let period = span_low*span_low/last_low
+      let index = case - 3
+      let step_band = low/spans[$&index]
     end
-    let last_low = span_low
+    let period = step_band*low
   end
   let case = case + 1
 end
 echo "transients = $&runs"
 
-* range and overlap
-let f_low = 1/spans[1]
-let f_high = 1/spans[0]
-let overlap = 100
-let n = 0
-while n < 8
-  let index = 2*n
-  let top = 1/spans[$&index]
-  let index = 2*n + 1
-  let bottom = 1/spans[$&index]
-  let f_low = (f_low + bottom - abs(f_low - bottom))/2
-  let f_high = (f_high + top + abs(f_high - top))/2
-  if n > 0
-    let upper = (top + last_top - abs(top - last_top))/2
-    let lower = (bottom + last_bottom + abs(bottom - last_bottom))/2
-    let width = top - bottom
-    let last_width = last_top - last_bottom
-    let wider = (width + last_width + abs(width - last_width))/2
-    let share = 100*(upper - lower)/wider
-    let overlap = (overlap + share - abs(overlap - share))/2
+* range and overlap, printed only when every span was measured
+if good = 1
+  let f_low = 1/spans[1]
+  let f_high = 1/spans[0]
+  let overlap = 100
+  let n = 0
+  while n < 8
+    let index = 2*n
+    let top = 1/spans[$&index]
+    let index = 2*n + 1
+    let bottom = 1/spans[$&index]
+    let f_low = (f_low + bottom - abs(f_low - bottom))/2
+    let f_high = (f_high + top + abs(f_high - top))/2
+    if n > 0
+      let upper = (top + last_top - abs(top - last_top))/2
+      let lower = (bottom + last_bottom + abs(bottom - last_bottom))/2
+      let width = top - bottom
+      let last_width = last_top - last_bottom
+      let wider = (width + last_width + abs(width - last_width))/2
+      let share = 100*(upper - lower)/wider
+      let overlap = (overlap + share - abs(overlap - share))/2
+    end
+    let last_top = top
+    let last_bottom = bottom
+    let n = n + 1
   end
-  let last_top = top
-  let last_bottom = bottom
-  let n = n + 1
+  let f_low_mhz = 1e-6*f_low
+  let f_high_mhz = 1e-6*f_high
+  let overlap_pct = overlap
+  echo "f_low_mhz = $&f_low_mhz"
+  echo "f_high_mhz = $&f_high_mhz"
+  echo "overlap_pct = $&overlap_pct"
 end
-let f_low_mhz = 1e-6*f_low
-let f_high_mhz = 1e-6*f_high
-let overlap_pct = overlap
-echo "f_low_mhz = $&f_low_mhz"
-echo "f_high_mhz = $&f_high_mhz"
-echo "overlap_pct = $&overlap_pct"
 .endc
 .end

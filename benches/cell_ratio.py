@@ -1,10 +1,3 @@
-"""Delay of the drawn matrix unit against its schematic, in a 4 x 5 piece of the matrix.
-
-Run by signoff as a command bench (layout/unit.toml, bench cell_ratio). Every deck holds
-the same rx, interpolator, dac, obufs and lane loads; only the unit differs. The schematic
-unit carries the matrix schematic's tap wire estimate, as in the benches that set the range
-target, and a second schematic run without it gives the ratio against the bare cell.
-"""
 import argparse
 import os
 import re
@@ -48,6 +41,8 @@ def schematic_unit(text):
     return renamed
 
 
+# The schematic unit carries the matrix schematic's tap wire estimate, because the benches that
+# set the range target simulate it. The bare run without it is printed as well.
 def tap_estimate():
     """The matrix schematic's wire estimate on one tap, in farads."""
     text = (ROOT / "spice" / "matrix.sp").read_text()
@@ -104,7 +99,7 @@ def deck(env, variant, code, band):
               "xinterp clk_rx rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp",
               "xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac"]
 
-    # units, chain (r, c) -> (r + 1, c) and (3, c) -> (0, c + 1), every tap with its obuf and lane
+    # 4 x 5 piece of the matrix, chain (r, c) -> (r + 1, c) and (3, c) -> (0, c + 1), every tap with its obuf and lane
     for column in range(COLUMNS):
         for row in range(ROWS):
             source = f"rin{row}" if column == 0 else tap(row, column - 1)

@@ -1,4 +1,4 @@
-dac bias levels over all codes, settling after a major-carry step and supply power
+dac bias levels over all codes, settling after a major-carry step, supply power and supply slope of the bias current
 
 vdd vdd 0 {vdd}
 vdac vdac 0 {vdd}
@@ -21,16 +21,18 @@ xbc5 c5 cin5 vdd 0 sg13g2_buf_1
 
 xdac c0 c1 c2 c3 c4 c5 vcp vcn vdac 0 dac
 
-* starving gates of 84 cells, more than the 48 that the matrix and interpolator hold
+* starving gates of the 48 cells that the matrix and interpolator hold, two of each kind a cell
 * channels are held in inversion at the rail, the largest gate capacitance they can show
-xloadp vdd vcp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u m=168
-xloadn 0 vcn 0 0 sg13_lv_nmos w=5u l=0.18u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u m=168
+xloadp vdd vcp vdd vdd sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u m=96
+xloadn 0 vcn 0 0 sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u m=96
 
 .control
+save all @n.xdac.xdp.nsg13_lv_pmos[ids] @n.xdac.xdn.nsg13_lv_nmos[ids]
 
 * static levels at every code
 let vcp_level = vector(64)
 let vcn_level = vector(64)
+let diode = vector(4)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let rest = $code
   let bit5 = floor(rest / 32)
@@ -61,10 +63,40 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   if $code = 0
     let power_uw = -i(vdac) * vsup * 1e6
     echo "power_uw = $&power_uw"
+    let const.diode[0] = abs(@n.xdac.xdp.nsg13_lv_pmos[ids])
+    let const.diode[1] = abs(@n.xdac.xdn.nsg13_lv_nmos[ids])
   end
   destroy
 end
 setplot const
+
+* relative change of the diode currents for a relative change of vdd, code 0
+alter vc0 dc = 0
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vc3 dc = 0
+alter vc4 dc = 0
+alter vc5 dc = 0
+let supply = vsup + 0.01
+alter vdac dc = $&supply
+op
+let const.diode[2] = abs(@n.xdac.xdp.nsg13_lv_pmos[ids])
+let const.diode[3] = abs(@n.xdac.xdn.nsg13_lv_nmos[ids])
+destroy
+setplot const
+alter vdac dc = $&vsup
+let ip0 = diode[0]
+let in0 = diode[1]
+let ip1 = diode[2]
+let in1 = diode[3]
+let ip_c0_ua = ip0 * 1e6
+let in_c0_ua = in0 * 1e6
+let supply_slope_p = (ip1 - ip0) / ip0 / 0.01 * vsup
+let supply_slope_n = (in1 - in0) / in0 / 0.01 * vsup
+echo "ip_c0_ua = $&ip_c0_ua"
+echo "in_c0_ua = $&in_c0_ua"
+echo "supply_slope_p = $&supply_slope_p"
+echo "supply_slope_n = $&supply_slope_n"
 
 * levels at the ends and the smallest step, positive when the delay rises with every code
 let vcp_c0 = vcp_level[0]

@@ -7,7 +7,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -28,15 +27,15 @@ MID_TRIM = 32
 STEP_AT = 20e-9
 FIT_REACH = 5
 SETTLING_LIMIT = 200
-SETTLING_CHUNK = 16
 TRANSISTOR_LIMIT = 24
 MAX_STEP = "40p"
 DIVIDER_RESET_NS = 3.0
 CLOCK_START = 0.3e-9
-PARALLEL = 2
 LEVELS = ("spice/interp.sp", "spice/matrix.sp", "spice/tidal_taps.sp")
 SOLVER_OPTIONS = [".option klu"]
-XTRTOL = None
+# XSPICE lowers trtol to 1 for the whole deck. At 2 the tap (0, 9) error moved by 2.5 ps
+# (4 ps at most) against trtol 1 and the run took a third less; at 7 it moved by 7 ps.
+XTRTOL = 2
 
 
 class BenchError(RuntimeError):
@@ -84,8 +83,7 @@ def run_batch(deck_path):
 
 
 def run_all(decks):
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        return list(pool.map(run_batch, decks))
+    return [run_batch(deck) for deck in decks]
 
 
 def figure(text, name):
@@ -93,67 +91,6 @@ def figure(text, name):
     if not found:
         raise BenchError(f"no figure {name} in ngspice output")
     return float(found[-1])
-
-
-class Session:
-    """ngspice driven through a pipe, so that a transient can stop, be judged and resume."""
-
-    def __init__(self, deck_path):
-        self.log = open(deck_path.with_suffix(".log"), "w")
-        self.process = subprocess.Popen(["ngspice", "-p"], cwd=deck_path.parent,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True)
-        self.marks = 0
-        self.started = False
-        self.began = time.monotonic()
-        self.send([f"source {deck_path.name}"])
-
-    def send(self, commands):
-        self.marks += 1
-        mark = f"done_{self.marks}"
-        for command in commands:
-            self.process.stdin.write(command + "\n")
-        self.process.stdin.write(f"echo {mark}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(lines))
-                raise BenchError(f"ngspice ended early, see {self.log.name}")
-            lines.append(line)
-            if line.strip() == mark:
-                break
-        text = "".join(lines)
-        self.log.write(text)
-        self.log.flush()
-        failure = log_failure(text)
-        if failure:
-            raise BenchError(f"ngspice failed ({failure}), see {self.log.name}")
-        return text
-
-    def run(self, stops, limit, options=()):
-        """Start the transient with a pause at every time of stops.
-
-        Every pause is set before the start, because deleting a pause and
-        setting a new one before resume lost the time step of an XSPICE deck
-        (Timestep too small) where the same deck run straight through did not.
-        """
-        commands = list(options) + [f"stop at {stop:.6e}" for stop in stops]
-        self.send(commands + [f"tran 5p {limit:.6e} 0 {MAX_STEP}"])
-
-    def resume(self):
-        self.send(["resume"])
-
-    def close(self):
-        try:
-            self.send(["rusage all"])
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-        finally:
-            self.process.wait()
-            self.log.close()
-        return time.monotonic() - self.began
 
 
 # fits: span of the line, divider delay, bias points
@@ -352,15 +289,9 @@ def fit_line(env, work, band):
             figures[code] = {name: figure(text, name)
                              for name in ("delay_ps", "rise_ps", "fall_ps", "vcp", "vcn")}
 
-    measure([16, 32])
-    while True:
-        guess = next_guess(sorted(spans.items()), PERIOD)
-        if guess is None:
-            break
-        table = monotonic(sorted(spans.items()))
-        partner = guess + 1 if all(span < PERIOD for code, span in table if code <= guess) \
-            else guess - 1
-        measure([guess, min(max(partner, 0), 63)])
+    measure([20, 40])
+    while (guess := next_guess(sorted(spans.items()), PERIOD)) is not None:
+        measure([guess])
     code = lock_code(sorted(spans.items()), PERIOD)
     reach = [min(max(code + step, 0), 63) for step in (-FIT_REACH, FIT_REACH)]
     measure([each for each in reach if all(abs(each - known) > 1 for known in spans)])
@@ -515,7 +446,25 @@ def start_bias(prefix, bias):
     return [f".ic v({prefix}vcp)={bias[0]:.6f} v({prefix}vcn)={bias[1]:.6f}"]
 
 
-def settling_deck(env, library, band, code, trim, fit, reltol):
+def stop_lines(saved, output, monitor, limit, options):
+    """Control block that stops the transient where the monitor passes its mark, or at limit."""
+    settings = [f"set xtrtol={options['xtrtol']}"] if options.get("xtrtol") else []
+    return [".control", "set wr_singlescale", "set wr_vecnames", *settings,
+            f"stop when {monitor}", f"tran 5p {limit:.6e} 0 {MAX_STEP}",
+            f"wrdata {output} {' '.join(saved)}", "rusage all", ".endc", ".end"]
+
+
+def update_counter(name, enable):
+    """Node that counts clk_div updates while enable holds and resets when it drops.
+
+    It only decides where the run stops, and the waveforms are judged after.
+    """
+    rate = 1e-12 / (CYCLES_PER_UPDATE * PERIOD)
+    return [f"b{name} 0 {name} i={rate:.6e} * ({enable}) - 1e-3 * v({name}) * (1 - ({enable}))",
+            f"c{name} {name} 0 1p", f"r{name} {name} 0 1g"]
+
+
+def settling_deck(env, library, band, code, trim, fit, options):
     """pd and dac on transistors, logic in d_cosim, line and div8 as stand-ins.
 
     Phase 0 and tap (0, 9) are clocks with the fitted tap edges, tap (0, 9)
@@ -534,7 +483,7 @@ def settling_deck(env, library, band, code, trim, fit, reltol):
     phase0 = fit["clock_s"] + PERIOD / 2 + fit["delay_ps"] * 1e-12
     divided = settling_first_edge(fit)
     pattern = {}
-    lines = preamble(env, "settling part") + SOLVER_OPTIONS + [f".option reltol={reltol}"]
+    lines = preamble(env, "settling part") + SOLVER_OPTIONS + [f".option reltol={options['reltol']}"]
     lines += start_bias("", fit["points"][code])
     lines += [
         f"vdd vdd 0 {vdd}",
@@ -552,6 +501,7 @@ def settling_deck(env, library, band, code, trim, fit, reltol):
         "xob9 tap9 fb vdd 0 obuf",
         "xlane0 p0 vdd 0 lane",
         "xlane9 fb vdd 0 lane",
+        "* the top level's extra load on fb, on both taps so that they match",
         "xload0 p0_load p0 vdd 0 sg13g2_buf_1",
         "xload9 fb_load fb vdd 0 sg13g2_buf_1",
         "* harmonic pattern from the same span",
@@ -577,9 +527,14 @@ def settling_deck(env, library, band, code, trim, fit, reltol):
             lines.append(f"x{name} {name} {name}_a vdd 0 sg13g2_buf_1")
     inputs = {"clk_div": "clk_div", "dec": "dec", **pattern}
     lines += logic_lines(vdd, library, code, band, trim, inputs)
+    lines += ["* updates with the lock flag raised"]
+    lines += update_counter("held", f"v(v_lock) > {vdd / 2}")
     saved = SAVED + ["v(p0)", "v(fb)", "v(span)", "v(vcp)", "v(vcn)"]
-    lines += [".save " + " ".join(saved), ".end"]
-    return "\n".join(lines) + "\n", saved
+    limit = update_time(settling_first_edge(fit), SETTLING_LIMIT)
+    lines += [".save " + " ".join(saved + ["v(held)"])]
+    lines += stop_lines(saved, "settling.txt", f"v(held) > {judge.HOLD_UPDATES + 0.5}", limit,
+                        options)
+    return "\n".join(lines) + "\n"
 
 
 def update_time(first_edge, count):
@@ -598,41 +553,25 @@ def held_levels(data, name, vdd):
 
 def settling_part(env, work, library, band, code, fit, options):
     vdd = float(env["SIGNOFF_VDD"])
-    settings = [f"set xtrtol={options['xtrtol']}"] if options["xtrtol"] else []
     deck = work / "settling.sp"
-    text, saved = settling_deck(env, library, band, code, MID_TRIM, fit, options["reltol"])
-    deck.write_text(text)
-    session = Session(deck)
-    session.send(["set wr_singlescale", "set wr_vecnames"])
-    first_edge = settling_first_edge(fit)
-    counts = list(range(3 * judge.HOLD_UPDATES, SETTLING_LIMIT, SETTLING_CHUNK)) + [SETTLING_LIMIT]
-    try:
-        session.run([update_time(first_edge, count) for count in counts],
-                    update_time(first_edge, SETTLING_LIMIT + 1), settings)
-        for count in counts:
-            if count != counts[0]:
-                session.resume()
-            session.send([f"wrdata settling.txt {' '.join(saved)}"])
-            data, record = read_record(work / "settling.txt", vdd, "v(p0)", "v(fb)")
-            verdict = judge.judge_settling(record, PERIOD)
-            if verdict.passed:
-                break
-    finally:
-        seconds = session.close()
+    deck.write_text(settling_deck(env, library, band, code, MID_TRIM, fit, options))
+    _, seconds = run_batch(deck)
+    data, record = read_record(work / "settling.txt", vdd, "v(p0)", "v(fb)")
+    verdict = judge.judge_settling(record, PERIOD)
     band_codes = np.rint(word(data, "band", 3, vdd)).astype(int)
     if verdict.passed and np.any(band_codes[data["time"] > 1e-9] != band):
         verdict = judge.Verdict(False, "the band left the fitted band", dither=verdict.dither)
     if verdict.passed and not held_levels(data, "running", vdd):
         verdict = judge.Verdict(False, "the clk_div domain was not running from the start")
     return {"verdict": verdict, "record": record, "data": data, "seconds": seconds,
-            "cycles": record.ends[-1] / PERIOD, "trim": int(record.trims[-1]),
+            "cycles": data["time"][-1] / PERIOD, "trim": int(record.trims[-1]),
             "updates": len(record)}
 
 
 # transistor part
 
-def transistor_deck(env, library, band, code, trim, reltol, bias, solver=SOLVER_OPTIONS,
-                    release=None):
+def transistor_deck(env, library, band, code, trim, fit, options, solver=SOLVER_OPTIONS,
+                    release=None, output="transistor.txt"):
     vdd = float(env["SIGNOFF_VDD"])
     phases = " ".join(f"p{k}" for k in range(32))
     patterns = " ".join(f"pat{index}" for index in range(8))
@@ -640,7 +579,8 @@ def transistor_deck(env, library, band, code, trim, reltol, bias, solver=SOLVER_
                        + [f"band{index}_a" for index in range(3)] + ["swap_a"]
                        + [f"trim{index}_a" for index in range(6)])
     lines = preamble(env, "whole loop on transistors", LEVELS) + list(solver)
-    lines += [f".option reltol={reltol}"] + start_bias("xdut.", bias) + [f"vdd vdd 0 {vdd}"]
+    lines += [f".option reltol={options['reltol']}"] + start_bias("xdut.", fit["points"][code])
+    lines += [f"vdd vdd 0 {vdd}"]
     lines += clock_source(vdd, TRANSISTOR_LIMIT * CYCLES_PER_UPDATE + 16, False)
     lines += ["* lane loads"] + [f"xlane{k} p{k} vdd 0 lane" for k in range(32)]
     lines += [f"vrst rst 0 pwl(0 {vdd} {DIVIDER_RESET_NS}n {vdd} {DIVIDER_RESET_NS + 0.1}n 0)",
@@ -652,42 +592,33 @@ def transistor_deck(env, library, band, code, trim, reltol, bias, solver=SOLVER_
         lines.append(f"vrstn rst_n 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd})")
         inputs["rst_n"] = "rst_n"
     lines += logic_lines(vdd, library, code, band, trim, inputs)
+    half = vdd / 2
+    lines += ["* updates after the first decision that moved the code down reached the filter",
+              f"bturn 0 turned i=1e-9 * (v(v_phase_update) > {half}) * (v(v_applied_dec) < {half})"
+              " * (v(turned) < 1)", "cturn turned 0 1p", "rturn turned 0 1g"]
+    lines += update_counter("dither", "v(turned) > 0.5")
     saved = SAVED + ["v(p0)", "v(xdut.fb)", "i(vdd)"]
-    lines += [".save " + " ".join(saved), ".end"]
-    return "\n".join(lines) + "\n", saved
+    first = fit["divided_s"]
+    while release is not None and first < release:
+        first += CYCLES_PER_UPDATE * PERIOD
+    limit = update_time(first, options["updates"])
+    lines += [".save " + " ".join(saved + ["v(dither)"])]
+    lines += stop_lines(saved, output, f"v(dither) > {judge.DITHER_UPDATES + 0.25}", limit,
+                        options)
+    return "\n".join(lines) + "\n"
 
 
 def transistor_part(env, work, library, band, code, trim, lock, fit, options):
     vdd = float(env["SIGNOFF_VDD"])
-    offset = lock - code
     deck = work / "transistor.sp"
-    text, saved = transistor_deck(env, library, band, code, trim, options["reltol"],
-                                  fit["points"][code])
-    divided = fit["divided_s"]
-    deck.write_text(text)
-    session = Session(deck)
-    session.send(["set wr_singlescale", "set wr_vecnames"])
-    # the first decision of the other sign is taken about 2 offset + 1 updates in
-    first = min(2 * abs(offset) + 2 * judge.PIPELINE + 1, options["updates"])
-    counts = list(range(first, options["updates"] + 1))
-    settings = [f"set xtrtol={options['xtrtol']}"] if options["xtrtol"] else []
-    try:
-        session.run([update_time(divided, count) for count in counts],
-                    update_time(divided, options["updates"] + 1), settings)
-        for count in counts:
-            if count != counts[0]:
-                session.resume()
-            session.send([f"wrdata transistor.txt {' '.join(saved)}"])
-            data, record = read_record(work / "transistor.txt", vdd, "v(p0)", "v(xdut.fb)")
-            verdict = judge.judge_transistor(record, lock)
-            if verdict.passed:
-                break
-    finally:
-        seconds = session.close()
+    deck.write_text(transistor_deck(env, library, band, code, trim, fit, options))
+    _, seconds = run_batch(deck)
+    data, record = read_record(work / "transistor.txt", vdd, "v(p0)", "v(xdut.fb)")
+    verdict = judge.judge_transistor(record, lock)
     if verdict.passed and not held_levels(data, "running", vdd):
         verdict = judge.Verdict(False, "the clk_div domain was not running from the start")
     result = {"verdict": verdict, "record": record, "seconds": seconds,
-              "cycles": record.ends[-1] / PERIOD, "updates": len(record)}
+              "cycles": data["time"][-1] / PERIOD, "updates": len(record)}
     if verdict.passed:
         result["spe"] = judge.mean_error(record, verdict.dither)
         result["slew"] = judge.slew(record, verdict.approach)
@@ -710,7 +641,9 @@ def step_deck(env, code, loads):
     lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
               f"vload_p load_p 0 {vdd - 0.1:g}", "vload_n load_n 0 0.1", *loads,
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 20p {STEP_AT + 80e-9:.4e}", "wrdata step.txt v(vcp) v(vcn)", ".endc", ".end"]
+              f"tran 20p {STEP_AT + 80e-9:.4e}",
+              "* the last time point repeats in this run, so the record is resampled",
+              "linearize v(vcp) v(vcn)", "wrdata step.txt v(vcp) v(vcn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -804,6 +737,7 @@ def main(argv=None):
     print(f"st_updates = {settling['updates']}")
     print(f"st_locked = {int(settling['verdict'].passed)}")
     print(f"st_trim = {settling['trim']}")
+    print(f"st_cycles = {settling['cycles']:.0f}")
     print(f"st_seconds = {settling['seconds']:.0f}")
     print(f"st_seconds_per_cycle = {settling['seconds'] / settling['cycles']:.3f}")
     if not settling["verdict"].passed:
@@ -817,23 +751,29 @@ def main(argv=None):
     for index in range(1, len(record)):
         print(f"tr_update{index}_cycles = {record.counts[index]}")
     print(f"tr_passed = {int(transistor['verdict'].passed)}")
+    print(f"tr_cycles = {transistor['cycles']:.0f}")
     print(f"tr_seconds = {transistor['seconds']:.0f}")
     print(f"tr_seconds_per_cycle = {transistor['seconds'] / transistor['cycles']:.2f}")
     if transistor["verdict"].passed:
-        print(f"slew_ps_per_update = {transistor['slew'] * 1e12:.3f}")
+        print(f"tr_slew_ps_per_update = {transistor['slew'] * 1e12:.3f}")
         print(f"tr_mean_error_ps = {transistor['spe'] * 1e12:.3f}")
         print(f"spe_ps = {abs(transistor['spe']) * 1e12:.3f}")
         print(f"power_mw = {transistor['power'] * 1e3:.4f}")
     else:
         print(f"loop bench: transistor part, {transistor['verdict'].reason}", file=sys.stderr)
     if transistor["verdict"].passed:
-        params = model_params(corner, band, spans, points, fit["bias_step"], settling["trim"])
-        slew, window = model_slew(work, params, band, code - offset, settling["trim"],
-                                  len(record) + 2)
-        print(f"model_slew_ps_per_update = {slew * 1e12:.3f}")
-        print(f"model_approach_updates = {window[1] - window[0] + 1}")
-        error = abs(slew / transistor["slew"] - 1) * 100
-        print(f"model_error_pct = {error:.2f}")
+        # a model that cannot run leaves model_error_pct unprinted, so its row fails
+        try:
+            params = model_params(corner, band, spans, points, fit["bias_step"],
+                                  settling["trim"])
+            slew, window = model_slew(work, params, band, code - offset, settling["trim"],
+                                      len(record) + 2)
+        except (ImportError, ValueError, RuntimeError) as error:
+            print(f"loop bench: model comparison, {error}", file=sys.stderr)
+        else:
+            print(f"model_slew_ps_per_update = {slew * 1e12:.3f}")
+            print(f"model_approach_updates = {window[1] - window[0] + 1}")
+            print(f"model_error_pct = {abs(slew / transistor['slew'] - 1) * 100:.2f}")
     locked = int(settling["verdict"].passed and transistor["verdict"].passed)
     print(f"locked = {locked}")
     return 0

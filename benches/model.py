@@ -1,7 +1,7 @@
 """Model bench: fit the loop model to the blocks at one corner, then run it.
 
 The fits time the blocks through the corner's netlist: span against code in
-every band (dcell chains on the dac at five codes, scaled by two spans of the
+every band (dcell chains on the dac at four codes, scaled by two spans of the
 whole path), the bias step under the matrix's own starving gates, the
 detector's flip points, trim step and metastability window behind obufs, and
 .noise at the switching points for the random-jitter figure. rj_rms_ps is an
@@ -31,6 +31,9 @@ BANDS = 8
 CODES = 64
 CHAIN_CODES = (0, 21, 42, 63)
 SCALE_POINTS = ((0, 8), (7, 55))
+PATH_WAVES = 5
+# the bias and the off band plates settle over several periods once the clock starts
+PATH_SPREAD = 0.03
 CHAIN_PERIOD = 4e-9
 CHAIN_WAVES = 4
 # off band plates settle over several periods through their small tie devices
@@ -39,10 +42,14 @@ BIAS_STEP = (23, 24)
 MATRIX_CELLS = 48
 PD_PERIOD = 2e-9
 PD_TRIMS = (24, 40)
+PD_TRIM_SETTLE = 10
+PD_SWAP_SETTLE = 2
 JITTER_FREQUENCY = 500e6
 NOISE_LOW = 10e3
-KICK_CHARGE = 1e-15
-KICKS_PER_NODE = 6
+KICK_CHARGE = 0.25e-15
+KICKS_PER_NODE = 4
+# the line's off band plates and bias settle over about eight periods from rest
+KICK_SETTLE_WAVES = 8
 PARALLEL = 2
 LEVELS = ("spice/interp.sp", "spice/matrix.sp")
 PRESET_FREQUENCIES = (250e6, 375e6, 500e6)
@@ -111,10 +118,10 @@ def cell_line(env, name, node_in, node_out, suffix="", vcp="vcp", vcn="vcn"):
     return f"{name} " + " ".join(nets[port] for port in ports) + " dcell"
 
 
-def clock_pwl(name, node, vdd, period, stop, first_low=None, edge=100e-12):
+def clock_pwl(name, node, vdd, period, stop, edge=100e-12):
     """Clock from a 50 ohm source whose first low phase lasts a whole period."""
     points = [(0.0, 0.0)]
-    rise = period if first_low is None else first_low
+    rise = period
     while rise < stop:
         points += [(rise, 0.0), (rise + edge, vdd), (rise + period / 2, vdd),
                    (rise + period / 2 + edge, 0.0)]
@@ -160,15 +167,27 @@ class Runner:
         return self.pool.submit(self._run, name, text)
 
 
-def figure(text, name):
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
-    if not found:
-        raise BenchError(f"no figure {name} in ngspice output")
-    return float(found[-1])
-
-
 def read(work, name):
-    return waves.read_wrdata(work / name)
+    """wrdata columns by vector name, the first being time or frequency.
+
+    ngspice can write one time point more than once after a breakpoint, so only
+    the last row of each time is kept.
+    """
+    path = work / name
+    if not path.is_file():
+        raise BenchError(f"{path}: no such wrdata file")
+    with path.open() as handle:
+        names = handle.readline().split()
+        try:
+            values = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError(f"{path}: {error}") from error
+    if not names or names[0] not in ("time", "frequency") or values.shape[1] != len(names):
+        raise BenchError(f"{path}: header does not match the data")
+    keep = np.append(np.diff(values[:, 0]) > 0, True)
+    if np.any(np.diff(values[keep, 0]) <= 0):
+        raise BenchError(f"{path}: time runs backwards")
+    return {key: values[keep, index] for index, key in enumerate(names)}
 
 
 def rises(data, vector, vdd):
@@ -250,9 +269,10 @@ def read_chain(work, vdd):
 
 # span of the whole path at a few points
 
-def path_deck(env, band, code, period):
+def path_deck(env, band, code, period, estimate):
     vdd = float(env["SIGNOFF_VDD"])
-    stop = 3 * period + 1.4 * period + 0.5e-9
+    # rx, interpolator and column 0 come on top of the span
+    stop = PATH_WAVES * period + 1.4 * estimate + 0.5e-9
     taps = " ".join(f"t{i}" for i in range(40))
     lines = preamble(env, f"whole path at band {band}, code {code}", LEVELS)
     lines += clock_pwl("clk", "clk_in", vdd, period, stop)
@@ -278,8 +298,15 @@ def read_path(work, band, code, vdd):
     data = read(work, f"path_b{band}_c{code}.txt")
     names = [f"o{i}" for i in range(8, 37, 4)]
     # hop one column at a time, each hop well under a period
-    return fit.steady_span(rises(data, "o4", vdd), [rises(data, name, vdd) for name in names],
-                           skip=1, names=names)
+    starts = rises(data, "o4", vdd)
+    spans = fit.wave_spans(starts, [rises(data, name, vdd) for name in names],
+                           skip=PATH_WAVES - 3, names=names)
+    if spans.size < 2:
+        raise BenchError(f"{spans.size} steady waves crossed the path at band {band}, code {code}")
+    if np.ptp(spans) > PATH_SPREAD * np.mean(spans):
+        raise BenchError(f"path spans at band {band}, code {code} differ by "
+                         f"{np.ptp(spans) * 1e12:.1f} ps, the line has not settled")
+    return float(np.mean(spans[-2:])), float(spans[-1] - spans[-2])
 
 
 # bias step under the matrix's starving gates
@@ -315,6 +342,14 @@ def read_bias(work):
 
 # detector
 
+def steps(levels, edge=20e-12):
+    """PWL text of a level that changes at the given moments and holds in between."""
+    points = [(0.0, levels[0][1])]
+    for moment, level in levels:
+        points += [(moment, points[-1][1]), (moment + edge, level)]
+    return " ".join(f"{moment:.6e} {level:g}" for moment, level in points[1:])
+
+
 def pd_skews(center, half, step):
     count = int(round(2 * half / step)) + 1
     return center - half + step * np.arange(count)
@@ -327,16 +362,17 @@ def pd_deck(env, name, conditions):
     ref, fb, trim_points, swap_points = [(0.0, 0.0)], [(0.0, 0.0)], [], []
     schedule = []
     now = 2 * PD_PERIOD
+    last_trim = None
     for trim, swap, skews in conditions:
-        # two settling periods after each change of trim or swap
-        level_time = now - 1.5 * PD_PERIOD
-        trim_points.append((level_time, trim))
-        swap_points.append((level_time, swap))
-        for skew in list(skews[:1]) * 2 + list(skews):
+        # a change waits for the last decision before it; a new trim settles longer, because
+        # the tie of a unit just switched off takes several periods to bring its plate up
+        trim_points.append((now, trim))
+        swap_points.append((now, swap))
+        settle = PD_SWAP_SETTLE if trim == last_trim else PD_TRIM_SETTLE
+        last_trim = trim
+        for skew in [None] * settle + list(skews):
             schedule.append((now, skew))
             now += PD_PERIOD
-        schedule[-len(skews) - 2:-len(skews)] = [(t, None) for t, _ in
-                                                 schedule[-len(skews) - 2:-len(skews)]]
     stop = now + 0.5 * PD_PERIOD
     for start, skew in schedule:
         shift = 0.0 if skew is None else skew
@@ -354,20 +390,15 @@ def pd_deck(env, name, conditions):
                   f"xlane_{label} {label} vdd 0 lane",
                   f"xhc_{label} {label}_x {label} vdd 0 sg13g2_buf_1"]
     for i in range(6):
-        points = []
-        for t, trim in trim_points:
-            level = ((trim >> i) & 1) * vdd
-            points += [(t, level), (t + 0.5 * PD_PERIOD, level)]
-        lines.append(f"vtr{i} tr{i}_l 0 pwl({' '.join(f'{t:.6e} {v:g}' for t, v in points)})")
+        levels = [(moment, ((trim >> i) & 1) * vdd) for moment, trim in trim_points]
+        lines.append(f"vtr{i} tr{i}_l 0 pwl({steps(levels)})")
         lines.append(f"xtr{i} tr{i} tr{i}_l vdd 0 sg13g2_buf_1")
-    points = []
-    for t, swap in swap_points:
-        points += [(t, swap * vdd), (t + 0.5 * PD_PERIOD, swap * vdd)]
-    lines.append(f"vswap swap_l 0 pwl({' '.join(f'{t:.6e} {v:g}' for t, v in points)})")
+    levels = [(moment, swap * vdd) for moment, swap in swap_points]
+    lines.append(f"vswap swap_l 0 pwl({steps(levels)})")
     lines.append("xswap swap swap_l vdd 0 sg13g2_buf_1")
     lines.append("xdut ref fb swap tr0 tr1 tr2 tr3 tr4 tr5 dec vdd 0 pd")
     lines.append("xsync dec_sync dec vdd 0 sg13g2_buf_1")
-    lines += [".control", f"tran 1p {stop:.5e} 0 5p"]
+    lines += [".control", f"tran 1p {stop:.5e} 0 {PD_PERIOD / 100:.4e}"]
     lines += write_lines(f"{name}.txt", ["dec", "xdut.clk", "xdut.out_d", "xdut.out_r"])
     return "\n".join(lines + [".endc", ".end"]) + "\n", schedule
 
@@ -376,16 +407,15 @@ def read_pd(work, name, conditions, schedule, vdd):
     data = read(work, f"{name}.txt")
     time_axis = data["time"]
     clock = edges.crossings(time_axis, data["xdut.clk"], vdd / 2, "rise")
-    low_side = np.minimum(data["xdut.out_d"], data["xdut.out_r"])
-    falls = edges.crossings(time_axis, low_side, vdd / 2, "fall")
+    # both latch outputs fall together at first, so the decision is their split
+    split = np.abs(data["xdut.out_d"] - data["xdut.out_r"])
+    falls = edges.crossings(time_axis, split, vdd / 2, "rise")
     results = []
-    position = 0
+    measured = iter([start for start, skew in schedule if skew is not None])
     for trim, swap, skews in conditions:
-        position += 2
         decisions, resolve = [], []
         for skew in skews:
-            start, _ = schedule[position]
-            position += 1
+            start = next(measured)
             level = float(np.interp(start + 0.9 * PD_PERIOD, time_axis, data["dec"]))
             decision = int(level > vdd / 2)
             decisions.append(1 - decision if swap else decision)
@@ -399,16 +429,14 @@ def read_pd(work, name, conditions, schedule, vdd):
 def pd_fit(runner, env, work):
     """Flip points at trim 32 with swap 0 and 1 and at two more trims, coarse then fine."""
     vdd = float(env["SIGNOFF_VDD"])
-    coarse = [(32, 0, pd_skews(0.0, 144e-12, 12e-12)), (32, 1, pd_skews(0.0, 144e-12, 12e-12))]
+    wide = pd_skews(0.0, 144e-12, 12e-12)
+    coarse = [(32, 0, wide), (32, 1, wide)] + [(trim, 0, wide) for trim in PD_TRIMS]
     text, schedule = pd_deck(env, "pd_coarse", coarse)
     runner.submit("pd_coarse", text).result()
     found = [fit.flip_point(skews, decisions)[0] for (_, _, skews), (decisions, _) in
              zip(coarse, read_pd(work, "pd_coarse", coarse, schedule, vdd))]
-    guess_step = 2.5e-12
-    fine = [(32, 0, pd_skews(found[0], 7e-12, 1e-12)),
-            (32, 1, pd_skews(found[1], 7e-12, 1e-12))]
-    for trim in PD_TRIMS:
-        fine.append((trim, 0, pd_skews(found[0] + guess_step * (trim - 32), 12e-12, 1e-12)))
+    fine = [(trim, swap, pd_skews(flip, 9e-12, 1e-12))
+            for (trim, swap, _), flip in zip(coarse, found)]
     text, schedule = pd_deck(env, "pd_fine", fine)
     runner.submit("pd_fine", text).result()
     measured = read_pd(work, "pd_fine", fine, schedule, vdd)
@@ -421,27 +449,30 @@ def pd_fit(runner, env, work):
     offset = 0.5 * (flips[0] - flips[1])
     preswap = 0.5 * (flips[0] + flips[1])
     step = fit.slope(PD_TRIMS, flips[2:])
-    skews, (decisions, resolve) = fine[0][2], measured[0]
-    distance = skews - flips[0]
-    usable = np.isfinite(resolve) & (np.abs(distance) > 0.2e-12)
-    window, tau = fit.metastable_window(distance[usable], resolve[usable], PD_PERIOD / 2)
+    # a decision still open half a period after the sampling edge counts as random
+    window = max(fit.metastable_window(skews, resolve, PD_PERIOD / 2)
+                 for (_, swap, skews), (_, resolve) in zip(fine, measured) if swap == 0)
     return {"offset": offset, "preswap": preswap, "step": step, "window": window,
-            "tau": tau, "flips": flips}
+            "flips": flips}
 
 
 # noise at the switching points
 
-PROBES = {"cell_mid": "xcut.mid", "cell_out": "cell_out", "rx_mid": "xrx.mid", "rx_out": "rx_out",
-          "int_mid": "xint.xcell_a.mid", "int_a": "xint.a", "int_rin0": "irin0"}
-STAGES = {"cell": ("vcell", "cell_out"), "rx": ("vrx", "rx_out"), "int": ("vint", "irin0")}
+STAGES = {
+    "cell": {"source": "vcell", "node": "cell_out",
+             "probes": {"cell_mid": "xcut.mid", "cell_out": "cell_out"}},
+    "rx": {"source": "vrx", "node": "rx_out", "probes": {"rx_mid": "xrx.mid", "rx_out": "rx_out"}},
+    "int": {"source": "vint", "node": "irin0",
+            "probes": {"int_mid": "xint.xcell_a.mid", "int_a": "xint.a", "int_rin0": "irin0"}},
+}
 
 
-def noise_lines(outputs, first=1):
+def noise_lines(outputs):
     """One .noise a probe, each probe a zero current source at its node."""
     lines = []
-    for number, (name, node) in enumerate(outputs.items()):
-        lines += [f"noise v({node}) i{name} dec 10 {NOISE_LOW / 10:g} 20g",
-                  f"setplot noise{2 * (number + first - 1) + 1}"]
+    for name, node in outputs.items():
+        # the spectra are in the plot before the integrated noise
+        lines += [f"noise v({node}) i{name} dec 10 {NOISE_LOW / 10:g} 20g", "setplot previous"]
         lines += write_lines(f"noise_{name}.txt", ["onoise_spectrum", "inoise_spectrum"])
     return lines
 
@@ -453,65 +484,56 @@ def bias_noise_deck(env, band, code):
     lines += band_lines(band, vdd)
     lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac"]
     lines += load_cells(env, MATRIX_CELLS)
-    lines += ["ivcp 0 vcp dc 0 ac 1", "ivcn 0 vcn dc 0 ac 1", ".control", "op",
-              'echo "vcp_op = $&v(vcp)"', 'echo "vcn_op = $&v(vcn)"']
+    lines += ["ivcp 0 vcp dc 0 ac 1", "ivcn 0 vcn dc 0 ac 1", ".control"]
     lines += noise_lines({"vcp": "vcp", "vcn": "vcn"})
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def stage_noise_deck(env, band, code):
-    """A dcell, the receiver and the interpolator, each held at its switching point."""
+def stage_noise_deck(env, stage, band, code):
+    """One stage held at its switching point, with the noise current of its nodes."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, f"stage noise at band {band}, code {code}", ("spice/interp.sp",))
+    lines = preamble(env, f"{stage} noise at band {band}, code {code}", ("spice/interp.sp",))
     lines += word_lines("c", code, 6, vdd)
     lines += band_lines(band, vdd)
-    lines += [
-        "xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
-        "* one dcell with a tap's load",
-        f"vcell cell_in 0 {vdd / 2}",
-        cell_line(env, "xcut", "cell_in", "cell_out"),
-        cell_line(env, "xcut_next", "cell_out", "cell_next"),
-        "xcut_ob cell_out cell_ob vdd 0 obuf",
-        "ccut cell_out 0 6f",
-        "* receiver into the interpolator",
-        f"vrx rx_src 0 {vdd / 2}",
-        "rrx rx_src rx_in 50",
-        "xrx rx_in rx_out vdd 0 rx",
-        "xrx_load rx_out rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp",
-        "* interpolator with its column 0 cells",
-        f"vint int_in 0 {vdd / 2}",
-        "xint int_in irin0 irin1 irin2 irin3 vcp vcn b0 b1 b2 vdd 0 interp",
-    ]
-    lines += [cell_line(env, f"xint_col{r}", f"irin{r}", f"icol{r}") for r in range(4)]
-    lines += [f"i{name} 0 {node} dc 0 ac 1" for name, node in PROBES.items()]
-    lines += [".control"]
-    for stage, (source, node) in STAGES.items():
-        # coarse then fine, because the interpolator's three stages switch within a few mV
-        lines += [
-            f"dc {source} 0 {vdd} 2m",
-            f"meas dc {stage}_c when v({node})={vdd / 2}",
-            f"let lo = {stage}_c - 3m",
-            f"let hi = {stage}_c + 3m",
-            f"dc {source} $&lo $&hi 20u",
-            f"meas dc {stage}_f when v({node})={vdd / 2}",
-            f"alter {source} dc = $&{stage}_f",
-        ]
-    lines += ["op"] + [f'echo "{stage}_level = $&v({node})"' for stage, (_, node) in STAGES.items()]
-    lines += noise_lines(PROBES)
+    lines.append("xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac")
+    if stage == "cell":
+        lines += [f"vcell cell_in 0 {vdd / 2}",
+                  cell_line(env, "xcut", "cell_in", "cell_out"),
+                  cell_line(env, "xcut_next", "cell_out", "cell_next"),
+                  "xcut_ob cell_out cell_ob vdd 0 obuf",
+                  "ccut cell_out 0 6f"]
+    elif stage == "rx":
+        lines += [f"vrx rx_src 0 {vdd / 2}", "rrx rx_src rx_in 50", "xrx rx_in rx_out vdd 0 rx",
+                  "xrx_load rx_out rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp"]
+    else:
+        lines += [f"vint int_in 0 {vdd / 2}",
+                  "xint int_in irin0 irin1 irin2 irin3 vcp vcn b0 b1 b2 vdd 0 interp"]
+        lines += [cell_line(env, f"xint_col{r}", f"irin{r}", f"icol{r}") for r in range(4)]
+    setting = STAGES[stage]
+    source, node = setting["source"], setting["node"]
+    lines += [f"i{name} 0 {probe} dc 0 ac 1" for name, probe in setting["probes"].items()]
+    # coarse to fine, because the interpolator's three stages switch within a few mV
+    lines += [".control", f"dc {source} 0 {vdd} 20m", f"meas dc level0 when v({node})={vdd / 2}"]
+    for level, (half, step) in enumerate((("20m", "1m"), ("1m", "20u")), 1):
+        lines += [f"let lo = level{level - 1} - {half}", f"let hi = level{level - 1} + {half}",
+                  f"dc {source} $&lo $&hi {step}",
+                  f"meas dc level{level} when v({node})={vdd / 2}"]
+    lines += [f"alter {source} dc = $&level2", "op", f"let reached = v({node})",
+              f'echo "{stage}_level = $&reached"']
+    lines += noise_lines(setting["probes"])
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def read_noise(work, name):
     data = read(work, f"noise_{name}.txt")
-    # wrdata puts the frequency in the first column
-    return data["time"], data["onoise_spectrum"] ** 2, data["inoise_spectrum"] ** 2
+    return data["frequency"], data["onoise_spectrum"] ** 2, data["inoise_spectrum"] ** 2
 
 
 # impulse sensitivity: kicks on the path's nodes, one kick a wave
 
 KICK_NODES = {"rx_mid": ("xrx.mid", "rise"), "rx_out": ("clk_rx", "fall"),
               "int_mid": ("xinterp.xcell_a.mid", "rise"), "int_a": ("xinterp.a", "fall"),
-              "int_rin0": ("rin0", "rise"), "cell_mid": ("xc1.mid", "fall"),
+              "int_rin0": ("rin0", "rise"), "cell_mid": ("xline1.mid", "fall"),
               "cell_out": ("k1", "rise")}
 KICK_PERIOD = 2e-9
 KICK_EDGE = 100e-12
@@ -529,9 +551,9 @@ def kick_deck(env, name, band, code, waves_count, kicks):
         "xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
         "xrx clk_in clk_rx vdd 0 rx",
         "xinterp clk_rx rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp",
-        cell_line(env, "xc1", "rin0", "k1"),
-        cell_line(env, "xc2", "k1", "k2"),
-        cell_line(env, "xc3", "k2", "k3"),
+        cell_line(env, "xline1", "rin0", "k1"),
+        cell_line(env, "xline2", "k1", "k2"),
+        cell_line(env, "xline3", "k2", "k3"),
         "xob1 k1 o1 vdd 0 obuf",
         "xob2 k2 o2 vdd 0 obuf",
         "cw1 k1 0 6f",
@@ -580,7 +602,7 @@ def kick_fit(runner, env, work, band, code):
     if any(value is None for values in arrivals.values() for value in values):
         raise BenchError("a wave of the unkicked path did not reach the last cell")
     kicks, moments = {}, {}
-    wave = 2
+    wave = KICK_SETTLE_WAVES
     for label, (node, edge) in KICK_NODES.items():
         # transition from 10 to 90% in the last unkicked wave
         crossing = arrivals[label][-1] - starts[-1]
@@ -603,25 +625,46 @@ def kick_fit(runner, env, work, band, code):
     if np.any(~np.isfinite(delays.astype(float))):
         raise BenchError("a kicked wave did not reach the last cell")
     delays = delays.astype(float)
-    reference = float(np.mean(delays[[1, total - 2, total - 1]]))
-    if np.ptp(delays[[1, total - 2, total - 1]]) > 0.05e-12:
-        raise BenchError("unkicked waves differ by more than 0.05 ps, the path has not settled")
+    # the unkicked delay still drifts a little, so it is interpolated across the kicked waves
+    plain = [KICK_SETTLE_WAVES - 1, total - 2, total - 1]
+    if np.ptp(delays[plain]) > 0.5e-12:
+        raise BenchError(f"unkicked waves differ by {np.ptp(delays[plain]) * 1e12:.2f} ps, "
+                         "the path has not settled")
     sensitivity = {}
-    wave = 2
+    wave = KICK_SETTLE_WAVES
     for label in KICK_NODES:
         kicked = delays[wave:wave + KICKS_PER_NODE]
+        reference = np.interp(np.arange(wave, wave + KICKS_PER_NODE), plain, delays[plain])
         sensitivity[label] = noise.kick_sensitivity(kicked, reference, KICK_CHARGE)
         wave += KICKS_PER_NODE
-    return moments, sensitivity, reference
+    return moments, sensitivity, float(np.mean(delays[plain]))
 
 
-def jitter(work, env, moments, sensitivity, lock, vdd_points, table, frequency):
+# At its switching point a stage's second node also carries the first node's noise, amplified
+# by the stage's gain, which the first node's own kicks already count. Above 5 GHz that part has
+# rolled off, so a second node takes its first node's spectrum scaled by their ratio there.
+FIRST_NODE = {"cell_out": "cell_mid", "rx_out": "rx_mid", "int_a": "int_mid",
+              "int_rin0": "int_mid"}
+
+
+def own_current(work, label):
+    freq, _, current = read_noise(work, label)
+    first = FIRST_NODE.get(label)
+    if first is None:
+        return freq, current
+    freq_first, _, current_first = read_noise(work, first)
+    ratio = (noise.white_level(freq, current, 5e9, 2e10)
+             / noise.white_level(freq_first, current_first, 5e9, 2e10))
+    return freq_first, current_first * ratio
+
+
+def jitter(work, moments, sensitivity, lock, dac_sweep, table, frequency):
     """Random-jitter estimate at tap (0, 9), with its parts."""
     corner = noise.loop_corner(frequency)
     nyquist = frequency / 2
     node_edge, node_slow = {}, {}
     for label in KICK_NODES:
-        freq, _, current = read_noise(work, label)
+        freq, current = own_current(work, label)
         white = noise.white_level(freq, current, 200e6, 2e9)
         flat = np.full_like(moments[label], white)
         node_edge[label] = noise.edge_jitter(moments[label], sensitivity[label], flat)
@@ -640,7 +683,7 @@ def jitter(work, env, moments, sensitivity, lock, vdd_points, table, frequency):
     rx_interp = part(["rx_mid", "rx_out", "int_mid", "int_a", "int_rin0"])
 
     band, code = lock
-    vcp_all, vcn_all = vdd_points
+    vcp_all, vcn_all = dac_sweep
     low, high = max(code - 2, 0), min(code + 2, CODES - 1)
     span_slope = (table[band][high] - table[band][low]) / (high - low) * 1e-12
     path = 11.0 / 8.0
@@ -690,8 +733,7 @@ def check_table(table):
 def lock_point(table, period):
     """Band and code the band search settles on, the lowest band locking at code 55 or
     below; None where no band does."""
-    for band in range(BANDS):
-        row = table[band]
+    for band, row in enumerate(table):
         if row[0] <= period <= row[55]:
             code = int(np.searchsorted(row, period))
             return band, min(max(code, 1), CODES - 1)
@@ -809,12 +851,15 @@ def judge_runs(results, full_updates):
         cycles = result["lock_cycles"]
         # a run that never locked counts as longer than it ran
         worst = max(worst, cycles if cycles >= 0 else 8 * full_updates + 1)
-    full = {result["name"]: result["trace"] for result in results["full"]}
+    full = {result["name"]: result for result in results["full"]}
     still = []
     for result in results["bias"]:
         own = settle_row(result["trace"])
         base = full[result["name"].rsplit("_b", 1)[0]]
-        match = [row for row in base if own is not None and abs(row[0] - own[0]) < 1e-3]
+        # one session runs every case, so times count from each case's own release
+        moment = None if own is None else own[0] - result["release_ns"]
+        match = [row for row in base["trace"] if moment is not None
+                 and abs(row[0] - base["release_ns"] - moment) < 1e-3]
         if (own is None or not match or list(match[0][1:5]) != list(own[1:5])
                 or abs(match[0][5] - own[5]) > 0.01):
             still.append(result["name"])
@@ -851,11 +896,11 @@ def main(argv=None):
         # clock the whole path near its own lock frequency, since its bias load depends on it
         period = min(max(estimate, 1.6e-9), 4.5e-9)
         path_jobs[(band, code)] = runner.submit(f"path_b{band}_c{code}",
-                                                path_deck(env, band, code, period))
-    path_points = {}
+                                                path_deck(env, band, code, period, estimate))
+    path_points, path_drift = {}, {}
     for (band, code), job in path_jobs.items():
         job.result()
-        path_points[(band, code)] = read_path(work, band, code, vdd)
+        path_points[(band, code)], path_drift[(band, code)] = read_path(work, band, code, vdd)
     table, offset, gain = span_table(chain, path_points, dac_sweep)
     check_table(table)
     lock = lock_point(table, 1.0 / JITTER_FREQUENCY)
@@ -864,8 +909,9 @@ def main(argv=None):
         print(f"model bench: no band locks at {JITTER_FREQUENCY / 1e6:.0f} MHz, the jitter is "
               f"estimated at band {lock[0]}, code {lock[1]}", file=sys.stderr)
 
-    noise_jobs = [runner.submit("noise_bias", bias_noise_deck(env, *lock)),
-                  runner.submit("noise_stages", stage_noise_deck(env, *lock))]
+    noise_jobs = [runner.submit("noise_bias", bias_noise_deck(env, *lock))]
+    noise_jobs += [runner.submit(f"noise_{stage}", stage_noise_deck(env, stage, *lock))
+                   for stage in STAGES]
     kick_job = orchestration.submit(kick_fit, runner, env, work, *lock)
     bias_job.result()
     step = read_bias(work)
@@ -873,7 +919,7 @@ def main(argv=None):
     for job in noise_jobs:
         job.result()
     moments, sensitivity, _ = kick_job.result()
-    rj = jitter(work, env, moments, sensitivity, lock, dac_sweep, table * 1e12,
+    rj = jitter(work, moments, sensitivity, lock, dac_sweep, table * 1e12,
                 JITTER_FREQUENCY)
     fit_seconds = sum(runner.cpu.values())
 
@@ -906,20 +952,20 @@ def main(argv=None):
     print(f"span_scale_gain = {gain:.4f}")
     for (band, code), value in path_points.items():
         print(f"path_b{band}_c{code}_ps = {value * 1e12:.1f}")
+        print(f"path_b{band}_c{code}_last_step_ps = {path_drift[(band, code)] * 1e12:.1f}")
     print(f"bias_tau_ns = {fit.time_constant(step):.2f}")
     print(f"pd_offset_ps = {params['pd_offset_ps']:.2f}")
     print(f"pd_preswap_ps = {detector['preswap'] * 1e12:.2f}")
     print(f"pd_trim_step_ps = {params['pd_trim_step_ps']:.3f}")
     print(f"pd_window_ps = {params['pd_window_ps']:.3g}")
-    print(f"pd_resolve_tau_ps = {detector['tau'] * 1e12:.2f}")
     print(f"rj_lock_band = {lock[0]}")
     print(f"rj_lock_code = {lock[1]}")
     print(f"rj_cells_ps = {rj['cells'] * 1e12:.3f}")
     print(f"rj_bias_ps = {rj['bias'] * 1e12:.3f}")
     print(f"rj_rx_interp_ps = {rj['rx_interp'] * 1e12:.3f}")
     print(f"rj_rms_ps = {rj['total'] * 1e12:.3f}")
-    print("model bench: rj_rms_ps is an estimate from .noise at the switching points and kick "
-          "sensitivities, not a noise transient", file=sys.stderr)
+    print("rj_rms_ps is an estimate from .noise at the switching points and kick sensitivities, "
+          "not a noise transient")
     print(f"fit_cpu_s = {fit_seconds:.0f}")
     for name in sorted(runner.cpu):
         print(f"model bench: {name} {runner.cpu[name]:.1f} s CPU, {runner.wall[name]:.1f} s wall",

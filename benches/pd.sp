@@ -218,7 +218,8 @@ while j < 4
   let skew_s = (flip + d)*1e-12
   alterparam skew = $&skew_s
   reset
-  tran 10p 6.2n 0 5p
+  * half a period after the clock edge at 5.9 ns, so that a slow resolution at ss is still timed
+  tran 10p 6.95n 0 5p
   let low_side = (v(xdut.out_d) + v(xdut.out_r) - abs(v(xdut.out_d) - v(xdut.out_r)))/2
   meas tran tres trig v(xdut.clk) val=$&half td=5n rise=1 targ low_side val=$&half td=5n fall=1
   let resolve[j] = tres*1e12

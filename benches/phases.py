@@ -1,10 +1,11 @@
 """Phase linearity at 500 MHz, read at the obuf outputs.
 
 The lock point is found from two bracketing codes in one transient. The
-operating point holds one code, the first wave is timed, the code steps to
-its neighbour, and a wave after the step whose span lies on the other side of
-one period closes the bracket. Every phase is interpolated between the two
-waves to the point where the span from phase 0 to tap (0, 9) equals T.
+operating point holds one code and the line runs until its span has settled,
+then the code steps to its neighbour, and a later wave whose span lies on the
+other side of one period closes the bracket. Every phase is interpolated
+between the two waves to the point where the span from phase 0 to tap (0, 9)
+equals T. Mismatch samples come from the header that signoff writes for each.
 """
 
 import argparse
@@ -27,10 +28,12 @@ PERIOD = 1.0 / FREQUENCY
 LEVELS = ("spice/interp.sp", "spice/matrix.sp")
 PHASE_TAPS = range(4, 36)
 FEEDBACK_TAP = 36
-SEARCH_STEP = "40p"
+SEARCH_STEP = "20p"
 MAIN_STEP = "20p"
-MAIN_WAVES = 5
-MAIN_RUNS = 3
+SETTLE_WAVES = 4
+SETTLED_PS = 1.5
+STAIRS = 2
+MAIN_RUNS = 2
 
 
 class BenchError(RuntimeError):
@@ -42,9 +45,7 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("not set: " + ", ".join(missing))
-    env = {name: os.environ[name] for name in names}
-    env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
-    return env
+    return {name: os.environ[name] for name in names}
 
 
 def bits(value, width):
@@ -91,21 +92,23 @@ def clock_source(vdd, period):
     ]
 
 
-def falling_inputs(period):
-    """Times at which the source's falling edges cross half supply, before the 50 ohm."""
+def first_fall(period):
+    """Time at which the source's first timed falling edge crosses half supply."""
     return period + 50e-12
 
 
-def code_sources(vdd, before, after=None, step_at=None):
-    """Code through kit buffers as at the top level, stepping once if after is given."""
+def code_sources(vdd, codes, step_times=()):
+    """Code through kit buffers as at the top level, moving to codes[i + 1] at step_times[i]."""
     lines = []
-    after = before if after is None else after
-    for index, (old, new) in enumerate(zip(bits(before, 6), bits(after, 6))):
-        if old == new:
-            lines.append(f"vc{index} c{index}_l 0 {old * vdd}")
+    for index in range(6):
+        levels = [bits(code, 6)[index] * vdd for code in codes]
+        if len(set(levels)) == 1:
+            lines.append(f"vc{index} c{index}_l 0 {levels[0]}")
         else:
-            lines.append(f"vc{index} c{index}_l 0 pwl(0 {old * vdd} {step_at:.6e} {old * vdd} "
-                         f"{step_at + 50e-12:.6e} {new * vdd})")
+            points = [f"0 {levels[0]}"]
+            for when, before, after in zip(step_times, levels, levels[1:]):
+                points.append(f"{when:.6e} {before} {when + 50e-12:.6e} {after}")
+            lines.append(f"vc{index} c{index}_l 0 pwl({' '.join(points)})")
         lines.append(f"xc{index} c{index} c{index}_l vdd 0 sg13g2_buf_1")
     return lines
 
@@ -123,7 +126,7 @@ def path_lines(vdd, hcheck=True):
     taps = " ".join(f"t{index}" for index in range(40))
     lines = [
         "xrx clk_in clk_rx vdd 0 rx",
-        f"vrst rst_l 0 {vdd}",
+        f"vrst rst_l 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
         "xrst rst rst_l vdd 0 sg13g2_buf_1",
         "xdiv clk_rx clk_div rst vdd 0 div8",
         "xinterp clk_rx rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp",
@@ -170,7 +173,7 @@ def preamble(env, title, options="klu"):
 # lock point
 
 def span_deck(env, band, codes):
-    """Span of the first timed wave at each code, one short transient a code."""
+    """Span of one settled wave at each code, one short transient a code."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = preamble(env, f"span search, band {band}")
     lines += [".param code=0", f"vdd vdd 0 {vdd}"] + clock_source(vdd, PERIOD)
@@ -182,24 +185,26 @@ def span_deck(env, band, codes):
     # hcheck loads only the obuf outputs, which the span search can do without
     lines += band_sources(vdd, band) + path_lines(vdd, hcheck=False)
     lines += [".control", "save v(p0) v(fb)"]
+    wave = SETTLE_WAVES + 1
     for code in codes:
         # phase 0 of the first timed wave comes about T + 1.3 ns in
-        stop = PERIOD + 1.6e-9 + (2.0 if code == 63 else 1.1) * PERIOD
+        stop = wave * PERIOD + 1.6e-9 + (2.0 if code == 63 else 1.1) * PERIOD
         lines += [
             f"alterparam code = {code}",
             "reset",
             f"tran 1p {stop:.6e} 0 {SEARCH_STEP}",
-            f"meas tran zero when v(p0)={vdd / 2} rise=1",
-            f"meas tran close when v(fb)={vdd / 2} rise=1",
+            f"meas tran zero when v(p0)={vdd / 2} rise={wave}",
+            f"meas tran close when v(fb)={vdd / 2} rise={wave}",
             "let span = close - zero",
             f'echo "span{code} = $&span"',
+            f'echo "zero{code} = $&zero"',
             "destroy all",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def spans_at(env, work, band, codes, known):
+def spans_at(env, work, band, codes, known, zeros):
     wanted = [code for code in codes if (band, code) not in known]
     if wanted:
         deck = work / f"span_b{band}_c{'_'.join(map(str, wanted))}.sp"
@@ -207,6 +212,7 @@ def spans_at(env, work, band, codes, known):
         text, _ = run_ngspice(deck, "phases search")
         for code in wanted:
             known[(band, code)] = figure(text, f"span{code}")
+            zeros[band] = figure(text, f"zero{code}")
     return [known[(band, code)] for code in codes]
 
 
@@ -223,38 +229,42 @@ def crossing_code(low, high):
 
 def search(env, work):
     """Band, and the fractional code where the span crosses one period."""
-    known = {}
+    known, zeros = {}, {}
+    # lock codes lie low in band 0 at 500 MHz, and a narrow bracket keeps the estimate close
     for band in range(8):
-        bottom, middle = spans_at(env, work, band, [0, 32], known)
-        if middle >= PERIOD:
+        low, high = spans_at(env, work, band, [8, 32], known, zeros)
+        if high >= PERIOD:
             break
-        (top,) = spans_at(env, work, band, [63], known)
+        (top,) = spans_at(env, work, band, [63], known, zeros)
         if top >= PERIOD:
             break
     else:
         raise BenchError("no band reaches one period at code 63")
-    if bottom > PERIOD:
-        raise BenchError(f"band {band} is longer than one period at code 0, "
-                         f"{bottom * 1e12:.1f} ps")
+    if low > PERIOD:
+        (bottom,) = spans_at(env, work, band, [0], known, zeros)
+        if bottom > PERIOD:
+            raise BenchError(f"band {band} is longer than one period at code 0, "
+                             f"{bottom * 1e12:.1f} ps")
 
-    if middle >= PERIOD:
-        estimate = crossing_code((0, bottom), (32, middle))
-    else:
-        estimate = crossing_code((32, middle), (63, top))
+    codes = sorted(code for (each, code) in known if each == band)
+    below = max(code for code in codes if known[(band, code)] <= PERIOD)
+    above = min(code for code in codes if known[(band, code)] > PERIOD)
+    slope = (known[(band, above)] - known[(band, below)]) / (above - below)
+    estimate = crossing_code((below, known[(band, below)]), (above, known[(band, above)]))
     print(f"phases search: band {band}, spans "
           + ", ".join(f"code {code} {value * 1e12:.1f} ps" for (each, code), value in
                       sorted(known.items()) if each == band)
           + f", estimate {estimate:.2f}", file=sys.stderr)
-    return band, estimate, known
+    return band, estimate, slope, zeros[band]
 
 
-# two-code transient
+# code staircase
 
-def step_deck(env, band, start, after, step_at, stop, data_file):
+def step_deck(env, band, codes, step_times, stop, data_file):
     vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, f"phases, band {band}, code {start} then {after}")
+    lines = preamble(env, f"phases, band {band}, codes {' '.join(map(str, codes))}")
     lines += [f"vdd vdd 0 {vdd}"] + clock_source(vdd, PERIOD)
-    lines += code_sources(vdd, start, after, step_at) + band_sources(vdd, band)
+    lines += code_sources(vdd, codes, step_times) + band_sources(vdd, band)
     lines += path_lines(vdd)
     vectors = " ".join(f"v(p{index})" for index in range(32)) + " v(fb)"
     lines += [
@@ -282,67 +292,65 @@ def read_edges(path, vdd):
     return found
 
 
-def step_run(env, work, band, start, after, run):
-    """Waves before and after one code step: the first wave at start, the later ones at after."""
+def step_run(env, work, band, codes, zero, run):
+    """One wave at each code of a staircase, the first settled.
+
+    zero is phase 0's edge in the search's settled wave, the first after
+    SETTLE_WAVES. Two waves from there are timed at codes[0]. Each step then
+    comes once a wave has ended, and the second whole wave after it is timed.
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    # the first timed wave ends with tap (0, 9) about 2.6 T in, and the code steps just after it
-    step_at = 2.8 * PERIOD
-    stop = step_at + (MAIN_WAVES - 2) * PERIOD + 0.9 * PERIOD
-    name = f"step{run}_c{start}_c{after}"
+    step_times = [zero + (2.15 + 3 * index) * PERIOD for index in range(len(codes) - 1)]
+    stop = zero + (3 * len(codes) - 0.8) * PERIOD
+    name = f"step{run}_c{'_'.join(map(str, codes))}"
     deck = work / f"{name}.sp"
-    deck.write_text(step_deck(env, band, start, after, step_at, stop, f"{name}.txt"))
+    deck.write_text(step_deck(env, band, codes, step_times, stop, f"{name}.txt"))
     _, seconds = run_ngspice(deck, "phases")
     found = read_edges(work / f"{name}.txt", vdd)
 
     zeros = found["p0"]
-    first = phases.wave(found, zeros[0], PERIOD)
-    if first.zero + first.span > step_at or first.zero + first.positions[-1] > step_at:
-        raise BenchError(f"the first wave ends after the code step at {step_at * 1e9:.2f} ns")
-    later = []
-    for zero in zeros[zeros > step_at]:
-        try:
-            later.append(phases.wave(found, zero, PERIOD))
-        except MeasureError:
-            # the record may end inside the last wave
-            if zero + 1.1 * PERIOD < stop:
-                raise
-    if not later:
-        raise BenchError(f"no whole wave after the code step in {name}")
-    return first, later, seconds
+    early = phases.wave(found, zeros[SETTLE_WAVES], PERIOD)
+    first = phases.wave(found, zeros[SETTLE_WAVES + 1], PERIOD)
+    if max(first.span, first.positions[-1]) > step_times[0] - first.zero:
+        raise BenchError(f"the last wave before the step ends after it, at "
+                         f"{step_times[0] * 1e9:.2f} ns")
+    if abs(first.span - early.span) > SETTLED_PS * 1e-12:
+        raise BenchError(f"the span still moves by {(first.span - early.span) * 1e12:.2f} ps "
+                         f"a wave before the code step")
+    states = [first]
+    for when in step_times:
+        after = zeros[zeros > when]
+        if after.size < 2:
+            raise BenchError(f"fewer than two whole waves after the step at {when * 1e9:.2f} ns")
+        states.append(phases.wave(found, after[1], PERIOD))
+    return states, seconds
 
 
-def lock_point(env, work, band, estimate):
-    """Positions at span T, from the first code pair whose step brackets the period."""
-    code = min(max(math.floor(estimate), 0), 62)
-    share = estimate - code
+def lock_point(env, work, band, estimate, slope, zero):
+    """Positions at span T, between the neighbouring codes of a staircase that bracket it.
+
+    The search's spans come from other transients and can be a code off, and
+    its estimate runs low where the span is more convex than its model, so
+    the staircase climbs from below the estimate. A run that misses gives the
+    settled span of its first code, which places the next staircase.
+    """
     seconds = 0.0
     for run in range(MAIN_RUNS):
-        # start on the side nearer the crossing, so the bias needs less than half its settling
-        start, after = (code, code + 1) if share <= 0.5 else (code + 1, code)
-        first, later, spent = step_run(env, work, band, start, after, run)
+        start = min(max(math.floor(estimate), 0), 63 - STAIRS)
+        codes = list(range(start, start + STAIRS + 1))
+        states, spent = step_run(env, work, band, codes, zero, run)
         seconds += spent
-        last = later[-1]
-        print(f"phases: code {start} span {first.span * 1e12:.2f} ps, code {after} "
-              f"{len(later)} waves later {last.span * 1e12:.2f} ps", file=sys.stderr)
-        low, high = sorted((first.span, last.span))
-        if low <= PERIOD <= high:
-            positions = phases.at_span(first, last, PERIOD)
-            # a settled lock repeats every period, while the measured next phase 0 of a wave
-            # after the step carries one period of the bias drift
-            positions[-1] = PERIOD
-            return start, after, positions, first, last, seconds
-
-        # wrong side from the start: move the pair, else start from the other code
-        if start == code:
-            if first.span > PERIOD:
-                code -= 1
-            share = 0.75
-        else:
-            if first.span < PERIOD:
-                code += 1
-            share = 0.25
-        if not 0 <= code <= 62:
-            break
+        print("phases: " + ", ".join(f"code {code} span {state.span * 1e12:.2f} ps"
+                                     for code, state in zip(codes, states)), file=sys.stderr)
+        for index in range(STAIRS):
+            low, high = states[index], states[index + 1]
+            if min(low.span, high.span) <= PERIOD <= max(low.span, high.span):
+                positions = phases.at_span(low, high, PERIOD)
+                # a settled lock repeats every period, while the measured next phase 0 of a
+                # wave after a step carries one period of the bias drift
+                positions[-1] = PERIOD
+                return codes[index], codes[index + 1], positions, low, high, seconds
+        estimate = start + (PERIOD - states[0].span) / slope
     raise BenchError(f"no code pair brackets the period in {MAIN_RUNS} runs")
 
 
@@ -353,8 +361,9 @@ def main(argv=None):
     work = pathlib.Path(env["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
 
-    band, estimate, _ = search(env, work)
-    start, after, positions, first, last, seconds = lock_point(env, work, band, estimate)
+    band, estimate, slope, zero = search(env, work)
+    start, after, positions, first, last, seconds = lock_point(env, work, band, estimate, slope,
+                                                               zero)
     result = phases.linearity(positions, PERIOD)
 
     print(f"band = {band}")

@@ -9,6 +9,8 @@ import argparse
 import pathlib
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -31,15 +33,15 @@ def ripple_deck(env, band, code, ripple_at, stop, data_file):
     lines = line.preamble(env, f"ripple, band {band}, code {code}")
     lines += [f"vdd vdd 0 dc {vdd} sin({vdd} {RIPPLE_PP / 2} {RIPPLE_HZ:.6e} {ripple_at:.6e})"]
     lines += line.clock_source(vdd, PERIOD)
-    lines += line.code_sources(vdd, code) + line.band_sources(vdd, band)
+    lines += line.code_sources(vdd, [code]) + line.band_sources(vdd, band)
     lines += line.path_lines(vdd, hcheck=False)
     lines += [
         ".control",
-        "save v(fb) v(vdd)",
+        "save v(fb) v(p0)",
         f"tran 1p {stop:.6e} 0 {MAX_STEP}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data_file} v(fb)",
+        f"wrdata {data_file} v(fb) v(p0)",
         ".endc",
         ".end",
     ]
@@ -54,23 +56,29 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
 
-    band, estimate, _ = line.search(env, work)
+    band, estimate, slope, _ = line.search(env, work)
     code = min(max(round(estimate), 0), 63)
 
-    # null window from the second timed wave, then the ripple from a whole cycle later
-    ripple_at = (NULL_CYCLES + 2) * PERIOD
+    # null window once the line has settled, then the ripple from a whole cycle later
+    ripple_at = (line.SETTLE_WAVES + NULL_CYCLES + 2) * PERIOD
     stop = ripple_at + RIPPLE_CYCLES * PERIOD + 0.5 * PERIOD
     deck = work / "ripple.sp"
     deck.write_text(ripple_deck(env, band, code, ripple_at, stop, "ripple.txt"))
     _, seconds = line.run_ngspice(deck, "ripple")
 
     data = waves.read_wrdata(work / "ripple.txt")
-    if "v(fb)" not in data:
-        raise MeasureError("ripple.txt: no vector v(fb)")
+    for vector in ("v(fb)", "v(p0)"):
+        if vector not in data:
+            raise MeasureError(f"ripple.txt: no vector {vector}")
     rises = edges.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-    origin = line.falling_inputs(PERIOD)
+    zeros = edges.crossings(data["time"], data["v(p0)"], vdd / 2, "rise")
+    origin = line.first_fall(PERIOD)
 
-    quiet = rises[1:][rises[1:] < ripple_at]
+    # settled span at the frozen code, against the period
+    settled = zeros[line.SETTLE_WAVES + NULL_CYCLES // 2]
+    span = rises[np.argmin(np.abs(rises - settled - PERIOD))] - settled
+
+    quiet = rises[line.SETTLE_WAVES:][rises[line.SETTLE_WAVES:] < ripple_at]
     if quiet.size < NULL_CYCLES - 1:
         raise MeasureError(f"{quiet.size} edges in the null window, {NULL_CYCLES - 1} needed")
     null_pp = jitter.peak_to_peak(jitter.time_error(quiet, PERIOD, origin)) * 1e12
@@ -84,6 +92,8 @@ def main(argv=None):
 
     print(f"band = {band}")
     print(f"code = {code}")
+    print(f"span_error_ps = {(span - PERIOD) * 1e12:.2f}")
+    print(f"code_step_ps = {slope * 1e12:.2f}")
     print(f"null_pp_ps = {null_pp:.3f}")
     print(f"path_ps_per_mv = {path:.4f}")
     print(f"transient_seconds = {seconds:.0f}")

@@ -35,25 +35,25 @@ DEVICES = {
 
 # band capacitors: name: (side, top plate, bottom plate)
 CAPACITORS = {
-    "xcm0": (2.53, "mid", "bm0"),
-    "xcm1": (3.75, "mid", "bm1"),
-    "xcm2": (5.49, "mid", "bm2"),
-    "xco0": (2.53, "out", "bo0"),
-    "xco1": (3.75, "out", "bo1"),
-    "xco2": (5.49, "out", "bo2"),
+    "xcm0": (2.68, "mid", "bm0"),
+    "xcm1": (3.83, "mid", "bm1"),
+    "xcm2": (5.6, "mid", "bm2"),
+    "xco0": (2.68, "out", "bo0"),
+    "xco1": (3.83, "out", "bo1"),
+    "xco2": (5.6, "out", "bo2"),
 }
 
-# dcell ports; in and out share one track, the other signals run through the row
+# dcell ports; in and out meet on one track at the unit edges, the other signals run through the row
 PORTS = ["in", "out", "vcp", "vcn", "b0", "b1", "b2", "bb0", "bb1", "bb2", "vdd", "vss"]
 
 # chain resistor, as in the matrix schematic
 RESISTOR_W = 1.0
 RESISTOR_L = 23.0
 
-# left to right, one group a stage
-ORDER = [
-    ["xps1", "xp1", "xns1", "xn1", "xsm0", "xtm0", "xsm1", "xtm1", "xsm2", "xtm2"],
-    ["xps2", "xp2", "xns2", "xn2", "xso0", "xto0", "xso1", "xto1", "xso2", "xto2"],
+# left to right, one group a stage: the inverter's nmos, then the band switches with the pmos above them
+STAGES = [
+    {"lead": ["xns1", "xn1"], "switches": ["xsm0", "xtm0", "xsm1", "xtm1", "xsm2", "xtm2"], "pmos": ["xps1", "xp1"]},
+    {"lead": ["xns2", "xn2"], "switches": ["xso0", "xto0", "xso1", "xto1", "xso2", "xto2"], "pmos": ["xps2", "xp2"]},
 ]
 STAGE_CAPACITORS = [["xcm0", "xcm1", "xcm2"], ["xco0", "xco1", "xco2"]]
 
@@ -188,9 +188,13 @@ class Unit:
         pcell = self.layout.create_cell("cmim", "SG13_dev", {"w": f"{side:g}u", "l": f"{side:g}u"})
         self.instance(pcell, x, y)
         self.record["capacitors"][name] = {"side": side, "x": snap(x), "y": snap(y)}
-        drop = (snap(x + side / 2), snap(y - 0.3))
-        self.via(4, *drop)
-        return drop
+        self.via(4, snap(x + side / 2), snap(y - 0.3))
+        return pcell.dbbox_per_layer(self.layers["topmetal1"]).moved(pya.DVector(snap(x), snap(y)))
+
+    def plate_inset(self, name):
+        side = CAPACITORS[name][0]
+        pcell = self.layout.create_cell("cmim", "SG13_dev", {"w": f"{side:g}u", "l": f"{side:g}u"})
+        return pcell.dbbox_per_layer(self.layers["topmetal1"]).left
 
 
 def slot_width(name):
@@ -247,17 +251,27 @@ def build(out_dir):
     layout.dbu = 0.001
     unit = Unit(layout)
 
-    # device slots, left to right
+    # device slots, left to right; a stage's pmos sit above its band switches
+    def step(name):
+        return slot_width(name) + 0.51 + DEVICE_GAP
+
     x = EDGE
     slots = []
-    for group in ORDER:
-        for name in group:
+    starts = []
+    for stage in STAGES:
+        starts.append(x)
+        for name in stage["lead"]:
             slots.append((name, snap(x)))
-            x += slot_width(name) + 0.51 + DEVICE_GAP
+            x += step(name)
+        lower = upper = x
+        for name in stage["switches"]:
+            slots.append((name, snap(lower)))
+            lower += step(name)
+        for name in stage["pmos"]:
+            slots.append((name, snap(upper)))
+            upper += step(name)
+        x = max(lower, upper)
     device_end = x - DEVICE_GAP
-    resistor_x = snap(device_end + 0.8)
-    width = snap(resistor_x + RESISTOR_W + 0.2 + 0.7)
-    spine_x = resistor_x + RESISTOR_W / 2
 
     # nmos row on the vss rail, pmos row hanging from the vdd rail
     pmos_y = snap(VDD_RAIL[0] - 0.7)
@@ -269,42 +283,68 @@ def build(out_dir):
     channel_high = min(pmos_pins) - 0.145 - 0.5
     middle = (channel_low + channel_high) / 2
 
-    # capacitor rows over each stage, top plates joined on TopMetal1
+    # capacitor rows over each stage, top plates joined on TopMetal1 and 1.64 um apart
     drops = []
+    plate_end = -10.0
     for stage, names in enumerate(STAGE_CAPACITORS):
-        cx = next(xpos for name, xpos in slots if name == ORDER[stage][0]) - 0.5
-        centres = []
+        cx = max(starts[stage] - 0.5, plate_end + 1.7 - 0.6 - unit.plate_inset(names[0]))
+        plate = pya.DBox()
         for name in names:
             side, top, bottom = CAPACITORS[name]
             cx += 0.6
             drops.append({"net": bottom, "x": snap(cx + side / 2), "y": snap(middle - side / 2 - 0.3)})
-            unit.capacitor(name, cx, middle - side / 2)
-            centres.append(cx + side / 2)
+            plate += unit.capacitor(name, cx, middle - side / 2)
             cx += side + 0.6 + 0.3
         landing = snap(cx + 0.31)
         top = CAPACITORS[names[0]][1]
         unit.box("metal5", landing - 0.31, middle - 0.31, landing + 0.31, middle + 0.31)
         unit.box("topvia1", landing - 0.21, middle - 0.21, landing + 0.21, middle + 0.21)
         # one TopMetal1 plate over the whole row, because strips between the caps leave notches under 1.64 um
-        reach = max(0.82, max(CAPACITORS[name][0] for name in names) / 2 - 0.36)
-        unit.box("topmetal1", centres[0] - 0.82, middle - reach, landing + 0.82, middle + reach)
+        plate += pya.DBox(landing - 0.82, middle - 0.82, landing + 0.82, middle + 0.82)
+        unit.box("topmetal1", plate.left, plate.bottom, plate.right, plate.top)
+        plate_end = plate.right
         unit.via(4, landing, middle)
         drops.append({"net": top, "x": landing, "y": snap(middle)})
+    resistor_x = snap(max(device_end + 0.8, plate_end + 0.7))
+    width = snap(resistor_x + RESISTOR_W + 0.2 + 0.7)
+    spine_x = resistor_x + RESISTOR_W / 2
 
-    # tracks: lines through the row, packed local nets, and in and out on the top track
-    # The tap track sits on top, away from the starved source nodes that swing against it.
+    # tracks from the bottom: nmos lines, nmos-side local nets, out, mid, in, pmos-side local nets, pmos lines
+    # Every nmos column then stops below every pmos column it meets, so both can share Metal2.
+    nmos_nets = {p["net"] for p in unit.pins if p["side"] > 0}
+    pmos_nets = {p["net"] for p in unit.pins if p["side"] < 0}
     through = [port for port in PORTS if port not in ("in", "out", "vdd", "vss")]
-    index = {net: position for position, net in enumerate(through)}
     spans = {}
     for item in unit.pins + drops:
-        if item["net"] in index or item["net"] in ("in", "out"):
-            continue
         low, high = spans.get(item["net"], (item["x"], item["x"]))
         spans[item["net"]] = (min(low, item["x"]), max(high, item["x"]))
-    local, count = assign_tracks({net: (low - 0.3, high + 0.3) for net, (low, high) in spans.items()}, len(through))
-    index.update(local)
-    index["in"] = index["out"] = len(through) + count
-    tracks = len(through) + count + 1
+    shared = ["out", "mid", "in"]
+    locals_low = {net: (spans[net][0] - 0.3, spans[net][1] + 0.3) for net in spans
+                  if net not in through and net not in shared and net not in pmos_nets}
+    locals_high = {net: (spans[net][0] - 0.3, spans[net][1] + 0.3) for net in spans
+                   if net not in through and net not in shared and net in pmos_nets}
+    if set(locals_low) & nmos_nets & pmos_nets or set(locals_high) & nmos_nets:
+        raise ValueError("a local net other than in, mid and out has both nmos and pmos columns")
+    index = {}
+    position = 0
+    for net in through:
+        if net not in pmos_nets:
+            index[net] = position
+            position += 1
+    packed, count = assign_tracks(locals_low, position)
+    index.update(packed)
+    position += count
+    for net in shared:
+        index[net] = position
+        position += 1
+    packed, count = assign_tracks(locals_high, position)
+    index.update(packed)
+    position += count
+    for net in through:
+        if net in pmos_nets:
+            index[net] = position
+            position += 1
+    tracks = position
     pitch = min(TRACK_PITCH_MAX, (channel_high - channel_low) / tracks)
     pitch = int(pitch / 0.01) * 0.01
     if pitch < TRACK_PITCH:
@@ -315,27 +355,43 @@ def build(out_dir):
     def track_y(net):
         return snap(base + index[net] * pitch)
 
+    for low_pin in unit.pins:
+        for high_pin in unit.pins:
+            if low_pin["side"] > 0 > high_pin["side"] and abs(low_pin["x"] - high_pin["x"]) < 0.41:
+                if low_pin["net"] != high_pin["net"] and track_y(high_pin["net"]) - track_y(low_pin["net"]) < 0.5:
+                    raise ValueError(f"columns of {low_pin['device']} and {high_pin['device']} meet on Metal2")
+
     pins_of = {}
     for item in unit.pins + drops:
         pins_of.setdefault(item["net"], []).append(item["x"])
     for net in through:
-        extent = (0.0, width)
         unit.box("metal3", 0.0, track_y(net) - TRACK_WIDTH / 2, width, track_y(net) + TRACK_WIDTH / 2)
-        unit.record["tracks"][net] = [track_y(net), *extent]
+        unit.record["tracks"][net] = [track_y(net), 0.0, width]
+
+    # in enters on the out track, so that taps abut, and climbs to its own track at the left edge
+    jog = 0.45
     in_end = max(pins_of["in"]) + 0.3
     out_start = min(pins_of["out"]) - 0.3
-    if out_start - in_end < 0.5:
+    if out_start < jog + 0.3 + 0.5:
         raise ValueError("in and out overlap on their track")
-    y = track_y("in")
-    unit.box("metal3", 0.0, y - TRACK_WIDTH / 2, in_end, y + TRACK_WIDTH / 2)
-    unit.box("metal3", out_start, y - TRACK_WIDTH / 2, width, y + TRACK_WIDTH / 2)
-    unit.record["tracks"]["in"] = [y, 0.0, snap(in_end)]
-    unit.record["tracks"]["out"] = [y, snap(out_start), width]
-    for net in local:
+    edge_y, in_y = track_y("out"), track_y("in")
+    unit.box("metal3", 0.0, edge_y - TRACK_WIDTH / 2, jog + 0.3, edge_y + TRACK_WIDTH / 2)
+    unit.box("metal3", jog - 0.3, in_y - TRACK_WIDTH / 2, in_end, in_y + TRACK_WIDTH / 2)
+    unit.box("metal3", out_start, edge_y - TRACK_WIDTH / 2, width, edge_y + TRACK_WIDTH / 2)
+    unit.via(3, jog, edge_y)
+    unit.via(3, jog, in_y)
+    unit.box("metal4", jog - 0.1, edge_y - 0.145, jog + 0.1, in_y + 0.145)
+    unit.record["tracks"]["in_edge"] = [edge_y, 0.0, jog + 0.3]
+    unit.record["tracks"]["in"] = [in_y, jog - 0.3, snap(in_end)]
+    unit.record["tracks"]["out"] = [edge_y, snap(out_start), width]
+    for net in list(locals_low) + list(locals_high):
         low, high = spans[net]
         y = track_y(net)
         unit.box("metal3", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
         unit.record["tracks"][net] = [y, snap(low - 0.3), snap(high + 0.3)]
+    y = track_y("mid")
+    unit.box("metal3", spans["mid"][0] - 0.3, y - TRACK_WIDTH / 2, spans["mid"][1] + 0.3, y + TRACK_WIDTH / 2)
+    unit.record["tracks"]["mid"] = [y, snap(spans["mid"][0] - 0.3), snap(spans["mid"][1] + 0.3)]
 
     # device columns on Metal2, capacitor drops on Metal4
     for item in unit.pins:
@@ -380,7 +436,7 @@ def build(out_dir):
     # ports on metal
     for net in through:
         unit.label("metal3", net, 0.2, track_y(net))
-    unit.label("metal3", "in", 0.2, track_y("in"))
+    unit.label("metal3", "in", 0.2, track_y("out"))
     unit.label("metal3", "tap", width - 0.2, tap_y)
     unit.label("metal4", "tap", spine_x, obuf_y)
     unit.label("metal1", "chain", spine_x, HEIGHT - 0.2)

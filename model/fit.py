@@ -264,20 +264,34 @@ def slope(x, y):
     return gradient
 
 
-def metastable_window(distances, resolve_times, limit):
-    """Full width of skews around the flip whose decision takes longer than limit.
+def metastable_window(skews, resolve_times, limit):
+    """Width of the skews whose decision takes longer than limit, from a sweep across the flip.
 
-    A latch resolves in t = a - tau ln|d| for an input d off its flip point;
-    a and tau are fitted to the resolve times at several distances.
+    Each edge of the window is interpolated on the logarithm of the resolve
+    time, which a latch makes linear in the log of the distance from its flip
+    point. A resolve time of nan (never resolved in the record) counts as long.
     """
-    distances = np.abs(np.asarray(distances, dtype=float))
-    resolve_times = np.asarray(resolve_times, dtype=float)
-    if distances.size != resolve_times.size or distances.size < 2:
-        raise FitError("a window fit needs two or more distances with a resolve time each")
-    if np.any(distances <= 0) or not np.all(np.isfinite(resolve_times)):
-        raise FitError("distances must be non-zero and resolve times finite")
-    offset, gradient, _ = affine(np.log(distances), resolve_times)
-    tau = -gradient
-    if tau <= 0:
-        raise FitError("resolve time does not grow toward the flip point")
-    return float(2 * np.exp((offset - limit) / tau)), float(tau)
+    skews = np.asarray(skews, dtype=float)
+    times = np.asarray(resolve_times, dtype=float)
+    if skews.size != times.size or skews.size < 3:
+        raise FitError("a window needs three or more skews with a resolve time each")
+    if np.any(np.diff(skews) <= 0):
+        raise FitError("skews must rise")
+    if limit <= 0 or np.any(times[np.isfinite(times)] <= 0):
+        raise FitError("resolve times and their limit must be positive")
+    slow = ~np.isfinite(times) | (times > limit)
+    if not np.any(slow):
+        return 0.0
+    first, last = np.flatnonzero(slow)[[0, -1]]
+    if first == 0 or last == skews.size - 1:
+        raise FitError("the slow decisions reach the end of the sweep")
+    if not np.all(slow[first:last + 1]):
+        raise FitError("slow decisions lie apart, the sweep crosses more than one flip")
+
+    def edge(fast, slow_index):
+        if not np.isfinite(times[slow_index]):
+            return skews[slow_index]
+        share = np.log(limit / times[fast]) / np.log(times[slow_index] / times[fast])
+        return skews[fast] + share * (skews[slow_index] - skews[fast])
+
+    return float(edge(last + 1, last) - edge(first - 1, first))

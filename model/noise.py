@@ -20,14 +20,15 @@ def _finite(values, name):
     return values
 
 
-def kick_sensitivity(kicked_delays, reference_delay, charge):
-    """Delay per charge (s/C) of each kicked edge against the unkicked delay."""
+def kick_sensitivity(kicked_delays, reference_delays, charge):
+    """Delay per charge (s/C) of each kicked edge against the unkicked delay at that edge."""
     kicked = _finite(kicked_delays, "kicked delays")
-    if not np.isfinite(reference_delay) or reference_delay <= 0:
+    reference = np.broadcast_to(np.asarray(reference_delays, dtype=float), kicked.shape)
+    if not np.all(np.isfinite(reference)) or np.any(reference <= 0):
         raise NoiseError("the unkicked delay must be positive")
     if charge == 0 or not np.isfinite(charge):
         raise NoiseError("the kick charge must be finite and non-zero")
-    return (kicked - reference_delay) / charge
+    return (kicked - reference) / charge
 
 
 def psd_rms(freq, psd, f_low, f_high, highpass=0.0):

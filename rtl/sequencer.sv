@@ -471,8 +471,10 @@ module sequencer (
   assign pattern_seen = pattern_sync;
 
   assign lock_event   = enter_locked;
-  assign loss_event   = loss && loss_counted;
   assign failed_event = band_step && band_reg == 3'd7;
   assign limit_event  = halt_limit;
+
+  // one event a lock, so a code held at a rail without restarts does not toggle every edge
+  assign loss_event   = loss && loss_counted && !loss_of_lock;
 
 endmodule

@@ -14,24 +14,24 @@ xns2 sn2 vcn vss vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.36p ps=17.36u 
 
 * band capacitors on mid
 * an off bottom plate is tied to its top plate by a small nmos, because a floating plate drifts below ground and its switch clamps it on the next falling edge
-xcm0 mid bm0 cap_cmim w=2.53u l=2.53u $ 10 fF, sets the band step for 35% overlap
+xcm0 mid bm0 cap_cmim w=2.68u l=2.68u $ 11.2 fF, sets the band step for 28% overlap at ss, where the dac spans the least
 xsm0 bm0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 20 ps of rc with its capacitor at ss
 xtm0 bm0 bb0 mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ only holds the dc level
-xcm1 mid bm1 cap_cmim w=3.75u l=3.75u $ 21.6 fF, a little over two units so that the steps into bands 2 and 4 keep their overlap
+xcm1 mid bm1 cap_cmim w=3.83u l=3.83u $ 22.6 fF, two units and the growth of the delay, so that the step into band 2 equals the first
 xsm1 bm1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with its capacitor
 xtm1 bm1 bb1 mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as xtm0
-xcm2 mid bm2 cap_cmim w=5.49u l=5.49u $ 46 fF
+xcm2 mid bm2 cap_cmim w=5.6u l=5.6u $ 48 fF, sized like xcm1 for the step into band 4
 xsm2 bm2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with its capacitor
 xtm2 bm2 bb2 mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as xtm0
 
 * band capacitors on out
-xco0 out bo0 cap_cmim w=2.53u l=2.53u $ as on mid
+xco0 out bo0 cap_cmim w=2.68u l=2.68u $ as on mid
 xso0 bo0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as on mid
 xto0 bo0 bb0 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as on mid
-xco1 out bo1 cap_cmim w=3.75u l=3.75u $ as on mid
+xco1 out bo1 cap_cmim w=3.83u l=3.83u $ as on mid
 xso1 bo1 b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as on mid
 xto1 bo1 bb1 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as on mid
-xco2 out bo2 cap_cmim w=5.49u l=5.49u $ as on mid
+xco2 out bo2 cap_cmim w=5.6u l=5.6u $ as on mid
 xso2 bo2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as on mid
 xto2 bo2 bb2 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as on mid
 

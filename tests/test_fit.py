@@ -162,15 +162,15 @@ def test_flip_point_in_the_middle_of_the_change():
     skews = np.arange(-5, 6) * 1e-12
     decisions = (skews < 1.5e-12).astype(int)
     flip, width = fit.flip_point(skews, decisions)
-    assert flip == pytest.approx(1.5e-12)
+    assert flip == pytest.approx(1.5e-12, rel=1e-6)
     assert width == 0
 
 
 def test_flip_point_of_a_mixed_band():
     skews = np.arange(6) * 1e-12
     flip, width = fit.flip_point(skews, [1, 1, 0, 1, 0, 0])
-    assert flip == pytest.approx(2.5e-12)
-    assert width == pytest.approx(1e-12)
+    assert flip == pytest.approx(2.5e-12, rel=1e-6)
+    assert width == pytest.approx(1e-12, rel=1e-6)
 
 
 def test_flip_point_rejects_an_inverted_or_flat_sweep():
@@ -186,18 +186,99 @@ def test_flip_point_rejects_an_inverted_or_flat_sweep():
 
 
 def test_trim_step_keeps_its_sign():
-    assert fit.slope([24, 40], [-10e-12, 30e-12]) == pytest.approx(2.5e-12)
-    assert fit.slope([24, 40], [30e-12, -10e-12]) == pytest.approx(-2.5e-12)
+    assert fit.slope([24, 40], [-10e-12, 30e-12]) == pytest.approx(2.5e-12, rel=1e-6)
+    assert fit.slope([24, 40], [30e-12, -10e-12]) == pytest.approx(-2.5e-12, rel=1e-6)
 
 
 def test_metastable_window_from_resolve_times():
-    tau, at_one_ps, limit = 10e-12, 200e-12, 1e-9
-    distances = np.array([0.5, 1, 2, 4]) * 1e-12
-    resolve = at_one_ps - tau * np.log(distances / 1e-12)
-    window, fitted = fit.metastable_window(distances, resolve, limit)
-    assert fitted == pytest.approx(tau, rel=1e-6)
-    assert window == pytest.approx(2e-12 * np.exp((at_one_ps - limit) / tau), rel=1e-6)
-    with pytest.raises(fit.FitError, match="does not grow"):
-        fit.metastable_window(distances, resolve[::-1], limit)
-    with pytest.raises(fit.FitError, match="non-zero"):
-        fit.metastable_window([0, 1e-12], [1e-10, 2e-10], limit)
+    # a latch with 10 ps of regeneration time constant and its flip at 0.03 ps
+    skews = np.arange(-30, 31) * 0.1e-12
+    resolve = 200e-12 - 10e-12 * np.log(np.abs(skews - 0.03e-12) / 1e-12)
+    expected = 2 * np.exp(-0.5) * 1e-12
+    found = fit.metastable_window(skews, resolve, 205e-12)
+    assert found == pytest.approx(expected, rel=0.05)
+    assert fit.metastable_window(skews, resolve, 1e-9) == 0.0
+
+
+def test_metastable_window_counts_an_unresolved_decision_as_slow():
+    skews = np.arange(5) * 1e-12
+    resolve = np.array([100e-12, 200e-12, np.nan, 150e-12, 100e-12])
+    assert fit.metastable_window(skews, resolve, 1e-9) == pytest.approx(1e-12, rel=1e-6)
+
+
+def test_metastable_window_rejects_bad_sweeps():
+    skews = np.arange(5) * 1e-12
+    with pytest.raises(fit.FitError, match="end of the sweep"):
+        fit.metastable_window(skews, [2e-9, 1e-10, 1e-10, 1e-10, 1e-10], 1e-9)
+    with pytest.raises(fit.FitError, match="more than one flip"):
+        fit.metastable_window(skews, [1e-10, 2e-9, 1e-10, 2e-9, 1e-10], 1e-9)
+    with pytest.raises(fit.FitError, match="three or more"):
+        fit.metastable_window(skews[:2], [1e-10, 1e-10], 1e-9)
+
+
+def bench_module():
+    import importlib.util
+    import pathlib
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_result(name, locked=True, multiple=1, cycles=2000, release=100.0, rows=None):
+    rows = rows or [[release + 16.0 * i, 0, 0, 32, 0, -500.0, 1, 0, 256] for i in range(40)]
+    return {"name": name, "locked": locked, "multiple": multiple, "lock_cycles": cycles,
+            "release_ns": release, "trace": rows}
+
+
+def test_judge_counts_failures_and_the_worst_lock_time():
+    bench = bench_module()
+    results = {"presets": [run_result("preset_a"), run_result("preset_b", multiple=2)],
+               "full": [run_result("auto_250.000", cycles=3100),
+                        run_result("auto_500.000", cycles=1800)],
+               "bias": [run_result("auto_500.000_b3_c40", release=900.0,
+                                   rows=[[900.0 + 16.0 * i, 0, 0, 32, 0, -500.0, 1, 0, 256]
+                                         for i in range(20)])]}
+    failed, worst, still = bench.judge_runs(results, 1200)
+    assert failed == ["preset_b"]
+    assert worst == 3100
+    assert still == []
+    results["full"].reverse()
+    assert bench.judge_runs(results, 1200)[1] == 3100
+
+
+def test_judge_counts_a_run_that_never_locked_as_too_long():
+    bench = bench_module()
+    results = {"presets": [], "full": [run_result("auto_500.000", locked=False, cycles=-1)],
+               "bias": []}
+    failed, worst, _ = bench.judge_runs(results, 1200)
+    assert failed == ["auto_500.000"]
+    assert worst > 4000
+
+
+def test_judge_reports_a_bias_state_that_still_shows():
+    bench = bench_module()
+    rows = [[900.0 + 16.0 * i, 0, 0, 32, 0, -500.0, 1, 0, 256] for i in range(20)]
+    rows[15][5] = -480.0
+    results = {"presets": [], "full": [run_result("auto_500.000")],
+               "bias": [run_result("auto_500.000_b7_c63", release=900.0, rows=rows)]}
+    assert bench.judge_runs(results, 1200)[2] == ["auto_500.000_b7_c63"]
+    short = {"presets": [], "full": [run_result("auto_500.000")],
+             "bias": [run_result("auto_500.000_b7_c63", rows=rows[:10])]}
+    assert bench.judge_runs(short, 1200)[2] == ["auto_500.000_b7_c63"]
+
+
+def test_worst_step_finds_the_largest_share_and_the_holes():
+    bench = bench_module()
+    codes = np.arange(64)
+    # band b spans 1.5 to 3.0 ns plus 0.4 ns a band, with a large step at code 40 in band 1
+    table = np.array([1.5e-9 + 0.4e-9 * band + 1.5e-9 * codes / 63 for band in range(8)])
+    table[1, 41:] += 30e-12
+    share, (frequency, band, code), holes = bench.worst_step(table)
+    assert band == 1 and code in (40, 41)
+    assert share == pytest.approx((1.5e-9 / 63 + 30e-12) * frequency, rel=1e-6)
+    assert holes == []
+    share, _, holes = bench.worst_step(table[:1])
+    assert min(holes) == pytest.approx(250e6)
+    assert max(holes) < 1 / table[0][55] < 500e6

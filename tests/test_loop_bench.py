@@ -191,3 +191,48 @@ def test_log_failures():
     assert bench.log_failure("Error: measure last out of interval") == "Error"
     assert bench.log_failure("doAnalyses: TRAN:  Timestep too small") == "Timestep too small"
     assert bench.log_failure("Warning: singular matrix, gmin stepping") is None
+
+
+# decks
+
+def fake_fit():
+    points = {code: (0.50 + 0.002 * code, 0.65 - 0.002 * code) for code in range(64)}
+    return {"points": points, "divided_s": 11.2e-9, "clock_s": 0.35e-9, "divider_ps": 856.0,
+            "delay_ps": 955.0, "rise_ps": 198.0, "fall_ps": 166.0, "cells": 3,
+            "by_vcp": [(0.53, 1.95e-9), (0.55, 2.05e-9)], "by_vcn": [(0.61, 2.05e-9), (0.63, 1.95e-9)],
+            "loads": ["xps1_load load_p vcp vdd vdd sg13_lv_pmos w=10u l=0.26u ng=1 m=3"]}
+
+
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": ".",
+       "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"}
+
+
+def test_transistor_deck_starts_at_the_preset():
+    options = {"xtrtol": 2, "reltol": 2e-3, "updates": 24}
+    text = bench.transistor_deck(ENV, "lib.so", 0, 17, 30, fake_fit(), options)
+    assert ".ic v(xdut.vcp)=0.534000 v(xdut.vcn)=0.616000" in text
+    assert "set xtrtol=2" in text and ".option klu" in text
+    assert "stop when v(dither) > 4.25" in text
+    assert re.search(r"^\.save .*v\(dither\)", text, re.MULTILINE)
+    stop = float(re.search(r"^tran 5p (\S+)", text, re.MULTILINE).group(1))
+    assert stop == pytest.approx(bench.update_time(11.2e-9, 24))
+
+
+def test_settling_deck_counts_held_lock():
+    options = {"xtrtol": None, "reltol": 2e-3}
+    text = bench.settling_deck(ENV, "lib.so", 0, 17, 32, fake_fit(), options)
+    assert "xtrtol" not in text
+    assert "stop when v(held) > 16.5" in text
+    assert "xpd p0 fb swap trim0 trim1 trim2 trim3 trim4 trim5 dec vdd 0 pd" in text
+    assert "xps1_load load_p vcp" in text
+
+
+def test_model_params_hold_the_fitted_band():
+    spans = [(16, 1.95e-9), (21, 2.0e-9), (26, 2.06e-9)]
+    points = fake_fit()["points"]
+    step = [[0.0, 0.0], [5.0, 0.9], [10.0, 1.0]]
+    params = bench.model_params("tt", 0, spans, points, step, 28)
+    row = params["span_ps"][0]
+    assert len(params["span_ps"]) == 8 and len(row) == 64
+    assert row[21] == pytest.approx(2000.0)
+    assert params["pd_offset_ps"] + params["pd_trim_step_ps"] * (28 - 32) == 0

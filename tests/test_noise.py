@@ -44,7 +44,7 @@ def test_psd_rms_rejects_bad_records():
 
 def test_white_level_is_the_band_mean():
     psd = np.where(FREQ < 1e8, 1e-20 * 1e8 / FREQ, 1e-20)
-    assert noise.white_level(FREQ, psd, 2e8, 2e9) == pytest.approx(1e-20)
+    assert noise.white_level(FREQ, psd, 2e8, 2e9) == pytest.approx(1e-20, rel=1e-6)
     with pytest.raises(noise.NoiseError, match="no noise point"):
         noise.white_level(FREQ, psd, 2e10, 3e10)
 
@@ -52,6 +52,8 @@ def test_white_level_is_the_band_mean():
 def test_kick_sensitivity_keeps_sign_and_scale():
     found = noise.kick_sensitivity([101e-12, 99e-12], 100e-12, 1e-15)
     assert found == pytest.approx([1e3, -1e3])
+    drifting = noise.kick_sensitivity([101e-12, 101e-12], [100e-12, 102e-12], 2e-15)
+    assert drifting == pytest.approx([500, -500])
     with pytest.raises(noise.NoiseError, match="non-zero"):
         noise.kick_sensitivity([1e-10], 1e-10, 0.0)
     with pytest.raises(noise.NoiseError, match="must be positive"):
@@ -82,8 +84,8 @@ def test_edge_jitter_rejects_bad_input():
 
 def test_slow_sensitivity_is_the_area():
     times = np.linspace(0, 100e-12, 11)
-    assert noise.slow_sensitivity(times, np.full_like(times, 3.0)) == pytest.approx(300e-12)
-    assert noise.slow_sensitivity(times, -np.full_like(times, 3.0)) == pytest.approx(-300e-12)
+    assert noise.slow_sensitivity(times, np.full_like(times, 3.0)) == pytest.approx(300e-12, rel=1e-6)
+    assert noise.slow_sensitivity(times, -np.full_like(times, 3.0)) == pytest.approx(-300e-12, rel=1e-6)
 
 
 def test_combine_adds_in_quadrature():
