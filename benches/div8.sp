@@ -49,12 +49,12 @@ xdivhigh clkhigh outhigh rst vddstop 0 div8
 xdivlow clklow outlow rst vddstop 0 div8
 
 * loads, interp cell a on clk_rx and the logic clock buffer on out
-xcell500 clk500 cell500 0 vload 0 0 0 vload 0 dcell
-xcell250 clk250 cell250 0 vload 0 0 0 vload 0 dcell
+xcell500 clk500 cell500 0 vload 0 0 0 vload vload vload vload 0 dcell
+xcell250 clk250 cell250 0 vload 0 0 0 vload vload vload vload 0 dcell
 xlog500 log500 out500 vload 0 sg13g2_buf_1
 xlog250 log250 out250 vload 0 sg13g2_buf_1
-xcellhigh clkhigh cellhigh 0 vload 0 0 0 vload 0 dcell
-xcelllow clklow celllow 0 vload 0 0 0 vload 0 dcell
+xcellhigh clkhigh cellhigh 0 vload 0 0 0 vload vload vload vload 0 dcell
+xcelllow clklow celllow 0 vload 0 0 0 vload vload vload vload 0 dcell
 xloghigh loghigh outhigh vload 0 sg13g2_buf_1
 xloglow loglow outlow vload 0 sg13g2_buf_1
 

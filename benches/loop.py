@@ -353,8 +353,10 @@ def logic_lines(vdd, library, code, band, trim, analog_inputs):
     Driven outputs come out on <name>_a nodes, recorded ones on v_<name>.
     """
     half = vdd / 2
-    fixed = {"rst_n": 1, "pclk": 0, "test_start": 1}
-    fixed = {name: level for name, level in fixed.items() if name not in analog_inputs}
+    fixed = {"test_start": 1}
+    if "rst_n" not in analog_inputs:
+        analog_inputs = {**analog_inputs, "rst_n": "rst_n_a"}
+    analog_inputs = {**analog_inputs, "pclk": "pclk_a"}
     fixed.update({f"test_code{index}": level for index, level in enumerate(bits(code, 6))})
     fixed.update({f"test_band{index}": level for index, level in enumerate(bits(band, 3))})
     fixed.update({f"test_trim{index}": level for index, level in enumerate(bits(trim, 6))})
@@ -364,8 +366,17 @@ def logic_lines(vdd, library, code, band, trim, analog_inputs):
     outputs = [f"d_{name}" for name in OUTPUTS]
     bridged = DRIVEN + RECORDED
     analog_out = [f"{name}_a" if name in DRIVEN else f"v_{name}" for name in bridged]
+    power_up = []
+    if analog_inputs["rst_n"] == "rst_n_a":
+        # Verilator starts every flop at zero, and a reset that is low from t = 0 makes no
+        # edge, so the pclk domain is released by two pclk edges and reset by a short rst_n
+        # pulse, which puts CTRL at its reset values (tracking gain 2) before clk_div starts
+        power_up = [f"vrstn rst_n_a 0 pwl(0 {vdd} 60p {vdd} 70p 0 90p 0 100p {vdd})"]
+    power_up.append(f"vpclk pclk_a 0 pwl(0 0 10p 0 15p {vdd} 20p {vdd} 25p 0 30p 0 35p {vdd} "
+                    f"40p {vdd} 45p 0)")
     return [
         "* logic, started at the preset's operating point through test_start",
+        *power_up,
         f"vhigh high 0 {vdd}",
         "vlow low 0 0",
         "alevels [high low] [d_one d_zero] levels",

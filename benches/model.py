@@ -24,7 +24,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import edges, waves  # noqa: E402
+from measure import edges  # noqa: E402
 from model import fit, noise  # noqa: E402
 
 BANDS = 8
@@ -147,19 +147,23 @@ class Runner:
         deck = self.work / f"{name}.sp"
         deck.write_text(text)
         log_path = self.work / f"{name}.log"
+        error_path = self.work / f"{name}.err"
         began = time.monotonic()
-        with open(log_path, "w") as log:
+        # stderr apart, so that its notes cannot split the lines the bench reads from stdout
+        with open(log_path, "w") as log, open(error_path, "w") as errors:
             result = subprocess.run(["/usr/bin/time", "-f", "cpu_seconds %U %S", "ngspice",
                                      "-b", str(deck)], cwd=self.work, stdout=log,
-                                    stderr=subprocess.STDOUT)
+                                    stderr=errors)
         log_text = log_path.read_text(errors="replace")
+        error_text = error_path.read_text(errors="replace")
         self.wall[name] = time.monotonic() - began
-        found = re.findall(r"^cpu_seconds ([0-9.]+) ([0-9.]+)", log_text, re.MULTILINE)
+        found = re.findall(r"^cpu_seconds ([0-9.]+) ([0-9.]+)", error_text, re.MULTILINE)
         self.cpu[name] = sum(float(value) for value in found[-1]) if found else float("nan")
         if result.returncode != 0 or re.search(r"Error\b|simulation interrupted|aborted|"
                                                r"timestep too small|no such vector",
-                                               log_text, re.MULTILINE | re.IGNORECASE):
-            raise BenchError(f"ngspice failed, see {log_path}")
+                                               log_text + error_text,
+                                               re.MULTILINE | re.IGNORECASE):
+            raise BenchError(f"ngspice failed, see {log_path} and {error_path}")
         print(f"model bench: {name} took {self.cpu[name]:.1f} s of CPU", file=sys.stderr)
         return log_text
 
@@ -370,12 +374,16 @@ def pd_deck(env, name, conditions):
         swap_points.append((now, swap))
         settle = PD_SWAP_SETTLE if trim == last_trim else PD_TRIM_SETTLE
         last_trim = trim
-        for skew in [None] * settle + list(skews):
-            schedule.append((now, skew))
+        # the settling periods run at the middle of the sweep, because the trim line keeps a
+        # memory of the recent skews over many periods
+        for _ in range(settle):
+            schedule.append((now, None, skews[len(skews) // 2]))
+            now += PD_PERIOD
+        for skew in skews:
+            schedule.append((now, skew, skew))
             now += PD_PERIOD
     stop = now + 0.5 * PD_PERIOD
-    for start, skew in schedule:
-        shift = 0.0 if skew is None else skew
+    for start, _, shift in schedule:
         ref += [(start, 0.0), (start + edge, vdd), (start + PD_PERIOD / 2, vdd),
                 (start + PD_PERIOD / 2 + edge, 0.0)]
         fb += [(start + shift, 0.0), (start + shift + edge, vdd),
@@ -411,7 +419,7 @@ def read_pd(work, name, conditions, schedule, vdd):
     split = np.abs(data["xdut.out_d"] - data["xdut.out_r"])
     falls = edges.crossings(time_axis, split, vdd / 2, "rise")
     results = []
-    measured = iter([start for start, skew in schedule if skew is not None])
+    measured = iter([start for start, skew, _ in schedule if skew is not None])
     for trim, swap, skews in conditions:
         decisions, resolve = [], []
         for skew in skews:
@@ -435,7 +443,7 @@ def pd_fit(runner, env, work):
     runner.submit("pd_coarse", text).result()
     found = [fit.flip_point(skews, decisions)[0] for (_, _, skews), (decisions, _) in
              zip(coarse, read_pd(work, "pd_coarse", coarse, schedule, vdd))]
-    fine = [(trim, swap, pd_skews(flip, 9e-12, 1e-12))
+    fine = [(trim, swap, pd_skews(flip, 12e-12, 1e-12))
             for (trim, swap, _), flip in zip(coarse, found)]
     text, schedule = pd_deck(env, "pd_fine", fine)
     runner.submit("pd_fine", text).result()
@@ -987,15 +995,18 @@ def main(argv=None):
     print(f"failed_starts = {len(failed) + len(unsettled)}")
     print(f"lock_cycles = {worst}")
     spent = os.times()
+    # the ngspice runs and the simulator of the model runs are children of this process
+    cpu = sum(spent[:4]) - sum(cpu_began[:4])
     print(f"model_wall_s = {time.monotonic() - model_began:.0f}")
     print(f"bench_wall_s = {time.monotonic() - began:.0f}")
-    print(f"bench_cpu_s = {fit_seconds + spent.user - cpu_began.user:.0f}")
+    print(f"bench_cpu_s = {cpu:.0f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, fit.FitError, noise.NoiseError, waves.MeasureError, OSError) as error:
+    # fit, noise, measure and harness errors are all ValueError or RuntimeError
+    except (RuntimeError, ValueError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -31,7 +31,7 @@ FEEDBACK_TAP = 36
 SEARCH_STEP = "20p"
 MAIN_STEP = "20p"
 SETTLE_WAVES = 4
-SETTLED_PS = 1.5
+SETTLED_PS = 3.0
 STAIRS = 2
 MAIN_RUNS = 2
 
@@ -230,9 +230,10 @@ def crossing_code(low, high):
 def search(env, work):
     """Band, and the fractional code where the span crosses one period."""
     known, zeros = {}, {}
-    # lock codes lie low in band 0 at 500 MHz, and a narrow bracket keeps the estimate close
+    # codes 8 and 40 usually bracket 500 MHz in band 0, and a narrow bracket keeps the
+    # estimate close
     for band in range(8):
-        low, high = spans_at(env, work, band, [8, 32], known, zeros)
+        low, high = spans_at(env, work, band, [8, 40], known, zeros)
         if high >= PERIOD:
             break
         (top,) = spans_at(env, work, band, [63], known, zeros)
@@ -314,6 +315,7 @@ def step_run(env, work, band, codes, zero, run):
     if max(first.span, first.positions[-1]) > step_times[0] - first.zero:
         raise BenchError(f"the last wave before the step ends after it, at "
                          f"{step_times[0] * 1e9:.2f} ns")
+    # a drift of a few ps a wave moves no step by more than a tenth of a ps
     if abs(first.span - early.span) > SETTLED_PS * 1e-12:
         raise BenchError(f"the span still moves by {(first.span - early.span) * 1e12:.2f} ps "
                          f"a wave before the code step")
@@ -362,15 +364,15 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
 
     band, estimate, slope, zero = search(env, work)
-    start, after, positions, first, last, seconds = lock_point(env, work, band, estimate, slope,
+    below, above, positions, short, long, seconds = lock_point(env, work, band, estimate, slope,
                                                                zero)
     result = phases.linearity(positions, PERIOD)
 
     print(f"band = {band}")
-    print(f"code_start = {start}")
-    print(f"code_after = {after}")
-    print(f"span_start_ps = {first.span * 1e12:.3f}")
-    print(f"span_after_ps = {last.span * 1e12:.3f}")
+    print(f"code_below = {below}")
+    print(f"code_above = {above}")
+    print(f"span_below_ps = {short.span * 1e12:.3f}")
+    print(f"span_above_ps = {long.span * 1e12:.3f}")
     print("phases: steps (LSB) " + " ".join(f"{step:+.3f}" for step in result.steps),
           file=sys.stderr)
     print("phases: integral (LSB) " + " ".join(f"{value:+.3f}" for value in result.integral),

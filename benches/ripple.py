@@ -22,6 +22,7 @@ from measure.waves import MeasureError  # noqa: E402
 PERIOD = line.PERIOD
 RIPPLE_HZ = 10e6
 RIPPLE_PP = 20e-3
+NULL_SKIP = 8
 NULL_CYCLES = 8
 RIPPLE_CYCLES = 52
 MAX_STEP = "10p"
@@ -56,11 +57,14 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
 
-    band, estimate, slope, _ = line.search(env, work)
-    code = min(max(round(estimate), 0), 63)
+    # lock code as in the phases bench, the nearer of the two that bracket the period
+    band, estimate, slope, zero = line.search(env, work)
+    low_code, high_code, _, low, high, _ = line.lock_point(env, work, band, estimate, slope, zero)
+    code = low_code if abs(low.span - PERIOD) <= abs(high.span - PERIOD) else high_code
 
-    # null window once the line has settled, then the ripple from a whole cycle later
-    ripple_at = (line.SETTLE_WAVES + NULL_CYCLES + 2) * PERIOD
+    # the bias settles from the operating point with a time constant of a few periods,
+    # so the null window waits twice as long as the phases bench before it starts
+    ripple_at = (NULL_SKIP + NULL_CYCLES + 2) * PERIOD
     stop = ripple_at + RIPPLE_CYCLES * PERIOD + 0.5 * PERIOD
     deck = work / "ripple.sp"
     deck.write_text(ripple_deck(env, band, code, ripple_at, stop, "ripple.txt"))
@@ -75,10 +79,10 @@ def main(argv=None):
     origin = line.first_fall(PERIOD)
 
     # settled span at the frozen code, against the period
-    settled = zeros[line.SETTLE_WAVES + NULL_CYCLES // 2]
+    settled = zeros[NULL_SKIP + NULL_CYCLES // 2]
     span = rises[np.argmin(np.abs(rises - settled - PERIOD))] - settled
 
-    quiet = rises[line.SETTLE_WAVES:][rises[line.SETTLE_WAVES:] < ripple_at]
+    quiet = rises[NULL_SKIP:][rises[NULL_SKIP:] < ripple_at]
     if quiet.size < NULL_CYCLES - 1:
         raise MeasureError(f"{quiet.size} edges in the null window, {NULL_CYCLES - 1} needed")
     null_pp = jitter.peak_to_peak(jitter.time_error(quiet, PERIOD, origin)) * 1e12

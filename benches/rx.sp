@@ -14,10 +14,10 @@ xrx500 in500 out500 vdd500 0 rx
 xrx250 in250 out250 vdd250 0 rx
 
 * next stages, interp cell a (bias fully on) and div8
-xcell500 out500 cell500 0 vload 0 0 0 vload 0 dcell
+xcell500 out500 cell500 0 vload 0 0 0 vload vload vload vload 0 dcell
 ccell500 cell500 0 5f $ cell b input estimate
 xdiv500 out500 div500 0 vload 0 div8
-xcell250 out250 cell250 0 vload 0 0 0 vload 0 dcell
+xcell250 out250 cell250 0 vload 0 0 0 vload vload vload vload 0 dcell
 ccell250 cell250 0 5f $ cell b input estimate
 xdiv250 out250 div250 0 vload 0 div8
 

@@ -172,7 +172,7 @@ def test_logic_vectors_follow_the_bit_map():
     bit = {index: name for index, name in enumerate(reversed(inputs))}
     assert len(inputs) == 28 and len(outputs) == 27
     assert (bit[0], bit[1], bit[2], bit[3], bit[10], bit[11], bit[12]) == (
-        "d_clk_div", "d_one", "d_dec", "d_pattern0", "d_pattern7", "d_zero", "d_one")
+        "d_clk_div", "d_rst_n", "d_dec", "d_pattern0", "d_pattern7", "d_pclk", "d_one")
     assert [bit[index] for index in range(13, 19)] == [
         "d_one", "d_zero", "d_one", "d_zero", "d_zero", "d_zero"]
     assert [bit[index] for index in range(19, 22)] == ["d_zero", "d_one", "d_zero"]
@@ -180,6 +180,17 @@ def test_logic_vectors_follow_the_bit_map():
     out = {index: name for index, name in enumerate(reversed(outputs))}
     assert (out[0], out[9], out[16], out[23], out[26]) == (
         "d_code0", "d_swap", "d_lock", "d_phase_update", "d_running")
+
+
+def test_logic_power_up_resets_the_pclk_domain():
+    inputs = {"clk_div": "clk_div", "dec": "dec",
+              **{f"pattern{index}": f"pat{index}" for index in range(8)}}
+    lines = bench.logic_lines(1.2, "lib.so", 20, 0, 32, inputs)
+    sample = next(line for line in lines if line.startswith("asample"))
+    assert "rst_n_a" in sample and "pclk_a" in sample
+    reset = next(line for line in lines if line.startswith("vrstn"))
+    levels = [float(token) for token in re.search(r"pwl\((.*)\)", reset).group(1).split()[1::2]]
+    assert levels == [1.2, 1.2, 0.0, 0.0, 1.2]
 
 
 def test_update_time_follows_the_divider():
