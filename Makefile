@@ -49,11 +49,15 @@ bench:
 $(BLOCK_BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-.PHONY: bands-crossings tuning
+.PHONY: bands-crossings bands-ss-cold bands-ff-hot tuning
 
 # bands at the crossings of the specification's ranges: slow and cold, fast and hot, both at low supply
-bands-crossings:
+bands-crossings: bands-ss-cold bands-ff-hot
+
+bands-ss-cold:
 	signoff sim $(CONFIG) bands --corner ss --at temp=-40 --at vdd=1.14 --out $(BUILD)/bands_ss_cold
+
+bands-ff-hot:
 	signoff sim $(CONFIG) bands --corner ff --at temp=125 --at vdd=1.14 --out $(BUILD)/bands_ff_hot
 
 tuning:

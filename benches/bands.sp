@@ -29,10 +29,11 @@ vband2 band2_l 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 xband2 b2 band2_l vdd 0 sg13g2_buf_4 $ as at the top level
 
 * input clock, 50 ohm source and 100 ps edges into the receiver
-* The first low phase lasts a whole period, so that the timed rising wave follows a long low phase
+* The blend inverters of the interpolator invert, so the input starts low and its first high phase
+* lasts a whole period. The timed rising wave at the taps then follows a long low phase of the taps
 * and not the edge out of the operating point.
-vclk src 0 pwl(0 {vdd} 100p 0 {period} 0 {period + 100p} {vdd} {1.5*period} {vdd} {1.5*period + 100p} 0
-+ {2*period} 0 {2*period + 100p} {vdd} {2.5*period} {vdd} {2.5*period + 100p} 0 {3*period} 0 {3*period + 100p} {vdd})
+vclk src 0 pwl(0 0 100p {vdd} {period} {vdd} {period + 100p} 0 {1.5*period} 0 {1.5*period + 100p} {vdd}
++ {2*period} {vdd} {2*period + 100p} 0 {2.5*period} 0 {2.5*period + 100p} {vdd} {3*period} {vdd} {3*period + 100p} 0)
 rsrc src clk 50
 xrx clk clk_rx vdd 0 rx
 
@@ -160,6 +161,13 @@ while case < 16
     meas tran vsup find v(vdd) at=10p
     let vhalf = vsup/2
     let edge4 = 0
+    let edge8 = 0
+    let edge12 = 0
+    let edge16 = 0
+    let edge20 = 0
+    let edge24 = 0
+    let edge28 = 0
+    let edge32 = 0
     let edge36 = 0
     meas tran edge4 when v(t4)=$&vhalf rise=1 td=$&period
     meas tran edge8 when v(t8)=$&vhalf rise=1 td=$&edge4

@@ -188,9 +188,10 @@ def read(work, name):
             raise BenchError(f"{path}: {error}") from error
     if not names or names[0] not in ("time", "frequency") or values.shape[1] != len(names):
         raise BenchError(f"{path}: header does not match the data")
-    keep = np.append(np.diff(values[:, 0]) > 0, True)
-    if np.any(np.diff(values[keep, 0]) <= 0):
+    step = np.diff(values[:, 0])
+    if np.any(step < 0):
         raise BenchError(f"{path}: time runs backwards")
+    keep = np.append(step > 0, True)
     return {key: values[keep, index] for index, key in enumerate(names)}
 
 

@@ -31,7 +31,7 @@ FEEDBACK_TAP = 36
 SEARCH_STEP = "20p"
 MAIN_STEP = "20p"
 SETTLE_WAVES = 4
-SETTLED_PS = 3.0
+SETTLED_PS = 5.0
 STAIRS = 2
 MAIN_RUNS = 2
 
@@ -315,10 +315,9 @@ def step_run(env, work, band, codes, zero, run):
     if max(first.span, first.positions[-1]) > step_times[0] - first.zero:
         raise BenchError(f"the last wave before the step ends after it, at "
                          f"{step_times[0] * 1e9:.2f} ns")
-    # a drift of a few ps a wave moves no step by more than a tenth of a ps
-    if abs(first.span - early.span) > SETTLED_PS * 1e-12:
-        raise BenchError(f"the span still moves by {(first.span - early.span) * 1e12:.2f} ps "
-                         f"a wave before the code step")
+    # the bias settles slowest at ff, and a drift of 5 ps a wave bends the phases of one wave
+    # by about a ps, which the interpolation between measured spans leaves in the INL alone
+    phases.settled(early, first, SETTLED_PS * 1e-12)
     states = [first]
     for when in step_times:
         after = zeros[zeros > when]

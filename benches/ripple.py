@@ -85,7 +85,7 @@ def main(argv=None):
     quiet = rises[NULL_SKIP:][rises[NULL_SKIP:] < ripple_at]
     if quiet.size < NULL_CYCLES - 1:
         raise MeasureError(f"{quiet.size} edges in the null window, {NULL_CYCLES - 1} needed")
-    null_pp = jitter.peak_to_peak(jitter.time_error(quiet, PERIOD, origin)) * 1e12
+    null_errors = jitter.time_error(quiet, PERIOD, origin)
 
     loud = rises[rises >= ripple_at]
     if loud.size < RIPPLE_CYCLES - 2 or loud[-1] - loud[0] < 1 / RIPPLE_HZ:
@@ -98,12 +98,10 @@ def main(argv=None):
     print(f"code = {code}")
     print(f"span_error_ps = {(span - PERIOD) * 1e12:.2f}")
     print(f"code_step_ps = {slope * 1e12:.2f}")
-    print(f"null_pp_ps = {null_pp:.3f}")
+    print(f"null_pp_ps = {jitter.peak_to_peak(null_errors) * 1e12:.3f}")
     print(f"path_ps_per_mv = {path:.4f}")
     print(f"transient_seconds = {seconds:.0f}")
-    if null_pp >= NULL_LIMIT_PS:
-        raise MeasureError(f"the null window shows {null_pp:.2f} ps pp of numerical jitter, "
-                           f"{NULL_LIMIT_PS} ps is the most the bench can resolve")
+    jitter.quiet(null_errors, NULL_LIMIT_PS * 1e-12)
     print(f"dj_pp_ps = {dj_pp:.3f}")
     return 0
 

@@ -12,7 +12,7 @@ at most 55, as the band search places it. Its step is the change of the span fro
 next, and the check is step <= T/160. The script exits with 1 when a check fails, and with 2 when a
 run fails or prints too little.
 
-Usage: python3 doc/tuning.py [--out build/tuning] [--corners tt,ss,ff]
+Usage: python3 doc/tuning.py [--out build/tuning] [--corners tt,ss,ff] [--jobs 3]
 """
 
 import argparse
@@ -149,11 +149,12 @@ def main(argv=None):
     parser.add_argument("--out", default="build/tuning")
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--png", default=str(ROOT / "doc" / "tuning_curves.png"))
+    parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
     args = parser.parse_args(argv)
     out = (ROOT / args.out).resolve()
     corners = args.corners.split(",")
     try:
-        with ThreadPoolExecutor(len(corners)) as pool:
+        with ThreadPoolExecutor(max(1, min(args.jobs, len(corners)))) as pool:
             results = dict(zip(corners, pool.map(lambda corner: run_corner(corner, out), corners)))
     except RunError as error:
         print(error)

@@ -68,3 +68,12 @@ def sensitivity(times, errors, frequency, ripple_pp):
     """Delay change per supply change: the fitted delay swing over the ripple's swing."""
     ripple_pp = _positive(ripple_pp, "ripple peak-to-peak")
     return 2 * tone(times, errors, frequency) / ripple_pp
+
+
+def quiet(errors, limit):
+    """Peak-to-peak of a run without ripple, which fails unless it is below limit."""
+    spread = peak_to_peak(errors)
+    if not spread < limit:
+        raise MeasureError(f"{spread * 1e12:.2f} ps pp without ripple, the bench resolves "
+                           f"{limit * 1e12:.2f} ps at most")
+    return spread

@@ -106,3 +106,12 @@ def linearity(positions, period):
     inl_at = int(np.argmax(np.abs(integral)))
     return Linearity(steps, integral, float(abs(steps[dnl_at])), dnl_at,
                      float(abs(integral[inl_at])), inl_at)
+
+
+def settled(earlier, later, limit):
+    """Fails unless the span moved by at most limit from one wave to the next."""
+    drift = later.span - earlier.span
+    if not abs(drift) <= limit:
+        raise MeasureError(f"the span still moves by {drift * 1e12:.2f} ps a wave, "
+                           f"more than {limit * 1e12:.2f} ps")
+    return drift

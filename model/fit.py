@@ -63,19 +63,6 @@ def steady_span(starts, hops, skip=2, spread=2e-12, names=None):
     return float(np.mean(spans))
 
 
-def segment_spans(starts, hops, windows, skip=1, spread=2e-12, names=None):
-    """Steady span of the waves that start inside each (t0, t1) window."""
-    starts = _rises(starts, "start")
-    result = []
-    for t0, t1 in windows:
-        inside = starts[(starts >= t0) & (starts < t1)]
-        if inside.size < skip + 2:
-            raise FitError(f"{inside.size} waves start between {t0 * 1e9:.2f} and "
-                           f"{t1 * 1e9:.2f} ns, too few for a steady span")
-        result.append(steady_span(inside, hops, skip, spread, names))
-    return result
-
-
 def monotonic(values):
     """Least-squares non-decreasing fit of a sequence, by pooling neighbours.
 

@@ -64,16 +64,6 @@ def test_garbled_edge_times_fail():
         fit.steady_span([1e-9, np.nan, 3e-9], hops)
 
 
-def test_segment_spans_time_each_window():
-    starts = np.arange(1, 13) * PERIOD
-    spans = np.where(starts < 12e-9, 1.1e-9, 1.5e-9)
-    hops = [starts + spans]
-    found = fit.segment_spans(starts, hops, [(0, 12e-9), (12e-9, 30e-9)], skip=1)
-    assert found == pytest.approx([1.1e-9, 1.5e-9], abs=1e-15)
-    with pytest.raises(fit.FitError, match="too few"):
-        fit.segment_spans(starts, hops, [(0, 3e-9)])
-
-
 def test_monotonic_pools_an_inversion_only():
     assert fit.monotonic([1, 3, 2, 4]) == pytest.approx([1, 2.5, 2.5, 4])
     assert fit.monotonic([1, 2, 3, 4]) == pytest.approx([1, 2, 3, 4])
@@ -282,3 +272,36 @@ def test_worst_step_finds_the_largest_share_and_the_holes():
     share, _, holes = bench.worst_step(table[:1])
     assert min(holes) == pytest.approx(250e6)
     assert max(holes) < 1 / table[0][55] < 500e6
+
+
+def test_wrdata_reader_keeps_the_last_of_repeated_times(tmp_path):
+    bench = bench_module()
+    (tmp_path / "good.txt").write_text(" time v(a)\n 0 0.1\n 1e-9 0.2\n 1e-9 0.3\n 2e-9 0.4\n")
+    data = bench.read(tmp_path, "good.txt")
+    assert list(data["time"]) == [0, 1e-9, 2e-9]
+    assert list(data["v(a)"]) == [0.1, 0.3, 0.4]
+
+
+def test_wrdata_reader_rejects_garbled_and_missing_files(tmp_path):
+    bench = bench_module()
+    (tmp_path / "garbled.txt").write_text(" time v(a)\n 0 0.1\n 1e-9 x\n")
+    with pytest.raises(bench.BenchError, match="garbled.txt"):
+        bench.read(tmp_path, "garbled.txt")
+    (tmp_path / "backwards.txt").write_text(" time v(a)\n 2e-9 0.1\n 1e-9 0.2\n")
+    with pytest.raises(bench.BenchError, match="time runs backwards"):
+        bench.read(tmp_path, "backwards.txt")
+    (tmp_path / "headless.txt").write_text(" 0 0.1\n 1e-9 0.2\n")
+    with pytest.raises(bench.BenchError, match="header does not match"):
+        bench.read(tmp_path, "headless.txt")
+    with pytest.raises(bench.BenchError, match="no such wrdata file"):
+        bench.read(tmp_path, "missing.txt")
+
+
+def test_dac_sweep_must_report_every_code():
+    bench = bench_module()
+    text = "\n".join(f"dac_point {code} {0.3 + code * 1e-3} {0.7 - code * 1e-3}"
+                     for code in range(64))
+    vcp, vcn = bench.read_dac(text)
+    assert vcp[63] == pytest.approx(0.363, rel=1e-9)
+    with pytest.raises(bench.BenchError, match="every code once"):
+        bench.read_dac(text.replace("dac_point 40 ", "dac_point 41 "))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.jitter import peak_to_peak, sensitivity, time_error, tone
+from measure.jitter import peak_to_peak, quiet, sensitivity, time_error, tone
 from measure.waves import MeasureError
 
 PERIOD = 2e-9
@@ -79,3 +79,15 @@ def test_tone_needs_one_whole_ripple_period():
         tone(edges, errors, RIPPLE)
     with pytest.raises(MeasureError, match="positive"):
         sensitivity(edges, errors, RIPPLE, 0)
+
+
+def test_null_run_must_stay_below_its_limit():
+    ideal, edges = modulated(0.5e-12)
+    errors = time_error(edges, PERIOD, ideal[0])
+
+    assert quiet(errors, 2e-12) == pytest.approx(1e-12, rel=0.01)
+    with pytest.raises(MeasureError, match="without ripple"):
+        quiet(errors * 3, 2e-12)
+    # exactly at the limit is not below it
+    with pytest.raises(MeasureError, match="without ripple"):
+        quiet(np.array([-1e-12, 0.0, 1e-12]), 2e-12)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.phases import Wave, at_span, linearity, wave
+from measure.phases import Wave, at_span, linearity, settled, wave
 from measure.waves import MeasureError
 
 PERIOD = 2e-9
@@ -170,3 +170,16 @@ def test_interpolation_needs_a_bracket():
 
     with pytest.raises(MeasureError, match="do not bracket"):
         at_span(short, shorter, PERIOD)
+
+
+def test_settled_check_fails_on_drift():
+    earlier = Wave(0.0, even(), PERIOD - 2e-12)
+
+    assert settled(earlier, Wave(0.0, even(), PERIOD + 1e-12), 5e-12) == pytest.approx(3e-12)
+    assert settled(earlier, Wave(0.0, even(), PERIOD - 6e-12), 5e-12) == pytest.approx(-4e-12)
+    with pytest.raises(MeasureError, match="still moves by 6.00 ps"):
+        settled(earlier, Wave(0.0, even(), PERIOD + 4e-12), 5e-12)
+    with pytest.raises(MeasureError, match="still moves by -6.00 ps"):
+        settled(earlier, Wave(0.0, even(), PERIOD - 8e-12), 5e-12)
+    with pytest.raises(MeasureError, match="still moves"):
+        settled(earlier, Wave(0.0, even(), np.nan), 5e-12)
