@@ -27,7 +27,9 @@ MID_TRIM = 32
 STEP_AT = 20e-9
 FIT_REACH = 5
 SETTLING_LIMIT = 320
-TRANSISTOR_LIMIT = 24
+TRANSISTOR_LIMIT = 28
+# a dither cycle of a three-edge pipeline at one code an update lasts 10 to 12 updates
+DITHER_STOP = 14
 MAX_STEP = "40p"
 DIVIDER_RESET_NS = 3.0
 CLOCK_START = 0.3e-9
@@ -605,7 +607,7 @@ def transistor_deck(env, library, band, code, trim, fit, options, solver=SOLVER_
     lines += logic_lines(vdd, library, code, band, trim, inputs)
     half = vdd / 2
     lines += ["* updates after the first decision that moved the code down reached the filter",
-              f"bturn 0 turned i=1e-9 * (v(v_phase_update) > {half}) * (v(v_applied_dec) < {half})"
+              f"bturn 0 turned i=1e-3 * (v(v_phase_update) > {half}) * (v(v_applied_dec) < {half})"
               " * (v(turned) < 1)", "cturn turned 0 1p", "rturn turned 0 1g"]
     lines += update_counter("dither", "v(turned) > 0.5")
     saved = SAVED + ["v(p0)", "v(xdut.fb)", "i(vdd)"]
@@ -614,8 +616,7 @@ def transistor_deck(env, library, band, code, trim, fit, options, solver=SOLVER_
         first += CYCLES_PER_UPDATE * PERIOD
     limit = update_time(first, options["updates"])
     lines += [".save " + " ".join(saved + ["v(dither)"])]
-    lines += stop_lines(saved, output, f"v(dither) > {judge.DITHER_UPDATES + 0.25}", limit,
-                        options)
+    lines += stop_lines(saved, output, f"v(dither) > {DITHER_STOP + 0.25}", limit, options)
     return "\n".join(lines) + "\n"
 
 
@@ -628,13 +629,18 @@ def transistor_part(env, work, library, band, code, trim, lock, fit, options):
     verdict = judge.judge_transistor(record, lock)
     if verdict.passed and not held_levels(data, "running", vdd):
         verdict = judge.Verdict(False, "the clk_div domain was not running from the start")
-    result = {"verdict": verdict, "record": record, "seconds": seconds,
-              "cycles": data["time"][-1] / PERIOD, "updates": len(record)}
+    cycle = None
     if verdict.passed:
-        result["spe"] = judge.mean_error(record, verdict.dither)
+        try:
+            cycle = judge.dither_cycle(record, verdict.dither)
+        except waves.MeasureError as error:
+            verdict = judge.Verdict(False, str(error), verdict.approach, verdict.dither)
+    result = {"verdict": verdict, "record": record, "seconds": seconds,
+              "cycles": data["time"][-1] / PERIOD, "updates": len(record), "cycle": cycle}
+    if verdict.passed:
+        result["spe"] = judge.mean_error(record, cycle)
         result["slew"] = judge.slew(record, verdict.approach)
-        result["power"] = judge.window_power(record, verdict.dither, data["time"], vdd,
-                                             data["i(vdd)"])
+        result["power"] = judge.window_power(record, cycle, data["time"], vdd, data["i(vdd)"])
     return result
 
 
@@ -767,6 +773,7 @@ def main(argv=None):
     print(f"tr_seconds_per_cycle = {transistor['seconds'] / transistor['cycles']:.2f}")
     if transistor["verdict"].passed:
         print(f"tr_slew_ps_per_update = {transistor['slew'] * 1e12:.3f}")
+        print(f"tr_dither_cycle_updates = {transistor['cycle'][1] - transistor['cycle'][0] + 1}")
         print(f"tr_mean_error_ps = {transistor['spe'] * 1e12:.3f}")
         print(f"spe_ps = {abs(transistor['spe']) * 1e12:.3f}")
         print(f"power_mw = {transistor['power'] * 1e3:.4f}")

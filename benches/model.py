@@ -53,7 +53,8 @@ KICK_SETTLE_WAVES = 8
 PARALLEL = 2
 LEVELS = ("spice/interp.sp", "spice/matrix.sp")
 PRESET_FREQUENCIES = (250e6, 375e6, 500e6)
-PRESET_UPDATES = 400
+# a preset that loses its lock restarts as a whole auto search, so it gets the same count
+PRESET_UPDATES = 1200
 FULL_UPDATES = 1200
 # the monitor's power-up hold takes up to about 55 updates before the 16 of the settle
 SETTLE_UPDATES = 80

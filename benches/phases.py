@@ -2,10 +2,10 @@
 
 The lock point is found from two bracketing codes in one transient. The
 operating point holds one code and the line runs until its span has settled,
-then the code steps to its neighbour, and a later wave whose span lies on the
-other side of one period closes the bracket. Every phase is interpolated
-between the two waves to the point where the span from phase 0 to tap (0, 9)
-equals T. Mismatch samples come from the header that signoff writes for each.
+then the code steps up twice, one code at a time. Every phase is interpolated
+between the waves of the two neighbouring codes whose spans bracket one
+period, to the point where the span from phase 0 to tap (0, 9) equals T.
+Mismatch samples come from the header that signoff writes for each.
 """
 
 import argparse

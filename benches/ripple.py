@@ -22,7 +22,7 @@ from measure.waves import MeasureError  # noqa: E402
 PERIOD = line.PERIOD
 RIPPLE_HZ = 10e6
 RIPPLE_PP = 20e-3
-NULL_SKIP = 8
+NULL_SKIP = 12
 NULL_CYCLES = 8
 RIPPLE_CYCLES = 52
 MAX_STEP = "10p"
@@ -63,7 +63,7 @@ def main(argv=None):
     code = low_code if abs(low.span - PERIOD) <= abs(high.span - PERIOD) else high_code
 
     # the bias settles from the operating point with a time constant of a few periods,
-    # so the null window waits twice as long as the phases bench before it starts
+    # so the null window waits three times as long as the phases bench before it starts
     ripple_at = (NULL_SKIP + NULL_CYCLES + 2) * PERIOD
     stop = ripple_at + RIPPLE_CYCLES * PERIOD + 0.5 * PERIOD
     deck = work / "ripple.sp"

@@ -250,6 +250,27 @@ def trace_slew(errors, window):
     return float(np.sum(index * (part - part.mean())) / np.sum(index * index))
 
 
+def dither_cycle(record, dither):
+    """First and last update of the first whole dither cycle, which starts the dither.
+
+    The cycle runs from the first update of the dither to the update before the
+    code turns back to the direction it took at the start of the dither, so a
+    mean over it weighs both sides of the lock code alike.
+    """
+    if dither is None:
+        raise MeasureError("no dither to take a cycle from")
+    first = dither[0]
+    steps = np.sign(np.diff(record.codes[first - 1:dither[1] + 1]))
+    if steps.size == 0 or steps[0] == 0:
+        raise MeasureError(f"the code does not move at the start of the dither (update {first})")
+    back = np.flatnonzero(steps == -steps[0])
+    if back.size:
+        again = np.flatnonzero(steps[back[0]:] == steps[0])
+        if again.size:
+            return first, first + int(back[0] + again[0]) - 1
+    raise MeasureError(f"no whole dither cycle in updates {first} to {dither[1]}")
+
+
 def _window_errors(record, window):
     if window is None:
         raise MeasureError("no window to measure over")

@@ -30,10 +30,11 @@ xgpm gn gp vdd vdd sg13_lv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12
 xgs1 gs vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ start-up, as xsu1
 xgs2 gs gn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xsu2
 xgs3 gp gs vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xsu3
-xp6 nref gp vdd vdd sg13_lv_pmos w=6.5u l=4u ng=1 as=2.21p ad=2.21p ps=14.36u pd=14.36u $ weighs the rising current against the falling one, flat within 5% from -40 to 125 C
+xp6 nref gp vdd vdd sg13_lv_pmos w=6.5u l=4u ng=1 as=2.21p ad=2.21p ps=14.36u pd=14.36u $ weighs the rising current against the falling one, within about 7% from -40 to 125 C
 
 * supply feed-forward
 * the current of xrf grows with vdd and is taken from the reference, so the cells slow with vdd by about as much as their own inverters speed up
+* it acts through the gate load of the nref line, which filters it well below 10 MHz
 xrf vdd fd vss rppd w=0.5u l=442u b=0 $ about 230 kohm
 xfd fd fd vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low gate drive keeps fd low and the feed-forward large
 xfm nref fd vss vss sg13_lv_nmos w=2.45u l=2u ng=1 as=0.833p ad=0.833p ps=5.58u pd=5.58u $ sets the supply slope, about -0.6 of the current per unit of relative vdd at tt

@@ -421,3 +421,34 @@ def test_trace_slew(step):
     assert loop.trace_slew(errors, (3, 8)) == pytest.approx(step)
     with pytest.raises(MeasureError, match="outside"):
         loop.trace_slew(errors, (3, 10))
+
+
+# whole dither cycles
+
+def test_dither_cycle_spans_both_sides():
+    codes, decisions = tracking(count=22)
+    updates = record(codes, decisions)
+    verdict = loop.judge_transistor(updates, 20)
+    assert list(codes[8:20]) == [22, 21, 20, 19, 18, 17, 18, 19, 20, 21, 22, 21]
+    assert loop.dither_cycle(updates, verdict.dither) == (9, 18)
+    # a cycle about the lock point between codes 19 and 20 has a mean error of zero
+    assert loop.mean_error(updates, (9, 18)) * 1e12 == pytest.approx(0.0, abs=1e-9)
+    assert loop.mean_error(updates, (9, 11)) * 1e12 == pytest.approx(5.0)
+
+
+def test_dither_cycle_from_above():
+    codes, decisions = tracking(start=24, count=22)
+    updates = record(codes, decisions)
+    verdict = loop.judge_transistor(updates, 20)
+    first, last = loop.dither_cycle(updates, verdict.dither)
+    assert codes[first] > codes[first - 1] and codes[last + 1] > codes[last]
+
+
+def test_dither_cycle_needs_a_whole_cycle():
+    codes, decisions = tracking(count=16)
+    updates = record(codes, decisions)
+    verdict = loop.judge_transistor(updates, 20)
+    with pytest.raises(MeasureError, match="no whole dither cycle in updates 9 to 15"):
+        loop.dither_cycle(updates, verdict.dither)
+    with pytest.raises(MeasureError, match="no dither"):
+        loop.dither_cycle(updates, None)

@@ -219,14 +219,14 @@ ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGN
 
 
 def test_transistor_deck_starts_at_the_preset():
-    options = {"xtrtol": 2, "reltol": 2e-3, "updates": 24}
+    options = {"xtrtol": 2, "reltol": 2e-3, "updates": 28}
     text = bench.transistor_deck(ENV, "lib.so", 0, 17, 30, fake_fit(), options)
     assert ".ic v(xdut.vcp)=0.534000 v(xdut.vcn)=0.616000" in text
     assert "set xtrtol=2" in text and ".option klu" in text
-    assert "stop when v(dither) > 4.25" in text
+    assert "stop when v(dither) > 14.25" in text
     assert re.search(r"^\.save .*v\(dither\)", text, re.MULTILINE)
     stop = float(re.search(r"^tran 5p (\S+)", text, re.MULTILINE).group(1))
-    assert stop == pytest.approx(bench.update_time(11.2e-9, 24))
+    assert stop == pytest.approx(bench.update_time(11.2e-9, 28))
 
 
 def test_settling_deck_counts_held_lock():
