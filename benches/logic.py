@@ -12,7 +12,8 @@ from model.harness import HarnessError, run_cases  # noqa: E402
 from model.line import pattern, span_at  # noqa: E402
 from model.params import ParameterError, load  # noqa: E402
 
-SETS = ("nominal", "band_edges", "wide_bands", "short_line", "large_offset", "harmonic_margin")
+SETS = ("nominal", "band_edges", "wide_bands", "short_line", "large_offset", "harmonic_margin",
+        "ss_schematic")
 LOCK_LIMIT = 4000
 STATIC_ERROR_PS = 16.0
 AUTO_UPDATES = 1000
@@ -283,6 +284,9 @@ def cases(sets):
     add(trim_held_mean, preset("trim_mean", nominal, 500e6, 1, 33, start="test_start",
                                hold_updates=24),
         "S5: trim holds the mean of its dither")
+    add(locked_in_range, preset("preset_low_point", sets["ss_schematic"], 250e6, 7, 10,
+                                bias_code=10, start="test_start"),
+        "band 7 at ss balances near code 0 at 250 MHz, so the preset hands over to the search")
 
     for name, freq, back in (("ref_loss_same", 500e6, 500e6), ("ref_loss_double", 250e6, 500e6)):
         add(reference_loss, auto(name, nominal, freq, events=[

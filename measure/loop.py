@@ -8,7 +8,9 @@ from measure.waves import MeasureError
 CYCLES_PER_UPDATE = 8
 PIPELINE = 3
 DITHER_UPDATES = 4
-DITHER_CODES = 4
+# the pipeline swings the code three codes either side of the detector's flip point,
+# which can lie up to two codes from the lock code that the span fit gives
+DITHER_CODES = 5
 HOLD_UPDATES = 16
 CODE_MAX = 63
 
@@ -179,7 +181,7 @@ def judge_transistor(record, lock_code):
     Decisions of both signs must reach the filter, every decision must move
     the code (or, with swap high, the trim) by one step its own way exactly
     three clk_div edges after it was taken, and at least four updates must
-    follow the first decision of the second sign, with the code within four
+    follow the first decision of the second sign, with the code within five
     of lock_code. The approach runs from the first code step to the update
     before that decision reached the filter, and the dither after it.
     """

@@ -60,6 +60,7 @@ module sequencer (
 
   localparam logic [5:0] RampStep = 6'd8;
   localparam logic [5:0] TopCodes = 6'd55;
+  localparam logic [5:0] BottomCodes = 6'd8;
   localparam logic [3:0] FirstSettle = 4'd15;
   localparam logic [3:0] BandSettle = 4'd3;
 
@@ -105,6 +106,7 @@ module sequencer (
   logic       loss_continue;
   logic       halt_limit;
   logic       forget_short;
+  logic       low_point;
 
   logic       filter_load;
   logic [5:0] filter_load_code;
@@ -164,6 +166,11 @@ module sequencer (
   // phases 22 and 26 high confirm that the span passed one period, not half of one
   assign long_confirmed = pattern_sync[5] && pattern_sync[6];
 
+  // A preset band too long for the reference balances within a few codes of code 0, where the
+  // trim and the pipeline swing take the code to the rail, so it is handed to the auto search.
+  assign low_point = state == StateTrack && phase_use && !auto_run && !lock_seen && !dec_sync &&
+                     taken_code <= BottomCodes;
+
   // sequence decisions
   always_comb begin
     start_kind    = StartNone;
@@ -216,7 +223,7 @@ module sequencer (
         end
 
         StateTrack, StateTrim, StateFinal, StateLocked: begin
-          loss = (phase_use && lock_lost) ||
+          loss = (phase_use && lock_lost) || low_point ||
                  (freq_changed && (lock_seen || !auto_run));
           if (state == StateTrack && phase_use && auto_run && !lock_seen &&
               taken_code >= TopCodes) begin
@@ -224,7 +231,7 @@ module sequencer (
             loss      = 1'b0;
           end else if (loss) begin
             loss_counted = lock_seen || !auto_run;
-            if (!loss_counted || harmonic) begin
+            if (!loss_counted || harmonic || low_point) begin
               start_kind = StartAuto;
             end else if (restart_on_loss && (auto_run || !lock_seen)) begin
               start_kind = StartAuto;

@@ -34,10 +34,22 @@ xp6 nref gp vdd vdd sg13_lv_pmos w=6.5u l=4u ng=1 as=2.21p ad=2.21p ps=14.36u pd
 
 * supply feed-forward
 * the current of xrf grows with vdd and is taken from the reference, so the cells slow with vdd by about as much as their own inverters speed up
-* it acts through the gate load of the nref line, which filters it well below 10 MHz
+* it acts through the gate load of the nref line, which filters it well below 1 MHz
 xrf vdd fd vss rppd w=0.5u l=442u b=0 $ about 230 kohm
 xfd fd fd vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low gate drive keeps fd low and the feed-forward large
 xfm nref fd vss vss sg13_lv_nmos w=2.45u l=2u ng=1 as=0.833p ad=0.833p ps=5.58u pd=5.58u $ sets the supply slope, about -0.6 of the current per unit of relative vdd at tt
+
+* fast supply feed-forward
+* xcf makes fe follow vdd above about 1 MHz, so the sinks below draw extra current in step with the ripple
+* and pull vcn down and vcp up at 10 MHz, where the path through nref has no gain left
+* fe is fed from the constant-gm line, so its gm and the correction are nearly equal at every corner
+xpe fe gp vdd vdd sg13_lv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ a quarter of xgpm, no supply slope of its own at dc
+xfe fe fe vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xfd
+xcf fe vdd cap_cmim w=50u l=50u $ 3.7 pF, puts the corner near 1 MHz against the gm of xfe
+xfn vcn fe vss vss sg13_lv_nmos w=5.1u l=2u ng=1 as=1.73p ad=1.73p ps=10.88u pd=10.88u $ sets the vcn slope at 10 MHz, balanced between ss and ff
+xfq fp fe vss vss sg13_lv_nmos w=2.55u l=2u ng=1 as=0.867p ad=0.867p ps=6.18u pd=6.18u $ half of xfn, feeds the vcp correction
+xfp fp fp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ short and small, its pole lies far above 10 MHz
+xfo vcp fp vdd vdd sg13_lv_pmos w=5.1u l=1u ng=1 as=1.73p ad=1.73p ps=10.88u pd=10.88u $ sets the vcp slope at 10 MHz, as xfn
 
 * sum into the unit lines
 xp5 nref z vdd vdd sg13_lv_pmos w=6.8u l=2u ng=1 as=2.312p ad=2.312p ps=14.28u pd=14.28u $ weighs the falling current, see xp6
@@ -46,8 +58,8 @@ xmq pref nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xpr pref pref vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=9 $ sets the pmos unit current
 
 * base currents
-xmb vcp nref vss vss sg13_lv_nmos w=4.5u l=4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=93 $ 93 of 156 units stay at code 63, so the current step at code 55 is about 1/100
-xpb vcn pref vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u m=93 $ same as xmb
+xmb vcp nref vss vss sg13_lv_nmos w=4.5u l=4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=102 $ 93 units as in the range plan and 9 more that return the draw of xfo
+xpb vcn pref vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u m=109 $ 93 units and 16 more that return the draw of xfn
 
 * binary arrays
 * a unit is steered into its diode when its bit is 0 and dumped when it is 1, so the reference never sees a code change

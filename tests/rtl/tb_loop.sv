@@ -220,6 +220,35 @@ module tb_loop;
           "rail: loss at code 63 and an auto restart");
     $display("rail: loss %0d edges after the start", edges);
 
+    // lock point near code 0: a long decision at code 8 hands the preset to the auto search
+    base_ps[3] = period_ps - 3.5 * step_ps;
+    test_run(20, 3, 32);
+    lowest = 63;
+    edges = 0;
+    @(posedge clk_div);
+    #1;
+    while (dut.sequencer.state == StateTrack && edges < 64) begin
+      if (code < lowest) lowest = code;
+      @(posedge clk_div);
+      #1;
+      edges++;
+    end
+    $display("low lock point: auto search at edge %0d, lowest code %0d", edges + 1, lowest);
+    check(dut.sequencer.state == StateSettle && band == 3'd0 && code == 6'd0 && loss_of_lock &&
+          lowest == 6 && edges == 16, "low lock point: auto search after the decision at code 8");
+    wait_state(StateLocked, 800, edges);
+    check(edges > 0 && band == 3'd0 && code >= 6'd8, "low lock point: final lock in band 0");
+
+    // the handover ignores restart on loss, and a lock point at 8.5 still locks from above
+    apb_write(Ctrl, 32'h20);
+    test_run(20, 3, 32);
+    wait_state(StateSettle, 64, edges);
+    check(edges > 0 && !lock && band == 3'd0, "low lock point: handover without restart on loss");
+    apb_write(Ctrl, 32'h28);
+    trim_step_ps = 0.0;
+    rule_case(20, 8.5);
+    trim_step_ps = 2.0;
+
     // trim at the end of its range
     base_ps[3] = 1800.0;
     offset_ps = 100.0;
