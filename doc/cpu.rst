@@ -1,73 +1,145 @@
 CPU table
 =========
 
-Every figure below is wall time of one ngspice process on one thread, on
-the 8-core development machine, with the kit's PSP models through OSDI. Each
-row names the run that gave it. Device counts are MOS devices of the kit,
-counted through the hierarchy of the subcircuits.
+Every figure below is the time of one ngspice process on one thread, with
+the kit's PSP models through OSDI, on the 8-core development machine while
+other simulations shared it, so single runs read up to about 1.5 times
+slower than on an idle machine. Each row names the run that gave it.
 
-Closed loop
------------
+Whole sign-off run
+------------------
 
-The loop deck holds the whole IP (1530 MOS, 43 rppd, 300 cap_cmim) and 32
-lane loads. Device evaluation takes about 80% of the time. The time step is
-set by the truncation error of the edges in flight, not by the 40 ps
-limit, so a reference cycle of 2 ns takes about 140 accepted steps and 45
-rejected ones, at about 5 Newton iterations a step.
+The whole of ``.ci/run`` was started in a fresh clone of this round's last
+tested commit under ``/usr/bin/time -f "%U %S %e"``, on the 8-core machine
+while three other simulations shared it for its first 40 minutes. The
+specification benches took about 96 minutes of wall time, because the loop
+bench, the longest, is scheduled after the phases and ripple benches, and
+the faults followed. The run had not ended when this table was last
+edited, so its core-minutes are not recorded yet. It is far over the 200
+core-minute budget, and a 2-core machine cannot pass within 120 minutes
+(pending row ``cpu_budget``).
+
+Budget by bench
+---------------
+
+The plan prices the whole sign-off run, faults included, at 200
+core-minutes, so that CI passes within 120 minutes on a 2-core machine. The
+benches of this round are far over it (pending row ``cpu_budget``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Devices
-     - Simulated
-     - Steps
-     - Wall time
-   * - span deck of the lock search (rx, interp, matrix, dac, 40 obufs), one code
-     - 937 MOS
-     - 12 ns, 6 cycles
-     - about 400
-     - 25 s at tt
-   * - bias step of the dac with 96 starving gates a line
-     - 61 MOS
-     - 80 ns
-     - 4,000
-     - 8 s at tt
-   * - transistor run of the loop bench (reset, preset load, 64 cycles after the load)
-     - 1530 MOS
-     - 197 ns, 96 cycles
-     - about 14,000 accepted, 4,600 rejected
-     - 16.4 s a cycle at tt with the default tolerance, alone on the machine.
-       With reltol = 2e-3 and the sign-off run's other simulations going:
-       12.6 s at tt, 9.8 s at ss and 14.5 s at ff
-   * - settling run of the loop bench (logic around a behavioural line)
-     - none
-     - 80 updates, 640 cycles
-     - a few thousand
-     - under 20 s
-   * - whole transistor loop to a held lock (estimate)
-     - 1530 MOS
-     - about 320 cycles
-     - about 60,000
-     - about 87 min a corner
+   * - Bench
+     - Budget (core-minutes)
+     - Measured (core-minutes)
+     - Run
+   * - bands, a corner
+     - 6
+     - 6.6 to 10.5
+     - ``signoff sim ... bands`` at tt, ss, ff, 16 transients each
+   * - phases, a corner, nominal
+     - 3
+     - 5 to 8
+     - ``signoff sim ... phases`` at tt, ss, ff
+   * - phases, a mismatch sample at ss
+     - 1.5
+     - about 6
+     - ``signoff sim ... phases --samples 4`` at ss
+   * - ripple, a corner, with its null run
+     - 8
+     - about 23.5
+     - ``signoff sim ... ripple`` at tt and ss
+   * - model, a corner
+     - 5
+     - 13 to 17
+     - ``signoff sim ... model`` at tt, ss, ff
+   * - loop, a corner
+     - 15
+     - 42 (ss) to 58 (tt)
+     - ``signoff sim ... loop`` at ss, and the parts of a tt run
+   * - logic and reset
+     - 5 with bringup
+     - under 1
+     - ``signoff sim ... logic``, ``... reset``
+   * - faults
+     - 35
+     - about 70
+     - ``pd_trim_inverted`` reruns the model bench at three corners,
+       ``matrix_chain_gap`` the phases bench at three corners
 
-The whole transistor loop needs about 320 reference cycles: 24 for the
-reset synchronizer and the preset load, about 18 updates to declare lock
-from four codes off, and 16 updates held after gain shift 2. At 16.4 s a
-cycle that is about 87 minutes a corner, far over the 25 minutes that a
-corner may take. The loop bench therefore uses the specification's two-run
-substitute at every corner. Its transistor part is 64 reference cycles after
-the preset load, started four codes below lock, and takes 16 to 23 minutes.
-With the lock search of about 10 minutes, a corner takes 26 to 33 minutes,
-and the whole sign-off run of the first landing took 30 minutes on 8 cores
-(its spec check 1,772 s), 36 minutes with set-up and tests.
-The loop bench prints its own seconds a cycle (``tr_seconds_per_cycle``),
-so every sign-off run records the cost at each corner. The loop decks use a
-40 ps step limit. Against a 10 ps limit, which costs about four times as
-long, the span moves by +8.8 ps at code 20 and -10.5 ps at code 22 (span
-deck, tt), about one code step. The settling run therefore fits the span
-table with a non-decreasing least-squares curve, and the transistor run's
-errors carry about 10 ps of simulation error.
+Model bench
+-----------
+
+At tt the fits took 785 s of CPU and the model runs about 230 s. The fits
+are: 28 charge kicks with their reference (180 s), the span chain (122 s),
+the detector's coarse and fine sweeps (197 s), two whole-path spans (126 s),
+four noise decks (75 s), the dac sweep (28 s) and the bias step (20 s). In
+the model runs, 1536 preset starts took 46 s of wall time, 25 whole auto
+runs 21 s and the 12,800 bias-state runs 134 s, in one Verilator session
+(about 11,400 updates a second after a build of about 30 s).
+
+Loop bench
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - ss
+     - tt
+   * - fits (span search, dac DC points, divider, bias step)
+     - 192 s
+     - 228 s
+   * - settling part
+     - 157 updates, 1254 cycles, 820 s, 0.65 s a cycle
+     - 216 updates, 1726 cycles, 1350 s, 0.78 s a cycle
+   * - transistor part
+     - 24 updates, 190 cycles, 1543 s, 8.1 s a cycle
+     - 24 updates, 190 cycles, 2185 s, 11.5 s a cycle
+   * - whole bench
+     - 42.3 core-minutes
+     - about 58 core-minutes
+
+The tt figures of the settling part come from a rerun of that part alone
+after its update limit was raised from 200 to 320.
+
+Solver settings of the loop deck
+--------------------------------
+
+Each setting was compared once on the transistor deck of the first-cut
+cells at tt over 4 updates (37.9 cycles), with reltol 2e-3 and a 40 ps step
+limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time
+     - Seconds a cycle
+     - Error of tap (0, 9) against the reference
+   * - SPARSE, trtol 1 (reference)
+     - 546 s
+     - 14.4
+     - 
+   * - KLU, trtol 1
+     - 571 s
+     - 15.1
+     - 0.00 ps over 36 edges
+   * - KLU, xtrtol 2 (used)
+     - 350 s
+     - 9.2
+     - +2.5 ps mean, 3.9 ps largest
+   * - KLU, xtrtol 7
+     - 316 s
+     - 8.3
+     - +6.7 ps mean, 8.0 ps largest
+
+KLU gave no gain on the loop deck, and cut a span deck from 36.1 s to
+29.9 s with identical spans. xtrtol 7 was rejected for its error. A start
+at the preset's operating point at t = 0 against a start with rst_n held
+low for 24 cycles and the preset presented gave per-update errors within
+0.2 ps after the first active edge (code 17: -35.2 against -35.0 ps), and
+saved the 24 cycles (350 s for 37.9 cycles against 532 s for 53.9).
 
 Block benches
 -------------
@@ -82,23 +154,18 @@ Block benches
      - rx loaded by a dcell and div8, 250 and 500 MHz
      - a few seconds
    * - dcell
-     - a chain of cells through the real dac, 16 band and code cases
-     - 105 s
+     - a chain of cells through the real dac, band and code cases, bias
+       share, supply slope
+     - about 170 s
    * - dac
-     - codes, both settling steps, power
-     - 12 s
-   * - interp
-     - interp and matrix, code search for a 2 ns span
-     - 6 to 7 min
-   * - taps
-     - interp, matrix, dac and 40 obufs, code search, nominal DNL and INL
-     - 5 to 7 min
-   * - bands
-     - dac, interp and matrix, every band at codes 0 and 63
-     - 7.5 to 8.5 min
+     - codes, both settling steps, power, supply slope
+     - 20 to 55 s
+   * - tuning
+     - span against code in every band (``doc/tuning.py``)
+     - about 9 core-minutes
    * - pd
-     - 64 trim delays in one run, bisection of the flip point at four points
-     - 9 min at tt
+     - 64 trim delays in one run, bisection of the flip point
+     - 637 to 803 s
    * - div8
      - 250 and 500 MHz, a 200 ns clock stop
      - 3.5 min
@@ -108,3 +175,6 @@ Block benches
    * - hcheck
      - 32 phases at spans of one and two periods
      - 3.5 min
+   * - cell_ratio (``layout/unit.toml``)
+     - a 4 x 5 piece of matrix, schematic and extracted unit
+     - 543 to 589 s

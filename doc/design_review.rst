@@ -5,7 +5,9 @@ The plan was reviewed before any circuit work by reviewers who had only the
 requirements and the plan. Each finding below was worked as a concrete case.
 The table gives the failing case, its severity, the fix taken into the plan,
 and the test or run of this project that covers it. A finding whose part is
-not built yet names the pending row that holds it.
+not built yet, or whose figure is not met, names the pending row that holds
+it. The logic bench is ``benches/logic.py`` (the logic under cocotb around
+the model), and the directed testbenches are in ``tests/rtl/``.
 
 Plan review
 -----------
@@ -26,94 +28,96 @@ Plan review
      - serious
      - Lock needs at least 2 sign changes in 16 updates with the code inside
        an 8-code window and off both rails. The pipeline depth is carried
-       exactly in the logic and its bench.
-     - Logic testbench ``tests/rtl/tb_loop.sv`` (lock points 20.1 to 20.9
-       between two codes, lock declared, code then within two codes for 64
-       updates), run by ``tests/test_rtl.py``; loop bench ``locked``.
+       exactly in the logic, the model and the loop bench's judgement.
+     - ``tb_loop`` (lock rule at seven lock points between codes), ``tb_lock``;
+       the planted fault ``lock_four_changes``; model ``start_failures``;
+       loop bench judgement (each decision moves the code exactly three
+       edges later, ``tests/test_loop.py``).
    * - R2
      - A step of the input phase reaches phase 0 and tap (0, 9) alike, so
        the detector sees no lasting step and the per-update slew is 0/0.
      - serious
-     - The transistor loop starts four codes below lock at the acquisition
-       gain, and the slew of tap (0, 9)'s error over the approach is the
-       figure to compare with the model.
-     - Loop bench prints ``slew_ps_per_update``. The model comparison
-       (``model_agreement``) is pending.
+     - The transistor loop starts below lock at the acquisition gain, and
+       the slew of tap (0, 9)'s error over the approach is compared with the
+       model started in the same state.
+     - Loop bench ``slew_ps_per_update`` and ``model_error_pct``.
    * - R3
      - With the reference stopped, clk_div stops and the flags freeze.
      - serious
      - A pclk reference monitor clears lock, raises loss of lock and holds
-       the clk_div domain in reset. div8 has keepers.
-     - div8 keepers are in ``spice/div8.sp``. The monitor is pending
-       (``monitor``).
+       the clk_div domain in reset until the reference has shown four edges
+       of the counter's top bit. div8 has keepers.
+     - ``tb_monitor``; logic bench cases ``ref_loss_same``,
+       ``ref_loss_double``, ``powerup_no_reference``.
    * - R4
      - A preset at maximum delay at ff starts at 2.2T and settles at 2T.
      - serious
-     - hcheck samples phases 2, 6, ... 30 at phase 0's edge, and any pattern
-       other than four lows then four highs is loss of lock.
-     - hcheck bench prints ``pattern_1t`` (240) and ``pattern_2t``. Its use
-       in the logic is pending (``harmonic``).
+     - hcheck samples phases 2, 6, ... 30 at phase 0's edge, and a pattern
+       other than low, low, high, high on phases 6, 10, 22 and 26 is loss of
+       lock and a restart in auto mode.
+     - Logic bench ``preset_b7_c63_*``, ``preset_2t_*``,
+       ``frequency_doubled``; model ``start_failures`` over 1536 presets at
+       every corner.
    * - R5
      - The loop deck costs seconds a reference cycle, so a long run exceeds
        25 minutes a corner.
      - serious
-     - Seconds a cycle are measured and kept in a CPU table. The two-run
-       substitute has at least 64 transistor cycles.
-     - :doc:`cpu`.
+     - Seconds a cycle are measured and kept in the CPU table. The
+       transistor part starts at the preset's operating point.
+     - :doc:`cpu`. Over budget (``cpu_budget``).
    * - R6
      - Column 9 taps drive no next cell and run fast. Interpolator cell A
        drives more load than cell B.
      - moderate
      - Column 9 taps drive dummy cell inputs, and cell B is padded to A's
        load.
-     - interp bench prints the A-to-B delay against D. Matrix netlist has
-       the four dummy cells.
+     - Phases bench at every corner; interp bench (A-to-B delay against D).
    * - R7
      - The ripple row's path is 11.5 cells, not the 8-cell span.
      - moderate
-     - Budget of 0.75 ps/mV on the measured path at every corner.
-     - Pending (``tidal_taps:spec:ripple_jitter``).
+     - Budget of 0.75 ps/mV on the measured path from the rx input, at
+       every corner.
+     - Ripple bench prints ``path_ps_per_mv``. Not met
+       (``tidal_taps:spec:ripple_jitter``).
    * - R8
      - One code a step after the first dec = 1 makes the search too slow,
        and a band step on a stale decision can settle at 2T.
      - moderate
-     - Steps of 8 codes both ways. The band steps only on a decision that
+     - Steps of 8 codes both ways. The band steps on a decision that
        reflects code 63.
-     - Pending (``sequencer``).
+     - ``tb_search``; model ``lock_cycles``; logic bench ``auto_*``.
    * - R9
      - A one-cycle start pulse from pclk is lost in clk_div.
      - moderate
-     - Toggles or held requests with acknowledge, start pending in STATUS.
-     - Pending (``registers``).
+     - Start and events cross as toggles or held requests, and STATUS shows
+       start pending.
+     - ``tb_apb`` (pclk 10 and 100 MHz, clk_div 31.25 and 62.5 MHz); logic
+       bench ``start_early_*``.
    * - R10
      - The DNL split closed only as a root sum of squares.
      - moderate
      - Linear budget of 0.44 LSB.
-     - taps bench prints a nominal DNL and INL. The phases bench is
-       pending (``tidal_taps:spec:phase_dnl`` and the nominal rows).
+     - Phases bench, ``phase_dnl`` and ``phase_dnl_nominal``.
    * - R11
      - A 5-bit trim cannot give 4 ps steps and +-48 ps of range over corners.
      - moderate
      - 6-bit trim, step at most 4 ps and range at least +-48 ps at every
-       corner.
-     - pd bench prints the trim step and range.
+       corner. A trim at its range end sets trim_limit and claims no lock.
+     - pd bench at tt, ss and ff; logic bench ``trim_limit``.
    * - R12
      - The lane loads alone take 2.66 mW, so 8 mW was short.
      - minor
      - Target 9.5 mW with an obuf edge of at most 80 ps.
-     - Loop bench ``power_mw`` at tt, obuf bench edge.
+     - Loop bench ``power_mw`` at tt; the target is missed
+       (``power_split``).
    * - R13
      - The random-jitter band was the plan's own choice.
      - minor
      - Device noise from 10 kHz up, wideband noise folded.
-     - Pending (``tidal_taps:spec:random_jitter``).
+     - Model bench ``rj_rms_ps``, an estimate.
 
 Second review
 -------------
-
-A second reading of the plan and the specification gave five more cases.
-They were not simulated by the reviewers. Each is kept below with what the
-project does about it now.
 
 .. list-table::
    :header-rows: 1
@@ -123,55 +127,199 @@ project does about it now.
      - Failing case
      - Severity
      - Fix
-     - Status
+     - Covered by
    * - S1
-     - A lock code of 62 in band n makes the code swing onto rail 63 at
-       one code an update with the three-update pipeline, which is loss of
-       lock, so auto mode restarts and picks band n again for ever. The top
-       and bottom three codes of every band are lost, and the model's three
-       test frequencies can miss it.
+     - A lock code of 62 makes the code swing onto rail 63, so auto mode
+       restarts and picks the same band for ever.
      - serious
-     - If tracking comes within 8 codes of a rail, step the band and ramp
-       again, and size the overlap so that the next band locks at code 8 or
-       above. Add model starts across every band edge.
-     - Not built yet: part of the sequencer (``sequencer``). The logic bench
-       shows the dither of six codes at gain shift 0, so lock points below
-       code 3 or above code 60 never lock in preset mode.
+     - Step the band when tracking comes within 8 codes of 63, with overlap
+       for the next band to lock at code 8 or above.
+     - ``tb_search``; logic bench ``edge_b0_c50`` to ``edge_b0_c62``,
+       ``edge_b3_*``; model auto starts at every band edge.
    * - S2
-     - In a correct lock at 500 MHz, phases 2, 14, 18 and 30 lie only
-       T/16 = 125 ps from phase 0's edge, and duty error, INL and the flip-flop's
-       aperture can eat that margin, so a good lock reads as a harmonic.
+     - Phases 2, 14, 18 and 30 lie only T/16 from phase 0's edge, so a good
+       lock can read as a harmonic.
      - serious
-     - Judge the pattern on phases 6, 10, 22 and 26 only (low, low, high,
-       high), which have 375 ps of margin, and require the lock flag in the
-       loop bench.
-     - hcheck keeps all eight flip-flops. A one-off aperture run of its
-       flip-flops, not kept as a bench, gave 50 to 200 ps of margin on the
-       four near phases over corners, least on phase 18's hold at ss. The pattern rule is part
-       of the unbuilt harmonic use (``harmonic``). The settling run of the loop
-       bench requires the lock flag.
+     - Judge the pattern on phases 6, 10, 22 and 26 only.
+     - ``tb_lock``; logic bench ``harmonic_margin`` (duty 0.48, INL on the
+       judged phases, the near phases flipped).
    * - S3
-     - At 250 MHz a band step from band 1 at code 63 to band 2 at code 0 can
-       land below T/2, where dec = 0 is read as having passed one period, so
-       tracking starts at the wrong place and runs to rail 0.
+     - A band step at 250 MHz can land below T/2, where dec = 0 is read as a
+       passed period.
      - serious
      - Clear the remembered dec = 1 at each band step, and start tracking
        only when phases 22 and 26 read high.
-     - Not built yet (``sequencer``).
+     - ``tb_search``; logic bench ``half_period_step``.
    * - S4
-     - The reference monitor holds the clk_div domain in reset for 16
-       monitor periods at power-up, about 2,048 reference cycles, which the
-       lock-time budget of 4,000 cycles from reset leaves out.
+     - The monitor's power-up hold was left out of the lock-time budget.
      - moderate
-     - Release the reset after four edges of the counter's top bit, add the
-       wait to the budget, and count lock_cycles from rst_n with pclk at
-       10 MHz.
-     - Not built yet (``monitor``, ``tidal_taps:spec:lock_time``).
+     - Release after four edges of the counter's top bit, and count
+       lock_cycles from rst_n with pclk at 10 MHz.
+     - ``tb_monitor``; model ``lock_cycles``.
    * - S5
-     - The trim loop freezes wherever its dither stands, up to about 12 ps
-       at gain shift 2, so the static phase error can reach 20 ps while the
-       loop bench, which presets the pd bench's trim, passes.
+     - The trim freezes wherever its dither stands.
      - serious
-     - Hold the mean of the trim over its last 16 updates, and start the loop
-       bench from the worst trim that the logic reaches around the model.
-     - Not built yet (``trim_loop``, ``tidal_taps:spec:static_phase_error``).
+     - Hold the rounded mean of the trim's last 16 values.
+     - ``tb_loop``; logic bench ``trim_mean``; loop bench ``spe_ps``.
+
+Review of the first loop
+------------------------
+
+The first landing was read again with its netlists, benches, logic and the
+waveforms of a clean sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lock figure rested on a settling run with an ideal detector, no
+       trim and a bias loaded by devices of other sizes.
+     - serious
+     - The settling part keeps the pd and the dac on transistors and runs
+       the trim loop on the transistor pd; only the line and div8 are fitted
+       stand-ins. The bias step is loaded by the cells' own starving gates.
+     - Loop bench at every corner; the planted fault ``pd_trim_inverted``
+       fails the model bench.
+   * - L2
+     - The transistor part could not fail on a one-sided loop, and 24
+       cycles ran before the preset loaded.
+     - serious
+     - Start at the preset's operating point; require decisions of both
+       signs, each moving the code exactly three edges later, then four
+       updates of dither.
+     - ``tests/test_loop.py`` (stuck-high, inverted, late corrections, 7-
+       and 9-cycle updates); loop bench.
+   * - L3
+     - The span read a period long where the first pulse from rest died in
+       the line.
+     - serious
+     - Time spans tap to tap on a wave after a long first low phase.
+     - ``tests/test_fit.py`` and ``tests/test_loop.py`` (late first edge);
+       model and loop benches.
+   * - L4
+     - Supply ripple gave about 34 ps pp.
+     - serious
+     - A temperature-flat reference with a supply feed-forward, wider
+       switches and starving devices at 0.26 um.
+     - Ripple bench. Not met: the feed-forward acts at DC only
+       (``tidal_taps:spec:ripple_jitter``).
+   * - L5
+     - The range had no margin and failed at the crossings.
+     - serious
+     - Temperature-flat reference current and re-centred bands.
+     - Bands bench at tt, ss, ff; ``make bands-crossings`` at the two
+       crossings, met. The extraction margin is not (``range_target``).
+   * - L6
+     - A lock hole below band 0's top, and a code step of 26 ps near code 63.
+     - serious
+     - Band step within 8 codes of 63 in tracking, overlap for the next band
+       to lock at code 8 or above, code step at most T/160.
+     - Logic bench edge cases; model auto starts at every band edge;
+       ``doc/tuning_curves.png``. The step is not met at tt and ff
+       (``code_step``).
+   * - L7
+     - The loop deck's tolerance, solver and reset cycles made CI too long.
+     - moderate
+     - xtrtol, KLU and the preset at the operating point, each compared
+       once with a reference run.
+     - :doc:`cpu`. Over budget (``cpu_budget``).
+   * - L8
+     - Power was read on the approach with trim fixed.
+     - moderate
+     - Power over the first whole dither cycle in lock.
+     - Loop bench ``power_mw``.
+   * - L9
+     - Benches differed from the product in drivers and loads.
+     - moderate
+     - rx from a 50 ohm source, lane loads on every obuf, phases read at the
+       obuf outputs; pd bench rerun at every corner.
+     - Bands, phases and ripple benches; pd bench at tt, ss and ff.
+   * - L10
+     - The loop's decision code had no tests, and garbled-input tests
+       accepted any exception.
+     - moderate
+     - Judgement in ``measure/loop.py`` with known-answer tests that assert
+       the specific error.
+     - ``tests/test_loop.py``.
+   * - L11
+     - Off band capacitor plates floated, slowing the first edge.
+     - minor
+     - Each off plate is tied to its top plate by a small device.
+     - ``spice/dcell.sp``; bands and model benches.
+   * - L12
+     - The pending list left out what each figure lacks.
+     - minor
+     - Pending rows say what each figure lacks.
+     - ``signoff/pending`` (for example ``model_gaps``).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A transistor part started in reset waits for the monitor's hold.
+     - serious
+     - The logic's test_start port releases the clk_div domain and presents
+       the preset from t = 0.
+     - ``tb_loop`` (test-start pipeline); ``tests/rtl/cosim_smoke.sp``;
+       loop bench; compared with a reset start in :doc:`cpu`.
+   * - P2
+     - The band step within 8 codes of 63 fired on the ramp's overshoot.
+     - serious
+     - Rewind to the last short code at tracking entry and drop the two
+       ramp decisions in flight; the band-step rule judges tracking
+       decisions only; a pattern-rejected long decision clears the
+       remembered dec = 1.
+     - ``tb_search`` (ramp, rewind, dropped decisions); logic bench edge
+       cases; model auto starts at every band edge.
+   * - P3
+     - The CPU lines left out faults and other benches.
+     - serious
+     - A 200 core-minute budget with every line priced.
+     - :doc:`cpu`. Over budget (``cpu_budget``).
+   * - P4
+     - The schematic range target did not follow a measured extraction.
+     - serious
+     - One unit (dcell, tap wiring, chain resistor) is drawn and extracted,
+       and its ratio sets the target.
+     - ``make cell-ratio``: 1.157, 1.180 and 1.127 at tt, ss, ff. The
+       target is not met (``range_target``).
+   * - P5
+     - Gain shift 2 during the trim leaves 5 to 17 ps of error.
+     - serious
+     - Gain shift 0 until the trim holds its mean after a settle test.
+     - ``tb_loop``; logic bench ``trim_mean``; loop bench ``spe_ps``.
+   * - P6
+     - A monitor that resets its own counter never releases.
+     - moderate
+     - The counter and the clk_div side of the crossings are reset by rst_n
+       alone.
+     - ``tb_monitor``; logic bench ``powerup_no_reference``.
+   * - P7
+     - The monitor release is 322 to 422 cycles, and the ripple path
+       includes rx.
+     - minor
+     - Counted in the lock time; the ripple path runs from the rx input.
+     - Model ``lock_cycles``; ripple bench.
+
+A further case was found by the model bench at ss: a preset lock point
+within a few codes of code 0 met the lock rule, the trim then moved the
+balance onto the code-0 rail, and each loss restarted from the same preset.
+A decision taken in tracking before the lock rule is first met that reflects
+a code of 8 or below and still says long now restarts the auto search. It is
+covered by ``tb_loop``, the logic bench case ``preset_low_point`` and model
+``start_failures`` at ss.

@@ -56,6 +56,60 @@ Major-carry kick
    settling took 20.4 ns. Dumped current now goes into diodes held at the
    bias level, and settling is read in both directions (14.5 ns at ss).
 
+Self-loaded cell at long starving devices
+   With starving devices at 0.26 um and switches as wide as them, a first
+   6/12 um cell took about 128 ps fully on at tt and 176 ps at ss, because
+   its own junction and gate load dominate the tap. Band 0 then reaches its
+   range only with the cell nearly fully on. The cell was widened to 8/16 um,
+   which keeps the range but leaves 55% of the delay following the bias at
+   ss against the 85% the plan asks for.
+
+Reference start-up held the mirror off
+   A 0.5/0.5 um start-up device held the start node low, the mirror had no
+   drain headroom and the loop ran away to milliamperes. The start-up device
+   is now weak (0.3/4 um) with a wider release device.
+
+Gate-voltage reference in weak inversion
+   At 4/1 um the reference device ran at 0.32 V of gate voltage in weak
+   inversion and its current fell 35% at 125 C. At 1/2 um the gate voltage
+   reached 0.75 V and the node above it hit vdd at 1.14 V. It is now 3/1 um.
+
+Constant-gm pmos out of saturation
+   With 2 um pmos in the constant-gm half, one device left saturation at ss
+   and the current rose 1.75 per unit of relative vdd. The pmos are 6 um.
+
+Temperature drift of one reference
+   A gate-voltage reference alone drifted by -21 to -28% over -40 to 125 C.
+   Its current is now summed with a constant-gm current, which rises with
+   temperature, and the sum stays within about 7%.
+
+Bias units in triode at ss
+   1/4 um vcp units left saturation at ss and code 0, where vcp sat at
+   0.18 V. The units are now 4.5/4 um.
+
+Bias lines slow under the new gates
+   Quarter-size diodes settled a one-code step in 27 ns, because the bias
+   lines now carry the gates of 96 starving devices at 0.26 um, about 6 pF
+   with the decoupling. The vcp diode carries 2.5 and the vcn diode 1.5 cell
+   units of current, for 14 to 16 ns at 0.75 mW.
+
+Supply feed-forward filtered at 10 MHz
+   The feed-forward current enters through the reference gate line, whose
+   gate load filters it far below 10 MHz. It cancels the cells' supply
+   sensitivity at DC (within 0.23 ps/mV a cell at every corner) but not at
+   the ripple frequency, where a six-cell chain reads -0.12, -0.21 and
+   -0.07 ps/mV a cell at tt, ss and ff.
+
+Inverted stimulus behind rx
+   With rx in place of a kit inverter driver, the bands bench timed the wrong
+   wave, because the interpolator's blend inverters invert and rx does not.
+   Every case ran a second transient. The source now starts low and the taps'
+   rising wave follows its fall at one period.
+
+Slow interpolator after the cell grew
+   The blend inverters sized for the old cell added about 1 ns before tap 4
+   once a cell input carried 24 um of gate. They are three times larger.
+
 Interpolator and matrix
 -----------------------
 
@@ -86,6 +140,35 @@ Fixed code in the matrix bench
    At a fixed code 32 the span was 1945 ps, and the wrap step pushed DNL to
    0.86 LSB. The matrix bench now finds its own code for a 2 ns span.
 
+Drawn cell
+----------
+
+Wide unit with coupled tracks
+   The first drawn unit was 54.3 um wide, with the nmos and pmos side by side
+   and a 0.46 um Metal3 pitch. Its delay was 1.27 times the bare schematic's
+   at tt, because the tap and mid tracks coupled to the starved source nodes,
+   which swing against them. A 0.72 um pitch with the tap track on top
+   brought it to 1.20.
+
+Compaction
+   The pmos were placed above the band switches, with a track order that
+   keeps Metal2 columns of the two rows apart. The unit shrank to 38.9 um and
+   its ratio against the same schematic fell from 1.152 to 1.130 at tt.
+
+TopMetal1 notches and spacing
+   A narrow TopMetal1 strip across the capacitors left notches against the
+   PCells' own top plates (TM1.b). One plate now covers each row, and its
+   spacing is taken from the PCell's TopMetal1 box, which is inset by as
+   little as 0.005 um from the MIM edge.
+
+Metal4 minimum area
+   Short Metal4 drops to the capacitors broke the minimum-area rule (M4.d).
+   Pads were added.
+
+Wire estimates in the drawn schematic
+   LVS refused the ideal wire capacitors of the dcell schematic. The layout
+   target compares against a copy without them.
+
 Loop bench
 ----------
 
@@ -102,6 +185,49 @@ Bias time constant from one crossing
    initial kick reached in 0.05 ns while vcp still had 5 ns to settle. The
    time constant now comes from the last exit from a band of 10% of the step,
    on the slower of vcp and vcn.
+
+Span deck timed the clock's edges
+   The first span deck of the repaired loop bench assumed a non-inverting
+   path, so the long first low phase fell on the clock instead of the taps,
+   and code 16 read 3525 ps. The clock now starts low and stays high for a
+   whole period, and both taps are timed on their second rise.
+
+Transistor part started at code 0
+   XSPICE outputs are still low while the operating point is solved, so the
+   bias started at code 0, the first edges ran 60 to 120 ps short and the
+   bias took about 20 ns to settle. The deck sets vcp and vcn with ``.ic`` at
+   the preset's DC point.
+
+Stand-in clk_div started high
+   The logic took t = 0 as a rising edge, so its pipeline ran one update
+   ahead of the record. The stand-in divider starts low.
+
+Stop and resume through a pipe
+   A run stopped, judged and resumed through an ngspice pipe ended with
+   "Timestep too small" at 994.886 ns every time, while the same deck run
+   straight through passed. Each part is now one run with a single monitored
+   stop, judged afterwards.
+
+Floating monitor nodes
+   Update-counting monitor nodes held only by a capacitor failed the
+   operating point, and were not saved, so ``stop when`` found no node. They
+   have 1 Gohm to ground and are saved.
+
+Monitor current off by a factor of 10^6
+   The monitor of the loop's turn was fed 1 nA instead of 1 mA, so the
+   transistor part never stopped early and ran to its 24-update limit. It was
+   fixed and tried on a behavioural loop.
+
+Gain shift 0 after lock in d_cosim
+   With rst_n high from t = 0, Verilator never resets the pclk registers, so
+   CTRL's tracking gain read 0 and the code kept dithering by three codes
+   with the lock flag raised. The bench now gives two pclk edges and a 20 ps
+   rst_n pulse at t = 0.
+
+Static error over a part of the dither
+   The mean error over the last four updates depends on where the limit
+   cycle stands, 13.6 against 5.5 ps at ss. spe_ps and power are taken over
+   the first whole dither cycle.
 
 Clock path, buffers and harmonic check
 --------------------------------------
@@ -177,6 +303,102 @@ Library name of the d_cosim build
    it to ``tidal_cosim.so`` and checks that it exists, because ngspice exits 0
    when vlnggen fails.
 
+Start taken during the monitor's hold
+   A start written before the reference, or during a monitor hold, was
+   acknowledged by the clk_div side while the sequencer was still held in
+   reset, so the preset was lost and an auto search ran. The logic bench's
+   four early-start cases showed it. The idle state now waits one clk_div
+   edge after its reset releases before it takes a start.
+
+Two quick starts cancelled
+   Two start writes close together toggled the request twice and cancelled
+   each other. A start written while one is pending is now merged with it.
+
+Loss events faster than pclk
+   With restart off and the code at a rail, a loss event fired at every
+   clk_div edge, faster than pclk can follow toggles. One loss event is now
+   raised per lock.
+
+clk_div starting high in d_cosim
+   A d_osc with init_phase=180 starts high, and the logic counts that as an
+   edge at t = 0, so the smoke deck saw its first update one edge early. The
+   deck uses init_phase=0.
+
+Pattern before the first edge
+   A test start first restarted in auto mode, because the testbench's pattern
+   read 0 before its first settle, which is a harmonic pattern. A transistor
+   run must present a valid pattern by clk_div edge 1.
+
+Model
+-----
+
+Pattern of zero before the first clk_div edge
+   The model first drove the pattern as 0 before the first clk_div edge, so
+   the logic saw a harmonic and every preset start became an auto search. The
+   model now drives dec and the pattern from the start state, at the
+   reference edge 3 T after release.
+
+Preset cases that tested nothing
+   The preset cases first passed because the restart into auto mode locks
+   anyway. A check that the run started from the preset was added, and it
+   exposed the lost early start above.
+
+Lock hold counted across a frequency step
+   The frequency-doubling case first ended at once, because its lock hold
+   counted updates from before the step. It now waits 64 updates after the
+   step.
+
+Preset lock point near code 0
+   At ss, presets in band 7 at 250 MHz met the lock rule near code 3.5, where
+   the error equals the detector's 50 ps offset. The trim then moved the
+   balance onto the code-0 rail, and the loss restarted from the same preset,
+   so 33 of the 1536 preset starts of the model never locked. A decision
+   taken in tracking, before the lock rule is first met, that reflects a code
+   of 8 or below and still says long is now a loss of lock that restarts the
+   auto search from band 0.
+
+
+Model bench
+-----------
+
+Chains at a short clock period
+   With a 2 ns clock, pulses died in the slow bands of the fitting chain, and
+   the delay drifted 3 to 15 ps over six waves while the bias and the off
+   band plates settled. The chain now runs on a 4 ns clock and uses the last
+   two of four waves, and the whole-path scale is clocked near lock with five
+   waves.
+
+Ramped condition sources in the detector fit
+   The trim and swap sources ramped linearly between breakpoints, so swap
+   crossed mid-rail inside a sweep and gave a false flip at 84 ps. They are
+   now steps placed at the start of the settling periods.
+
+Resolve time of the StrongARM
+   Both latch outputs fall together at first, so timing the lower one read
+   about 70 ps everywhere. The resolve time is taken at their split, and the
+   metastable window is the interpolated width of the slow decisions, because
+   a symmetric log fit failed on the one-sided resolve curve.
+
+Memory of the trim line
+   A fine sweep right after a trim change read all 0 where the coarse sweep
+   flipped at 6 ps. The trim line remembers the fb skew of the last ten or
+   more periods and moves the sampling clock by up to 8 ps. The sweep now
+   settles for ten periods at its middle.
+
+Noise of second-stage nodes
+   Second-stage nodes at the switching point carry the first node's amplified
+   noise (24 against 5.6 pA/sqrt(Hz) at 1 GHz). They now take the first
+   node's spectrum, scaled by their ratio above 5 GHz.
+
+Kick size
+   1 fC kicks moved the delay by up to 6 ps, out of the linear range, and
+   unkicked waves drifted 0.15 ps. The kicks are 0.25 fC after eight settling
+   waves, against an interpolated reference.
+
+Noise analysis without an ac source
+   A .noise run whose input source had no ``ac 1`` gave no plot and no error.
+   Every noise deck sets it, and the reader fails on a missing plot.
+
 Testbenches and measurements
 ----------------------------
 
@@ -200,3 +422,29 @@ Slow wrdata reader
    The first reader converted every number in Python and took 1.3 s for 95k
    rows. It now uses numpy's loader and goes back row by row only to name a
    bad line.
+
+Phases and ripple benches
+-------------------------
+
+Source resting high
+   The first phases deck started its source high, so through the inverting
+   interpolator it timed the first edge out of rest. The source now rests
+   low and is held high for a period.
+
+Line still settling after the operating point
+   On the first-cut circuits the span moved about 25 ps over the first five
+   periods, and on the current ones still 3.5 ps a wave at waves 5 and 6 at
+   ff, so the ripple null window read 3.85 and then 2.42 ps. The phases bench
+   waits four waves and checks a drift under 5 ps a wave, and the ripple
+   bench waits twelve waves before its null window.
+
+Lock code from a coarse span
+   The lock-code estimate from two codes ran 0.6 to 1.5 codes low, and spans
+   taken with a 40 ps step limit were 6 to 8 ps off those at 20 ps. The
+   search uses a 20 ps limit, and the main run steps the code up twice from
+   below the estimate.
+
+Metastability runs cut short
+   The pd bench's metastability runs ended 311 ps after the sampling clock,
+   so at ss the 0.01 ps pair never resolved and the measure failed. They now
+   end half a period after the clock edge.

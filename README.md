@@ -24,68 +24,77 @@ clk_in -50R-> rx --clk_rx--> interp --rin[3:0]--> matrix 4 x 10 --t[39:0]--> obu
 
 ## Results
 
-All figures are from transistor simulations of the schematics (no layout
-yet) at 500 MHz unless the row says otherwise. "sign-off run" is `signoff run
-signoff/tidal_taps.toml` of this landing (the run that CI repeats); the block
-figures come from each block's own bench at the named corner.
+All figures are from transistor simulations of the schematics (no matrix
+layout yet) at 500 MHz unless the row says otherwise. "Sign-off run" is
+`signoff run signoff/tidal_taps.toml` on the commit before this README's
+last edit, run in a fresh clone by `.ci/run`. Model figures come from the
+edge model fitted at run time to that corner's transistor benches.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Lowest lock frequency | ≤ 250 MHz | 150.7 | 152.2 | 159.9 | bands bench, sign-off run | met |
-| Highest lock frequency | ≥ 500 MHz | 559.1 | 532.7 | 593.2 | bands bench, sign-off run | met |
-| Least band overlap | ≥ 10 % | 55.9 | 42.1 | 62.4 | bands bench, sign-off run | met |
-| Closed loop locks at 500 MHz | locked | 1 | 1 | 1 | loop bench, two-run substitute (see below), sign-off run | met |
-| Power, near lock | ≤ 12 mW | 7.36 | 6.89 | 8.04 | loop bench, transistor run, last 4 updates; the row holds at tt | met |
-| Static phase error after trim | ≤ 16 ps | | | | trim loop not built | pending |
-| Phase DNL / INL, mismatch, ss | ≤ 0.5 / 1.0 LSB | | | | phases bench not built | pending |
-| Supply-ripple jitter | ≤ 25 ps pp | | | | ripple bench not built | pending |
-| Random jitter (estimate) | ≤ 3 ps rms | | | | model not built | pending |
-| Lock time, start cases | ≤ 4,000 cycles, 0 failures | | | | model not built | pending |
+| Lowest lock frequency, band 7 code 55 | ≤ 250 MHz | 212.4 | 195.5 | 211.7 | bands bench, sign-off run | met |
+| Highest lock frequency, band 0 code 8 | ≥ 500 MHz | 560.1 | 517.0 | 550.8 | bands bench, sign-off run | met |
+| Least band overlap | ≥ 10 % | 44.6 | 28.4 | 56.3 | bands bench, sign-off run | met |
+| Failed starts of 1536 presets and the band-edge auto starts | 0 | 0 | 0 | no figure | model bench, sign-off run | pending (ff) |
+| Lock time from reset, worst case | ≤ 4,000 cycles | 2860 | 3028 | no figure | model bench, sign-off run | pending (ff) |
+| Random jitter at the last tap (estimate) | ≤ 3 ps rms | 0.79 | 0.67 | no figure | model bench, sign-off run | pending (ff) |
+| Phase DNL / INL, nominal | ≤ 0.5 / 1.0 LSB | 0.156 / 0.128 | 0.182 / 0.151 | 0.129 / 0.109 | phases bench, sign-off run | met |
+| Phase DNL / INL, 16 mismatch samples, worst | ≤ 0.5 / 1.0 LSB | | 0.425 / 0.400 | | phases bench, sign-off run | met |
+| Supply-ripple jitter, 20 mV pp at 10 MHz | ≤ 25 ps pp | 11.9 | 50.8 | 21.4 | ripple bench, sign-off run | pending (ss) |
+| Closed loop locks | locked | 1 | 1 | no figure | loop bench, both parts, sign-off run | met at tt, pending (ff) |
+| Static phase error after trim | ≤ 16 ps | 1.9 | 6.7 | no figure | loop bench, transistor part | pending (ff) |
+| Model against transistors, slew | ≤ 20 % | 4.8 | 1.3 | no figure | loop bench, transistor part and model | pending (ff) |
+| Power over the dither in lock | ≤ 12 mW | 11.27 | 10.26 | | loop bench, transistor part | met (tt) |
+| Logic bench failures / cases | 0 / ≥ 10 | 0 / 29 | | | logic bench (no corner) | met |
 | Outputs unknown after reset | 0 | 0 | | | reset test in Icarus | met |
 
-The loop bench judges lock by the specification's two runs, because the whole
-transistor loop to a held lock would take about 87 minutes a corner
-(doc/cpu.rst). The transistor run holds every block on transistors with the
-logic in d_cosim. It starts from a preset code below lock and runs 64
-reference cycles after the preset loads. At every corner it shows 8 reference
-cycles in every update and the code rising from the preset while the error of
-tap (0, 9) falls, by 10.8 ps an update at tt (codes 15 to 21), 7.5 ps at ss
-(12 to 18) and 13.4 ps at ff (21 to 27). The settling run closes the same
-logic around a delay line and bias fitted to the transistors at the same
-corner, declares lock 20 updates after reset at every corner, and holds it
-with the code dithering by one code. Its line comes from span runs with a
-40 ps step limit, whose timing error is about one code step (doc/cpu.rst).
+At ff the model bench and the loop bench stop on a simulator failure (the
+interpolator's noise deck and the loop's settling part), so those rows have
+no ff figure and stand in `signoff/pending` with the reason. The logic's
+OpenROAD flow and the C bring-up code are not written yet.
 
-![lock transient at tt](doc/lock_transient.png)
+The loop bench judges lock by the specification's two runs. The settling
+part keeps the pd and the dac on transistors with the logic in d_cosim and
+replaces only the line and div8 by stand-ins fitted at the corner. It starts
+four codes below lock with mid-range trim, runs the trim loop on the
+transistor detector and must hold lock with the lock flag raised. The
+transistor part runs the whole deck from the trim that the settling part
+ended with, at the preset's operating point, until decisions of both signs
+have each moved the code the right way exactly three clk_div edges later,
+followed by a whole dither cycle.
 
-The plot is made by `make plots` (doc/plots.py, which needs matplotlib) from
-the tt folder of the sign-off run.
+![lock transient at ss](doc/lock_transient.png)
+
+![tuning curves](doc/tuning_curves.png)
+
+The lock transient is made by `make plots` (doc/plots.py) from a loop bench
+run folder at ss, and the tuning curves by `make tuning` (doc/tuning.py).
 
 Block figures from their own benches (schematic):
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| dcell | delay at band 0, code 0 / band 7, code 63 (ps) | 191.6 / 807.2 | 200.3 / 795.1 | 182.5 / 760.9 |
-| dcell | code 63 to code 0 delay ratio, least over bands | 1.58 | 1.43 | 1.67 |
-| dac | settling after a one-code step (ns), power (uW) | 12.4, 393 | 14.5, 449 | 10.9, 388 |
-| interp | A-to-B delay over D | 1.023 | 1.009 | not run |
-| taps | nominal DNL / INL (LSB), no mismatch | 0.075 / 0.103 | 0.136 / 0.132 | 0.084 / 0.094 |
+| dcell | share of the delay that follows the bias, band 0 | 69 % | 55 % | 81 % |
+| dcell | code 63 to code 0 delay ratio, band 0 | 1.41 | 1.31 | 1.49 |
+| dac | settling after a one-code step (ns) | 14.0 | 15.8 | 12.4 |
+| drawn unit | extracted to schematic delay ratio, band 0 code 8 | 1.157 | 1.180 | 1.127 |
 | pd | trim step, worst (ps) | 2.74 | 3.73 | 2.00 |
 | pd | trim range below / above code 32 (ps) | 89.6 / 73.3 | 120.3 / 93.6 | 65.5 / 56.9 |
 | pd | aperture offset at code 32, swap 0 (ps) | 20.3 | 46.8 | 7.3 |
-| rx | duty error at 500 MHz (%) | 0.02 | 0.06 | 0.04 |
-| div8 | division ratio at 250 and 500 MHz | 8 | 8 | 8 |
-| obuf | 20 to 80 % edge at the lane inputs (ps) | 73.9 | 101.6 | 54.6 |
-| hcheck | pattern at one and two periods | 240, 204 | 240, 204 | 240, 204 |
 
-The pd figures at ss and ff come from the previous version of the pd deck,
-which differed from the kept one in the load on one flip-flop pin.
+The dcell and dac figures come from their benches on the cell and the first
+supply feed-forward of this round, the drawn unit's ratio from `make
+cell-ratio`, and the pd figures from the pd bench rerun at every corner.
+The rx, div8, obuf and hcheck figures of the first landing were made with
+the first-cut cell and are not repeated here. The drawn unit is 39.5 x 25 um
+(987.5 um2), DRC and LVS clean.
+
+![drawn unit](doc/layout_unit.png)
 
 Every figure names the run that made it and whether it comes from the
-schematic (transistors, no layout yet), a behavioural stand-in fitted to the
-transistors, or the model. Rows that are not met yet, and every part of the
-specification that is not built yet, are listed in `signoff/pending`, which CI
-prints.
+schematic, an extracted layout or the model. Rows that are not met yet, and
+every part of the specification that is not built yet, are listed in
+`signoff/pending`, which CI prints.
 
 ## Use
 
@@ -105,7 +114,8 @@ specification at the typical, slow and fast corners. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list. ngspice 45 with OpenVAF's PSP
 models of the kit, Verilator, Icarus Verilog, Yosys and the IHP SG13G2 kit
-under `$PDK_ROOT` come with the machine and are checked by `scripts/setup.sh`.
+under `$PDK_ROOT` come with the machine and are checked by `scripts/setup.sh`,
+which installs numpy, pytest and cocotb from PyPI.
 
 ## Layout of the sources
 
@@ -116,6 +126,8 @@ under `$PDK_ROOT` come with the machine and are checked by `scripts/setup.sh`.
 | `rtl/` | the logic in SystemVerilog |
 | `cosim/` | build of the logic for ngspice's d_cosim |
 | `measure/` | waveform measurements used by the benches |
+| `model/` | the edge-by-edge model of the loop, its fits and its cocotb harness |
+| `layout/` | the klayout.db script of the drawn unit and its checks |
 | `tests/` | the project's own tests, logic testbenches, hand-made inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | design review, CPU table, design failures |
+| `doc/` | design review, CPU table, design failures, plots and their generators |
