@@ -100,6 +100,27 @@ Supply feed-forward filtered at 10 MHz
    the ripple frequency, where a six-cell chain reads -0.12, -0.21 and
    -0.07 ps/mV a cell at tt, ss and ff.
 
+Fast feed-forward on the slow node
+   A capacitor from vdd on the slow feed-forward node also drove the
+   reference mirror at full gain and gave a peak near 1 MHz (vdd to vcp gain
+   of -0.66 at tt). The fast path now has its own node (fe), which follows
+   vdd above about 1 MHz and drives sinks on vcn and, through a pmos mirror,
+   a source into vcp.
+
+Fast feed-forward too strong at ff
+   With fe fed from a constant-gm mirror, the correction was larger at ff than
+   at ss, so ff was overcompensated while ss kept most of its sensitivity.
+   This is the dac of this landing: the ripple bench reads 0.53, 2.49 and
+   1.02 ps/mV at tt, ss and ff (sign-off run). A version whose fe bias
+   subtracts part of the gate-voltage reference current, so that its gain
+   rises with temperature, read 0.57 ps/mV at tt and 1.56 at ss on the ripple
+   bench, with f_low at ff down to 242 MHz and 0.1 mW more in the dac. It is
+   not in the dac yet because it was not run through every bench.
+
+Sinks of the fast path starve the bias
+   The new sinks took 8 to 13% of the diode currents and would have pulled
+   f_high at ss under 500 MHz. Base units were added to make it up at ss.
+
 Inverted stimulus behind rx
    With rx in place of a kit inverter driver, the bands bench timed the wrong
    wave, because the interpolator's blend inverters invert and rx does not.
