@@ -9,13 +9,14 @@ slower than on an idle machine. Each row names the run that gave it.
 Whole sign-off run
 ------------------
 
-The whole of ``.ci/run`` was started in a fresh clone of this round's last
-tested commit under ``/usr/bin/time -f "%U %S %e"``, on the 8-core machine
-while three other simulations shared it for its first 40 minutes. The
-specification benches took about 96 minutes of wall time, because the loop
-bench, the longest, is scheduled after the phases and ripple benches, and
-the faults followed. The run had not ended when this table was last
-edited, so its core-minutes are not recorded yet. It is far over the 200
+The whole of ``.ci/run`` ran in a fresh clone of this round's last tested
+commit under ``/usr/bin/time -f "%U %S %e"``, on the 8-core machine while
+three other simulations shared it for its first 40 minutes: 26,524 s user
+and 132 s system time (444 core-minutes) in 7,334 s of wall time (122
+minutes). The specification benches took 5,636 s, because the loop bench,
+the longest, is scheduled after the phases and ripple benches, and the
+faults took 1,614 s, most of it three model bench runs of the detector
+fault, which is now left out of the fault list. The run is far over the 200
 core-minute budget, and a 2-core machine cannot pass within 120 minutes
 (pending row ``cpu_budget``).
 
