@@ -350,6 +350,17 @@ Pattern before the first edge
    read 0 before its first settle, which is a harmonic pattern. A transistor
    run must present a valid pattern by clk_div edge 1.
 
+Trim settle judged in fixed blocks
+   The first trim loop compared the mean of one fixed block of 16 trim values
+   with the block before, so the test ran once every 32 updates and over twice
+   the gap of the settle rule. The trim could end only at 97, 129 or 225
+   updates, and the loop bench's settling part took about 100 updates at ss
+   and 160 at tt. The test now slides a window of the last 16 trim values and
+   compares it with the window 8 values (16 updates) back, once 24 values have
+   arrived since the trim started. In the model the settle now takes 49 to 65
+   updates on the nominal set and 61 to 77 on the fitted ss set (10 seeds at
+   three lock points each).
+
 Model
 -----
 

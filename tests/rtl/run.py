@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-BENCHES = ("tb_lock", "tb_loop", "tb_search", "tb_monitor", "tb_apb", "tb_reset")
+BENCHES = ("tb_lock", "tb_loop", "tb_trim", "tb_search", "tb_monitor", "tb_apb", "tb_reset")
 CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 
 

@@ -44,7 +44,6 @@ module tb_loop;
     bit   alternated;
     int   stepped[$];
     int   previous_trim;
-    int   block;
     int   earlier;
     int   settle_sums;
     int   sum_last;
@@ -120,25 +119,26 @@ module tb_loop;
     check(dut.sequencer.state == StateFinal && trim_done && !swap, "trim: ends, swap back to 0");
     check(alternated, "trim: swap alternates every update");
     check(flag, "trim: gain shift 0 through the trim");
-    check(stepped.size() % 16 == 0 && stepped.size() >= 32, "trim: ends at a block of 16");
+    check(stepped.size() >= 24, "trim: ends after 24 values or more");
 
-    // the first pair of blocks whose means lie within one step ends the trim
+    // the first window of 16 values within one step of its mean 8 values back ends the trim
     settle_sums = -1;
     earlier = -1;
-    for (block = 1; block < stepped.size() / 16; block++) begin
+    for (int last = 24; last <= stepped.size(); last++) begin
       sum_last = 0;
       sum_before = 0;
       for (int i = 0; i < 16; i++) begin
-        sum_last += stepped[block * 16 + i];
-        sum_before += stepped[(block - 1) * 16 + i];
+        sum_last += stepped[last - 16 + i];
+        sum_before += stepped[last - 24 + i];
       end
       if (sum_last - sum_before < 16 && sum_before - sum_last < 16 && settle_sums < 0) begin
-        settle_sums = block;
+        settle_sums = last;
         earlier = (sum_last + 8) / 16;
       end
     end
-    check(settle_sums == stepped.size() / 16 - 1, "trim: ends on the first settled block");
+    check(settle_sums == stepped.size(), "trim: ends on the first settled window");
     check(trim == earlier, "trim: holds the rounded mean of its last 16 values");
+    check(stepped.size() <= 32, "trim: settles within 32 values, 64 updates");
     check(trim >= 6'd18 && trim <= 6'd21, "trim: mean near the balance at 19.5");
     $display("trim: %0d trim updates, held %0d", stepped.size(), trim);
 

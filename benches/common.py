@@ -1,0 +1,76 @@
+"""What every Python bench shares: the signoff environment, the deck head, one ngspice run, its figures."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+# a line that ngspice prints when a run is not to be trusted, whatever its exit status
+FAILURE = re.compile(r"^\s*Error|simulation interrupted|simulation aborted|aborted|timestep too small|"
+                     r"singular matrix|cannot open|failed!?\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in ENVIRONMENT}
+
+
+def bits(value, width):
+    """LSB first."""
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def preamble(env, title, levels=(), options=None, supply=False):
+    """Deck head: the corner's header and netlist, the levels above the listed cells, solver options, vdd."""
+    lines = [f"* {title} at {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / level}" for level in levels]
+    if options:
+        lines.append(f".options {options}")
+    if supply:
+        lines.append(f"vdd vdd 0 {env['SIGNOFF_VDD']}")
+    return lines
+
+
+def log_failure(text):
+    found = FAILURE.search(text)
+    return found.group(0).strip() if found else None
+
+
+def run_ngspice(deck_path, title=None):
+    """One batch ngspice run of one thread; fails on a non-zero exit or any failure line. Returns (log, seconds)."""
+    deck_path = pathlib.Path(deck_path)
+    log_path = deck_path.with_suffix(".log")
+    began = time.monotonic()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    failure = log_failure(text)
+    if result.returncode != 0 or failure:
+        raise BenchError(f"ngspice failed ({failure or result.returncode}), see {log_path}")
+    seconds = time.monotonic() - began
+    if title:
+        print(f"{title}: {deck_path.name} took {seconds:.0f} s", file=sys.stderr)
+    return text, seconds
+
+
+def figure(text, name):
+    """The last 'name = number' line of an ngspice log."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise BenchError(f"no figure {name} in ngspice output")
+    try:
+        return float(found[-1])
+    except ValueError as error:
+        raise BenchError(f"figure {name} is not a number: {found[-1]}") from error

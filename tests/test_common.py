@@ -1,0 +1,47 @@
+import sys
+import pathlib
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import common  # noqa: E402
+
+
+def test_figure_takes_the_last_value():
+    assert common.figure("a = 1\nspan_ps = 2.5e2\nspan_ps = 125\n", "span_ps") == 125.0
+
+
+def test_figure_missing_or_garbled_fails():
+    with pytest.raises(common.BenchError):
+        common.figure("span = 3\n", "span_ps")
+    with pytest.raises(common.BenchError):
+        common.figure("span_ps = 1.2.3\n", "span_ps")
+    with pytest.raises(common.BenchError):
+        common.figure("span_ps = 12 ps\n", "span_ps")
+
+
+def test_failure_lines():
+    assert common.log_failure("doAnalyses: TRAN:  Timestep too small; trial\n") is not None
+    assert common.log_failure("Error: no such vector\n") is not None
+    assert common.log_failure("run simulation(s) aborted\n") is not None
+    assert common.log_failure("Note: no errors\nspan_ps = 3\n") is None
+
+
+def test_bits_lsb_first():
+    assert common.bits(6, 4) == [0, 1, 1, 0]
+    assert common.bits(1, 3) != common.bits(4, 3)
+
+
+def test_environment_missing_fails(monkeypatch):
+    for name in common.ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(common.BenchError):
+        common.environment()
+
+
+def test_run_ngspice_fails_on_error_line(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad deck\nr1 a 0 1k\n.control\nprint v(nothere)\n.endc\n.end\n")
+    with pytest.raises(common.BenchError):
+        common.run_ngspice(deck)
