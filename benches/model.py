@@ -14,8 +14,8 @@ import concurrent.futures
 import json
 import os
 import pathlib
+import random
 import re
-import subprocess
 import sys
 import time
 
@@ -26,6 +26,11 @@ sys.path.insert(0, str(ROOT))
 
 from measure import edges  # noqa: E402
 from model import fit, noise  # noqa: E402
+from model.plant import DECISION_EDGE, Plant  # noqa: E402
+
+# appended, so that benches/model.py cannot shadow the model package
+sys.path.append(str(ROOT / "benches"))
+from common import BenchError, bits, environment, figure, preamble, run_ngspice  # noqa: E402
 
 BANDS = 8
 CODES = 64
@@ -51,6 +56,9 @@ KICKS_PER_NODE = 4
 # the line's off band plates and bias settle over about eight periods from rest
 KICK_SETTLE_WAVES = 8
 PARALLEL = 2
+# plain Newton fails on the dac's operating point and falls back to gmin stepping after 100
+# iterations, so every deck starts with gmin stepping
+OPTIONS = "noopiter"
 LEVELS = ("spice/interp.sp", "spice/matrix.sp")
 PRESET_FREQUENCIES = (250e6, 375e6, 500e6)
 # a preset that loses its lock restarts as a whole auto search, so it gets the same count
@@ -58,29 +66,6 @@ PRESET_UPDATES = 1200
 FULL_UPDATES = 1200
 # the monitor's power-up hold takes up to about 55 updates before the 16 of the settle
 SETTLE_UPDATES = 80
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def preamble(env, title, levels=()):
-    lines = [f"* {title} at {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / level}" for level in levels]
-    return lines + [f"vdd vdd 0 {env['SIGNOFF_VDD']}"]
 
 
 def word_lines(prefix, value, width, vdd, driver="sg13g2_buf_1", suffix=""):
@@ -140,40 +125,21 @@ def write_lines(name, vectors):
 class Runner:
     def __init__(self, work):
         self.work = pathlib.Path(work).resolve()
-        self.cpu = {}
         self.wall = {}
         self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL)
 
     def _run(self, name, text):
         deck = self.work / f"{name}.sp"
         deck.write_text(text)
-        log_path = self.work / f"{name}.log"
-        error_path = self.work / f"{name}.err"
-        began = time.monotonic()
-        # stderr apart, so that its notes cannot split the lines the bench reads from stdout
-        with open(log_path, "w") as log, open(error_path, "w") as errors:
-            result = subprocess.run(["/usr/bin/time", "-f", "cpu_seconds %U %S", "ngspice",
-                                     "-b", str(deck)], cwd=self.work, stdout=log,
-                                    stderr=errors)
-        log_text = log_path.read_text(errors="replace")
-        error_text = error_path.read_text(errors="replace")
-        self.wall[name] = time.monotonic() - began
-        found = re.findall(r"^cpu_seconds ([0-9.]+) ([0-9.]+)", error_text, re.MULTILINE)
-        self.cpu[name] = sum(float(value) for value in found[-1]) if found else float("nan")
-        if result.returncode != 0 or re.search(r"Error\b|simulation interrupted|aborted|"
-                                               r"timestep too small|no such vector",
-                                               log_text + error_text,
-                                               re.MULTILINE | re.IGNORECASE):
-            raise BenchError(f"ngspice failed, see {log_path} and {error_path}")
-        print(f"model bench: {name} took {self.cpu[name]:.1f} s of CPU", file=sys.stderr)
-        return log_text
+        log, self.wall[name] = run_ngspice(deck, "model bench")
+        return log
 
     def submit(self, name, text):
         return self.pool.submit(self._run, name, text)
 
 
 def read(work, name):
-    """wrdata columns by vector name, the first being time or frequency.
+    """wrdata columns by vector name, the first being time, frequency or a DC sweep.
 
     ngspice can write one time point more than once after a breakpoint, so only
     the last row of each time is kept.
@@ -187,7 +153,8 @@ def read(work, name):
             values = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise BenchError(f"{path}: {error}") from error
-    if not names or names[0] not in ("time", "frequency") or values.shape[1] != len(names):
+    if (not names or names[0] not in ("time", "frequency", "v-sweep")
+            or values.shape[1] != len(names)):
         raise BenchError(f"{path}: header does not match the data")
     step = np.diff(values[:, 0])
     if np.any(step < 0):
@@ -203,27 +170,28 @@ def rises(data, vector, vdd):
 # dac sweep
 
 def dac_deck(env):
+    """Every code in one DC sweep of a code voltage, decoded into bits by B sources."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, "dac sweep")
-    lines += word_lines("c", 0, 6, vdd)
-    lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac", ".control", "let code = 0",
-              "while code < 64"]
+    # tight tolerances, because a sweep point converges from its neighbour and a code step of
+    # the bias is about 1 mV
+    lines = preamble(env, "dac sweep", options=OPTIONS + " reltol=1e-5 vntol=1e-8",
+                     supply=True)
+    lines.append("vcode code 0 0")
     for i in range(6):
-        lines.append(f"  let level = {vdd}*(floor(code/{1 << i}) - 2*floor(code/{2 << i}))")
-        lines.append(f"  alter vc{i} dc = $&level")
-    lines += ["  op", "  let vcp_now = v(vcp)", "  let vcn_now = v(vcn)",
-              '  echo "dac_point $&code $&vcp_now $&vcn_now"', "  destroy all",
-              "  let code = code + 1", "end"]
+        # the half offset keeps every swept code between the steps of floor()
+        lines.append(f"bc{i} c{i}_l 0 v = {vdd}*(floor((v(code) + 0.5)/{1 << i})"
+                     f" - 2*floor((v(code) + 0.5)/{2 << i}))")
+        lines.append(f"xc{i} c{i} c{i}_l vdd 0 sg13g2_buf_1")
+    lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac", ".control", f"dc vcode 0 {CODES - 1} 1"]
+    lines += write_lines("dac.txt", ["vcp", "vcn"])
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def read_dac(text):
-    rows = re.findall(r"^dac_point (\S+) (\S+) (\S+)", text, re.MULTILINE)
-    if [int(float(code)) for code, _, _ in rows] != list(range(CODES)):
+def read_dac(work):
+    data = read(work, "dac.txt")
+    if list(np.round(data["v-sweep"]).astype(int)) != list(range(CODES)):
         raise BenchError("the dac sweep did not report every code once")
-    vcp = np.array([float(value) for _, value, _ in rows])
-    vcn = np.array([float(value) for _, _, value in rows])
-    return vcp, vcn
+    return data["vcp"], data["vcn"]
 
 
 # span: dcell chains at a few codes, one dac each
@@ -231,7 +199,7 @@ def read_dac(text):
 def chain_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     stop = CHAIN_WAVES * CHAIN_PERIOD + 3.5e-9
-    lines = preamble(env, "dcell chains at four codes")
+    lines = preamble(env, "dcell chains at four codes", options=OPTIONS, supply=True)
     lines += clock_pwl("clk", "clk", vdd, CHAIN_PERIOD, stop)
     for band in range(BANDS):
         lines += band_lines(band, vdd, f"_{band}")
@@ -240,10 +208,9 @@ def chain_deck(env):
         lines += word_lines("c", code, 6, vdd, suffix=f"_{index}")
         control = " ".join(f"c{i}_{index}" for i in range(6))
         lines.append(f"xdac{index} {control} vcp{index} vcn{index} vdd 0 dac")
-        bias = {"suffix": None, "vcp": f"vcp{index}", "vcn": f"vcn{index}"}
         for band in range(BANDS):
             node = f"k{index}b{band}"
-            bias["suffix"] = f"_{band}"
+            bias = {"suffix": f"_{band}", "vcp": f"vcp{index}", "vcn": f"vcn{index}"}
             lines += [
                 f"xin_{node} {node}n0 clk vdd 0 sg13g2_buf_1",
                 cell_line(env, f"xshape_{node}", f"{node}n0", f"{node}n1", **bias),
@@ -280,7 +247,8 @@ def path_deck(env, band, code, period, estimate):
     # rx, interpolator and column 0 come on top of the span
     stop = PATH_WAVES * period + 1.4 * estimate + 0.5e-9
     taps = " ".join(f"t{i}" for i in range(40))
-    lines = preamble(env, f"whole path at band {band}, code {code}", LEVELS)
+    lines = preamble(env, f"whole path at band {band}, code {code}", LEVELS, options=OPTIONS,
+                     supply=True)
     lines += clock_pwl("clk", "clk_in", vdd, period, stop)
     lines += word_lines("c", code, 6, vdd)
     lines += word_lines("b", band, 3, vdd, "sg13g2_buf_4")
@@ -329,14 +297,14 @@ def load_cells(env, count):
 def bias_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     before, after = BIAS_STEP
-    lines = preamble(env, "bias step under the matrix load")
+    lines = preamble(env, "bias step under the matrix load", options=OPTIONS, supply=True)
     for i, (a, b) in enumerate(zip(bits(before, 6), bits(after, 6))):
         lines.append(f"vc{i} c{i}_l 0 pwl(0 {a * vdd} 2n {a * vdd} 2.05n {b * vdd})")
         lines.append(f"xc{i} c{i} c{i}_l vdd 0 sg13g2_buf_1")
     lines += band_lines(0, vdd)
     lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac"]
     lines += load_cells(env, MATRIX_CELLS)
-    lines += [".control", "tran 20p 62n 0 200p"]
+    lines += [".control", "tran 20p 42n 0 200p"]
     lines += write_lines("bias.txt", ["vcp", "vcn"])
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
@@ -390,7 +358,7 @@ def pd_deck(env, name, conditions):
                 (start + PD_PERIOD / 2 + edge, 0.0)]
         fb += [(start + shift, 0.0), (start + shift + edge, vdd),
                (start + shift + PD_PERIOD / 2, vdd), (start + shift + PD_PERIOD / 2 + edge, 0.0)]
-    lines = preamble(env, "detector flip points")
+    lines = preamble(env, "detector flip points", options=OPTIONS, supply=True)
     for label, points in (("ref", ref), ("fb", fb)):
         text = " ".join(f"{t:.7e} {v:g}" for t, v in points)
         lines += [f"v{label} {label}_src 0 pwl({text})", f"r{label} {label}_src {label}_in 50",
@@ -439,7 +407,7 @@ def read_pd(work, name, conditions, schedule, vdd):
 def pd_fit(runner, env, work):
     """Flip points at trim 32 with swap 0 and 1 and at two more trims, coarse then fine."""
     vdd = float(env["SIGNOFF_VDD"])
-    wide = pd_skews(0.0, 144e-12, 12e-12)
+    wide = pd_skews(0.0, 108e-12, 12e-12)
     coarse = [(32, 0, wide), (32, 1, wide)] + [(trim, 0, wide) for trim in PD_TRIMS]
     text, schedule = pd_deck(env, "pd_coarse", coarse)
     runner.submit("pd_coarse", text).result()
@@ -469,10 +437,11 @@ def pd_fit(runner, env, work):
 # noise at the switching points
 
 STAGES = {
-    "cell": {"source": "vcell", "node": "cell_out",
+    "cell": {"input": "cell_in", "node": "cell_out", "inverting": False,
              "probes": {"cell_mid": "xcut.mid", "cell_out": "cell_out"}},
-    "rx": {"source": "vrx", "node": "rx_out", "probes": {"rx_mid": "xrx.mid", "rx_out": "rx_out"}},
-    "int": {"source": "vint", "node": "irin0",
+    "rx": {"input": "rx_src", "node": "rx_out", "inverting": False,
+           "probes": {"rx_mid": "xrx.mid", "rx_out": "rx_out"}},
+    "int": {"input": "int_in", "node": "irin0", "inverting": True,
             "probes": {"int_mid": "xint.xcell_a.mid", "int_a": "xint.a", "int_rin0": "irin0"}},
 }
 
@@ -489,7 +458,7 @@ def noise_lines(outputs):
 
 def bias_noise_deck(env, band, code):
     vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, f"bias noise at code {code}")
+    lines = preamble(env, f"bias noise at code {code}", options=OPTIONS, supply=True)
     lines += word_lines("c", code, 6, vdd)
     lines += band_lines(band, vdd)
     lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac"]
@@ -502,36 +471,44 @@ def bias_noise_deck(env, band, code):
 def stage_noise_deck(env, stage, band, code):
     """One stage held at its switching point, with the noise current of its nodes."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, f"{stage} noise at band {band}, code {code}", ("spice/interp.sp",))
+    setting = STAGES[stage]
+    source, node = setting["input"], setting["node"]
+    lines = preamble(env, f"{stage} noise at band {band}, code {code}", ("spice/interp.sp",),
+                     options=OPTIONS, supply=True)
     lines += word_lines("c", code, 6, vdd)
     lines += band_lines(band, vdd)
     lines.append("xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac")
     if stage == "cell":
-        lines += [f"vcell cell_in 0 {vdd / 2}",
-                  cell_line(env, "xcut", "cell_in", "cell_out"),
+        lines += [cell_line(env, "xcut", "cell_in", "cell_out"),
                   cell_line(env, "xcut_next", "cell_out", "cell_next"),
                   "xcut_ob cell_out cell_ob vdd 0 obuf",
                   "ccut cell_out 0 6f"]
     elif stage == "rx":
-        lines += [f"vrx rx_src 0 {vdd / 2}", "rrx rx_src rx_in 50", "xrx rx_in rx_out vdd 0 rx",
+        lines += ["rrx rx_src rx_in 50", "xrx rx_in rx_out vdd 0 rx",
                   "xrx_load rx_out rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp"]
     else:
-        lines += [f"vint int_in 0 {vdd / 2}",
-                  "xint int_in irin0 irin1 irin2 irin3 vcp vcn b0 b1 b2 vdd 0 interp"]
+        lines.append("xint int_in irin0 irin1 irin2 irin3 vcp vcn b0 b1 b2 vdd 0 interp")
         lines += [cell_line(env, f"xint_col{r}", f"irin{r}", f"icol{r}") for r in range(4)]
-    setting = STAGES[stage]
-    source, node = setting["source"], setting["node"]
+    # A slow servo holds the stage at its switching point in one operating point, where a DC
+    # sweep of the input lost convergence at ff. Its loop gain is below 1e-9 from 1 kHz up, so it
+    # leaves the noise alone.
+    sense = f"{node} target" if setting["inverting"] else f"target {node}"
+    lines += [f"vtarget target 0 {vdd / 2}", f"ehold {source} 0 hold 0 1",
+              f"ghold 0 hold {sense} 1n", "chold hold 0 1k"]
     lines += [f"i{name} 0 {probe} dc 0 ac 1" for name, probe in setting["probes"].items()]
-    # coarse to fine, because the interpolator's three stages switch within a few mV
-    lines += [".control", f"dc {source} 0 {vdd} 20m", f"meas dc level0 when v({node})={vdd / 2}"]
-    for level, (half, step) in enumerate((("20m", "1m"), ("1m", "20u")), 1):
-        lines += [f"let lo = level{level - 1} - {half}", f"let hi = level{level - 1} + {half}",
-                  f"dc {source} $&lo $&hi {step}",
-                  f"meas dc level{level} when v({node})={vdd / 2}"]
-    lines += [f"alter {source} dc = $&level2", "op", f"let reached = v({node})",
-              f'echo "{stage}_level = $&reached"']
+    lines += [".control", "op", f"let reached = v({node})", f"let input = v({source})",
+              f'echo "{stage}_level = $&reached"', f'echo "{stage}_input = $&input"']
     lines += noise_lines(setting["probes"])
     return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def check_level(text, stage, vdd):
+    """The servo's operating point, which must sit at the switching point."""
+    level = figure(text, f"{stage}_level")
+    if abs(level - vdd / 2) > 5e-3:
+        raise BenchError(f"the {stage} stage settled at {level:.4f} V, not at its switching "
+                         f"point {vdd / 2:.4f} V")
+    return figure(text, f"{stage}_input")
 
 
 def read_noise(work, name):
@@ -553,7 +530,8 @@ def kick_deck(env, name, band, code, waves_count, kicks):
     """rx, interpolator and a column of dcells on the dac; kicks: {node: [(time, charge)]}."""
     vdd = float(env["SIGNOFF_VDD"])
     stop = (waves_count + 1.5) * KICK_PERIOD + 1.5e-9
-    lines = preamble(env, f"kicked path at band {band}, code {code}", ("spice/interp.sp",))
+    lines = preamble(env, f"kicked path at band {band}, code {code}", ("spice/interp.sp",),
+                     options=OPTIONS, supply=True)
     lines += clock_pwl("clk", "clk_in", vdd, KICK_PERIOD, stop, edge=KICK_EDGE)
     lines += word_lines("c", code, 6, vdd)
     lines += band_lines(band, vdd)
@@ -817,39 +795,129 @@ def auto_case(frequency, max_updates, state=None):
     return case
 
 
+class CountingRandom(random.Random):
+    """The plant's generator, counting its draws, which only the detector's window makes."""
+
+    def __init__(self, seed):
+        super().__init__(seed)
+        self.draws = 0
+
+    def random(self):
+        self.draws += 1
+        return super().random()
+
+
+def replay(params, case, result, trace=None):
+    """The plant's drive at each update of a case, given the logic's states of a trace.
+
+    Follows the testbench's update loop. Returns the drives as (dec, pattern, error) and the
+    count of random draws."""
+    trace = result["trace"] if trace is None else trace
+    plant = Plant(params, case["bias_code"], case["bias_band"], case["seed"])
+    plant.rng = CountingRandom(case["seed"])
+    period_ps = 1e12 / case["freq_hz"]
+    _, _, trim, swap = result["first_state"]
+    drives = [plant.edge(result["release_ns"] + 3 * period_ps / 1000.0, period_ps, trim, swap)]
+    following = False
+    for row in trace:
+        rise_ns, code, band, trim, swap = row[:5]
+        start_ns = max(rise_ns, plant.bias.now_ns)
+        following = following or bool(int(row[8]) & RUNNING)
+        if following:
+            plant.set_code(start_ns, code, band)
+        edge_ns = max(rise_ns + DECISION_EDGE * period_ps / 1000.0, start_ns)
+        drives.append(plant.edge(edge_ns, period_ps, trim, swap))
+    return drives, plant.rng.draws
+
+
+def first_drive(params, frequency, first_state, state):
+    """dec and pattern that a bias state presents before the sequencer runs, None inside the
+    detector's window."""
+    band, code = state
+    _, _, trim, swap = first_state
+    plant = Plant(params, code, band, 1)
+    plant.rng = CountingRandom(1)
+    dec, pattern, _ = plant.edge(0.0, 1e12 / frequency, trim, swap)
+    return None if plant.rng.draws else (dec, pattern)
+
+
 def model_runs(params, frequencies, work):
     from model.harness import run_cases
 
-    # Auto mode holds band 0 and code 0 for 16 updates once the sequencer runs, and the bias
-    # step settles well inside them, so a bias starting state runs only to the end of that
-    # settle. Where its last settle update matches the full run's in state and error, every
-    # later update is the full run's too, because the model's bias then holds no trace of its
-    # start, and the full run's lock time stands for it.
+    began = time.monotonic()
+    presets = start_cases(PRESET_UPDATES)
+    full = [auto_case(frequency, FULL_UPDATES) for frequency in frequencies]
+    first = run_cases(params, presets + full, work / "model_runs")
+    results = {"presets": first[:len(presets)], "full": first[len(presets):]}
+    print(f"model bench: {len(presets)} presets and {len(full)} auto cases took "
+          f"{time.monotonic() - began:.0f} s", file=sys.stderr)
+
+    # Bias starting states. Auto mode holds band 0 and code 0 for 16 updates once the
+    # sequencer runs, and the bias step settles well inside them, so a bias starting state runs
+    # only to the end of that settle. Where its last settle update matches the full run's in
+    # state and error, every later update is the full run's too, because the model's bias then
+    # holds no trace of its start, and the full run's lock time stands for it.
+    # The logic sees a starting state only through the plant's dec and pattern. One state of
+    # every group that presents the same drive before the sequencer runs goes through the
+    # logic, and the others are replayed on its states, where each drive must come out equal
+    # to the one simulated. A state that differs or draws inside the window runs in the logic
+    # itself.
+    began = time.monotonic()
     states = [(band, code) for band in range(BANDS) for code in range(CODES)]
-    groups = {
-        "presets": start_cases(PRESET_UPDATES),
-        "full": [auto_case(frequency, FULL_UPDATES) for frequency in frequencies],
-        "bias": [auto_case(frequency, SETTLE_UPDATES, state) for frequency in frequencies
-                 for state in states],
-    }
-    results = {}
-    for name, cases in groups.items():
-        began = time.monotonic()
-        results[name] = run_cases(params, cases, work / f"model_{name}")
-        print(f"model bench: {len(cases)} {name} cases took {time.monotonic() - began:.0f} s",
-              file=sys.stderr)
+    groups = {}
+    for frequency, base in zip(frequencies, results["full"]):
+        for state in states:
+            drive = first_drive(params, frequency, base["first_state"], state)
+            key = (frequency, drive) if drive is not None else (frequency, state)
+            groups.setdefault(key, []).append(auto_case(frequency, SETTLE_UPDATES, state))
+    leaders = [members[0] for members in groups.values()]
+    simulated = {result["name"]: result
+                 for result in run_cases(params, leaders, work / "model_runs", build=False)}
+    bias, again = [], []
+    for members in groups.values():
+        leader = simulated[members[0]["name"]]
+        bias.append(leader)
+        last = settle_index(leader["trace"])
+        if last is None:
+            again += members[1:]
+            continue
+        # only the updates up to the end of the settle are judged, so only they are replayed
+        trace = leader["trace"][:last + 1]
+        drives, draws = replay(params, members[0], leader, trace)
+        if [(row[6], round(row[5], 3)) for row in trace] != \
+                [(dec, round(error, 3)) for dec, _, error in drives[1:]]:
+            raise BenchError(f"the replay of {leader['name']} does not match its simulation")
+        for case in members[1:]:
+            own, own_draws = replay(params, case, leader, trace)
+            same = [drive[:2] for drive in own] == [drive[:2] for drive in drives]
+            if draws or own_draws or not same:
+                again.append(case)
+                continue
+            rows = [row[:5] + [round(error, 3), dec] + row[7:]
+                    for row, (dec, _, error) in zip(trace, own[1:])]
+            bias.append(dict(leader, name=case["name"], trace=rows))
+    if again:
+        bias += run_cases(params, again, work / "model_runs", build=False)
+    results["bias"] = bias
+    print(f"model bench: {len(bias)} bias states, {len(leaders)} leaders and {len(again)} more "
+          f"in the logic, took {time.monotonic() - began:.0f} s", file=sys.stderr)
     return results
 
 
 RUNNING = 1 << 8
 
 
-def settle_row(trace):
-    """Last update of the 16-update settle after the sequencer starts running."""
+def settle_index(trace):
+    """Index of the last update of the 16-update settle after the sequencer starts running."""
     running = [i for i, row in enumerate(trace) if int(row[8]) & RUNNING]
     if not running or running[0] + 15 >= len(trace):
         return None
-    return trace[running[0] + 15]
+    return running[0] + 15
+
+
+def settle_row(trace):
+    index = settle_index(trace)
+    return None if index is None else trace[index]
 
 
 def judge_runs(results, full_updates):
@@ -896,7 +964,8 @@ def main(argv=None):
     pd_job = orchestration.submit(pd_fit, runner, env, work)
     bias_job = runner.submit("bias", bias_deck(env))
 
-    dac_sweep = read_dac(dac_job.result())
+    dac_job.result()
+    dac_sweep = read_dac(work)
     chain_job.result()
     chain = read_chain(work, vdd)
     coordinate = fit.bias_coordinate(*dac_sweep)
@@ -919,19 +988,19 @@ def main(argv=None):
         print(f"model bench: no band locks at {JITTER_FREQUENCY / 1e6:.0f} MHz, the jitter is "
               f"estimated at band {lock[0]}, code {lock[1]}", file=sys.stderr)
 
-    noise_jobs = [runner.submit("noise_bias", bias_noise_deck(env, *lock))]
-    noise_jobs += [runner.submit(f"noise_{stage}", stage_noise_deck(env, stage, *lock))
-                   for stage in STAGES]
+    noise_jobs = {stage: runner.submit(f"noise_{stage}", stage_noise_deck(env, stage, *lock))
+                  for stage in STAGES}
+    noise_jobs["bias"] = runner.submit("noise_bias", bias_noise_deck(env, *lock))
     kick_job = orchestration.submit(kick_fit, runner, env, work, *lock)
     bias_job.result()
     step = read_bias(work)
     detector = pd_job.result()
-    for job in noise_jobs:
-        job.result()
+    inputs = {stage: check_level(noise_jobs[stage].result(), stage, vdd) for stage in STAGES}
+    noise_jobs["bias"].result()
     moments, sensitivity, _ = kick_job.result()
     rj = jitter(work, moments, sensitivity, lock, dac_sweep, table * 1e12,
                 JITTER_FREQUENCY)
-    fit_seconds = sum(runner.cpu.values())
+    fit_seconds = sum(os.times()[:4]) - sum(cpu_began[:4])
 
     params = {
         "run": f"model bench, {env['SIGNOFF_CORNER']}, schematic",
@@ -968,6 +1037,8 @@ def main(argv=None):
     print(f"pd_preswap_ps = {detector['preswap'] * 1e12:.2f}")
     print(f"pd_trim_step_ps = {params['pd_trim_step_ps']:.3f}")
     print(f"pd_window_ps = {params['pd_window_ps']:.3g}")
+    for stage, level in inputs.items():
+        print(f"{stage}_switch_v = {level:.6f}")
     print(f"rj_lock_band = {lock[0]}")
     print(f"rj_lock_code = {lock[1]}")
     print(f"rj_cells_ps = {rj['cells'] * 1e12:.3f}")
@@ -977,9 +1048,8 @@ def main(argv=None):
     print("rj_rms_ps is an estimate from .noise at the switching points and kick sensitivities, "
           "not a noise transient")
     print(f"fit_cpu_s = {fit_seconds:.0f}")
-    for name in sorted(runner.cpu):
-        print(f"model bench: {name} {runner.cpu[name]:.1f} s CPU, {runner.wall[name]:.1f} s wall",
-              file=sys.stderr)
+    for name in sorted(runner.wall):
+        print(f"model bench: {name} {runner.wall[name]:.1f} s wall", file=sys.stderr)
     if args.fits_only:
         return 0
 
@@ -999,6 +1069,7 @@ def main(argv=None):
     spent = os.times()
     # the ngspice runs and the simulator of the model runs are children of this process
     cpu = sum(spent[:4]) - sum(cpu_began[:4])
+    print(f"model_cpu_s = {cpu - fit_seconds:.0f}")
     print(f"model_wall_s = {time.monotonic() - model_began:.0f}")
     print(f"bench_wall_s = {time.monotonic() - began:.0f}")
     print(f"bench_cpu_s = {cpu:.0f}")

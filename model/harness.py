@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # which pays off beyond roughly 100,000 updates (the model bench's corners)
 SIMULATOR = "verilator"
 BUILD_JOBS = 2
+# runners that hold a build, by build folder, for later sessions on it
+_BUILT = {}
 
 
 class CaseError(ValueError):
@@ -98,8 +100,10 @@ def _build(runner, sources, build_dir, simulator):
                  log_file=build_dir / "build.log")
 
 
-def run_cases(params, cases, work, simulator=None, rtl=None, registers=None):
-    """Run every case around the logic in one simulator session and return one result a case."""
+def run_cases(params, cases, work, simulator=None, rtl=None, registers=None, build=True):
+    """Run every case around the logic in one simulator session and return one result a case.
+
+    build=False reuses the simulator built by an earlier call with the same work folder."""
     params = check(params)
     cases = [check_case(case, i) for i, case in enumerate(cases)]
     names = [case["name"] for case in cases]
@@ -119,13 +123,20 @@ def run_cases(params, cases, work, simulator=None, rtl=None, registers=None):
     simulator = simulator or os.environ.get("TIDAL_SIMULATOR", SIMULATOR)
     rtl = Path(rtl) if rtl else ROOT / "rtl"
     sources = sorted(rtl.glob("*.sv")) + [ROOT / "model" / "model_top.sv"]
-    runner = get_runner(simulator)
     build_dir = work / f"build_{simulator}"
-    build_dir.mkdir(parents=True, exist_ok=True)
-    try:
-        _build(runner, sources, build_dir, simulator)
-    except RuntimeError as error:
-        raise HarnessError(f"the {simulator} build failed ({error}); see {build_dir / 'build.log'}")
+    if build:
+        runner = get_runner(simulator)
+        build_dir.mkdir(parents=True, exist_ok=True)
+        try:
+            _build(runner, sources, build_dir, simulator)
+        except RuntimeError as error:
+            raise HarnessError(f"the {simulator} build failed ({error}); "
+                               f"see {build_dir / 'build.log'}")
+        _BUILT[build_dir] = runner
+    elif build_dir in _BUILT:
+        runner = _BUILT[build_dir]
+    else:
+        raise HarnessError(f"no {simulator} build in {build_dir} to reuse")
 
     environment = {
         "TIDAL_MODEL_JOB": str(job),

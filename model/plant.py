@@ -3,6 +3,9 @@ import random
 from model.detector import decide
 from model.line import Bias, pattern, span_at
 
+# reference edges from a clk_div rise to the edge whose decision the logic samples
+DECISION_EDGE = 7
+
 
 class Plant:
     """The analog loop seen by the logic: bias, line, detector and hcheck."""

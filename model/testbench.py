@@ -8,9 +8,8 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, ReadOnly, Timer
 
 from model import judge
-from model.plant import Plant
+from model.plant import DECISION_EDGE, Plant
 
-DECISION_EDGE = 7
 SEARCH_FAILED = 1 << 3
 TRIM_LIMIT = 1 << 4
 RUNNING = 1 << 8
@@ -174,6 +173,7 @@ class CaseRun:
         self.exhausted = False
         self.halted = False
         self.following = case.get("bias_start", "release") == "release"
+        self.first_state = None
 
     async def request_start(self):
         case = self.case
@@ -194,6 +194,7 @@ class CaseRun:
         release."""
         period_ps = 1e12 / freq_hz
         code, band, swap, trim, _, _ = unpack(self.session.dut.state.value.to_unsigned())
+        self.first_state = [code, band, trim, swap]
         if self.following:
             self.plant.set_code(self.release_ns, code, band)
         edge_ns = self.release_ns + (3 * period_ps / 1000.0 if reference else 0.0)
@@ -301,6 +302,7 @@ class CaseRun:
             "exhausted": self.exhausted,
             "period_ps": period_ps,
             "release_ns": self.release_ns,
+            "first_state": self.first_state,
             "status": self.status,
             "reads": self.reads,
             "trace": self.trace,

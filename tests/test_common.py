@@ -1,11 +1,13 @@
-import sys
+import importlib.util
 import pathlib
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
-
-import common  # noqa: E402
+# loaded by path, because benches/ holds model.py, which would hide the model package
+SPEC = importlib.util.spec_from_file_location(
+    "common", pathlib.Path(__file__).resolve().parent.parent / "benches" / "common.py")
+common = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(common)
 
 
 def test_figure_takes_the_last_value():

@@ -297,11 +297,64 @@ def test_wrdata_reader_rejects_garbled_and_missing_files(tmp_path):
         bench.read(tmp_path, "missing.txt")
 
 
-def test_dac_sweep_must_report_every_code():
+def test_dac_sweep_must_report_every_code(tmp_path):
     bench = bench_module()
-    text = "\n".join(f"dac_point {code} {0.3 + code * 1e-3} {0.7 - code * 1e-3}"
-                     for code in range(64))
-    vcp, vcn = bench.read_dac(text)
+    rows = [f" {code} {0.3 + code * 1e-3} {0.7 - code * 1e-3}" for code in range(64)]
+    (tmp_path / "dac.txt").write_text(" v-sweep vcp vcn\n" + "\n".join(rows) + "\n")
+    vcp, vcn = bench.read_dac(tmp_path)
     assert vcp[63] == pytest.approx(0.363, rel=1e-9)
+    assert vcn[0] == pytest.approx(0.7, rel=1e-9)
+    del rows[40]
+    (tmp_path / "dac.txt").write_text(" v-sweep vcp vcn\n" + "\n".join(rows) + "\n")
     with pytest.raises(bench.BenchError, match="every code once"):
-        bench.read_dac(text.replace("dac_point 40 ", "dac_point 41 "))
+        bench.read_dac(tmp_path)
+
+
+def test_switching_level_must_sit_at_half_supply():
+    bench = bench_module()
+    assert bench.check_level("int_level = 0.6001\nint_input = 0.5983\n", "int", 1.2) == 0.5983
+    with pytest.raises(bench.BenchError, match="not at its switching point"):
+        bench.check_level("int_level = 1.19\nint_input = 0.5983\n", "int", 1.2)
+    with pytest.raises(bench.BenchError, match="no figure int_input"):
+        bench.check_level("int_level = 0.6\n", "int", 1.2)
+
+
+def replay_params():
+    return {"run": "written by hand as a test case",
+            "span_ps": [[1500.0 + 10.0 * code + 300.0 * band for code in range(64)]
+                        for band in range(8)],
+            "bias_step": [[0.0, 0.0], [2.0, 0.5], [4.0, 1.0]],
+            "pd_offset_ps": 0.0, "pd_trim_step_ps": 2.5, "pd_window_ps": 0.0,
+            "phase_error_ps": [0.0] * 32, "duty": 0.5}
+
+
+def test_replay_follows_the_bias_from_its_starting_state():
+    bench = bench_module()
+    params = replay_params()
+    # 500 MHz, bias state band 7 code 63 (4.23 ns), the sequencer runs from the fourth update
+    # at band 0 code 0 (1.5 ns), and the bias step is over 4 ns after it
+    case = bench.auto_case(500e6, 20, (7, 63))
+    rows = [[100.0 + 16.0 * i, 0, 0, 32, 0, 0.0, 0, 0, 256 if i >= 3 else 0] for i in range(8)]
+    result = {"first_state": [0, 0, 32, 0], "release_ns": 90.0, "trace": rows}
+    drives, draws = bench.replay(params, case, result)
+    assert draws == 0
+    assert len(drives) == 9
+    errors = [error for _, _, error in drives]
+    assert errors[:4] == pytest.approx([2230.0] * 4)
+    assert errors[5:] == pytest.approx([-500.0] * 4)
+    # a long line reads late (dec 0) and a short one early (dec 1)
+    assert [dec for dec, _, _ in drives] == [0] * 4 + [1] * 5
+
+
+def test_first_drive_groups_states_and_leaves_the_window_out():
+    bench = bench_module()
+    params = replay_params()
+    first = [0, 0, 32, 0]
+    # codes 0 and 10 of band 0 both read short of 2 ns with one pattern
+    assert bench.first_drive(params, 500e6, first, (0, 0)) == \
+        bench.first_drive(params, 500e6, first, (0, 10))
+    assert bench.first_drive(params, 500e6, first, (0, 0)) != \
+        bench.first_drive(params, 500e6, first, (7, 63))
+    params["pd_window_ps"] = 50.0
+    # band 0 code 50 is exactly one period long, inside the window
+    assert bench.first_drive(params, 500e6, first, (0, 50)) is None

@@ -461,3 +461,16 @@ def test_harness_needs_registers_for_an_rst_n_start(tmp_path):
     case = {"name": "a", "mode": "auto", "freq_hz": 5e8, "max_updates": 10}
     with pytest.raises(CaseError, match="need rtl/registers.toml"):
         run_cases(params(), [case], tmp_path, registers=tmp_path / "absent.toml")
+
+
+def test_harness_reuses_only_a_build_of_its_own(tmp_path):
+    from model.harness import HarnessError, run_cases
+    case = {"name": "a", "mode": "preset", "start": "test_start", "freq_hz": 5e8,
+            "band": 1, "code": 33, "trim": 32, "max_updates": 10}
+    with pytest.raises(HarnessError, match="no icarus build"):
+        run_cases(params(), [case], tmp_path, simulator="icarus", build=False)
+
+
+def test_harness_reports_the_state_at_release(harness_results):
+    # code, band, trim and swap, with the preset already in force
+    assert harness_results["near_lock"]["first_state"] == [33, 1, 32, 0]
