@@ -4,36 +4,45 @@ bands bench, lock range of every band at the lock-code limits 8 and 55
 .include $ROOT/spice/interp.sp
 .include $ROOT/spice/matrix.sp
 
-.param code=8 band=0 period=1.9n
-
 vdd vdd 0 {vdd}
 
 * logic levels through kit buffers
-vcode0 code0_l 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+* each level is a 0 or 1 source scaled by the supply, so that the control section can set it by alter
+* instead of alterparam, which parses the whole deck again for every case
+vbit0 bit0 0 0
+bcode0 code0_l 0 v = v(vdd)*v(bit0)
 xcode0 c0 code0_l vdd 0 sg13g2_buf_1
-vcode1 code1_l 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vbit1 bit1 0 0
+bcode1 code1_l 0 v = v(vdd)*v(bit1)
 xcode1 c1 code1_l vdd 0 sg13g2_buf_1
-vcode2 code2_l 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vbit2 bit2 0 0
+bcode2 code2_l 0 v = v(vdd)*v(bit2)
 xcode2 c2 code2_l vdd 0 sg13g2_buf_1
-vcode3 code3_l 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vbit3 bit3 0 0
+bcode3 code3_l 0 v = v(vdd)*v(bit3)
 xcode3 c3 code3_l vdd 0 sg13g2_buf_1
-vcode4 code4_l 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vbit4 bit4 0 0
+bcode4 code4_l 0 v = v(vdd)*v(bit4)
 xcode4 c4 code4_l vdd 0 sg13g2_buf_1
-vcode5 code5_l 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vbit5 bit5 0 0
+bcode5 code5_l 0 v = v(vdd)*v(bit5)
 xcode5 c5 code5_l vdd 0 sg13g2_buf_1
-vband0 band0_l 0 {vdd*(floor(band/1) - 2*floor(band/2))}
+vband0 bandbit0 0 0
+bband0 band0_l 0 v = v(vdd)*v(bandbit0)
 xband0 b0 band0_l vdd 0 sg13g2_buf_4 $ as at the top level
-vband1 band1_l 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+vband1 bandbit1 0 0
+bband1 band1_l 0 v = v(vdd)*v(bandbit1)
 xband1 b1 band1_l vdd 0 sg13g2_buf_4 $ as at the top level
-vband2 band2_l 0 {vdd*(floor(band/4) - 2*floor(band/8))}
+vband2 bandbit2 0 0
+bband2 band2_l 0 v = v(vdd)*v(bandbit2)
 xband2 b2 band2_l vdd 0 sg13g2_buf_4 $ as at the top level
 
-* input clock, 50 ohm source and 100 ps edges into the receiver
+* input clock, 50 ohm source and 100 ps edges into the receiver, its edges written for each case
 * The blend inverters of the interpolator invert, so the input starts low and its first high phase
 * lasts a whole period. The timed rising wave at the taps then follows a long low phase of the taps
 * and not the edge out of the operating point.
-vclk src 0 pwl(0 0 100p {vdd} {period} {vdd} {period + 100p} 0 {1.5*period} 0 {1.5*period + 100p} {vdd}
-+ {2*period} {vdd} {2*period + 100p} 0 {2.5*period} 0 {2.5*period + 100p} {vdd} {3*period} {vdd} {3*period + 100p} 0)
+vclk clk_unit 0 pwl(0 0 100p 1 1.9n 1 2n 0)
+bclk src 0 v = v(vdd)*v(clk_unit)
 rsrc src clk 50
 xrx clk clk_rx vdd 0 rx
 
@@ -150,10 +159,28 @@ while case < 16
   let tries = 0
   let span = 0
   while tries < 2
-    alterparam band = $&band
-    alterparam code = $&code
-    alterparam period = $&period
-    reset
+    let bit = 0
+    while bit < 6
+      let level = floor(code/2^bit) - 2*floor(code/2^(bit + 1))
+      alter vbit$&bit dc = $&level
+      let bit = bit + 1
+    end
+    let bit = 0
+    while bit < 3
+      let level = floor(band/2^bit) - 2*floor(band/2^(bit + 1))
+      alter vband$&bit dc = $&level
+      let bit = bit + 1
+    end
+    let p1 = period + 100p
+    let p2 = 1.5*period
+    let p3 = 1.5*period + 100p
+    let p4 = 2*period
+    let p5 = 2*period + 100p
+    let p6 = 2.5*period
+    let p7 = 2.5*period + 100p
+    let p8 = 3*period
+    let p9 = 3*period + 100p
+    alter @vclk[pwl] = [ 0 0 100p 1 $&period 1 $&p1 0 $&p2 0 $&p3 1 $&p4 1 $&p5 0 $&p6 0 $&p7 1 $&p8 1 $&p9 0 ]
     let tmax = period/50
     let tstop = 2.8*period
     tran 1p $&tstop 0 $&tmax

@@ -1,7 +1,5 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +7,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from common import BenchError, environment, run_ngspice  # noqa: E402
 from measure.edges import crossings, delays  # noqa: E402
 from measure.waves import MeasureError, read_wrdata  # noqa: E402
 
@@ -19,18 +19,6 @@ MEASURED = 2
 PERIOD = 2e-9
 CYCLES = 4
 EXTRACTED_MARK = "* unit, extracted by Magic"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
 
 
 def schematic_unit(text):
@@ -125,13 +113,7 @@ def deck(env, variant, code, band):
 def simulate(work, name, text):
     path = work / f"{name}.sp"
     path.write_text(text)
-    log = work / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    failure = re.search(r"^\s*Error|simulation aborted|timestep too small|singular matrix", output, re.MULTILINE | re.IGNORECASE)
-    if result.returncode != 0 or failure:
-        raise BenchError(f"ngspice failed on {name} ({failure.group(0).strip() if failure else result.returncode}), see {log}")
+    run_ngspice(path)
     return work / f"{name}.txt"
 
 

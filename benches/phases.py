@@ -1,78 +1,42 @@
 """Phase linearity at 500 MHz, read at the obuf outputs.
 
-The lock point is found from two bracketing codes in one transient. The
-operating point holds one code and the line runs until its span has settled,
-then the code steps up twice, one code at a time. Every phase is interpolated
-between the waves of the two neighbouring codes whose spans bracket one
-period, to the point where the span from phase 0 to tap (0, 9) equals T.
-Mismatch samples come from the header that signoff writes for each.
+Both transients are code staircases that start with the bias held at its
+operating point and push it to each later code's operating point at the step.
+The search climbs codes 8, 24 and 40 and gives the fractional code where the
+span from phase 0 to tap (0, 9) crosses one period. The second climbs the
+codes around it. Every phase is interpolated between the waves of the two
+neighbouring codes whose spans bracket one period, to the point where the span
+equals T. Mismatch samples come from the header that signoff writes for each.
 """
 
 import argparse
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
-import time
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from common import BenchError, bits, environment, preamble, run_ngspice  # noqa: E402
 from measure import edges, phases, waves  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
 FREQUENCY = 500e6
 PERIOD = 1.0 / FREQUENCY
 LEVELS = ("spice/interp.sp", "spice/matrix.sp")
+OPTIONS = "klu noopiter"
 PHASE_TAPS = range(4, 36)
 FEEDBACK_TAP = 36
-SEARCH_STEP = "20p"
-MAIN_STEP = "20p"
-SETTLE_WAVES = 4
+# a 40 ps step moved the spans by 9 ps and single steps by up to 0.16 LSB against 20 ps
+MAX_STEP = "20p"
+SEARCH_CODES = (8, 24, 40)
 SETTLED_PS = 5.0
-STAIRS = 2
-MAIN_RUNS = 2
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def run_ngspice(deck_path, title):
-    began = time.monotonic()
-    log_path = deck_path.with_suffix(".log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted|"
-                                           r"timestep too small|failed!?\s*$", text,
-                                           re.MULTILINE | re.IGNORECASE):
-        raise BenchError(f"ngspice failed, see {log_path}")
-    seconds = time.monotonic() - began
-    print(f"{title}: {deck_path.name} took {seconds:.0f} s", file=sys.stderr)
-    return text, seconds
-
-
-def figure(text, name):
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
-    if not found:
-        raise BenchError(f"no figure {name} in ngspice output")
-    return float(found[-1])
+MARGIN = 0.3
+BRACKET_RUNS = 3
 
 
 # deck of the delay path
@@ -97,28 +61,30 @@ def first_fall(period):
     return period + 50e-12
 
 
-def code_sources(vdd, codes, step_times=()):
-    """Code through kit buffers as at the top level, moving to codes[i + 1] at step_times[i]."""
-    lines = []
-    for index in range(6):
-        levels = [bits(code, 6)[index] * vdd for code in codes]
-        if len(set(levels)) == 1:
-            lines.append(f"vc{index} c{index}_l 0 {levels[0]}")
-        else:
-            points = [f"0 {levels[0]}"]
-            for when, before, after in zip(step_times, levels, levels[1:]):
-                points.append(f"{when:.6e} {before} {when + 50e-12:.6e} {after}")
-            lines.append(f"vc{index} c{index}_l 0 pwl({' '.join(points)})")
-        lines.append(f"xc{index} c{index} c{index}_l vdd 0 sg13g2_buf_1")
-    return lines
-
-
 def band_sources(vdd, band):
     lines = []
     for index, level in enumerate(bits(band, 3)):
         lines.append(f"vb{index} b{index}_l 0 {level * vdd}")
         lines.append(f"xb{index} b{index} b{index}_l vdd 0 sg13g2_buf_4 $ 84 switch gates a line")
     return lines
+
+
+def bias_hold(vdd, release):
+    """vcp and vcn held at their operating point while the line starts, until release.
+
+    The line's first waves kick both bias lines by a few mV, which the dac
+    restores with a time constant of about 5 ns, so a free start needs five
+    waves before the span stops moving. The hold takes the kick instead and
+    lets go before the first timed wave.
+    """
+    return [
+        f"vhold hold 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)",
+        f".model holdswitch sw vt={vdd / 2} vh=0.05 ron=10 roff=1e13",
+        "shp vcp vcp_hold hold 0 holdswitch",
+        "chp vcp_hold vdd 10n",
+        "shn vcn vcn_hold hold 0 holdswitch",
+        "chn vcn_hold 0 10n",
+    ]
 
 
 def path_lines(vdd, hcheck=True):
@@ -156,122 +122,126 @@ def path_lines(vdd, hcheck=True):
     ]
     if hcheck:
         names = " ".join(f"p{index}" for index in range(32))
-        pattern = " ".join(f"pat{index}" for index in range(8))
-        lines.append(f"xhc {names} {pattern} vdd 0 hcheck")
+        lines.append(f"xhc {names} vdd 0 hcheck_load")
     return lines
 
 
-def preamble(env, title, options="klu"):
-    lines = [f"* {title} at {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
-    if options:
-        lines.append(f".options {options}")
-    return lines
+def hcheck_load(netlist):
+    """hcheck without its samplers, which still puts its whole load on the phases.
 
-
-# lock point
-
-def span_deck(env, band, codes):
-    """Span of one settled wave at each code, one short transient a code."""
-    vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, f"span search, band {band}")
-    lines += [".param code=0", f"vdd vdd 0 {vdd}"] + clock_source(vdd, PERIOD)
-    for index in range(6):
-        weight = 2 ** index
-        lines.append(f"vc{index} c{index}_l 0 {{{vdd}*(floor(code/{weight}) - "
-                     f"2*floor(code/{2 * weight}))}}")
-        lines.append(f"xc{index} c{index} c{index}_l vdd 0 sg13g2_buf_1")
-    # hcheck loads only the obuf outputs, which the span search can do without
-    lines += band_sources(vdd, band) + path_lines(vdd, hcheck=False)
-    lines += [".control", "save v(p0) v(fb)"]
-    wave = SETTLE_WAVES + 1
-    for code in codes:
-        # phase 0 of the first timed wave comes about T + 1.3 ns in
-        stop = wave * PERIOD + 1.6e-9 + (2.0 if code == 63 else 1.1) * PERIOD
-        lines += [
-            f"alterparam code = {code}",
-            "reset",
-            f"tran 1p {stop:.6e} 0 {SEARCH_STEP}",
-            f"meas tran zero when v(p0)={vdd / 2} rise={wave}",
-            f"meas tran close when v(fb)={vdd / 2} rise={wave}",
-            "let span = close - zero",
-            f'echo "span{code} = $&span"',
-            f'echo "zero{code} = $&zero"',
-            "destroy all",
-        ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def spans_at(env, work, band, codes, known, zeros):
-    wanted = [code for code in codes if (band, code) not in known]
-    if wanted:
-        deck = work / f"span_b{band}_c{'_'.join(map(str, wanted))}.sp"
-        deck.write_text(span_deck(env, band, wanted))
-        text, _ = run_ngspice(deck, "phases search")
-        for code in wanted:
-            known[(band, code)] = figure(text, f"span{code}")
-            zeros[band] = figure(text, f"zero{code}")
-    return [known[(band, code)] for code in codes]
-
-
-def crossing_code(low, high):
-    """Fractional code where the span reaches T, with 1/span taken as linear in code.
-
-    The cell current falls linearly with code, so the reciprocal of the span is
-    close to linear between two codes.
+    The phases see hcheck's 32 inverters, and the flip-flops sit behind those
+    and the clock and data drivers. Without them the transient runs about a
+    fifth faster.
     """
-    (code_low, span_low), (code_high, span_high) = low, high
-    share = (1 / span_low - 1 / PERIOD) / (1 / span_low - 1 / span_high)
-    return code_low + share * (code_high - code_low)
+    found = re.search(r"^\.subckt\s+hcheck\s+(.*?)\n(.*?)^\.ends", netlist,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise BenchError("the netlist holds no hcheck")
+    ports = found.group(1).split()
+    wanted = [f"p{index}" for index in range(32)] + ["vdd", "vss"]
+    if [port for port in ports if not port.startswith("pat")] != wanted:
+        raise BenchError(f"hcheck ports changed: {' '.join(ports)}")
+    kept, samplers = [], 0
+    for text in found.group(2).splitlines():
+        words = text.split("$")[0].split()
+        if words and words[-1].lower() in ("sg13g2_dfrbp_1", "sg13g2_tiehi"):
+            samplers += 1
+        elif not (words and words[0].lower().startswith("c") and words[1].startswith("pat")):
+            kept.append(text)
+    if samplers != 9:
+        raise BenchError(f"hcheck holds {samplers} flip-flops and tie cells, 9 expected")
+    return [f".subckt hcheck_load {' '.join(wanted)}"] + kept + [".ends hcheck_load"]
 
 
-def search(env, work):
-    """Band, and the fractional code where the span crosses one period."""
-    known, zeros = {}, {}
-    # codes 8 and 40 usually bracket 500 MHz in band 0, and a narrow bracket keeps the
-    # estimate close
-    for band in range(8):
-        low, high = spans_at(env, work, band, [8, 40], known, zeros)
-        if high >= PERIOD:
-            break
-        (top,) = spans_at(env, work, band, [63], known, zeros)
-        if top >= PERIOD:
-            break
-    else:
-        raise BenchError("no band reaches one period at code 63")
-    if low > PERIOD:
-        (bottom,) = spans_at(env, work, band, [0], known, zeros)
-        if bottom > PERIOD:
-            raise BenchError(f"band {band} is longer than one period at code 0, "
-                             f"{bottom * 1e12:.1f} ps")
-
-    codes = sorted(code for (each, code) in known if each == band)
-    below = max(code for code in codes if known[(band, code)] <= PERIOD)
-    above = min(code for code in codes if known[(band, code)] > PERIOD)
-    slope = (known[(band, above)] - known[(band, below)]) / (above - below)
-    estimate = crossing_code((below, known[(band, below)]), (above, known[(band, above)]))
-    print(f"phases search: band {band}, spans "
-          + ", ".join(f"code {code} {value * 1e12:.1f} ps" for (each, code), value in
-                      sorted(known.items()) if each == band)
-          + f", estimate {estimate:.2f}", file=sys.stderr)
-    return band, estimate, slope, zeros[band]
+def deck_head(env, title):
+    return preamble(env, title, levels=LEVELS, options=OPTIONS, supply=True)
 
 
-# code staircase
+# staircase
 
-def step_deck(env, band, codes, step_times, stop, data_file):
+def timeline(zero, count, waves):
+    """Hold release, code steps and stop time from phase 0's first edge.
+
+    Each code owns a run of waves. The first run starts with the bias held,
+    and each later one with the wave that carries its step, which comes once
+    the last wave's tap (0, 9) edge has passed.
+    """
+    release = zero + 0.6 * PERIOD
+    steps = [zero + (waves * index + 0.15) * PERIOD for index in range(1, count)]
+    stop = zero + (waves * count + 0.3) * PERIOD
+    return release, steps, stop
+
+
+def bias_force(vdd, steps):
+    """vcp and vcn pushed to the next code's operating point for a short window at each step.
+
+    Left free, the bias follows a one-code step with the same 5 ns time
+    constant, so the timed wave after it would sit halfway between the codes.
+    The window ends 0.4 T before the first wave that runs wholly at the new
+    code, which leaves time for the bias's own kicks to come back.
+    """
+    points = ["0 0"]
+    for when in steps:
+        points.append(f"{when:.6e} 0 {when + 50e-12:.6e} {vdd} {when + 0.45 * PERIOD:.6e} {vdd} "
+                      f"{when + 0.45 * PERIOD + 50e-12:.6e} 0")
+    return [
+        f"vforce force 0 pwl({' '.join(points)})",
+        "vforcep forcep 0 0",
+        "vforcen forcen 0 0",
+        "sfp vcp forcep force 0 holdswitch",
+        "sfn vcn forcen force 0 holdswitch",
+    ]
+
+
+def code_waves(vdd, codes, steps):
+    """Code through kit buffers as at the top level, moving to codes[i + 1] at steps[i]."""
+    lines = []
+    for index in range(6):
+        levels = [bits(code, 6)[index] * vdd for code in codes]
+        points = [f"0 {levels[0]}"]
+        for when, before, after in zip(steps, levels, levels[1:]):
+            points.append(f"{when:.6e} {before} {when + 50e-12:.6e} {after}")
+        lines.append(f"vc{index} c{index}_l 0 pwl({' '.join(points)})")
+        lines.append(f"xc{index} c{index} c{index}_l vdd 0 sg13g2_buf_1")
+    return lines
+
+
+def force_levels(vdd, codes, steps):
+    """Control lines that find each later code's operating point and load it into the force sources."""
+    lines = []
+    for index, code in enumerate(codes[1:], 1):
+        lines += [f"alter @vc{bit}[pwl] = [ 0 {level * vdd} ]" for bit, level in
+                  enumerate(bits(code, 6))]
+        # vectors die with their plot, so the levels are kept as variables
+        lines += ["op", "let level = v(vcp)", f'set forcep{index} = "$&level"', "let level = v(vcn)",
+                  f'set forcen{index} = "$&level"', "destroy all"]
+    if len(codes) > 1:
+        for name in ("p", "n"):
+            points = [f"0 $force{name}1"]
+            for index, when in enumerate(steps[1:], 2):
+                points.append(f"{when:.6e} $force{name}{index - 1} {when + 50e-12:.6e} "
+                              f"$force{name}{index}")
+            lines.append(f"alter @vforce{name}[pwl] = [ {' '.join(points)} ]")
+    for line in code_waves(vdd, codes, steps)[::2]:
+        lines.append(f"alter @{line.split()[0]}[pwl] = [ {line.split('pwl(')[1].rstrip(')')} ]")
+    return lines
+
+
+def staircase_deck(env, band, codes, zero, waves, data_file, hcheck):
     vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, f"phases, band {band}, codes {' '.join(map(str, codes))}")
-    lines += [f"vdd vdd 0 {vdd}"] + clock_source(vdd, PERIOD)
-    lines += code_sources(vdd, codes, step_times) + band_sources(vdd, band)
-    lines += path_lines(vdd)
-    vectors = " ".join(f"v(p{index})" for index in range(32)) + " v(fb)"
+    release, steps, stop = timeline(zero, len(codes), waves)
+    lines = deck_head(env, f"phases, band {band}, codes {' '.join(map(str, codes))}")
+    lines += clock_source(vdd, PERIOD)
+    lines += code_waves(vdd, codes, steps) + band_sources(vdd, band)
+    if hcheck:
+        lines += hcheck_load(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text())
+    lines += path_lines(vdd, hcheck) + bias_hold(vdd, release) + bias_force(vdd, steps)
+    names = [f"p{index}" for index in range(32)] if hcheck else ["p0"]
+    vectors = " ".join(f"v({name})" for name in names + ["fb"])
+    lines += [".control"] + force_levels(vdd, codes, steps)
     lines += [
-        ".control",
         f"save {vectors}",
-        f"tran 1p {stop:.6e} 0 {MAIN_STEP}",
+        f"tran 1p {stop:.6e} 0 {MAX_STEP}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data_file} {vectors}",
@@ -281,9 +251,8 @@ def step_deck(env, band, codes, step_times, stop, data_file):
     return "\n".join(lines) + "\n"
 
 
-def read_edges(path, vdd):
+def read_edges(path, vdd, names):
     data = waves.read_wrdata(path)
-    names = [f"p{index}" for index in range(32)] + ["fb"]
     found = {}
     for name in names:
         vector = f"v({name})"
@@ -293,66 +262,130 @@ def read_edges(path, vdd):
     return found
 
 
-def step_run(env, work, band, codes, zero, run):
-    """One wave at each code of a staircase, the first settled.
-
-    zero is phase 0's edge in the search's settled wave, the first after
-    SETTLE_WAVES. Two waves from there are timed at codes[0]. Each step then
-    comes once a wave has ended, and the second whole wave after it is timed.
-    """
+def staircase_run(env, work, band, codes, zero, waves, hcheck):
     vdd = float(env["SIGNOFF_VDD"])
-    step_times = [zero + (2.15 + 3 * index) * PERIOD for index in range(len(codes) - 1)]
-    stop = zero + (3 * len(codes) - 0.8) * PERIOD
-    name = f"step{run}_c{'_'.join(map(str, codes))}"
+    name = f"{'phases' if hcheck else 'search'}_b{band}_c{'_'.join(map(str, codes))}"
     deck = work / f"{name}.sp"
-    deck.write_text(step_deck(env, band, codes, step_times, stop, f"{name}.txt"))
+    deck.write_text(staircase_deck(env, band, codes, zero, waves, f"{name}.txt", hcheck))
     _, seconds = run_ngspice(deck, "phases")
-    found = read_edges(work / f"{name}.txt", vdd)
+    names = ([f"p{index}" for index in range(32)] if hcheck else ["p0"]) + ["fb"]
+    return read_edges(work / f"{name}.txt", vdd, names), seconds
 
-    zeros = found["p0"]
-    early = phases.wave(found, zeros[SETTLE_WAVES], PERIOD)
-    first = phases.wave(found, zeros[SETTLE_WAVES + 1], PERIOD)
-    if max(first.span, first.positions[-1]) > step_times[0] - first.zero:
-        raise BenchError(f"the last wave before the step ends after it, at "
-                         f"{step_times[0] * 1e9:.2f} ns")
-    # the bias settles slowest at ff, and a drift of 5 ps a wave bends the phases of one wave
-    # by about a ps, which the interpolation between measured spans leaves in the INL alone
-    phases.settled(early, first, SETTLED_PS * 1e-12)
-    states = [first]
-    for when in step_times:
-        after = zeros[zeros > when]
-        if after.size < 2:
-            raise BenchError(f"fewer than two whole waves after the step at {when * 1e9:.2f} ns")
-        states.append(phases.wave(found, after[1], PERIOD))
-    return states, seconds
 
+# search
+
+def search_spans(env, work, band, codes):
+    """Span at each code of a search staircase, two waves a code, the second timed.
+
+    Phase 0's first edge is not known yet, so the steps are placed from a
+    guess for band 0, which the waves tolerate up to 0.8 ns late. A slower
+    band is run again from the edge that the first run found.
+    """
+    guess = first_fall(PERIOD) + 1.1e-9
+    for _ in range(2):
+        found, _ = staircase_run(env, work, band, codes, guess, 2, hcheck=False)
+        zeros, closing = found["p0"], found["fb"]
+        if guess - 0.15 * PERIOD <= zeros[0] <= guess + 0.4 * PERIOD:
+            break
+        guess = zeros[0] - 0.1 * PERIOD
+    else:
+        raise BenchError(f"phase 0 first rises at {zeros[0] * 1e9:.3f} ns, outside the search's "
+                         f"window from {guess * 1e9:.3f} ns")
+    spans = {}
+    for index, code in enumerate(codes):
+        if zeros.size < 2 * index + 2:
+            raise BenchError(f"no timed wave of code {code} in the search")
+        zero = zeros[2 * index + 1]
+        later = closing[closing > zero + PERIOD / 2]
+        if later.size == 0:
+            raise BenchError(f"tap (0, 9) never rises after the wave of code {code}")
+        spans[code] = later[0] - zero
+    return spans, float(zeros[0])
+
+
+def crossing_code(points):
+    """Fractional code where the span reaches T, from two or three (code, span) points.
+
+    The cell current falls about linearly with code, so 1/span is close to
+    linear, and a third point takes up its curvature.
+    """
+    codes = np.array([code for code, _ in points], dtype=float)
+    inverse = np.array([1 / span for _, span in points])
+    polynomial = np.polyfit(codes, inverse - 1 / PERIOD, len(points) - 1)
+    roots = [root.real for root in np.roots(polynomial)
+             if abs(root.imag) < 1e-9 and codes.min() <= root.real <= codes.max()]
+    if len(roots) != 1:
+        raise BenchError("the search spans cross one period "
+                         f"{len(roots)} times between codes {codes.min():.0f} and {codes.max():.0f}")
+    return roots[0]
+
+
+def search(env, work):
+    """Band, the fractional code where the span crosses one period, the slope, phase 0's first edge."""
+    for band in range(8):
+        spans, zero = search_spans(env, work, band, list(SEARCH_CODES))
+        if spans[SEARCH_CODES[-1]] >= PERIOD:
+            break
+        top, _ = search_spans(env, work, band, [63])
+        spans.update(top)
+        if top[63] >= PERIOD:
+            break
+    else:
+        raise BenchError("no band reaches one period at code 63")
+    if spans[SEARCH_CODES[0]] > PERIOD:
+        bottom, _ = search_spans(env, work, band, [0])
+        spans.update(bottom)
+        if bottom[0] > PERIOD:
+            raise BenchError(f"band {band} is longer than one period at code 0, "
+                             f"{bottom[0] * 1e12:.1f} ps")
+
+    codes = sorted(spans)
+    low = max(code for code in codes if spans[code] <= PERIOD)
+    high = min(code for code in codes if spans[code] > PERIOD)
+    if codes == sorted(SEARCH_CODES):
+        points = [(code, spans[code]) for code in codes]
+    else:
+        points = [(low, spans[low]), (high, spans[high])]
+    estimate = crossing_code(points)
+    slope = (spans[high] - spans[low]) / (high - low)
+    print(f"phases search: band {band}, spans "
+          + ", ".join(f"code {code} {spans[code] * 1e12:.1f} ps" for code in codes)
+          + f", estimate {estimate:.2f}", file=sys.stderr)
+    return band, estimate, slope, zero
+
+
+# lock point
 
 def lock_point(env, work, band, estimate, slope, zero):
-    """Positions at span T, between the neighbouring codes of a staircase that bracket it.
+    """Positions at span T, between two neighbouring codes whose spans bracket it.
 
-    The search's spans come from other transients and can be a code off, and
-    its estimate runs low where the span is more convex than its model, so
-    the staircase climbs from below the estimate. A run that misses gives the
-    settled span of its first code, which places the next staircase.
+    The staircase takes a third code where the estimate lies close to a
+    whole code, because its error is a few tenths of a code. A run that
+    misses places the next staircase from its own spans.
     """
     seconds = 0.0
-    for run in range(MAIN_RUNS):
-        start = min(max(math.floor(estimate), 0), 63 - STAIRS)
-        codes = list(range(start, start + STAIRS + 1))
-        states, spent = step_run(env, work, band, codes, zero, run)
+    for _ in range(BRACKET_RUNS):
+        first = min(max(math.floor(estimate - MARGIN), 0), 62)
+        last = min(max(math.floor(estimate + MARGIN) + 1, first + 1), 63)
+        codes = list(range(first, last + 1))
+        found, spent = staircase_run(env, work, band, codes, zero, 3, hcheck=True)
         seconds += spent
+        # a drift of 5 ps a wave bends the phases of one wave by about a ps
+        states = phases.staircase(found, zero, len(codes), PERIOD, SETTLED_PS * 1e-12)
         print("phases: " + ", ".join(f"code {code} span {state.span * 1e12:.2f} ps"
                                      for code, state in zip(codes, states)), file=sys.stderr)
-        for index in range(STAIRS):
+        for index in range(len(codes) - 1):
             low, high = states[index], states[index + 1]
-            if min(low.span, high.span) <= PERIOD <= max(low.span, high.span):
+            if low.span <= PERIOD <= high.span:
                 positions = phases.at_span(low, high, PERIOD)
                 # a settled lock repeats every period, while the measured next phase 0 of a
-                # wave after a step carries one period of the bias drift
+                # wave carries one period of the bias drift
                 positions[-1] = PERIOD
                 return codes[index], codes[index + 1], positions, low, high, seconds
-        estimate = start + (PERIOD - states[0].span) / slope
-    raise BenchError(f"no code pair brackets the period in {MAIN_RUNS} runs")
+        if states[-1].span > states[0].span:
+            slope = (states[-1].span - states[0].span) / (len(codes) - 1)
+        estimate = first + (PERIOD - states[0].span) / slope
+    raise BenchError(f"no code pair brackets the period in {BRACKET_RUNS} runs")
 
 
 def main(argv=None):

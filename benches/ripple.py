@@ -1,8 +1,11 @@
 """Supply-ripple jitter at 500 MHz with the code frozen at the lock code.
 
-One transient holds a null window with a clean supply, then 20 mV pp at
-10 MHz for a little over one ripple period. Tap (0, 9)'s obuf output is timed
-against the ideal input edges, with the mean delay removed.
+The code is the nearer of the two that the phases bench finds to bracket
+the period, and the span it gives in the null window must lie within one
+code step of it. One transient starts with the bias held, runs a null window with a
+clean supply, then 20 mV pp at 10 MHz for a little over one ripple period.
+Tap (0, 9)'s obuf output is timed against the ideal input edges, with the
+mean delay removed.
 """
 
 import argparse
@@ -16,26 +19,28 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import phases as line  # noqa: E402
-from measure import edges, jitter, waves  # noqa: E402
+from common import BenchError, environment, preamble, run_ngspice  # noqa: E402
+from measure import edges, jitter, phases, waves  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
 PERIOD = line.PERIOD
 RIPPLE_HZ = 10e6
 RIPPLE_PP = 20e-3
-NULL_SKIP = 12
-NULL_CYCLES = 8
+NULL_FROM = 9
+NULL_CYCLES = 6
 RIPPLE_CYCLES = 52
-MAX_STEP = "10p"
+MAX_STEP = "20p"
 NULL_LIMIT_PS = 2.0
 
 
-def ripple_deck(env, band, code, ripple_at, stop, data_file):
+def ripple_deck(env, band, code, release, ripple_at, stop, data_file):
     vdd = float(env["SIGNOFF_VDD"])
-    lines = line.preamble(env, f"ripple, band {band}, code {code}")
+    lines = preamble(env, f"ripple, band {band}, code {code}", levels=line.LEVELS,
+                     options=line.OPTIONS)
     lines += [f"vdd vdd 0 dc {vdd} sin({vdd} {RIPPLE_PP / 2} {RIPPLE_HZ:.6e} {ripple_at:.6e})"]
     lines += line.clock_source(vdd, PERIOD)
-    lines += line.code_sources(vdd, [code]) + line.band_sources(vdd, band)
-    lines += line.path_lines(vdd, hcheck=False)
+    lines += line.code_waves(vdd, [code], []) + line.band_sources(vdd, band)
+    lines += line.path_lines(vdd, hcheck=False) + line.bias_hold(vdd, release)
     lines += [
         ".control",
         "save v(fb) v(p0)",
@@ -52,7 +57,7 @@ def ripple_deck(env, band, code, ripple_at, stop, data_file):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.parse_args(argv)
-    env = line.environment()
+    env = environment()
     work = pathlib.Path(env["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
@@ -61,14 +66,17 @@ def main(argv=None):
     band, estimate, slope, zero = line.search(env, work)
     low_code, high_code, _, low, high, _ = line.lock_point(env, work, band, estimate, slope, zero)
     code = low_code if abs(low.span - PERIOD) <= abs(high.span - PERIOD) else high_code
+    slope = high.span - low.span
 
-    # the bias settles from the operating point with a time constant of a few periods,
-    # so the null window waits three times as long as the phases bench before it starts
-    ripple_at = (NULL_SKIP + NULL_CYCLES + 2) * PERIOD
-    stop = ripple_at + RIPPLE_CYCLES * PERIOD + 0.5 * PERIOD
+    # tap (0, 9) of wave k rises about k periods after phase 0's first edge, and the ripple
+    # starts just before one of them
+    release = zero + 0.6 * PERIOD
+    null_start = zero + (NULL_FROM - 0.5) * PERIOD
+    ripple_at = null_start + (NULL_CYCLES + 0.4) * PERIOD
+    stop = ripple_at + (RIPPLE_CYCLES - 0.7) * PERIOD
     deck = work / "ripple.sp"
-    deck.write_text(ripple_deck(env, band, code, ripple_at, stop, "ripple.txt"))
-    _, seconds = line.run_ngspice(deck, "ripple")
+    deck.write_text(ripple_deck(env, band, code, release, ripple_at, stop, "ripple.txt"))
+    _, seconds = run_ngspice(deck, "ripple")
 
     data = waves.read_wrdata(work / "ripple.txt")
     for vector in ("v(fb)", "v(p0)"):
@@ -78,17 +86,17 @@ def main(argv=None):
     zeros = edges.crossings(data["time"], data["v(p0)"], vdd / 2, "rise")
     origin = line.first_fall(PERIOD)
 
-    # settled span at the frozen code, against the period
-    settled = zeros[NULL_SKIP + NULL_CYCLES // 2]
-    span = rises[np.argmin(np.abs(rises - settled - PERIOD))] - settled
+    # span at the frozen code, from the middle of the null window
+    middle = zeros[zeros > null_start][NULL_CYCLES // 2]
+    span = rises[np.argmin(np.abs(rises - middle - PERIOD))] - middle
 
-    quiet = rises[NULL_SKIP:][rises[NULL_SKIP:] < ripple_at]
-    if quiet.size < NULL_CYCLES - 1:
-        raise MeasureError(f"{quiet.size} edges in the null window, {NULL_CYCLES - 1} needed")
+    quiet = rises[(rises > null_start) & (rises < ripple_at)]
+    if quiet.size != NULL_CYCLES:
+        raise MeasureError(f"{quiet.size} edges in the null window, {NULL_CYCLES} needed")
     null_errors = jitter.time_error(quiet, PERIOD, origin)
 
     loud = rises[rises >= ripple_at]
-    if loud.size < RIPPLE_CYCLES - 2 or loud[-1] - loud[0] < 1 / RIPPLE_HZ:
+    if loud.size < RIPPLE_CYCLES or loud[-1] - loud[0] < 1 / RIPPLE_HZ:
         raise MeasureError(f"{loud.size} edges cover less than one ripple period")
     errors = jitter.time_error(loud, PERIOD, origin) * 1e12
     dj_pp = jitter.peak_to_peak(errors)
@@ -101,6 +109,7 @@ def main(argv=None):
     print(f"null_pp_ps = {jitter.peak_to_peak(null_errors) * 1e12:.3f}")
     print(f"path_ps_per_mv = {path:.4f}")
     print(f"transient_seconds = {seconds:.0f}")
+    phases.near_period(span, PERIOD, slope)
     jitter.quiet(null_errors, NULL_LIMIT_PS * 1e-12)
     print(f"dj_pp_ps = {dj_pp:.3f}")
     return 0
@@ -109,6 +118,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (line.BenchError, MeasureError, OSError) as error:
+    except (BenchError, MeasureError, OSError) as error:
         print(f"ripple bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -115,3 +115,40 @@ def settled(earlier, later, limit):
         raise MeasureError(f"the span still moves by {drift * 1e12:.2f} ps a wave, "
                            f"more than {limit * 1e12:.2f} ps")
     return drift
+
+
+def staircase(edges, zero, count, period, limit):
+    """Timed wave of each code of a staircase whose phase 0 first rises at zero.
+
+    Code i owns waves 3i + 2 and 3i + 3, counted from 1 at zero, and the
+    wave before each of them carries a step. The second wave is timed and
+    must have moved by at most limit from the first.
+    """
+    period = _positive(period, "period")
+    zeros = _edges(edges, "p0")
+    if abs(zeros[0] - zero) > period / 4:
+        raise MeasureError(f"phase 0 first rises at {zeros[0] * 1e9:.3f} ns, "
+                           f"{zero * 1e9:.3f} ns expected")
+    if zeros.size < 3 * count + 1:
+        raise MeasureError(f"{zeros.size} edges of phase 0, {3 * count + 1} needed")
+    timed = []
+    for index in range(count):
+        earlier = wave(edges, zeros[3 * index + 1], period)
+        later = wave(edges, zeros[3 * index + 2], period)
+        settled(earlier, later, limit)
+        timed.append(later)
+    return timed
+
+
+def near_period(span, period, step):
+    """Fails unless span lies within one code step of the period.
+
+    Only such a code is one of the two that bracket the period, between
+    which a locked loop dithers.
+    """
+    step = abs(float(step))
+    error = float(span) - _positive(period, "period")
+    if not abs(error) <= step:
+        raise MeasureError(f"span is {error * 1e12:+.1f} ps off the period, more than one "
+                           f"code step of {step * 1e12:.1f} ps")
+    return error

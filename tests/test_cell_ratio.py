@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cell_ratio  # noqa: E402
+import common  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
 VDD = 1.2
@@ -139,6 +140,6 @@ def test_failed_simulation_fails(monkeypatch, tmp_path):
         stdout.write("Error: no such model\n")
         return subprocess.CompletedProcess(command, 0)
 
-    monkeypatch.setattr(cell_ratio.subprocess, "run", fake)
-    with pytest.raises(cell_ratio.BenchError, match="ngspice failed on extracted"):
+    monkeypatch.setattr(common.subprocess, "run", fake)
+    with pytest.raises(cell_ratio.BenchError, match="ngspice failed .*extracted.log"):
         cell_ratio.simulate(tmp_path, "extracted", "title\n.end\n")

@@ -1,8 +1,17 @@
+import pathlib
+import sys
+
 import numpy as np
 import pytest
 
-from measure.phases import Wave, at_span, linearity, settled, wave
+from measure.phases import Wave, at_span, linearity, near_period, settled, staircase, wave
 from measure.waves import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import phases as bench  # noqa: E402
+from common import BenchError  # noqa: E402
 
 PERIOD = 2e-9
 LSB = PERIOD / 32
@@ -183,3 +192,80 @@ def test_settled_check_fails_on_drift():
         settled(earlier, Wave(0.0, even(), PERIOD - 8e-12), 5e-12)
     with pytest.raises(MeasureError, match="still moves"):
         settled(earlier, Wave(0.0, even(), np.nan), 5e-12)
+
+
+# staircase
+
+def staircase_edges(spans, zero=3.3e-9, shape=None):
+    """Rising edges of a run of waves, wave k starting at zero + k T with span spans[k]."""
+    positions = even() if shape is None else shape
+    starts = zero + PERIOD * np.arange(len(spans) + 1)
+    edges = {f"p{index}": starts + positions[index] for index in range(32)}
+    edges["fb"] = starts[:-1] + np.asarray(spans)
+    return edges
+
+
+def test_staircase_times_the_last_wave_of_each_code():
+    spans = PERIOD + 1e-12 * np.array([-30, -10, -9, 40, 1, 0, 40, 12, 11])
+    timed = staircase(staircase_edges(spans), 3.3e-9, 3, PERIOD, 5e-12)
+
+    assert [state.span for state in timed] == pytest.approx(list(spans[[2, 5, 8]]), abs=1e-16)
+    assert timed[1].zero == pytest.approx(3.3e-9 + 5 * PERIOD)
+
+
+def test_staircase_fails_on_drift_or_a_moved_start():
+    spans = PERIOD + 1e-12 * np.array([-30, -10, -9, 40, 7, 0, 40, 12, 11])
+    with pytest.raises(MeasureError, match="still moves by -7.00 ps"):
+        staircase(staircase_edges(spans), 3.3e-9, 3, PERIOD, 5e-12)
+
+    steady = np.full(9, PERIOD)
+    with pytest.raises(MeasureError, match="3.300 ns expected"):
+        staircase(staircase_edges(steady, zero=3.9e-9), 3.3e-9, 3, PERIOD, 5e-12)
+    with pytest.raises(MeasureError, match="10 edges of phase 0, 13 needed"):
+        staircase(staircase_edges(steady), 3.3e-9, 4, PERIOD, 5e-12)
+    with pytest.raises(MeasureError, match="no edges of p0"):
+        staircase({"fb": [1e-9]}, 3.3e-9, 3, PERIOD, 5e-12)
+
+
+def test_frozen_code_must_bracket_the_period():
+    assert near_period(PERIOD + 4e-12, PERIOD, 9e-12) == pytest.approx(4e-12)
+    assert near_period(PERIOD - 9e-12, PERIOD, -9e-12) == pytest.approx(-9e-12)
+    with pytest.raises(MeasureError, match="-12.0 ps off the period"):
+        near_period(PERIOD - 12e-12, PERIOD, 9e-12)
+    with pytest.raises(MeasureError, match="more than one code step"):
+        near_period(np.nan, PERIOD, 9e-12)
+
+
+# hcheck load of the bench
+
+def test_hcheck_load_keeps_every_inverter_and_drops_the_samplers():
+    text = (ROOT / "spice" / "hcheck.sp").read_text()
+    lines = bench.hcheck_load(text)
+    body = "\n".join(lines)
+
+    assert lines[0].split()[2:] == [f"p{index}" for index in range(32)] + ["vdd", "vss"]
+    assert sum(line.startswith("xinv") for line in lines) == 32
+    assert "xclock clock inverted0" in body and "xdata7 data7 inverted30" in body
+    assert "dfrbp" not in body and "tiehi" not in body and "cpat" not in body
+
+
+def test_hcheck_load_refuses_a_changed_hcheck():
+    text = (ROOT / "spice" / "hcheck.sp").read_text()
+    with pytest.raises(BenchError, match="8 flip-flops and tie cells, 9 expected"):
+        bench.hcheck_load(text.replace("xflop7 pat7 patn7 clock data7 high vdd vss sg13g2_dfrbp_1", ""))
+    with pytest.raises(BenchError, match="ports changed"):
+        bench.hcheck_load(text.replace(" p31 pat0", " pat0"))
+    with pytest.raises(BenchError, match="no hcheck"):
+        bench.hcheck_load(".subckt obuf in out vdd vss\n.ends obuf\n")
+
+
+def test_crossing_code_takes_up_the_curvature():
+    def span(code):
+        return 1 / (1 / PERIOD + (20 - code) * 2e6 + (20 - code) ** 2 * 3e4)
+
+    points = [(code, span(code)) for code in (8, 24, 40)]
+    assert bench.crossing_code(points) == pytest.approx(20, abs=1e-6)
+    # two points see no curvature and land off the crossing
+    assert abs(bench.crossing_code(points[::2]) - 20) > 0.5
+    with pytest.raises(BenchError, match="0 times"):
+        bench.crossing_code([(8, 0.9 * PERIOD), (40, 0.95 * PERIOD)])
