@@ -12,6 +12,8 @@ ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORN
 # a line that ngspice prints when a run is not to be trusted, whatever its exit status
 FAILURE = re.compile(r"^\s*Error|simulation interrupted|simulation aborted|aborted|timestep too small|"
                      r"singular matrix|cannot open|failed!?\s*$", re.MULTILINE | re.IGNORECASE)
+# a deck's own stop condition pauses the run, and ngspice reports the pause as an interruption
+PAUSE = re.compile(r"^doAnalyses: pause requested\s*\n\s*(tran )?simulation interrupted\s*$", re.MULTILINE | re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -43,7 +45,7 @@ def preamble(env, title, levels=(), options=None, supply=False):
 
 
 def log_failure(text):
-    found = FAILURE.search(text)
+    found = FAILURE.search(PAUSE.sub("", text))
     return found.group(0).strip() if found else None
 
 

@@ -30,6 +30,13 @@ def test_failure_lines():
     assert common.log_failure("Note: no errors\nspan_ps = 3\n") is None
 
 
+def test_pause_of_a_stop_condition_is_no_failure():
+    paused = "1 : condition met: stop  when v(b) > 0.5\ndoAnalyses: pause requested\n\nsimulation interrupted\n"
+    assert common.log_failure(paused) is None
+    assert common.log_failure("simulation interrupted\n") is not None
+    assert common.log_failure(paused + "doAnalyses: TRAN:  Timestep too small\n") is not None
+
+
 def test_bits_lsb_first():
     assert common.bits(6, 4) == [0, 1, 1, 0]
     assert common.bits(1, 3) != common.bits(4, 3)
