@@ -47,6 +47,7 @@ BIAS_STEP = (23, 24)
 MATRIX_CELLS = 48
 PD_PERIOD = 2e-9
 PD_TRIMS = (24, 40)
+PD_COARSE_STEP = 12e-12
 PD_TRIM_SETTLE = 10
 PD_SWAP_SETTLE = 2
 JITTER_FREQUENCY = 500e6
@@ -75,6 +76,12 @@ def word_lines(prefix, value, width, vdd, driver="sg13g2_buf_1", suffix=""):
         lines.append(f"v{prefix}{i}{suffix} {prefix}{i}{suffix}_l 0 {level * vdd}")
         lines.append(f"x{prefix}{i}{suffix} {prefix}{i}{suffix} {prefix}{i}{suffix}_l vdd 0 {driver}")
     return lines
+
+
+def level_lines(prefix, value, width, vdd, suffix=""):
+    """Static word from ideal sources, for inputs that only ever see a dc level."""
+    return [f"v{prefix}{i}{suffix} {prefix}{i}{suffix} 0 {level * vdd}"
+            for i, level in enumerate(bits(value, width))]
 
 
 def band_lines(band, vdd, suffix=""):
@@ -205,7 +212,7 @@ def chain_deck(env):
         lines += band_lines(band, vdd, f"_{band}")
     saved = []
     for index, code in enumerate(CHAIN_CODES):
-        lines += word_lines("c", code, 6, vdd, suffix=f"_{index}")
+        lines += level_lines("c", code, 6, vdd, f"_{index}")
         control = " ".join(f"c{i}_{index}" for i in range(6))
         lines.append(f"xdac{index} {control} vcp{index} vcn{index} vdd 0 dac")
         for band in range(BANDS):
@@ -250,7 +257,7 @@ def path_deck(env, band, code, period, estimate):
     lines = preamble(env, f"whole path at band {band}, code {code}", LEVELS, options=OPTIONS,
                      supply=True)
     lines += clock_pwl("clk", "clk_in", vdd, period, stop)
-    lines += word_lines("c", code, 6, vdd)
+    lines += level_lines("c", code, 6, vdd)
     lines += word_lines("b", band, 3, vdd, "sg13g2_buf_4")
     lines += [
         "xrx clk_in clk_rx vdd 0 rx",
@@ -294,18 +301,28 @@ def load_cells(env, count):
     return lines
 
 
-def bias_deck(env):
+def bias_deck(env, band, code):
+    """The dac under the matrix load: a code step in a transient, then .noise at the lock
+    point. Each source's dc value is the lock point, which only .noise uses, so both share
+    one parse of the load."""
     vdd = float(env["SIGNOFF_VDD"])
     before, after = BIAS_STEP
-    lines = preamble(env, "bias step under the matrix load", options=OPTIONS, supply=True)
-    for i, (a, b) in enumerate(zip(bits(before, 6), bits(after, 6))):
-        lines.append(f"vc{i} c{i}_l 0 pwl(0 {a * vdd} 2n {a * vdd} 2.05n {b * vdd})")
+    lines = preamble(env, "bias step and noise under the matrix load", options=OPTIONS,
+                     supply=True)
+    for i, (a, b, held) in enumerate(zip(bits(before, 6), bits(after, 6), bits(code, 6))):
+        lines.append(f"vc{i} c{i}_l 0 dc {held * vdd} "
+                     f"pwl(0 {a * vdd} 2n {a * vdd} 2.05n {b * vdd})")
         lines.append(f"xc{i} c{i} c{i}_l vdd 0 sg13g2_buf_1")
-    lines += band_lines(0, vdd)
+    for i, held in enumerate(bits(band, 3)):
+        lines.append(f"vb{i} b{i}_l 0 dc {held * vdd} pwl(0 0 1n 0)")
+        lines.append(f"xb{i} b{i} b{i}_l vdd 0 sg13g2_buf_4")
+        lines.append(f"xbinv{i} bb{i} b{i} vdd 0 sg13g2_inv_1")
     lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac"]
     lines += load_cells(env, MATRIX_CELLS)
+    lines += ["ivcp 0 vcp dc 0 ac 1", "ivcn 0 vcn dc 0 ac 1"]
     lines += [".control", "tran 20p 42n 0 200p"]
     lines += write_lines("bias.txt", ["vcp", "vcn"])
+    lines += noise_lines({"vcp": "vcp", "vcn": "vcn"})
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -369,11 +386,9 @@ def pd_deck(env, name, conditions):
                   f"xhc_{label} {label}_x {label} vdd 0 sg13g2_buf_1"]
     for i in range(6):
         levels = [(moment, ((trim >> i) & 1) * vdd) for moment, trim in trim_points]
-        lines.append(f"vtr{i} tr{i}_l 0 pwl({steps(levels)})")
-        lines.append(f"xtr{i} tr{i} tr{i}_l vdd 0 sg13g2_buf_1")
+        lines.append(f"vtr{i} tr{i} 0 pwl({steps(levels)})")
     levels = [(moment, swap * vdd) for moment, swap in swap_points]
-    lines.append(f"vswap swap_l 0 pwl({steps(levels)})")
-    lines.append("xswap swap swap_l vdd 0 sg13g2_buf_1")
+    lines.append(f"vswap swap 0 pwl({steps(levels)})")
     lines.append("xdut ref fb swap tr0 tr1 tr2 tr3 tr4 tr5 dec vdd 0 pd")
     lines.append("xsync dec_sync dec vdd 0 sg13g2_buf_1")
     lines += [".control", f"tran 1p {stop:.5e} 0 {PD_PERIOD / 100:.4e}"]
@@ -407,13 +422,15 @@ def read_pd(work, name, conditions, schedule, vdd):
 def pd_fit(runner, env, work):
     """Flip points at trim 32 with swap 0 and 1 and at two more trims, coarse then fine."""
     vdd = float(env["SIGNOFF_VDD"])
-    wide = pd_skews(0.0, 108e-12, 12e-12)
+    wide = pd_skews(0.0, 108e-12, PD_COARSE_STEP)
     coarse = [(32, 0, wide), (32, 1, wide)] + [(trim, 0, wide) for trim in PD_TRIMS]
     text, schedule = pd_deck(env, "pd_coarse", coarse)
     runner.submit("pd_coarse", text).result()
     found = [fit.flip_point(skews, decisions)[0] for (_, _, skews), (decisions, _) in
              zip(coarse, read_pd(work, "pd_coarse", coarse, schedule, vdd))]
-    fine = [(trim, swap, pd_skews(flip, 12e-12, 1e-12))
+    # The fine sweep reaches a whole coarse step past the bracket, because a flip moves by
+    # several ps with the skews of the sweeps before it.
+    fine = [(trim, swap, pd_skews(flip, PD_COARSE_STEP, 1e-12))
             for (trim, swap, _), flip in zip(coarse, found)]
     text, schedule = pd_deck(env, "pd_fine", fine)
     runner.submit("pd_fine", text).result()
@@ -456,18 +473,6 @@ def noise_lines(outputs):
     return lines
 
 
-def bias_noise_deck(env, band, code):
-    vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, f"bias noise at code {code}", options=OPTIONS, supply=True)
-    lines += word_lines("c", code, 6, vdd)
-    lines += band_lines(band, vdd)
-    lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac"]
-    lines += load_cells(env, MATRIX_CELLS)
-    lines += ["ivcp 0 vcp dc 0 ac 1", "ivcn 0 vcn dc 0 ac 1", ".control"]
-    lines += noise_lines({"vcp": "vcp", "vcn": "vcn"})
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
-
-
 def stage_noise_deck(env, stage, band, code):
     """One stage held at its switching point, with the noise current of its nodes."""
     vdd = float(env["SIGNOFF_VDD"])
@@ -475,7 +480,7 @@ def stage_noise_deck(env, stage, band, code):
     source, node = setting["input"], setting["node"]
     lines = preamble(env, f"{stage} noise at band {band}, code {code}", ("spice/interp.sp",),
                      options=OPTIONS, supply=True)
-    lines += word_lines("c", code, 6, vdd)
+    lines += level_lines("c", code, 6, vdd)
     lines += band_lines(band, vdd)
     lines.append("xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac")
     if stage == "cell":
@@ -523,6 +528,11 @@ KICK_NODES = {"rx_mid": ("xrx.mid", "rise"), "rx_out": ("clk_rx", "fall"),
               "int_rin0": ("rin0", "rise"), "cell_mid": ("xline1.mid", "fall"),
               "cell_out": ("k1", "rise")}
 KICK_PERIOD = 2e-9
+# Two nodes share a wave where a node between them, two stages ahead of the second, reads the
+# first kick's shift alone, so each node still gets its own kicks in fewer waves.
+KICK_GROUPS = (("rx_mid", "int_rin0"), ("rx_out", "cell_mid"), ("int_mid", "cell_out"),
+               ("int_a",))
+KICK_SPLIT = {"int_rin0": "int_mid", "cell_mid": "int_a", "cell_out": "int_rin0"}
 KICK_EDGE = 100e-12
 
 
@@ -533,7 +543,7 @@ def kick_deck(env, name, band, code, waves_count, kicks):
     lines = preamble(env, f"kicked path at band {band}, code {code}", ("spice/interp.sp",),
                      options=OPTIONS, supply=True)
     lines += clock_pwl("clk", "clk_in", vdd, KICK_PERIOD, stop, edge=KICK_EDGE)
-    lines += word_lines("c", code, 6, vdd)
+    lines += level_lines("c", code, 6, vdd)
     lines += band_lines(band, vdd)
     lines += [
         "xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
@@ -589,43 +599,71 @@ def kick_fit(runner, env, work, band, code):
     data, arrivals, starts = kick_record(work, "kick_reference", reference_waves, vdd)
     if any(value is None for values in arrivals.values() for value in values):
         raise BenchError("a wave of the unkicked path did not reach the last cell")
-    kicks, moments = {}, {}
-    wave = KICK_SETTLE_WAVES
+    offsets, crossings = {}, {}
     for label, (node, edge) in KICK_NODES.items():
         # transition from 10 to 90% in the last unkicked wave
-        crossing = arrivals[label][-1] - starts[-1]
+        crossings[label] = arrivals[label][-1] - starts[-1]
         low = edges.crossings(data["time"], data[node], 0.1 * vdd, edge)
         high = edges.crossings(data["time"], data[node], 0.9 * vdd, edge)
         first, last = (low, high) if edge == "rise" else (high, low)
         begin = first[first < arrivals[label][-1]][-1]
         end = last[last > arrivals[label][-1]][0]
-        offsets = np.linspace(begin - arrivals[label][-1] - 0.3 * (end - begin),
-                              end - arrivals[label][-1] + 0.3 * (end - begin), KICKS_PER_NODE)
-        moments[label] = offsets
-        kicks[label] = []
-        for offset in offsets:
-            kicks[label].append((wave_starts(wave + 1)[-1] + crossing + offset, KICK_CHARGE))
+        offsets[label] = np.linspace(begin - arrivals[label][-1] - 0.3 * (end - begin),
+                                     end - arrivals[label][-1] + 0.3 * (end - begin),
+                                     KICKS_PER_NODE)
+    for upstream, downstream in (group for group in KICK_GROUPS if len(group) == 2):
+        between = crossings[KICK_SPLIT[downstream]]
+        if not (crossings[upstream] + offsets[upstream][-1] < between
+                < crossings[downstream] + offsets[downstream][0]):
+            raise BenchError(f"{KICK_SPLIT[downstream]} does not cross between the kicks on "
+                             f"{upstream} and {downstream}, so they cannot share a wave")
+    kicks = {label: [] for label in KICK_NODES}
+    waves = {}
+    wave = KICK_SETTLE_WAVES
+    for group in KICK_GROUPS:
+        waves[group] = list(range(wave, wave + KICKS_PER_NODE))
+        for index in range(KICKS_PER_NODE):
+            begin = wave_starts(wave + 1)[-1]
+            for label in group:
+                kicks[label].append((begin + crossings[label] + offsets[label][index],
+                                     KICK_CHARGE))
             wave += 1
     total = wave + 2
     runner.submit("kick", kick_deck(env, "kick", band, code, total, kicks)).result()
     _, arrivals, starts = kick_record(work, "kick", total, vdd)
-    delays = arrivals["k2"] - starts
-    if np.any(~np.isfinite(delays.astype(float))):
-        raise BenchError("a kicked wave did not reach the last cell")
-    delays = delays.astype(float)
-    # the unkicked delay still drifts a little, so it is interpolated across the kicked waves
     plain = [KICK_SETTLE_WAVES - 1, total - 2, total - 1]
-    if np.ptp(delays[plain]) > 0.5e-12:
-        raise BenchError(f"unkicked waves differ by {np.ptp(delays[plain]) * 1e12:.2f} ps, "
-                         "the path has not settled")
-    sensitivity = {}
-    wave = KICK_SETTLE_WAVES
-    for label in KICK_NODES:
-        kicked = delays[wave:wave + KICKS_PER_NODE]
-        reference = np.interp(np.arange(wave, wave + KICKS_PER_NODE), plain, delays[plain])
-        sensitivity[label] = noise.kick_sensitivity(kicked, reference, KICK_CHARGE)
-        wave += KICKS_PER_NODE
-    return moments, sensitivity, float(np.mean(delays[plain]))
+
+    def shifts(label, chosen):
+        """Delays to a node in the chosen waves, and the unkicked delay there, which still
+        drifts a little and so is interpolated across the kicked waves."""
+        delays = arrivals[label] - starts
+        if np.any([value is None for value in delays]):
+            raise BenchError("a kicked wave did not reach the last cell")
+        delays = delays.astype(float)
+        if np.ptp(delays[plain]) > 0.5e-12:
+            raise BenchError(f"unkicked waves differ by {np.ptp(delays[plain]) * 1e12:.2f} ps "
+                             f"at {label}, the path has not settled")
+        return delays[chosen], np.interp(chosen, plain, delays[plain])
+
+    sensitivity, moments = {}, {}
+    for group in KICK_GROUPS:
+        chosen = waves[group]
+        kicked, reference = shifts("k2", chosen)
+        if len(group) == 1:
+            sensitivity[group[0]] = noise.kick_sensitivity(kicked, reference, KICK_CHARGE)
+            moments[group[0]] = offsets[group[0]]
+            continue
+        upstream, downstream = group
+        early_kicked, early_reference = shifts(KICK_SPLIT[downstream], chosen)
+        end_shift, early = kicked - reference, early_kicked - early_reference
+        sensitivity[upstream], sensitivity[downstream] = noise.paired_sensitivity(
+            end_shift, early, KICK_CHARGE)
+        moments[upstream] = offsets[upstream]
+        # the upstream kick delays the downstream transition, so the downstream kick lands
+        # that much earlier on it
+        moments[downstream] = offsets[downstream] - early
+    delays = (arrivals["k2"] - starts)[plain].astype(float)
+    return moments, sensitivity, float(np.mean(delays))
 
 
 # At its switching point a stage's second node also carries the first node's noise, amplified
@@ -962,7 +1000,6 @@ def main(argv=None):
     dac_job = runner.submit("dac", dac_deck(env))
     orchestration = concurrent.futures.ThreadPoolExecutor(max_workers=2)
     pd_job = orchestration.submit(pd_fit, runner, env, work)
-    bias_job = runner.submit("bias", bias_deck(env))
 
     dac_job.result()
     dac_sweep = read_dac(work)
@@ -988,15 +1025,14 @@ def main(argv=None):
         print(f"model bench: no band locks at {JITTER_FREQUENCY / 1e6:.0f} MHz, the jitter is "
               f"estimated at band {lock[0]}, code {lock[1]}", file=sys.stderr)
 
+    kick_job = orchestration.submit(kick_fit, runner, env, work, *lock)
+    bias_job = runner.submit("bias", bias_deck(env, *lock))
     noise_jobs = {stage: runner.submit(f"noise_{stage}", stage_noise_deck(env, stage, *lock))
                   for stage in STAGES}
-    noise_jobs["bias"] = runner.submit("noise_bias", bias_noise_deck(env, *lock))
-    kick_job = orchestration.submit(kick_fit, runner, env, work, *lock)
     bias_job.result()
     step = read_bias(work)
     detector = pd_job.result()
     inputs = {stage: check_level(noise_jobs[stage].result(), stage, vdd) for stage in STAGES}
-    noise_jobs["bias"].result()
     moments, sensitivity, _ = kick_job.result()
     rj = jitter(work, moments, sensitivity, lock, dac_sweep, table * 1e12,
                 JITTER_FREQUENCY)

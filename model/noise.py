@@ -31,6 +31,21 @@ def kick_sensitivity(kicked_delays, reference_delays, charge):
     return (kicked - reference) / charge
 
 
+def paired_sensitivity(end_shift, between_shift, charge):
+    """Delay per charge (s/C) of two kicks that share a wave.
+
+    The first kick's shift is read alone at a node between the two, and the
+    second's is what it adds at the end of the path. Returns both.
+    """
+    end = _finite(end_shift, "shifts at the end")
+    between = _finite(between_shift, "shifts between the kicks")
+    if end.shape != between.shape:
+        raise NoiseError("shifts at the end and between the kicks must be of one length")
+    if charge == 0 or not np.isfinite(charge):
+        raise NoiseError("the kick charge must be finite and non-zero")
+    return between / charge, (end - between) / charge
+
+
 def psd_rms(freq, psd, f_low, f_high, highpass=0.0):
     """RMS of a one-sided PSD (unit^2/Hz) from f_low to f_high, optionally through
     a first-order high-pass of corner highpass (Hz)."""

@@ -60,6 +60,18 @@ def test_kick_sensitivity_keeps_sign_and_scale():
         noise.kick_sensitivity([1e-10], -1e-10, 1e-15)
 
 
+def test_paired_kicks_split_at_the_node_between():
+    first, second = noise.paired_sensitivity([3e-12, -1e-12], [2e-12, 0.5e-12], 1e-15)
+    assert first == pytest.approx([2e3, 0.5e3])
+    assert second == pytest.approx([1e3, -1.5e3])
+    with pytest.raises(noise.NoiseError, match="one length"):
+        noise.paired_sensitivity([1e-12, 2e-12], [1e-12], 1e-15)
+    with pytest.raises(noise.NoiseError, match="finite"):
+        noise.paired_sensitivity([float("nan")], [1e-12], 1e-15)
+    with pytest.raises(noise.NoiseError, match="charge"):
+        noise.paired_sensitivity([1e-12], [1e-12], 0.0)
+
+
 def test_edge_jitter_of_a_flat_sensitivity():
     times = np.linspace(0, 100e-12, 11)
     h = np.full_like(times, 2.0)
