@@ -7,7 +7,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 
 from common import BenchError, environment, run_ngspice  # noqa: E402
 from measure.edges import crossings, delays  # noqa: E402

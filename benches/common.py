@@ -13,7 +13,8 @@ ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORN
 FAILURE = re.compile(r"^\s*Error|simulation interrupted|simulation aborted|aborted|timestep too small|"
                      r"singular matrix|cannot open|failed!?\s*$", re.MULTILINE | re.IGNORECASE)
 # a deck's own stop condition pauses the run, and ngspice reports the pause as an interruption
-PAUSE = re.compile(r"^doAnalyses: pause requested\s*\n\s*(tran )?simulation interrupted\s*$", re.MULTILINE | re.IGNORECASE)
+PAUSE = re.compile(r"^.*condition met: stop\s+when .*\ndoAnalyses: pause requested\s*\n\s*(tran )?simulation interrupted\s*$",
+                   re.MULTILINE | re.IGNORECASE)
 
 
 class BenchError(RuntimeError):

@@ -1,18 +1,22 @@
 """Closed loop at one corner, 500 MHz: settling part, then transistor part."""
 
 import argparse
-import os
+import math
 import pathlib
 import re
+import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+# after the root, so that model/ is found before benches/model.py
+sys.path.insert(1, str(ROOT / "benches"))
 
+from common import (BenchError, bits, environment, figure, log_failure, preamble,  # noqa: E402
+                    run_ngspice)
 from measure import loop as judge  # noqa: E402
 from measure import waves  # noqa: E402
 from model import fit as fit_model  # noqa: E402
@@ -21,78 +25,35 @@ FREQUENCY = 500e6
 PERIOD = 1.0 / FREQUENCY
 CYCLES_PER_UPDATE = 8
 SETTLING_OFFSET = 4
-TRANSISTOR_OFFSET = {"tt": 4}
-TRANSISTOR_OFFSET_OTHER = 2
+# Four codes below the fitted lock code at every corner. The whole transistor deck locked
+# about 1.5 (tt), 0.5 (ss) and 2.5 (ff) codes below it, so a start two below at ff was at
+# the detector's flip point.
+TRANSISTOR_OFFSET = 4
 MID_TRIM = 32
 STEP_AT = 20e-9
 FIT_REACH = 5
 SETTLING_LIMIT = 320
 TRANSISTOR_LIMIT = 28
-# a dither cycle of a three-edge pipeline at one code an update lasts 10 to 12 updates
-DITHER_STOP = 14
+# the record must close the update in which the code turns again
+CLOSING_UPDATES = 1.25
 MAX_STEP = "40p"
+# The settling part keeps XSPICE's trtol of 1, because at 2 the detector's latch at ff ran into
+# "Timestep too small" while it resolved a decision at the flip point (trapezoidal ringing).
+# Between the detector's active cycles nothing switches, so the step may grow.
+SETTLING_MAX_STEP = "200p"
+DECK_END = "deck_end"
+BIAS_FILE = "bias.txt"
 DIVIDER_RESET_NS = 3.0
 CLOCK_START = 0.3e-9
 LEVELS = ("spice/interp.sp", "spice/matrix.sp", "spice/tidal_taps.sp")
-SOLVER_OPTIONS = [".option klu"]
+# The operating point went through a singular-matrix warning (a band plate of an off band,
+# a PSP noise node) into gmin stepping anyway. rshunt and noopiter go there without it, and
+# moved no span of the fit by more than 0.01 ps at tt and ff.
+SOLVER = "klu rshunt=1e12 noopiter"
+ACTIVE_CYCLES = 3
 # XSPICE lowers trtol to 1 for the whole deck. At 2 the tap (0, 9) error moved by 2.5 ps
 # (4 ps at most) against trtol 1 and the run took a third less; at 7 it moved by 7 ps.
 XTRTOL = 2
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def preamble(env, title, levels=()):
-    lines = [f"* {title} at {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}"]
-    return lines + [f".include {ROOT / level}" for level in levels]
-
-
-FAILURE = re.compile(r"^\s*Error|simulation aborted|timestep too small|cannot open",
-                     re.MULTILINE | re.IGNORECASE)
-
-
-def log_failure(text):
-    found = FAILURE.search(text)
-    return found.group(0).strip() if found else None
-
-
-def run_batch(deck_path):
-    log_path = deck_path.with_suffix(".log")
-    began = time.monotonic()
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    failure = log_failure(text)
-    if result.returncode != 0 or failure:
-        raise BenchError(f"ngspice failed ({failure or result.returncode}), see {log_path}")
-    return text, time.monotonic() - began
-
-
-def run_all(decks):
-    return [run_batch(deck) for deck in decks]
-
-
-def figure(text, name):
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
-    if not found:
-        raise BenchError(f"no figure {name} in ngspice output")
-    return float(found[-1])
 
 
 # fits: span of the line, divider delay, bias points
@@ -140,8 +101,8 @@ def span_deck(env, code, band):
     vdd = float(env["SIGNOFF_VDD"])
     taps = " ".join(f"t{index}" for index in range(40))
     half = vdd / 2
-    lines = preamble(env, f"span at band {band}, code {code}", LEVELS[:2]) + SOLVER_OPTIONS
-    lines += [f"vdd vdd 0 {vdd}"] + clock_source(vdd, 5, True) + control_lines(vdd, code, band)
+    lines = preamble(env, f"span at band {band}, code {code}", LEVELS[:2], SOLVER, supply=True)
+    lines += clock_source(vdd, 5, True) + control_lines(vdd, code, band)
     lines += [
         "xrx clk_in clk_rx vdd 0 rx",
         "xinterp clk_rx rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp",
@@ -183,8 +144,8 @@ def divider_deck(env):
     """rx into div8, loaded as at the top level, for the divider's delay from clk_in."""
     vdd = float(env["SIGNOFF_VDD"])
     half = vdd / 2
-    lines = preamble(env, "divider delay") + SOLVER_OPTIONS
-    lines += [f"vdd vdd 0 {vdd}"] + clock_source(vdd, 14, False)
+    lines = preamble(env, "divider delay", options=SOLVER, supply=True)
+    lines += clock_source(vdd, 14, False)
     lines += [
         f"vrst rst_a 0 pwl(0 {vdd} {DIVIDER_RESET_NS}n {vdd} {DIVIDER_RESET_NS + 0.1}n 0)",
         "xrst rst rst_a vdd 0 sg13g2_buf_1",
@@ -210,15 +171,17 @@ def divider_deck(env):
 def bias_deck(env):
     """DC bias points of the dac at every code, code bits through kit buffers."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, "bias points") + control_lines(vdd, 0, 0)[:13]
-    lines += [f"vdd vdd 0 {vdd}", "xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
+    lines = preamble(env, "bias points", options=SOLVER, supply=True)
+    lines += control_lines(vdd, 0, 0)[:13]
+    lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
               ".control", "let code = 0", "while code < 64"]
     for index in range(6):
         lines.append(f"  let level = {vdd} * (floor(code / {1 << index}) - "
                      f"2 * floor(code / {2 << index}))")
         lines.append(f"  alter vc{index} dc = $&level")
-    lines += ["  op", '  echo "bias $&code $&v(vcp) $&v(vcn)"', "  let code = code + 1", "end",
-              ".endc", ".end"]
+    # a file of its own, because the gmin-stepping notes on stderr split lines of the log
+    lines += ["  op", f'  echo "bias $&code $&v(vcp) $&v(vcn)" >> {BIAS_FILE}',
+              "  let code = code + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -286,7 +249,8 @@ def fit_line(env, work, band):
             deck = work / f"span_b{band}_c{code}.sp"
             deck.write_text(span_deck(env, code, band))
             decks.append(deck)
-        for code, (text, _) in zip(codes, run_all(decks)):
+        for code, deck in zip(codes, decks):
+            text, _ = run_ngspice(deck)
             spans[code] = figure(text, "span_ps") * 1e-12
             figures[code] = {name: figure(text, name)
                              for name in ("delay_ps", "rise_ps", "fall_ps", "vcp", "vcn")}
@@ -440,6 +404,36 @@ def square(start, period, rise, fall, vdd):
     return f"{vdd} * ({up} - {down})"
 
 
+def pulse(first, period, rise, fall, vdd):
+    """PULSE source with the same edges as square(), low until its first rising edge.
+
+    Its corners are breakpoints, after each of which the time step starts small
+    again, so it is kept for clocks that the logic reads.
+    """
+    rise_full, fall_full = rise / 0.6, fall / 0.6
+    delay = (first - rise_full / 2) % period
+    width = period / 2 - (rise_full + fall_full) / 2
+    if not (rise > 0 and fall > 0 and width > 0):
+        raise BenchError(f"edges of {rise * 1e12:.0f} and {fall * 1e12:.0f} ps do not fit a "
+                         f"period of {period * 1e12:.0f} ps")
+    return (f"pulse(0 {vdd:g} {delay:.6e} {rise_full:.6e} {fall_full:.6e} {width:.6e} "
+            f"{period:.6e})")
+
+
+def detector_window(phase0, divided, active):
+    """Opening time of the first window of active reference cycles and its length.
+
+    The window closes at the middle of the first low phase of phase 0 after each
+    clk_div rising edge and opens active periods earlier, so both taps are low
+    whenever it switches.
+    """
+    if not 0 < active < CYCLES_PER_UPDATE:
+        raise BenchError(f"{active} active cycles of {CYCLES_PER_UPDATE}")
+    middle_low = phase0 - PERIOD / 4
+    close = middle_low + math.ceil((divided - middle_low) / PERIOD) * PERIOD
+    return close - active * PERIOD, active * PERIOD
+
+
 def settling_first_edge(fit):
     """First rise of the stand-in clk_div, in the second reference cycle.
 
@@ -463,8 +457,51 @@ def stop_lines(saved, output, monitor, limit, options):
     """Control block that stops the transient where the monitor passes its mark, or at limit."""
     settings = [f"set xtrtol={options['xtrtol']}"] if options.get("xtrtol") else []
     return [".control", "set wr_singlescale", "set wr_vecnames", *settings,
-            f"stop when {monitor}", f"tran 5p {limit:.6e} 0 {MAX_STEP}",
-            f"wrdata {output} {' '.join(saved)}", "rusage all", ".endc", ".end"]
+            f"stop when {monitor}", f"tran 5p {limit:.6e} 0 {options.get('max_step', MAX_STEP)}",
+            f"wrdata {output} {' '.join(saved)}", "rusage all", f'echo "{DECK_END} = 1"', ".endc",
+            ".end"]
+
+
+# ngspice reports its own stop condition as an interrupted run
+STOPPED = re.compile(r"^.*condition met: stop\s+when .*\n(?:doAnalyses: (?:pause requested|"
+                     r"Too many iterations without convergence)\s*\n)?"
+                     r"\s*\n?tran simulation interrupted\s*\n", re.MULTILINE)
+
+
+def stop_failure(text):
+    """Reason why the log of a run with a stop condition is not to be trusted, or None."""
+    rest = STOPPED.sub("", text, count=1)
+    failure = log_failure(rest)
+    if failure:
+        return failure
+    if not re.search(rf"^{DECK_END} = 1\s*$", rest, re.MULTILINE):
+        return "the control block did not finish"
+    return None
+
+
+def child_seconds():
+    """CPU seconds of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_to_stop(deck_path):
+    """One ngspice run that ends on its stop condition or at its time limit.
+
+    Returns the log and the run's CPU seconds.
+    """
+    began = child_seconds()
+    try:
+        run_ngspice(deck_path)
+    except BenchError as error:
+        # an exit status without a failure line is not the stop's
+        if re.search(r"ngspice failed \(-?\d+\)", str(error)):
+            raise
+    text = deck_path.with_suffix(".log").read_text(errors="replace")
+    failure = stop_failure(text)
+    if failure:
+        raise BenchError(f"ngspice failed ({failure}), see {deck_path.with_suffix('.log')}")
+    return text, child_seconds() - began
 
 
 def update_counter(name, enable):
@@ -485,6 +522,11 @@ def settling_deck(env, library, band, code, trim, fit, options):
     edge sees the span of about half a span before it, so the span reaches the
     tap through a lag of half a period, as an edge that crosses the line
     averages the bias over its flight.
+
+    The logic reads the detector once an update, so the taps switch only in
+    the last active cycles before each clk_div edge and rest low between. The
+    detector resets every cycle, and its flip point with three active cycles
+    matched the one of a run with eight to 0.05 ps at tt.
     """
     vdd = float(env["SIGNOFF_VDD"])
     by_vcp, by_vcn = fit["by_vcp"], fit["by_vcn"]
@@ -495,21 +537,34 @@ def settling_deck(env, library, band, code, trim, fit, options):
     # phase 0 rises after a falling edge of clk_in, because the interpolator inverts
     phase0 = fit["clock_s"] + PERIOD / 2 + fit["delay_ps"] * 1e-12
     divided = settling_first_edge(fit)
+    update = CYCLES_PER_UPDATE * PERIOD
+    active = options.get("active_cycles", ACTIVE_CYCLES)
     pattern = {}
-    lines = preamble(env, "settling part") + SOLVER_OPTIONS + [f".option reltol={options['reltol']}"]
-    lines += start_bias("", fit["points"][code])
+    lines = preamble(env, "settling part", options=options.get("solver", SOLVER),
+                     supply=True)
+    lines += [f".option reltol={options['reltol']}"] + start_bias("", fit["points"][code])
     lines += [
-        f"vdd vdd 0 {vdd}",
         "* reference clock and divided clock (stand-in for rx and div8)",
         f"bclk clk_in 0 v={square(clock, PERIOD, 60e-12, 60e-12, vdd)}",
-        f"bdiv clk_div 0 v={square(f'{divided:.6e}', CYCLES_PER_UPDATE * PERIOD, 60e-12, 60e-12, vdd)}",
+        f"vdiv clk_div 0 {pulse(divided, update, 60e-12, 60e-12, vdd)}",
         "* span from the live bias, through half a period of lag",
         f"bspan span_live 0 v=0.5 * (pwl(v(vcp), {table_p}) + pwl(v(vcn), {table_n}))",
         "rlag span_live span 1k",
         f"clag span 0 {PERIOD / 2 / 1e3:.4e}",
+    ]
+    gate = "1"
+    if active < CYCLES_PER_UPDATE:
+        opening, length = detector_window(phase0, divided, active)
+        # the detector only has to decide in the last cycles before each clk_div edge
+        lines += [f"* taps switch in the last {active} reference cycles of every update",
+                  f"vwindow window 0 pulse(0 1 {opening % update:.6e} 10p 10p "
+                  f"{length - 10e-12:.6e} {update:.6e})"]
+        gate = f"(v(window) + (time < {opening + length:.6e}))" if opening < 0 else "v(window)"
+    lines += [
         "* phase 0 and tap (0, 9), stand-ins for rx, interp and matrix",
-        f"btap0 tap0 0 v={square(f'{phase0:.6e}', PERIOD, rise, fall, vdd)}",
-        f"btap9 tap9 0 v={square(f'({phase0:.6e} + v(span) * 1e-9)', PERIOD, rise, fall, vdd)}",
+        f"btap0 tap0 0 v={square(f'{phase0:.6e}', PERIOD, rise, fall, vdd)} * {gate}",
+        f"btap9 tap9 0 v={square(f'({phase0:.6e} + v(span) * 1e-9)', PERIOD, rise, fall, vdd)}"
+        f" * {gate}",
         "xob0 tap0 p0 vdd 0 obuf",
         "xob9 tap9 fb vdd 0 obuf",
         "xlane0 p0 vdd 0 lane",
@@ -568,7 +623,7 @@ def settling_part(env, work, library, band, code, fit, options):
     vdd = float(env["SIGNOFF_VDD"])
     deck = work / "settling.sp"
     deck.write_text(settling_deck(env, library, band, code, MID_TRIM, fit, options))
-    _, seconds = run_batch(deck)
+    _, seconds = run_to_stop(deck)
     data, record = read_record(work / "settling.txt", vdd, "v(p0)", "v(fb)")
     verdict = judge.judge_settling(record, PERIOD)
     band_codes = np.rint(word(data, "band", 3, vdd)).astype(int)
@@ -583,18 +638,33 @@ def settling_part(env, work, library, band, code, fit, options):
 
 # transistor part
 
-def transistor_deck(env, library, band, code, trim, fit, options, solver=SOLVER_OPTIONS,
-                    release=None, output="transistor.txt"):
+def reversal_lines(vdd):
+    """Latches set by the first applied phase decision down (the turn), the next one up and
+    the next one down, which closes the first whole dither cycle."""
+    half = vdd / 2
+    applied = f"(v(v_phase_update) > {half})"
+    stages = [("turned", f"(v(v_applied_dec) < {half})", "1"),
+              ("back", f"(v(v_applied_dec) > {half})", "(v(turned) > 0.5)"),
+              ("again", f"(v(v_applied_dec) < {half})", "(v(back) > 0.5)")]
+    lines = ["* turns of the applied phase decision"]
+    for name, sign, after in stages:
+        lines += [f"b{name} 0 {name} i=1e-3 * {applied} * {sign} * {after} * (v({name}) < 1)",
+                  f"c{name} {name} 0 1p", f"r{name} {name} 0 1g"]
+    return lines
+
+
+def transistor_deck(env, library, band, code, trim, fit, options, release=None,
+                    output="transistor.txt"):
     vdd = float(env["SIGNOFF_VDD"])
     phases = " ".join(f"p{k}" for k in range(32))
     patterns = " ".join(f"pat{index}" for index in range(8))
     control = " ".join([f"code{index}_a" for index in range(6)]
                        + [f"band{index}_a" for index in range(3)] + ["swap_a"]
                        + [f"trim{index}_a" for index in range(6)])
-    lines = preamble(env, "whole loop on transistors", LEVELS) + list(solver)
+    lines = preamble(env, "whole loop on transistors", LEVELS, options.get("solver", SOLVER),
+                     supply=True)
     lines += [f".option reltol={options['reltol']}"] + start_bias("xdut.", fit["points"][code])
-    lines += [f"vdd vdd 0 {vdd}"]
-    lines += clock_source(vdd, TRANSISTOR_LIMIT * CYCLES_PER_UPDATE + 16, False)
+    lines += clock_source(vdd, options["updates"] * CYCLES_PER_UPDATE + 16, False)
     lines += ["* lane loads"] + [f"xlane{k} p{k} vdd 0 lane" for k in range(32)]
     lines += [f"vrst rst 0 pwl(0 {vdd} {DIVIDER_RESET_NS}n {vdd} {DIVIDER_RESET_NS + 0.1}n 0)",
               f"xdut clk_in {phases} {control} dec {patterns} clk_div rst vdd 0 tidal_taps"]
@@ -605,18 +675,15 @@ def transistor_deck(env, library, band, code, trim, fit, options, solver=SOLVER_
         lines.append(f"vrstn rst_n 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd})")
         inputs["rst_n"] = "rst_n"
     lines += logic_lines(vdd, library, code, band, trim, inputs)
-    half = vdd / 2
-    lines += ["* updates after the first decision that moved the code down reached the filter",
-              f"bturn 0 turned i=1e-3 * (v(v_phase_update) > {half}) * (v(v_applied_dec) < {half})"
-              " * (v(turned) < 1)", "cturn turned 0 1p", "rturn turned 0 1g"]
-    lines += update_counter("dither", "v(turned) > 0.5")
+    lines += reversal_lines(vdd)
+    lines += update_counter("closing", "v(again) > 0.5")
     saved = SAVED + ["v(p0)", "v(xdut.fb)", "i(vdd)"]
     first = fit["divided_s"]
     while release is not None and first < release:
         first += CYCLES_PER_UPDATE * PERIOD
     limit = update_time(first, options["updates"])
-    lines += [".save " + " ".join(saved + ["v(dither)"])]
-    lines += stop_lines(saved, output, f"v(dither) > {DITHER_STOP + 0.25}", limit, options)
+    lines += [".save " + " ".join(saved + ["v(closing)"])]
+    lines += stop_lines(saved, output, f"v(closing) > {CLOSING_UPDATES}", limit, options)
     return "\n".join(lines) + "\n"
 
 
@@ -624,7 +691,7 @@ def transistor_part(env, work, library, band, code, trim, lock, fit, options):
     vdd = float(env["SIGNOFF_VDD"])
     deck = work / "transistor.sp"
     deck.write_text(transistor_deck(env, library, band, code, trim, fit, options))
-    _, seconds = run_batch(deck)
+    _, seconds = run_to_stop(deck)
     data, record = read_record(work / "transistor.txt", vdd, "v(p0)", "v(xdut.fb)")
     verdict = judge.judge_transistor(record, lock)
     if verdict.passed and not held_levels(data, "running", vdd):
@@ -649,8 +716,7 @@ def transistor_part(env, work, library, band, code, trim, lock, fit, options):
 def step_deck(env, code, loads):
     """dac with the line's starving gates, one code step up at STEP_AT."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, f"bias step from code {code}") + SOLVER_OPTIONS
-    lines += [f"vdd vdd 0 {vdd}"]
+    lines = preamble(env, f"bias step from code {code}", options=SOLVER, supply=True)
     for index, (before, after) in enumerate(zip(bits(code, 6), bits(code + 1, 6))):
         lines += [f"vc{index} c{index}_a 0 pwl(0 {before * vdd} {STEP_AT:.4e} {before * vdd} "
                   f"{STEP_AT + 50e-12:.4e} {after * vdd})",
@@ -700,21 +766,22 @@ def model_slew(work, params, band, code, trim, updates):
 
 
 def fits(env, work, offset):
-    began = time.monotonic()
+    began = child_seconds()
     band = 0
     code, spans, edges = fit_line(env, work, band)
     cells, loads = starving_loads((ROOT / "spice/dcell.sp").read_text(),
                                   [(ROOT / level).read_text() for level in LEVELS[:2]])
     bias = work / "bias.sp"
     bias.write_text(bias_deck(env))
+    (work / BIAS_FILE).unlink(missing_ok=True)
     divider = work / "divider.sp"
     divider.write_text(divider_deck(env))
     step = work / "step.sp"
     step.write_text(step_deck(env, code - offset, loads))
-    (bias_text, _), (divider_text, _), _ = run_all([bias, divider, step])
+    (divider_text, _), _, _ = [run_ngspice(deck) for deck in (divider, bias, step)]
     data = waves.read_wrdata(work / "step.txt")
     response = fit_model.bias_step(data["time"], data["v(vcp)"], data["v(vcn)"], STEP_AT)
-    points = bias_points(bias_text)
+    points = bias_points((work / BIAS_FILE).read_text())
     by_vcp, by_vcn = bias_tables(spans, points)
     clock, divided = figure(divider_text, "clock_s"), figure(divider_text, "divided_s")
     if abs(figure(divider_text, "update_s") / (CYCLES_PER_UPDATE * PERIOD) - 1) > 0.01:
@@ -722,22 +789,29 @@ def fits(env, work, offset):
     fit = {"by_vcp": by_vcp, "by_vcn": by_vcn, "cells": cells, "loads": loads, "points": points,
            "clock_s": clock, "divided_s": divided,
            "divider_ps": ((divided - clock) % PERIOD) * 1e12, "bias_step": response, **edges}
-    return band, code, spans, points, fit, time.monotonic() - began
+    return band, code, spans, points, fit, child_seconds() - began
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--xtrtol", type=float, default=XTRTOL)
+    parser.add_argument("--part", choices=("both", "settling", "transistor"), default="both")
+    parser.add_argument("--trim", type=int, help="trim of a transistor part run alone")
+    parser.add_argument("--xtrtol", type=float, default=XTRTOL,
+                        help="trtol of the transistor part")
     parser.add_argument("--reltol", type=float, default=2e-3)
+    parser.add_argument("--active-cycles", type=int, default=ACTIVE_CYCLES,
+                        help="reference cycles an update in which the settling part's taps switch")
     parser.add_argument("--updates", type=int, default=TRANSISTOR_LIMIT,
                         help="count limit of the transistor part")
     args = parser.parse_args(argv)
+    if args.part == "transistor" and args.trim is None:
+        parser.error("a transistor part run alone needs --trim")
     env = environment()
     corner = env["SIGNOFF_CORNER"]
     work = pathlib.Path(env["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
 
-    offset = TRANSISTOR_OFFSET.get(corner, TRANSISTOR_OFFSET_OTHER)
+    offset = TRANSISTOR_OFFSET
     band, code, spans, points, fit, fit_seconds = fits(env, work, offset)
     print(f"fit_band = {band}")
     print(f"fit_lock_code = {code}")
@@ -746,31 +820,41 @@ def main(argv=None):
     print(f"fit_vcp_lock = {points[code][0]:.4f}")
     print(f"fit_vcn_lock = {points[code][1]:.4f}")
     print(f"fit_divider_ps = {fit['divider_ps']:.1f}")
-    print(f"fit_seconds = {fit_seconds:.0f}")
-
+    print(f"fit_cpu_seconds = {fit_seconds:.0f}")
     library = build_logic(work)
-    settling = settling_part(env, work, library, band, code - SETTLING_OFFSET, fit, vars(args))
-    print(f"st_start_code = {code - SETTLING_OFFSET}")
-    print(f"st_updates = {settling['updates']}")
-    print(f"st_locked = {int(settling['verdict'].passed)}")
-    print(f"st_trim = {settling['trim']}")
-    print(f"st_cycles = {settling['cycles']:.0f}")
-    print(f"st_seconds = {settling['seconds']:.0f}")
-    print(f"st_seconds_per_cycle = {settling['seconds'] / settling['cycles']:.3f}")
-    if not settling["verdict"].passed:
-        print(f"loop bench: settling part, {settling['verdict'].reason}", file=sys.stderr)
 
-    transistor = transistor_part(env, work, library, band, code - offset, settling["trim"],
-                                 code, fit, vars(args))
+    settling = None
+    if args.part != "transistor":
+        options = {"reltol": args.reltol, "max_step": SETTLING_MAX_STEP,
+                   "active_cycles": args.active_cycles}
+        settling = settling_part(env, work, library, band, code - SETTLING_OFFSET, fit, options)
+        print(f"st_start_code = {code - SETTLING_OFFSET}")
+        print(f"st_updates = {settling['updates']}")
+        print(f"st_locked = {int(settling['verdict'].passed)}")
+        print(f"st_trim = {settling['trim']}")
+        print(f"st_cycles = {settling['cycles']:.0f}")
+        print(f"st_cpu_seconds = {settling['seconds']:.0f}")
+        print(f"st_cpu_seconds_per_cycle = {settling['seconds'] / settling['cycles']:.3f}")
+        if not settling["verdict"].passed:
+            print(f"loop bench: settling part, {settling['verdict'].reason}", file=sys.stderr)
+        if args.part == "settling":
+            return 0
+    trim = settling["trim"] if settling else args.trim
+
+    options = {"reltol": args.reltol, "xtrtol": args.xtrtol, "max_step": MAX_STEP,
+               "updates": args.updates}
+    transistor = transistor_part(env, work, library, band, code - offset, trim, code, fit,
+                                 options)
     record = transistor["record"]
     print(f"tr_start_code = {code - offset}")
+    print(f"tr_trim = {trim}")
     print(f"tr_updates = {transistor['updates']}")
     for index in range(1, len(record)):
         print(f"tr_update{index}_cycles = {record.counts[index]}")
     print(f"tr_passed = {int(transistor['verdict'].passed)}")
     print(f"tr_cycles = {transistor['cycles']:.0f}")
-    print(f"tr_seconds = {transistor['seconds']:.0f}")
-    print(f"tr_seconds_per_cycle = {transistor['seconds'] / transistor['cycles']:.2f}")
+    print(f"tr_cpu_seconds = {transistor['seconds']:.0f}")
+    print(f"tr_cpu_seconds_per_cycle = {transistor['seconds'] / transistor['cycles']:.2f}")
     if transistor["verdict"].passed:
         print(f"tr_slew_ps_per_update = {transistor['slew'] * 1e12:.3f}")
         print(f"tr_dither_cycle_updates = {transistor['cycle'][1] - transistor['cycle'][0] + 1}")
@@ -782,18 +866,16 @@ def main(argv=None):
     if transistor["verdict"].passed:
         # a model that cannot run leaves model_error_pct unprinted, so its row fails
         try:
-            params = model_params(corner, band, spans, points, fit["bias_step"],
-                                  settling["trim"])
-            slew, window = model_slew(work, params, band, code - offset, settling["trim"],
-                                      len(record) + 2)
+            params = model_params(corner, band, spans, points, fit["bias_step"], trim)
+            slew, window = model_slew(work, params, band, code - offset, trim, len(record) + 2)
         except (ImportError, ValueError, RuntimeError) as error:
             print(f"loop bench: model comparison, {error}", file=sys.stderr)
         else:
             print(f"model_slew_ps_per_update = {slew * 1e12:.3f}")
             print(f"model_approach_updates = {window[1] - window[0] + 1}")
             print(f"model_error_pct = {abs(slew / transistor['slew'] - 1) * 100:.2f}")
-    locked = int(settling["verdict"].passed and transistor["verdict"].passed)
-    print(f"locked = {locked}")
+    if settling:
+        print(f"locked = {int(settling['verdict'].passed and transistor['verdict'].passed)}")
     return 0
 
 

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+# appended, so that the model package wins over benches/model.py
+sys.path.append(str(ROOT / "benches"))
 
 import cell_ratio  # noqa: E402
 import common  # noqa: E402

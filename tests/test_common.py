@@ -34,6 +34,7 @@ def test_pause_of_a_stop_condition_is_no_failure():
     paused = "1 : condition met: stop  when v(b) > 0.5\ndoAnalyses: pause requested\n\nsimulation interrupted\n"
     assert common.log_failure(paused) is None
     assert common.log_failure("simulation interrupted\n") is not None
+    assert common.log_failure("doAnalyses: pause requested\n\nsimulation interrupted\n") is not None
     assert common.log_failure(paused + "doAnalyses: TRAN:  Timestep too small\n") is not None
 
 

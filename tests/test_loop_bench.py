@@ -3,6 +3,7 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -198,10 +199,117 @@ def test_update_time_follows_the_divider():
     assert bench.update_time(11e-9, 4) == pytest.approx(11e-9 + 3 * 16e-9 + 0.5e-9)
 
 
-def test_log_failures():
-    assert bench.log_failure("Error: measure last out of interval") == "Error"
-    assert bench.log_failure("doAnalyses: TRAN:  Timestep too small") == "Timestep too small"
-    assert bench.log_failure("Warning: singular matrix, gmin stepping") is None
+STOP_LOG = """Initial Transient Solution
+33: condition met: stop  when v(held) > 16.5
+doAnalyses: pause requested
+
+tran simulation interrupted
+Total elapsed time (seconds) = 884.790
+deck_end = 1
+"""
+
+
+def test_stop_log_is_trusted():
+    assert bench.stop_failure(STOP_LOG) is None
+    assert bench.stop_failure(STOP_LOG.replace("pause requested",
+                                               "Too many iterations without convergence")) is None
+    assert bench.stop_failure("Total elapsed time (seconds) = 3\ndeck_end = 1\n") is None
+
+
+def test_stop_log_failures():
+    crashed = STOP_LOG.replace("33: condition met: stop  when v(held) > 16.5\n", "")
+    assert bench.stop_failure(crashed) == "simulation interrupted"
+    late = STOP_LOG + "doAnalyses: TRAN:  Timestep too small; time = 3.58e-07\n"
+    assert bench.stop_failure(late) == "Timestep too small"
+    assert bench.stop_failure(STOP_LOG.replace("deck_end = 1", "")) == \
+        "the control block did not finish"
+
+
+def test_run_to_stop_passes_a_stopped_run(tmp_path):
+    deck = tmp_path / "stop.sp"
+    deck.write_text("* stop\nv1 a 0 pulse(0 1 0 1n 1n 4n 10n)\nr1 a b 1k\nc1 b 0 1p\n.control\n"
+                    "stop when v(b) > 0.5\ntran 10p 100n\necho \"deck_end = 1\"\n.endc\n.end\n")
+    text, _ = bench.run_to_stop(deck)
+    assert "condition met" in text
+
+
+@pytest.mark.parametrize("body", ["xbad a 0 nosuchcell\n.control\ntran 1n 10n\n",
+                                  "r1 a 0 1k\n.control\ntran 1n 10n\nquit\n"])
+def test_run_to_stop_fails_a_broken_deck(tmp_path, body):
+    deck = tmp_path / "broken.sp"
+    deck.write_text(f"* broken\n{body}echo \"deck_end = 1\"\n.endc\n.end\n")
+    with pytest.raises(bench.BenchError):
+        bench.run_to_stop(deck)
+
+
+def evaluate_source(expression, values):
+    """Value of a B-source expression with v(name) taken from values."""
+    python = re.sub(r"v\((\w+)\)", lambda found: repr(values[found.group(1)]), expression)
+    return eval(python.replace("time", repr(values.get("time", 0.0))), {})
+
+
+def latch_trace(decisions):
+    """Update at which each reversal latch sets for a list of applied phase decisions."""
+    lines = bench.reversal_lines(1.2)
+    sources = {line.split()[2]: line.split("i=", 1)[1] for line in lines if line.startswith("b")}
+    state = {name: 0.0 for name in sources}
+    set_at = {}
+    for update, decision in enumerate(decisions):
+        for _ in range(3):
+            values = {**state, "v_phase_update": 1.2, "v_applied_dec": 1.2 * decision}
+            for name, expression in sources.items():
+                if evaluate_source(expression, values) > 0:
+                    state[name] = 1.0
+                    set_at.setdefault(name, update)
+    return set_at
+
+
+def test_reversal_latches_close_a_dither_cycle():
+    assert latch_trace([1, 1, 1, 1, 0, 0, 0, 1, 1, 1, 0, 0]) == \
+        {"turned": 4, "back": 7, "again": 10}
+
+
+def test_reversal_latches_wait_for_the_turn():
+    assert latch_trace([1] * 12) == {}
+    assert latch_trace([1, 1, 0, 0, 0, 0]) == {"turned": 2}
+
+
+def test_pulse_matches_square():
+    first, rise, fall = 2.3e-9, 175e-12, 145e-12
+    tokens = re.search(r"pulse\((.*)\)", bench.pulse(first, PERIOD, rise, fall, 1.2)).group(1)
+    low, high, delay, rise_full, fall_full, width, period = map(float, tokens.split())
+    expression = bench.square(f"{first:.6e}", PERIOD, rise, fall, 1.2)
+    for at in np.linspace(0.0, 3 * PERIOD, 601):
+        phase = (at - delay) % period if at >= delay else None
+        if phase is None:
+            level = low
+        elif phase < rise_full:
+            level = high * phase / rise_full
+        elif phase < rise_full + width:
+            level = high
+        elif phase < rise_full + width + fall_full:
+            level = high * (1 - (phase - rise_full - width) / fall_full)
+        else:
+            level = low
+        assert level == pytest.approx(evaluate(expression, float(at)), abs=1e-6)
+
+
+@pytest.mark.parametrize("active", [2, 3, 7])
+def test_detector_window_holds_the_last_edges(active):
+    phase0, divided = 2.36e-9, 3.16e-9
+    opening, length = bench.detector_window(phase0, divided, active)
+    assert length == pytest.approx(active * PERIOD)
+    for update in range(3):
+        start = opening + update * 8 * PERIOD
+        edge = divided + update * 8 * PERIOD
+        rising = [phase0 + k * PERIOD for k in range(-10, 40)
+                  if start < phase0 + k * PERIOD < start + length]
+        assert len(rising) == active
+        assert rising[-1] < edge < start + length < rising[-1] + PERIOD
+        # both taps are low when the window switches
+        for at in (start, start + length):
+            assert evaluate(bench.square(f"{phase0:.6e}", PERIOD, 175e-12, 145e-12, 1.2),
+                            at) == pytest.approx(0.0)
 
 
 # decks
@@ -222,20 +330,40 @@ def test_transistor_deck_starts_at_the_preset():
     options = {"xtrtol": 2, "reltol": 2e-3, "updates": 28}
     text = bench.transistor_deck(ENV, "lib.so", 0, 17, 30, fake_fit(), options)
     assert ".ic v(xdut.vcp)=0.534000 v(xdut.vcn)=0.616000" in text
-    assert "set xtrtol=2" in text and ".option klu" in text
-    assert "stop when v(dither) > 14.25" in text
-    assert re.search(r"^\.save .*v\(dither\)", text, re.MULTILINE)
-    stop = float(re.search(r"^tran 5p (\S+)", text, re.MULTILINE).group(1))
+    assert "set xtrtol=2" in text and ".options klu rshunt=1e12 noopiter" in text
+    assert "stop when v(closing) > 1.25" in text
+    assert re.search(r"^\.save .*v\(closing\)", text, re.MULTILINE)
+    assert re.search(r"^bclosing 0 closing i=.*\(v\(again\) > 0\.5\)", text, re.MULTILINE)
+    stop = float(re.search(r"^tran 5p (\S+) 0 40p$", text, re.MULTILINE).group(1))
     assert stop == pytest.approx(bench.update_time(11.2e-9, 28))
+    assert re.search(r"^echo \"deck_end = 1\"$", text, re.MULTILINE)
 
 
-def test_settling_deck_counts_held_lock():
-    options = {"xtrtol": None, "reltol": 2e-3}
+def test_transistor_clock_covers_the_count_limit():
+    options = {"xtrtol": 2, "reltol": 2e-3, "updates": 40}
+    text = bench.transistor_deck(ENV, "lib.so", 0, 17, 30, fake_fit(), options)
+    times = [float(token) for token in re.search(r"^vclk clk_src 0 pwl\((.*)\)", text,
+                                                  re.MULTILINE).group(1).split()[::2]]
+    assert times[-1] > bench.update_time(11.2e-9, 40)
+
+
+@pytest.mark.parametrize("active", [3, 8])
+def test_settling_deck_counts_held_lock(active):
+    options = {"reltol": 2e-3, "max_step": "200p", "active_cycles": active}
     text = bench.settling_deck(ENV, "lib.so", 0, 17, 32, fake_fit(), options)
     assert "xtrtol" not in text
     assert "stop when v(held) > 16.5" in text
+    assert re.search(r"^tran 5p \S+ 0 200p$", text, re.MULTILINE)
     assert "xpd p0 fb swap trim0 trim1 trim2 trim3 trim4 trim5 dec vdd 0 pd" in text
     assert "xps1_load load_p vcp" in text
+    assert re.search(r"^vdiv clk_div 0 pulse\(", text, re.MULTILINE)
+    taps = [line for line in text.splitlines() if line.startswith(("btap0", "btap9"))]
+    assert len(taps) == 2
+    if active < 8:
+        assert all(line.endswith("* (v(window) + (time < 3.805000e-09))") for line in taps)
+        assert re.search(r"^vwindow window 0 pulse\(0 1 ", text, re.MULTILINE)
+    else:
+        assert all(line.endswith("* 1") for line in taps) and "vwindow" not in text
 
 
 def test_model_params_hold_the_fitted_band():
@@ -247,3 +375,21 @@ def test_model_params_hold_the_fitted_band():
     assert len(params["span_ps"]) == 8 and len(row) == 64
     assert row[21] == pytest.approx(2000.0)
     assert params["pd_offset_ps"] + params["pd_trim_step_ps"] * (28 - 32) == 0
+
+
+def test_bias_deck_writes_its_own_file():
+    text = bench.bias_deck(ENV)
+    assert re.search(r'^  echo "bias \$&code \$&v\(vcp\) \$&v\(vcn\)" >> bias\.txt$', text,
+                     re.MULTILINE)
+    with pytest.raises(bench.BenchError, match="63 codes"):
+        bench.bias_points("bias 2Note: Starting dynamic gmin stepping\n" + "\n".join(
+            f"bias {code} 0.5 0.6" for code in range(64) if code != 2))
+
+
+def test_stand_in_inputs_out_of_range():
+    with pytest.raises(bench.BenchError, match="active cycles"):
+        bench.detector_window(2.36e-9, 3.16e-9, 0)
+    with pytest.raises(bench.BenchError, match="active cycles"):
+        bench.detector_window(2.36e-9, 3.16e-9, 8)
+    with pytest.raises(bench.BenchError, match="do not fit"):
+        bench.pulse(1e-9, PERIOD, 700e-12, 700e-12, 1.2)

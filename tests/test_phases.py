@@ -1,14 +1,17 @@
 import pathlib
+import shutil
 import sys
 
 import numpy as np
 import pytest
 
-from measure.phases import Wave, at_span, linearity, near_period, settled, staircase, wave
+from measure.phases import (Visit, Wave, at_span, code_waves, linearity, near_period, next_code,
+                            replay, settled, wave)
 from measure.waves import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+# appended, so that the model package wins over benches/model.py
+sys.path.append(str(ROOT / "benches"))
 
 import phases as bench  # noqa: E402
 from common import BenchError  # noqa: E402
@@ -194,7 +197,7 @@ def test_settled_check_fails_on_drift():
         settled(earlier, Wave(0.0, even(), np.nan), 5e-12)
 
 
-# staircase
+# waves of each code
 
 def staircase_edges(spans, zero=3.3e-9, shape=None):
     """Rising edges of a run of waves, wave k starting at zero + k T with span spans[k]."""
@@ -205,26 +208,126 @@ def staircase_edges(spans, zero=3.3e-9, shape=None):
     return edges
 
 
-def test_staircase_times_the_last_wave_of_each_code():
+def test_code_waves_take_the_last_two_waves_of_each_code():
     spans = PERIOD + 1e-12 * np.array([-30, -10, -9, 40, 1, 0, 40, 12, 11])
-    timed = staircase(staircase_edges(spans), 3.3e-9, 3, PERIOD, 5e-12)
+    pairs = code_waves(staircase_edges(spans), 3.3e-9, 3, PERIOD, waves=3)
 
-    assert [state.span for state in timed] == pytest.approx(list(spans[[2, 5, 8]]), abs=1e-16)
-    assert timed[1].zero == pytest.approx(3.3e-9 + 5 * PERIOD)
+    assert [timed.span for _, timed in pairs] == pytest.approx(list(spans[[2, 5, 8]]), abs=1e-16)
+    assert [earlier.span for earlier, _ in pairs] == pytest.approx(list(spans[[1, 4, 7]]),
+                                                                   abs=1e-16)
+    assert pairs[1][1].zero == pytest.approx(3.3e-9 + 5 * PERIOD)
 
 
-def test_staircase_fails_on_drift_or_a_moved_start():
-    spans = PERIOD + 1e-12 * np.array([-30, -10, -9, 40, 7, 0, 40, 12, 11])
-    with pytest.raises(MeasureError, match="still moves by -7.00 ps"):
-        staircase(staircase_edges(spans), 3.3e-9, 3, PERIOD, 5e-12)
+def test_later_codes_are_timed_on_the_wave_after_their_step():
+    spans = PERIOD + 1e-12 * np.array([-30, -10, -9, 40, 1, 12, 11])
+    pairs = code_waves(staircase_edges(spans), 3.3e-9, 3, PERIOD)
 
+    assert [timed.span for _, timed in pairs] == pytest.approx(list(spans[[2, 4, 6]]), abs=1e-16)
+    assert [earlier.span for earlier, _ in pairs] == pytest.approx(list(spans[[1, 3, 5]]),
+                                                                   abs=1e-16)
+    assert pairs[2][1].zero == pytest.approx(3.3e-9 + 6 * PERIOD)
+    with pytest.raises(MeasureError, match="8 edges of phase 0, 10 needed"):
+        code_waves(staircase_edges(spans), 3.3e-9, 4, PERIOD)
+
+
+def test_code_waves_fail_on_a_moved_start_or_too_few_waves():
     steady = np.full(9, PERIOD)
     with pytest.raises(MeasureError, match="3.300 ns expected"):
-        staircase(staircase_edges(steady, zero=3.9e-9), 3.3e-9, 3, PERIOD, 5e-12)
+        code_waves(staircase_edges(steady, zero=3.9e-9), 3.3e-9, 3, PERIOD)
     with pytest.raises(MeasureError, match="10 edges of phase 0, 13 needed"):
-        staircase(staircase_edges(steady), 3.3e-9, 4, PERIOD, 5e-12)
+        code_waves(staircase_edges(steady), 3.3e-9, 4, PERIOD, waves=3)
     with pytest.raises(MeasureError, match="no edges of p0"):
-        staircase({"fb": [1e-9]}, 3.3e-9, 3, PERIOD, 5e-12)
+        code_waves({"fb": [1e-9]}, 3.3e-9, 3, PERIOD)
+
+
+# search rule
+
+STEP = 9e-12
+
+
+def linear(code, crossing=24.4, band=0):
+    return Visit(band, code, PERIOD + (code - crossing) * STEP)
+
+
+def walk(span_of, start=(0, 32), limit=8):
+    visits = [span_of(*start)]
+    while len(visits) < limit:
+        following = next_code(visits, PERIOD, STEP)
+        if following is None:
+            break
+        visits.append(span_of(*following))
+    return visits
+
+
+def test_search_brackets_a_linear_line_in_three_codes():
+    visits = walk(lambda band, code: linear(code, band=band))
+
+    assert [visit.code for visit in visits] == [32, 24, 25]
+    assert replay(visits, PERIOD, STEP, (0, 32), 8) == (0, 24, 25)
+
+
+def test_search_uses_the_measured_slope():
+    # a line twice as steep as the guess lands on the pair in the second step
+    def steep(band, code):
+        return Visit(band, code, PERIOD + (code - 28.3) * 2 * STEP)
+
+    visits = walk(steep)
+    assert [visit.code for visit in visits] == [32, 25, 28, 29]
+    assert replay(visits, PERIOD, STEP, (0, 32), 8) == (0, 28, 29)
+
+
+def test_search_closes_a_pair_from_either_side():
+    assert next_code([linear(25), linear(24)], PERIOD, STEP) is None
+    assert next_code([linear(24), linear(25)], PERIOD, STEP) is None
+    assert next_code([linear(26), linear(24)], PERIOD, STEP) == (0, 25)
+    # a short code never moves down, nor a long one up
+    assert next_code([linear(24, crossing=40)], PERIOD, STEP)[1] > 24
+    assert next_code([linear(33, crossing=33.2)], PERIOD, STEP) == (0, 34)
+    assert next_code([linear(33, crossing=32.9)], PERIOD, STEP) == (0, 32)
+
+
+def test_search_steps_the_band_above_the_top_code():
+    def two_bands(band, code):
+        return Visit(band, code, PERIOD + (code - (80 if band == 0 else 40.4)) * STEP)
+
+    visits = walk(two_bands)
+    assert [(visit.band, visit.code) for visit in visits] == [(0, 32), (0, 63), (1, 32), (1, 40),
+                                                               (1, 41)]
+    assert replay(visits, PERIOD, STEP, (0, 32), 8) == (1, 40, 41)
+
+
+def test_search_that_never_brackets_fails_after_its_limit():
+    # a line too short in every band climbs two codes a band
+    def short(band, code):
+        return Visit(band, code, PERIOD - 300e-12 + code * 1e-12)
+
+    visits = walk(short)
+    assert [(visit.band, visit.code) for visit in visits][-3:] == [(1, 63), (2, 32), (2, 62)]
+    with pytest.raises(MeasureError, match="no two codes bracket the period after 8 codes"):
+        replay(visits, PERIOD, STEP, (0, 32), 8)
+    with pytest.raises(MeasureError, match="stopped after 3 codes without a bracket"):
+        replay(visits[:3], PERIOD, STEP, (0, 32), 8)
+
+
+def test_search_fails_at_the_ends_of_the_range():
+    with pytest.raises(MeasureError, match="longer than one period at code 0"):
+        next_code([linear(0, crossing=-3)], PERIOD, STEP)
+    with pytest.raises(MeasureError, match="no band reaches"):
+        next_code([linear(63, crossing=70, band=7)], PERIOD, STEP)
+
+
+def test_replay_rejects_a_search_off_its_rule():
+    visits = walk(lambda band, code: linear(code, band=band))
+    with pytest.raises(MeasureError, match="step 2 went to band 0 code 23"):
+        replay([visits[0], linear(23)] + visits[2:], PERIOD, STEP, (0, 32), 8)
+    with pytest.raises(MeasureError, match="not at"):
+        replay(visits, PERIOD, STEP, (0, 31), 8)
+    with pytest.raises(MeasureError, match="went on after step 3"):
+        replay(visits + [linear(26)], PERIOD, STEP, (0, 32), 8)
+    with pytest.raises(MeasureError, match="no step"):
+        replay([], PERIOD, STEP, (0, 32), 8)
+    with pytest.raises(MeasureError, match="span at code 24"):
+        next_code([Visit(0, 24, float("nan"))], PERIOD, STEP)
 
 
 def test_frozen_code_must_bracket_the_period():
@@ -259,13 +362,92 @@ def test_hcheck_load_refuses_a_changed_hcheck():
         bench.hcheck_load(".subckt obuf in out vdd vss\n.ends obuf\n")
 
 
-def test_crossing_code_takes_up_the_curvature():
-    def span(code):
-        return 1 / (1 / PERIOD + (20 - code) * 2e6 + (20 - code) ** 2 * 3e4)
+# control block of the search on a stand-in path
 
-    points = [(code, span(code)) for code in (8, 24, 40)]
-    assert bench.crossing_code(points) == pytest.approx(20, abs=1e-6)
-    # two points see no curvature and land off the crossing
-    assert abs(bench.crossing_code(points[::2]) - 20) > 0.5
-    with pytest.raises(BenchError, match="0 times"):
-        bench.crossing_code([(8, 0.9 * PERIOD), (40, 0.95 * PERIOD)])
+def stand_in(tmp_path, span):
+    """Deck whose tap (0, 9) follows phase 0 by span, an expression of code and band."""
+    code = " + ".join(f"{2 ** index} * v(c{index})" for index in range(6))
+    band = " + ".join(f"{2 ** index} * v(b{index})" for index in range(3))
+    lines = ["* search on a stand-in path", "vhold hold 0 dc 1.2", "vforce force 0 dc 0",
+             "vforcep forcep 0 dc 0", "vforcen forcen 0 dc 0", "vvcp vcp 0 dc 0.38",
+             "vvcn vcn 0 dc 0.66"]
+    lines += [f"vc{index} c{index} 0 dc {level * 1.2}" for index, level in enumerate(bench.bits(32, 6))]
+    lines += [f"vb{index} b{index} 0 dc 0" for index in range(3)]
+    lines += [f"bcode setting 0 v = ({code}) / 1.2", f"bband layer 0 v = ({band}) / 1.2",
+              "bp0 p0 0 v = 0.6 + 0.6 * tanh(8 * sin(2 * pi * (time - 1.3n) / 2n))",
+              f"bfb fb 0 v = 0.6 + 0.6 * tanh(8 * sin(2 * pi * (time - 1.3n - ({span})) / 2n))",
+              ".control"]
+    lines += bench.search_control(1.2, "v(p0) v(fb) v(vcp) v(vcn)", "search.txt",
+                                  [(0.38, 0.66)] * 64)
+    lines += [".endc", ".end"]
+    deck = tmp_path / "search.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+
+
+@needs_ngspice
+def test_control_block_brackets_in_one_transient(tmp_path):
+    deck = stand_in(tmp_path, "2n + 9p * (v(setting) - 24.4)")
+    text, _ = bench.run_search(deck)
+    visits, zero = bench.read_visits(text)
+
+    assert [visit.code for visit in visits] == [32, 24, 25]
+    assert [visit.span for visit in visits] == pytest.approx([2068.4e-12, 1996.4e-12, 2005.4e-12],
+                                                            abs=0.25e-12)
+    assert zero == pytest.approx(1.3e-9, abs=1e-12)
+    assert bench.phases.replay(visits, PERIOD, bench.SLOPE_GUESS, (0, 32), 8) == (0, 24, 25)
+    assert "bracket = 0 25" in text
+
+
+@needs_ngspice
+def test_control_block_that_never_brackets_stops_at_its_limit(tmp_path):
+    deck = stand_in(tmp_path, "1.7n + 1p * v(setting) - 50p * v(layer)")
+    text, _ = bench.run_search(deck)
+    visits, _ = bench.read_visits(text)
+
+    assert len(visits) == bench.MAX_CODES
+    assert [(visit.band, visit.code) for visit in visits][-3:] == [(2, 32), (2, 63), (3, 32)]
+    assert "bracket" not in text
+    with pytest.raises(MeasureError, match="after 8 codes"):
+        bench.phases.replay(visits, PERIOD, bench.SLOPE_GUESS, (0, 32), bench.MAX_CODES)
+
+
+def test_search_log_is_read_or_refused():
+    text = "zero = 3.28183E-09\nvisit = 0 32 2.00832E-09\nvisit = 0 31 1.99921E-09\nbracket = 0 31\n"
+    visits, zero = bench.read_visits(text)
+    assert visits == [Visit(0, 32, 2.00832e-9), Visit(0, 31, 1.99921e-9)]
+    assert zero == pytest.approx(3.28183e-9)
+
+    with pytest.raises(BenchError, match="does not parse"):
+        bench.read_visits(text.replace("0 31 1.99921E-09", "0 31 nan"))
+    with pytest.raises(BenchError, match="no first edge"):
+        bench.read_visits(text.replace("zero", "origin"))
+    with pytest.raises(BenchError, match="band 0 code 40 is longer than 1.15 T"):
+        bench.read_visits(text + "long = 0 40\n")
+
+
+def test_first_pause_alone_is_forgiven():
+    pause = ("38: condition met: stop  when v(p0) < 0.6\n"
+             "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n")
+    end = f"{bench.DECK_END} = 1\n"
+    assert bench.search_failure(pause + end) is None
+    assert bench.search_failure(pause + end.replace("1", "0")) == "the control block did not finish"
+    assert bench.search_failure(pause + pause + end) is not None
+    assert bench.search_failure("doAnalyses: Too many iterations without convergence\n\n"
+                                "tran simulation interrupted\n" + end) is not None
+
+
+def test_dac_levels_are_interpolated_on_the_grid():
+    text = "".join(f"level = {code} {0.3 + code * 1e-3:.6f} {0.7 - code * 2e-3:.6f}\n"
+                   for code in bench.DAC_GRID)
+    levels = bench.interpolate_levels(bench.read_levels(text))
+
+    assert len(levels) == 64
+    assert levels[21] == pytest.approx((0.321, 0.658))
+    with pytest.raises(BenchError, match="expected"):
+        bench.read_levels(text.replace("level = 40", "level = 41"))
+    with pytest.raises(BenchError, match="does not parse"):
+        bench.read_levels(text.replace("level = 8 0.308000", "level = 8 x"))
