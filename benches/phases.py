@@ -1,27 +1,28 @@
 """Phase linearity at 500 MHz, read at the obuf outputs.
 
-Both transients are code staircases that start with the bias held at its
-operating point and push it to each later code's operating point at the step.
-The search climbs codes 8, 24 and 40 and gives the fractional code where the
-span from phase 0 to tap (0, 9) crosses one period. The second climbs the
-codes around it. Every phase is interpolated between the waves of the two
-neighbouring codes whose spans bracket one period, to the point where the span
-equals T. Mismatch samples come from the header that signoff writes for each.
+One transient searches for the lock point. It starts at code 32 with the
+bias held at its operating point, times the span from phase 0 to tap (0, 9)
+on the third wave of each code, and steps to the code where the secant
+through the last two spans crosses one period, with the bias pushed to the
+new code's operating point at the step. It stops once two neighbouring codes
+bracket the period. Every phase is interpolated between the timed waves of
+those two codes to the point where the span equals T. Mismatch samples come
+from the header that signoff writes for each.
 """
 
 import argparse
-import math
 import pathlib
 import re
+import resource
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 
-from common import BenchError, bits, environment, preamble, run_ngspice  # noqa: E402
+from common import BenchError, bits, environment, log_failure, preamble, run_ngspice  # noqa: E402
 from measure import edges, phases, waves  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
@@ -33,10 +34,24 @@ PHASE_TAPS = range(4, 36)
 FEEDBACK_TAP = 36
 # a 40 ps step moved the spans by 9 ps and single steps by up to 0.16 LSB against 20 ps
 MAX_STEP = "20p"
-SEARCH_CODES = (8, 24, 40)
 SETTLED_PS = 5.0
-MARGIN = 0.3
-BRACKET_RUNS = 3
+START_CODE = 32
+DAC_GRID = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+# every code is timed on its third wave and checked against its second, because the wave that
+# carries the step is partly at the old code and moved 5.3 ps at ff for a one-code step
+FIRST_TIMED = 3
+WAVES = 3
+SLOPE_GUESS = 9e-12
+MAX_CODES = 8
+# the search pauses well before this, which only bounds a run whose control block fails
+STOP_LIMIT = 100e-9
+SAME_SPAN = 0.5e-12
+DECK_END = "search_end"
+# the first pause comes from within the tran command, and ngspice reports it as an iteration
+# limit, while the later ones come from resume and read as pauses
+FIRST_PAUSE = re.compile(r"^\d+: condition met: stop\s+when v\(p0\) < [0-9.]+\s*\n"
+                         r"doAnalyses: Too many iterations without convergence\s*\n\s*\n?"
+                         r"tran simulation interrupted\s*\n", re.MULTILINE)
 
 
 # deck of the delay path
@@ -59,32 +74,6 @@ def clock_source(vdd, period):
 def first_fall(period):
     """Time at which the source's first timed falling edge crosses half supply."""
     return period + 50e-12
-
-
-def band_sources(vdd, band):
-    lines = []
-    for index, level in enumerate(bits(band, 3)):
-        lines.append(f"vb{index} b{index}_l 0 {level * vdd}")
-        lines.append(f"xb{index} b{index} b{index}_l vdd 0 sg13g2_buf_4 $ 84 switch gates a line")
-    return lines
-
-
-def bias_hold(vdd, release):
-    """vcp and vcn held at their operating point while the line starts, until release.
-
-    The line's first waves kick both bias lines by a few mV, which the dac
-    restores with a time constant of about 5 ns, so a free start needs five
-    waves before the span stops moving. The hold takes the kick instead and
-    lets go before the first timed wave.
-    """
-    return [
-        f"vhold hold 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)",
-        f".model holdswitch sw vt={vdd / 2} vh=0.05 ron=10 roff=1e13",
-        "shp vcp vcp_hold hold 0 holdswitch",
-        "chp vcp_hold vdd 10n",
-        "shn vcn vcn_hold hold 0 holdswitch",
-        "chn vcn_hold 0 10n",
-    ]
 
 
 def path_lines(vdd, hcheck=True):
@@ -157,98 +146,332 @@ def deck_head(env, title):
     return preamble(env, title, levels=LEVELS, options=OPTIONS, supply=True)
 
 
-# staircase
+# adaptive search
 
-def timeline(zero, count, waves):
-    """Hold release, code steps and stop time from phase 0's first edge.
+def code_sources(vdd, code):
+    lines = []
+    for index, level in enumerate(bits(code, 6)):
+        lines.append(f"vc{index} c{index}_l 0 dc {level * vdd}")
+        lines.append(f"xc{index} c{index} c{index}_l vdd 0 sg13g2_buf_1")
+    return lines
 
-    Each code owns a run of waves. The first run starts with the bias held,
-    and each later one with the wave that carries its step, which comes once
-    the last wave's tap (0, 9) edge has passed.
+
+def band_sources(vdd, band):
+    lines = []
+    for index, level in enumerate(bits(band, 3)):
+        lines.append(f"vb{index} b{index}_l 0 dc {level * vdd}")
+        lines.append(f"xb{index} b{index} b{index}_l vdd 0 sg13g2_buf_4 $ 84 switch gates a line")
+    return lines
+
+
+def bias_hold(vdd, release=None):
+    """vcp and vcn held at their operating point while the line starts.
+
+    The line's first waves kick both bias lines by a few mV, which the dac
+    restores with a time constant of about 5 ns, so a free start needs five
+    waves before the span stops moving. The hold takes the kick instead and
+    lets go at release, or where the control block turns vhold off.
     """
-    release = zero + 0.6 * PERIOD
-    steps = [zero + (waves * index + 0.15) * PERIOD for index in range(1, count)]
-    stop = zero + (waves * count + 0.3) * PERIOD
-    return release, steps, stop
+    if release is None:
+        source = f"vhold hold 0 dc {vdd}"
+    else:
+        source = f"vhold hold 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)"
+    return [
+        source,
+        f".model holdswitch sw vt={vdd / 2} vh=0.05 ron=10 roff=1e13",
+        "shp vcp vcp_hold hold 0 holdswitch",
+        "chp vcp_hold vdd 10n",
+        "shn vcn vcn_hold hold 0 holdswitch",
+        "chn vcn_hold 0 10n",
+    ]
 
 
-def bias_force(vdd, steps):
-    """vcp and vcn pushed to the next code's operating point for a short window at each step.
+def bias_force():
+    """vcp and vcn pushed to the next code's operating point for 0.45 T at each step.
 
     Left free, the bias follows a one-code step with the same 5 ns time
-    constant, so the timed wave after it would sit halfway between the codes.
-    The window ends 0.4 T before the first wave that runs wholly at the new
-    code, which leaves time for the bias's own kicks to come back.
+    constant, so the timed wave would sit between the codes. An operating
+    point of the whole path costs 6 s and cannot be solved inside a paused
+    transient, and a replica dac settles as slowly as the real one through
+    its own 2 pF. The control block therefore takes the bias one period
+    before the force ends, where the line's kicks put it in the same place,
+    and moves it by the dac's own change between the two codes, taken from a
+    run of the dac alone.
     """
-    points = ["0 0"]
-    for when in steps:
-        points.append(f"{when:.6e} 0 {when + 50e-12:.6e} {vdd} {when + 0.45 * PERIOD:.6e} {vdd} "
-                      f"{when + 0.45 * PERIOD + 50e-12:.6e} 0")
     return [
-        f"vforce force 0 pwl({' '.join(points)})",
-        "vforcep forcep 0 0",
-        "vforcen forcen 0 0",
+        "vforce force 0 dc 0",
+        "vforcep forcep 0 dc 0",
+        "vforcen forcen 0 dc 0",
         "sfp vcp forcep force 0 holdswitch",
         "sfn vcn forcen force 0 holdswitch",
     ]
 
 
-def code_waves(vdd, codes, steps):
-    """Code through kit buffers as at the top level, moving to codes[i + 1] at steps[i]."""
-    lines = []
-    for index in range(6):
-        levels = [bits(code, 6)[index] * vdd for code in codes]
-        points = [f"0 {levels[0]}"]
-        for when, before, after in zip(steps, levels, levels[1:]):
-            points.append(f"{when:.6e} {before} {when + 50e-12:.6e} {after}")
-        lines.append(f"vc{index} c{index}_l 0 pwl({' '.join(points)})")
-        lines.append(f"xc{index} c{index} c{index}_l vdd 0 sg13g2_buf_1")
-    return lines
+def dac_deck(env):
+    """The dac alone, solved at every code of the grid.
 
-
-def force_levels(vdd, codes, steps):
-    """Control lines that find each later code's operating point and load it into the force sources."""
-    lines = []
-    for index, code in enumerate(codes[1:], 1):
-        lines += [f"alter @vc{bit}[pwl] = [ 0 {level * vdd} ]" for bit, level in
-                  enumerate(bits(code, 6))]
-        # vectors die with their plot, so the levels are kept as variables
-        lines += ["op", "let level = v(vcp)", f'set forcep{index} = "$&level"', "let level = v(vcn)",
-                  f'set forcen{index} = "$&level"', "destroy all"]
-    if len(codes) > 1:
-        for name in ("p", "n"):
-            points = [f"0 $force{name}1"]
-            for index, when in enumerate(steps[1:], 2):
-                points.append(f"{when:.6e} $force{name}{index - 1} {when + 50e-12:.6e} "
-                              f"$force{name}{index}")
-            lines.append(f"alter @vforce{name}[pwl] = [ {' '.join(points)} ]")
-    for line in code_waves(vdd, codes, steps)[::2]:
-        lines.append(f"alter @{line.split()[0]}[pwl] = [ {line.split('pwl(')[1].rstrip(')')} ]")
-    return lines
-
-
-def staircase_deck(env, band, codes, zero, waves, data_file, hcheck):
+    A DC sweep would be cheaper, but its first point warns of a singular
+    matrix at a PSP noise node, so each code gets its own operating point.
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    release, steps, stop = timeline(zero, len(codes), waves)
-    lines = deck_head(env, f"phases, band {band}, codes {' '.join(map(str, codes))}")
-    lines += clock_source(vdd, PERIOD)
-    lines += code_waves(vdd, codes, steps) + band_sources(vdd, band)
-    if hcheck:
-        lines += hcheck_load(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text())
-    lines += path_lines(vdd, hcheck) + bias_hold(vdd, release) + bias_force(vdd, steps)
-    names = [f"p{index}" for index in range(32)] if hcheck else ["p0"]
-    vectors = " ".join(f"v({name})" for name in names + ["fb"])
-    lines += [".control"] + force_levels(vdd, codes, steps)
-    lines += [
+    lines = preamble(env, "phases, dac operating points", options=OPTIONS, supply=True)
+    lines += code_sources(vdd, 0)
+    lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac", ".control"]
+    for code in DAC_GRID:
+        lines += [f"alter vc{index} dc = {level * vdd}"
+                  for index, level in enumerate(bits(code, 6))]
+        lines += ["op", "let vp = v(vcp)", "let vn = v(vcn)", f'echo "level = {code} $&vp $&vn"',
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_levels(env, work):
+    """vcp and vcn of the dac alone at every code, interpolated from the grid."""
+    deck = work / "dac.sp"
+    deck.write_text(dac_deck(env))
+    text, _ = run_ngspice(deck)
+    return interpolate_levels(read_levels(text))
+
+
+def read_levels(text):
+    found = re.findall(r"^level = (\d+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if len(found) != len(re.findall(r"^level =", text, re.MULTILINE)):
+        raise BenchError("a dac level line does not parse")
+    if [int(code) for code, _, _ in found] != list(DAC_GRID):
+        raise BenchError(f"dac levels at codes {' '.join(code for code, _, _ in found)}, "
+                         f"{' '.join(map(str, DAC_GRID))} expected")
+    return [(float(positive), float(negative)) for _, positive, negative in found]
+
+
+def interpolate_levels(grid_levels):
+    """64 (vcp, vcn) pairs, linear between the grid codes.
+
+    Against a solution at every code this was within 0.4 mV on the first tt
+    mismatch sample, about a third of a code step, which the dac settles
+    after the force window.
+    """
+    codes = range(64)
+    positive = np.interp(codes, DAC_GRID, [level for level, _ in grid_levels])
+    negative = np.interp(codes, DAC_GRID, [level for _, level in grid_levels])
+    return list(zip(positive, negative))
+
+
+def code_alters(vdd, source, name, width):
+    lines = []
+    for index in range(width):
+        bit = f"floor({name} / {2 ** index}) - 2 * floor({name} / {2 ** (index + 1)})"
+        lines += [f"  let level = {vdd} * ({bit})", f"  alter {source}{index} dc = $&level"]
+    return lines
+
+
+def search_control(vdd, vectors, data_file, levels):
+    """Control block of the search: pause at every step, time the last wave, pick the next code.
+
+    It follows measure.phases.next_code, which the bench replays on the
+    logged spans. Every pause and resume keeps one transient.
+    """
+    half = vdd / 2
+    lines = [
         f"save {vectors}",
-        f"tran 1p {stop:.6e} 0 {MAX_STEP}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data_file} {vectors}",
-        ".endc",
-        ".end",
+        f"let period = {PERIOD:.6e}",
+        "let band = 0",
+        f"let code = {START_CODE}",
+        "let spans = vector(530) * 0",
+        "let visits = 0",
+        "let found = 0",
+        "let last = -1",
+        "let lastspan = 0",
+        f"let slope = {SLOPE_GUESS:.6e}",
+        f"let timed = {FIRST_TIMED}",
+        "compose tablep values " + " ".join(f"{positive:.6e}" for positive, _ in levels),
+        "compose tablen values " + " ".join(f"{negative:.6e}" for _, negative in levels),
+        "",
+        "* phase 0 falls out of rest and rises at zero",
+        f"stop when v(p0) < {half}",
+        f"tran 1p {STOP_LIMIT:.6e} 0 {MAX_STEP}",
+        "delete all",
+        f"stop when v(p0) > {half}",
+        "resume",
+        "delete all",
+        f"meas tran zero when v(p0)={half} rise=1",
+        'echo "zero = $&zero"',
+        "let at = zero + 0.6 * period",
+        "stop when time > $&at",
+        "resume",
+        "delete all",
+        "alter vhold dc = 0",
+        "",
+        f"while visits < {MAX_CODES}",
+        "  let at = zero + (timed + 0.15) * period",
+        "  stop when time > $&at",
+        "  resume",
+        "  delete all",
+        "",
+        "  * timed wave",
+        "  let from = zero + (timed - 1.25) * period",
+        f"  meas tran start when v(p0)={half} rise=1 td=$&from",
+        "  let from = start + 0.5 * period",
+        f"  meas tran top max v(fb) from=$&from to=$&at",
+        f"  if top < {half}",
+        '    echo "long = $&band $&code"',
+        "    break",
+        "  end",
+        f"  meas tran close when v(fb)={half} rise=1 td=$&from",
+        "  let span = close - start",
+        "  let visits = visits + 1",
+        '  echo "visit = $&band $&code $&span"',
+        "  let spans[band * 65 + code + 1] = span",
+        "",
+        "  * pair closed",
+        "  if span > period",
+        "    let other = spans[band * 65 + code]",
+        "    if other > 0 & other <= period",
+        "      let found = 1",
+        "    end",
+        "  else",
+        "    let other = spans[band * 65 + code + 2]",
+        "    if other > period",
+        "      let found = 1",
+        "    end",
+        "  end",
+        "  if found",
+        '    echo "bracket = $&band $&code"',
+        "    break",
+        "  end",
+        "",
+        "  * next code from the secant",
+        "  let previous = code",
+        "  if last >= 0 & lastspan <> span",
+        "    let slope = (span - lastspan) / (code - last)",
+        "  end",
+        "  if slope <= 0",
+        "    let slope = abs(slope)",
+        "  end",
+        "  if slope < 1e-12",
+        "    let slope = 1e-12",
+        "  end",
+        "  let estimate = floor(code + (period - span) / slope + 0.5)",
+        "  let last = code",
+        "  let lastspan = span",
+        "  if span > period",
+        "    if code = 0",
+        '      echo "long = $&band $&code"',
+        "      break",
+        "    end",
+        "    let code = estimate",
+        "    if code > last - 1",
+        "      let code = last - 1",
+        "    end",
+        "    if code < 0",
+        "      let code = 0",
+        "    end",
+        "  else",
+        "    let code = estimate",
+        "    if code < last + 1",
+        "      let code = last + 1",
+        "    end",
+        "    if code > 63",
+        "      let code = 63",
+        "    end",
+        "    if last = 63",
+        "      if band = 7",
+        '        echo "short = $&band $&last"',
+        "        break",
+        "      end",
+        "      let band = band + 1",
+        "      let code = 32",
+        "      let last = -1",
+        f"      let slope = {SLOPE_GUESS:.6e}",
+        "    end",
+        "  end",
+        "",
+        "  * step with the bias pushed",
+        "  let from = at - 0.55 * period",
+        "  meas tran heldp find v(vcp) at=$&from",
+        "  meas tran heldn find v(vcn) at=$&from",
+        "  let level = heldp + tablep[code] - tablep[previous]",
+        "  alter vforcep dc = $&level",
+        "  let level = heldn + tablen[code] - tablen[previous]",
+        "  alter vforcen dc = $&level",
     ]
+    lines += code_alters(vdd, "vc", "code", 6) + code_alters(vdd, "vb", "band", 3)
+    lines += [
+        f"  alter vforce dc = {vdd}",
+        "  let at = at + 0.45 * period",
+        "  stop when time > $&at",
+        "  resume",
+        "  delete all",
+        "  alter vforce dc = 0",
+        f"  let timed = timed + {WAVES}",
+        "end",
+        f"wrdata {data_file} {vectors}",
+        f'echo "{DECK_END} = 1"',
+    ]
+    return lines
+
+
+def search_deck(env, data_file, levels):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = deck_head(env, f"phases, adaptive code search from code {START_CODE}")
+    lines += clock_source(vdd, PERIOD)
+    lines += code_sources(vdd, START_CODE) + band_sources(vdd, 0)
+    lines += hcheck_load(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text())
+    lines += path_lines(vdd) + bias_hold(vdd) + bias_force()
+    names = [f"p{index}" for index in range(32)] + ["fb"]
+    vectors = " ".join(f"v({name})" for name in names) + " v(vcp) v(vcn)"
+    lines += [".control"] + search_control(vdd, vectors, data_file, levels) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def search_failure(text):
+    """Reason why the log of a search is not to be trusted, or None."""
+    rest = FIRST_PAUSE.sub("", text, count=1)
+    failure = log_failure(rest)
+    if failure:
+        return failure
+    if not re.search(rf"^{DECK_END} = 1\s*$", rest, re.MULTILINE):
+        return "the control block did not finish"
+    return None
+
+
+def run_search(deck):
+    """The search's one ngspice run, its log and CPU seconds."""
+    began = child_seconds()
+    try:
+        run_ngspice(deck, "phases")
+    except BenchError as error:
+        # an exit status without a failure line is not the first pause's
+        if re.search(r"ngspice failed \(-?\d+\)", str(error)):
+            raise
+    text = deck.with_suffix(".log").read_text(errors="replace")
+    failure = search_failure(text)
+    if failure:
+        raise BenchError(f"ngspice failed ({failure}), see {deck.with_suffix('.log')}")
+    return text, child_seconds() - began
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def read_visits(text):
+    """Steps of the search as the control block logged them, and phase 0's first edge."""
+    visits = [phases.Visit(int(band), int(code), float(span)) for band, code, span in
+              re.findall(r"^visit = (\d+) (\d+) ([-+0-9.eE]+)\s*$", text, re.MULTILINE)]
+    if len(visits) != len(re.findall(r"^visit =", text, re.MULTILINE)):
+        raise BenchError("a search step line does not parse")
+    for name, words in (("long", "longer than 1.15 T"), ("short", "short of one period")):
+        found = re.search(rf"^{name} = (\d+) (\d+)\s*$", text, re.MULTILINE)
+        if found:
+            raise BenchError(f"the span at band {found.group(1)} code {found.group(2)} is {words}")
+    zero = re.search(r"^zero = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if not zero:
+        raise BenchError("the search logged no first edge of phase 0")
+    return visits, float(zero.group(1))
 
 
 def read_edges(path, vdd, names):
@@ -262,130 +485,45 @@ def read_edges(path, vdd, names):
     return found
 
 
-def staircase_run(env, work, band, codes, zero, waves, hcheck):
+def drift_text(pairs):
+    return ", ".join(f"{(timed.span - earlier.span) * 1e12:+.2f}" for earlier, timed in pairs)
+
+
+def lock_point(env, work):
+    """Band, the two codes that bracket the period, their timed waves, and CPU seconds.
+
+    One transient searches and holds every wave. The bench replays the
+    search's own log against measure.phases.next_code and times the waves
+    again from the written data, and only the bracketing pair must have
+    settled.
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    name = f"{'phases' if hcheck else 'search'}_b{band}_c{'_'.join(map(str, codes))}"
-    deck = work / f"{name}.sp"
-    deck.write_text(staircase_deck(env, band, codes, zero, waves, f"{name}.txt", hcheck))
-    _, seconds = run_ngspice(deck, "phases")
-    names = ([f"p{index}" for index in range(32)] if hcheck else ["p0"]) + ["fb"]
-    return read_edges(work / f"{name}.txt", vdd, names), seconds
+    began = child_seconds()
+    deck = work / "search.sp"
+    deck.write_text(search_deck(env, "search.txt", dac_levels(env, work)))
+    text, _ = run_search(deck)
+    seconds = child_seconds() - began
+    visits, zero = read_visits(text)
+    band, low, high = phases.replay(visits, PERIOD, SLOPE_GUESS, (0, START_CODE), MAX_CODES)
 
-
-# search
-
-def search_spans(env, work, band, codes):
-    """Span at each code of a search staircase, two waves a code, the second timed.
-
-    Phase 0's first edge is not known yet, so the steps are placed from a
-    guess for band 0, which the waves tolerate up to 0.8 ns late. A slower
-    band is run again from the edge that the first run found.
-    """
-    guess = first_fall(PERIOD) + 1.1e-9
-    for _ in range(2):
-        found, _ = staircase_run(env, work, band, codes, guess, 2, hcheck=False)
-        zeros, closing = found["p0"], found["fb"]
-        if guess - 0.15 * PERIOD <= zeros[0] <= guess + 0.4 * PERIOD:
-            break
-        guess = zeros[0] - 0.1 * PERIOD
-    else:
-        raise BenchError(f"phase 0 first rises at {zeros[0] * 1e9:.3f} ns, outside the search's "
-                         f"window from {guess * 1e9:.3f} ns")
-    spans = {}
-    for index, code in enumerate(codes):
-        if zeros.size < 2 * index + 2:
-            raise BenchError(f"no timed wave of code {code} in the search")
-        zero = zeros[2 * index + 1]
-        later = closing[closing > zero + PERIOD / 2]
-        if later.size == 0:
-            raise BenchError(f"tap (0, 9) never rises after the wave of code {code}")
-        spans[code] = later[0] - zero
-    return spans, float(zeros[0])
-
-
-def crossing_code(points):
-    """Fractional code where the span reaches T, from two or three (code, span) points.
-
-    The cell current falls about linearly with code, so 1/span is close to
-    linear, and a third point takes up its curvature.
-    """
-    codes = np.array([code for code, _ in points], dtype=float)
-    inverse = np.array([1 / span for _, span in points])
-    polynomial = np.polyfit(codes, inverse - 1 / PERIOD, len(points) - 1)
-    roots = [root.real for root in np.roots(polynomial)
-             if abs(root.imag) < 1e-9 and codes.min() <= root.real <= codes.max()]
-    if len(roots) != 1:
-        raise BenchError("the search spans cross one period "
-                         f"{len(roots)} times between codes {codes.min():.0f} and {codes.max():.0f}")
-    return roots[0]
-
-
-def search(env, work):
-    """Band, the fractional code where the span crosses one period, the slope, phase 0's first edge."""
-    for band in range(8):
-        spans, zero = search_spans(env, work, band, list(SEARCH_CODES))
-        if spans[SEARCH_CODES[-1]] >= PERIOD:
-            break
-        top, _ = search_spans(env, work, band, [63])
-        spans.update(top)
-        if top[63] >= PERIOD:
-            break
-    else:
-        raise BenchError("no band reaches one period at code 63")
-    if spans[SEARCH_CODES[0]] > PERIOD:
-        bottom, _ = search_spans(env, work, band, [0])
-        spans.update(bottom)
-        if bottom[0] > PERIOD:
-            raise BenchError(f"band {band} is longer than one period at code 0, "
-                             f"{bottom[0] * 1e12:.1f} ps")
-
-    codes = sorted(spans)
-    low = max(code for code in codes if spans[code] <= PERIOD)
-    high = min(code for code in codes if spans[code] > PERIOD)
-    if codes == sorted(SEARCH_CODES):
-        points = [(code, spans[code]) for code in codes]
-    else:
-        points = [(low, spans[low]), (high, spans[high])]
-    estimate = crossing_code(points)
-    slope = (spans[high] - spans[low]) / (high - low)
-    print(f"phases search: band {band}, spans "
-          + ", ".join(f"code {code} {spans[code] * 1e12:.1f} ps" for code in codes)
-          + f", estimate {estimate:.2f}", file=sys.stderr)
-    return band, estimate, slope, zero
-
-
-# lock point
-
-def lock_point(env, work, band, estimate, slope, zero):
-    """Positions at span T, between two neighbouring codes whose spans bracket it.
-
-    The staircase takes a third code where the estimate lies close to a
-    whole code, because its error is a few tenths of a code. A run that
-    misses places the next staircase from its own spans.
-    """
-    seconds = 0.0
-    for _ in range(BRACKET_RUNS):
-        first = min(max(math.floor(estimate - MARGIN), 0), 62)
-        last = min(max(math.floor(estimate + MARGIN) + 1, first + 1), 63)
-        codes = list(range(first, last + 1))
-        found, spent = staircase_run(env, work, band, codes, zero, 3, hcheck=True)
-        seconds += spent
-        # a drift of 5 ps a wave bends the phases of one wave by about a ps
-        states = phases.staircase(found, zero, len(codes), PERIOD, SETTLED_PS * 1e-12)
-        print("phases: " + ", ".join(f"code {code} span {state.span * 1e12:.2f} ps"
-                                     for code, state in zip(codes, states)), file=sys.stderr)
-        for index in range(len(codes) - 1):
-            low, high = states[index], states[index + 1]
-            if low.span <= PERIOD <= high.span:
-                positions = phases.at_span(low, high, PERIOD)
-                # a settled lock repeats every period, while the measured next phase 0 of a
-                # wave carries one period of the bias drift
-                positions[-1] = PERIOD
-                return codes[index], codes[index + 1], positions, low, high, seconds
-        if states[-1].span > states[0].span:
-            slope = (states[-1].span - states[0].span) / (len(codes) - 1)
-        estimate = first + (PERIOD - states[0].span) / slope
-    raise BenchError(f"no code pair brackets the period in {BRACKET_RUNS} runs")
+    names = [f"p{index}" for index in range(32)] + ["fb"]
+    found = read_edges(work / "search.txt", vdd, names)
+    pairs = phases.code_waves(found, zero, len(visits), PERIOD, FIRST_TIMED, WAVES)
+    print("phases: " + ", ".join(f"band {visit.band} code {visit.code} span "
+                                 f"{timed.span * 1e12:.2f} ps"
+                                 for visit, (_, timed) in zip(visits, pairs)), file=sys.stderr)
+    print(f"phases: drift of the timed waves (ps) {drift_text(pairs)}", file=sys.stderr)
+    for visit, (_, timed) in zip(visits, pairs):
+        if abs(timed.span - visit.span) > SAME_SPAN:
+            raise BenchError(f"code {visit.code}: the control block timed "
+                             f"{visit.span * 1e12:.2f} ps, the data {timed.span * 1e12:.2f} ps")
+    states = {}
+    for visit, (earlier, timed) in zip(visits, pairs):
+        if visit.band == band and visit.code in (low, high):
+            # a drift of 5 ps a wave bends the phases of one wave by about a ps
+            phases.settled(earlier, timed, SETTLED_PS * 1e-12)
+            states[visit.code] = timed
+    return band, low, high, states[low], states[high], zero, len(visits), seconds
 
 
 def main(argv=None):
@@ -395,14 +533,17 @@ def main(argv=None):
     work = pathlib.Path(env["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
 
-    band, estimate, slope, zero = search(env, work)
-    below, above, positions, short, long, seconds = lock_point(env, work, band, estimate, slope,
-                                                               zero)
+    band, below, above, short, long, _, steps, seconds = lock_point(env, work)
+    positions = phases.at_span(short, long, PERIOD)
+    # a settled lock repeats every period, while the measured next phase 0 of a wave
+    # carries one period of the bias drift
+    positions[-1] = PERIOD
     result = phases.linearity(positions, PERIOD)
 
     print(f"band = {band}")
     print(f"code_below = {below}")
     print(f"code_above = {above}")
+    print(f"search_codes = {steps}")
     print(f"span_below_ps = {short.span * 1e12:.3f}")
     print(f"span_above_ps = {long.span * 1e12:.3f}")
     print("phases: steps (LSB) " + " ".join(f"{step:+.3f}" for step in result.steps),

@@ -16,7 +16,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 
 import phases as line  # noqa: E402
 from common import BenchError, environment, preamble, run_ngspice  # noqa: E402
@@ -39,7 +39,7 @@ def ripple_deck(env, band, code, release, ripple_at, stop, data_file):
                      options=line.OPTIONS)
     lines += [f"vdd vdd 0 dc {vdd} sin({vdd} {RIPPLE_PP / 2} {RIPPLE_HZ:.6e} {ripple_at:.6e})"]
     lines += line.clock_source(vdd, PERIOD)
-    lines += line.code_waves(vdd, [code], []) + line.band_sources(vdd, band)
+    lines += line.code_sources(vdd, code) + line.band_sources(vdd, band)
     lines += line.path_lines(vdd, hcheck=False) + line.bias_hold(vdd, release)
     lines += [
         ".control",
@@ -63,8 +63,7 @@ def main(argv=None):
     vdd = float(env["SIGNOFF_VDD"])
 
     # lock code as in the phases bench, the nearer of the two that bracket the period
-    band, estimate, slope, zero = line.search(env, work)
-    low_code, high_code, _, low, high, _ = line.lock_point(env, work, band, estimate, slope, zero)
+    band, low_code, high_code, low, high, zero, _, search_seconds = line.lock_point(env, work)
     code = low_code if abs(low.span - PERIOD) <= abs(high.span - PERIOD) else high_code
     slope = high.span - low.span
 
@@ -85,6 +84,10 @@ def main(argv=None):
     rises = edges.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     zeros = edges.crossings(data["time"], data["v(p0)"], vdd / 2, "rise")
     origin = line.first_fall(PERIOD)
+    # the windows are placed from phase 0's first edge in the search, at its start code
+    if abs(zeros[0] - zero) > PERIOD / 4:
+        raise MeasureError(f"phase 0 first rises at {zeros[0] * 1e9:.3f} ns, {zero * 1e9:.3f} ns "
+                           "in the search")
 
     # span at the frozen code, from the middle of the null window
     middle = zeros[zeros > null_start][NULL_CYCLES // 2]
@@ -108,6 +111,7 @@ def main(argv=None):
     print(f"code_step_ps = {slope * 1e12:.2f}")
     print(f"null_pp_ps = {jitter.peak_to_peak(null_errors) * 1e12:.3f}")
     print(f"path_ps_per_mv = {path:.4f}")
+    print(f"search_seconds = {search_seconds:.0f}")
     print(f"transient_seconds = {seconds:.0f}")
     phases.near_period(span, PERIOD, slope)
     jitter.quiet(null_errors, NULL_LIMIT_PS * 1e-12)

@@ -117,27 +117,94 @@ def settled(earlier, later, limit):
     return drift
 
 
-def staircase(edges, zero, count, period, limit):
-    """Timed wave of each code of a staircase whose phase 0 first rises at zero.
+def code_waves(edges, zero, count, period, first=3, waves=2):
+    """Timed wave of each code of a run whose phase 0 first rises at zero, and the wave before.
 
-    Code i owns waves 3i + 2 and 3i + 3, counted from 1 at zero, and the
-    wave before each of them carries a step. The second wave is timed and
-    must have moved by at most limit from the first.
+    Waves are counted from 1 at zero. The first code is timed on wave first,
+    and each later code owns the next waves waves, the first of which
+    carries its step. Returns (earlier, timed) pairs, one a code.
     """
     period = _positive(period, "period")
     zeros = _edges(edges, "p0")
     if abs(zeros[0] - zero) > period / 4:
         raise MeasureError(f"phase 0 first rises at {zeros[0] * 1e9:.3f} ns, "
                            f"{zero * 1e9:.3f} ns expected")
-    if zeros.size < 3 * count + 1:
-        raise MeasureError(f"{zeros.size} edges of phase 0, {3 * count + 1} needed")
-    timed = []
+    needed = first + waves * (count - 1) + 1
+    if zeros.size < needed:
+        raise MeasureError(f"{zeros.size} edges of phase 0, {needed} needed")
+    pairs = []
     for index in range(count):
-        earlier = wave(edges, zeros[3 * index + 1], period)
-        later = wave(edges, zeros[3 * index + 2], period)
-        settled(earlier, later, limit)
-        timed.append(later)
-    return timed
+        timed = first - 1 + waves * index
+        pairs.append((wave(edges, zeros[timed - 1], period), wave(edges, zeros[timed], period)))
+    return pairs
+
+
+Visit = namedtuple("Visit", "band code span")
+
+
+def next_code(visits, period, slope, top=63):
+    """Band and code of the search's next step after visits, or None once two codes bracket.
+
+    The next code lies at the crossing of the secant through the band's last
+    two spans (slope until the band has two), at least one code on from the
+    last, so that a pair closes around the crossing. Above the top code the
+    band steps and the search starts again at mid code.
+    """
+    if not visits:
+        raise MeasureError("the search has no span yet")
+    last = visits[-1]
+    if not np.isfinite(last.span) or last.span <= 0:
+        raise MeasureError(f"span at code {last.code} is {last.span!r}")
+    same = {visit.code: visit.span for visit in visits if visit.band == last.band}
+    longer = last.span > period
+    partner = last.code - 1 if longer else last.code + 1
+    if partner in same and (same[partner] <= period) == longer:
+        return None
+
+    earlier = [visit for visit in visits[:-1]
+               if visit.band == last.band and visit.code != last.code]
+    if earlier and earlier[-1].span != last.span:
+        slope = (last.span - earlier[-1].span) / (last.code - earlier[-1].code)
+    # the control block takes the magnitude, at least 1 ps a code
+    slope = max(abs(slope), 1e-12)
+    estimate = int(np.floor(last.code + (period - last.span) / slope + 0.5))
+    if longer:
+        if last.code == 0:
+            raise MeasureError(f"band {last.band} is longer than one period at code 0")
+        return last.band, max(min(estimate, last.code - 1), 0)
+    if last.code == top:
+        if last.band == 7:
+            raise MeasureError("no band reaches one period at the top code")
+        return last.band + 1, (top + 1) // 2
+    return last.band, min(max(estimate, last.code + 1), top)
+
+
+def replay(visits, period, slope, start, limit):
+    """Checks a logged search against next_code and returns the bracketing (band, low, high).
+
+    A search that has not closed a pair within limit codes fails.
+    """
+    if not visits:
+        raise MeasureError("the search logged no step")
+    if (visits[0].band, visits[0].code) != start:
+        raise MeasureError(f"the search started at band {visits[0].band} code "
+                           f"{visits[0].code}, not at {start}")
+    for index in range(len(visits)):
+        following = next_code(visits[:index + 1], period, slope)
+        if following is None:
+            if index != len(visits) - 1:
+                raise MeasureError(f"the search went on after step {index + 1} had closed a pair")
+            last = visits[index]
+            low = last.code if last.span <= period else last.code - 1
+            return last.band, low, low + 1
+        if index == len(visits) - 1:
+            break
+        if (visits[index + 1].band, visits[index + 1].code) != following:
+            raise MeasureError(f"step {index + 2} went to band {visits[index + 1].band} code "
+                               f"{visits[index + 1].code}, the rule gives {following}")
+    if len(visits) >= limit:
+        raise MeasureError(f"no two codes bracket the period after {len(visits)} codes")
+    raise MeasureError(f"the search stopped after {len(visits)} codes without a bracket")
 
 
 def near_period(span, period, step):

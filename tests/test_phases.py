@@ -371,7 +371,8 @@ def stand_in(tmp_path, span):
     lines = ["* search on a stand-in path", "vhold hold 0 dc 1.2", "vforce force 0 dc 0",
              "vforcep forcep 0 dc 0", "vforcen forcen 0 dc 0", "vvcp vcp 0 dc 0.38",
              "vvcn vcn 0 dc 0.66"]
-    lines += [f"vc{index} c{index} 0 dc {level * 1.2}" for index, level in enumerate(bench.bits(32, 6))]
+    lines += [f"vc{index} c{index} 0 dc {level * 1.2}"
+              for index, level in enumerate(bench.bits(32, 6))]
     lines += [f"vb{index} b{index} 0 dc 0" for index in range(3)]
     lines += [f"bcode setting 0 v = ({code}) / 1.2", f"bband layer 0 v = ({band}) / 1.2",
               "bp0 p0 0 v = 0.6 + 0.6 * tanh(8 * sin(2 * pi * (time - 1.3n) / 2n))",
@@ -416,7 +417,8 @@ def test_control_block_that_never_brackets_stops_at_its_limit(tmp_path):
 
 
 def test_search_log_is_read_or_refused():
-    text = "zero = 3.28183E-09\nvisit = 0 32 2.00832E-09\nvisit = 0 31 1.99921E-09\nbracket = 0 31\n"
+    text = ("zero = 3.28183E-09\nvisit = 0 32 2.00832E-09\nvisit = 0 31 1.99921E-09\n"
+            "bracket = 0 31\n")
     visits, zero = bench.read_visits(text)
     assert visits == [Visit(0, 32, 2.00832e-9), Visit(0, 31, 1.99921e-9)]
     assert zero == pytest.approx(3.28183e-9)
