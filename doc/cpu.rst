@@ -24,8 +24,11 @@ Budget by bench
 ---------------
 
 The plan prices the whole sign-off run, faults included, at 200
-core-minutes, so that CI passes within 120 minutes on a 2-core machine. The
-benches of this round are far over it (pending row ``cpu_budget``).
+core-minutes, so that CI passes within 120 minutes on a 2-core machine.
+The figures below are user plus system time under ``/usr/bin/time`` of
+``signoff sim`` runs of this round, one bench at one corner, on the 8-core
+machine with a load of 3 to 9. Every bench is still over its budget
+(pending row ``cpu_budget``).
 
 .. list-table::
    :header-rows: 1
@@ -33,51 +36,58 @@ benches of this round are far over it (pending row ``cpu_budget``).
    * - Bench
      - Budget (core-minutes)
      - Measured (core-minutes)
-     - Run
+     - Where the time goes
    * - bands, a corner
      - 6
-     - 6.6 to 10.5
-     - ``signoff sim ... bands`` at tt, ss, ff, 16 transients each
+     - 7.5 to 10.6
+     - 16 transients; code, band and clock set by ``alter``
    * - phases, a corner, nominal
      - 3
-     - 5 to 8
-     - ``signoff sim ... phases`` at tt, ss, ff
+     - 1.8 (tt), 2.5 (ss), 3.0 (ff)
+     - one adaptive transient of 2 to 4 codes
    * - phases, a mismatch sample at ss
      - 1.5
-     - about 6
-     - ``signoff sim ... phases --samples 4`` at ss
+     - 2.3 to 2.6
+     - the same transient, 4 codes
    * - ripple, a corner, with its null run
      - 8
-     - about 23.5
-     - ``signoff sim ... ripple`` at tt and ss
+     - 12.1 to 12.9
+     - code search 1.7 to 2.9, ripple transient with its null window
    * - model, a corner
      - 5
-     - 13 to 17
-     - ``signoff sim ... model`` at tt, ss, ff
+     - 10.3 (tt), 10.3 (ss), 11.9 (ff)
+     - chain 125 s, detector 155 s, whole-path spans 145 s, kicks 103 s,
+       model runs 61 s (tt)
    * - loop, a corner
      - 15
-     - 42 (ss) to 58 (tt)
-     - ``signoff sim ... loop`` at ss, and the parts of a tt run
+     - 41.0 (tt), 35.2 (ss), 44.4 (ff)
+     - fits 197 to 289 s, settling part 364 to 391 s, transistor part 1438
+       to 1978 s
    * - logic and reset
      - 5 with bringup
      - under 1
-     - ``signoff sim ... logic``, ``... reset``
+     - Icarus and one Verilator build
    * - faults
      - 35
-     - about 70
+     - about 45
      - ``pd_trim_inverted`` reruns the model bench at three corners,
        ``matrix_chain_gap`` the phases bench at three corners
 
 Model bench
 -----------
 
-At tt the fits took 785 s of CPU and the model runs about 230 s. The fits
-are: 28 charge kicks with their reference (180 s), the span chain (122 s),
-the detector's coarse and fine sweeps (197 s), two whole-path spans (126 s),
-four noise decks (75 s), the dac sweep (28 s) and the bias step (20 s). In
-the model runs, 1536 preset starts took 46 s of wall time, 25 whole auto
-runs 21 s and the 12,800 bias-state runs 134 s, in one Verilator session
-(about 11,400 updates a second after a build of about 30 s).
+At tt the fits take about 570 s of CPU and the model runs about 61 s. The
+decks run two at a time: the span chain (125 s), the detector's coarse and
+fine sweeps (64 and 91 s), two whole-path spans (54 and 91 s), the kick
+reference and 16 kicked waves that carry four kicks on every node (24 and
+79 s), the bias step with its noise (29 s), three interpolator noise stages
+(22 s) and the dac sweep (5 s). Every deck pays about 7 s to parse the
+netlist and 5 to 7 s of gmin stepping for its operating point, because the
+off band plates are held only by leakage. The 1536 preset starts, the auto
+runs and the bias starting states run in one Verilator session. Of the
+12,800 bias starting states, one state per group that shows the logic the
+same decision and pattern runs in the logic, and the rest are replayed on
+its states and must give identical drives.
 
 Loop bench
 ----------
@@ -86,23 +96,35 @@ Loop bench
    :header-rows: 1
 
    * - Part
-     - ss
      - tt
-   * - fits (span search, dac DC points, divider, bias step)
-     - 192 s
-     - 228 s
+     - ss
+     - ff
+   * - fits
+     - 197 s
+     - 217 s
+     - 289 s
    * - settling part
-     - 157 updates, 1254 cycles, 820 s, 0.65 s a cycle
-     - 216 updates, 1726 cycles, 1350 s, 0.78 s a cycle
+     - 104 updates, 830 cycles, 372 s
+     - 128 updates, 1022 cycles, 391 s
+     - 102 updates, 814 cycles, 364 s
    * - transistor part
-     - 24 updates, 190 cycles, 1543 s, 8.1 s a cycle
-     - 24 updates, 190 cycles, 2185 s, 11.5 s a cycle
+     - 19 updates, 152 cycles, 1829 s
+     - 21 updates, 168 cycles, 1438 s
+     - 15 updates, 120 cycles, 1978 s (failed, started two codes below)
    * - whole bench
-     - 42.3 core-minutes
-     - about 58 core-minutes
+     - 41.0 core-minutes
+     - 35.2 core-minutes
+     - 44.4 core-minutes
 
-The tt figures of the settling part come from a rerun of that part alone
-after its update limit was raised from 200 to 320.
+The settling part spends 75% of its time in PSP evaluation, about 2.4 ms
+an iteration for 234 transistors. Its taps switch only in the last three
+reference cycles before each clk_div edge, with a 200 ps step cap in the
+idle cycles, which gave the same flip point at trim 32 in 222 s against
+607 s for 506 cycles at tt. The transistor part has about 1850 PSP
+transistors (22 ms an iteration) and stops one update after its first whole
+dither cycle. The ss and tt figures come from runs with the transistor part
+two codes below lock at ss. It now starts four codes below at every corner,
+which adds about two updates there.
 
 Solver settings of the loop deck
 --------------------------------
@@ -141,6 +163,15 @@ at the preset's operating point at t = 0 against a start with rst_n held
 low for 24 cycles and the preset presented gave per-update errors within
 0.2 ps after the first active edge (code 17: -35.2 against -35.0 ps), and
 saved the 24 cycles (350 s for 37.9 cycles against 532 s for 53.9).
+
+Settings compared in this round, once each: damped trapezoidal integration
+(xmu 0.3) moved tap (0, 9)'s error by -44 ps on 22 cycles of the transistor
+deck at tt and was rejected; vntol 1e-4 or 1e-5 with abstol 1e-10 left the
+iteration count within 2%. In the phases bench a 40 ps step cap moved spans
+by 9 ps against 20 ps and was rejected, and reltol 2e-3 changed neither the
+time points nor the figures. In the ripple bench a 30 ps cap read dj 3% low
+against a 10 ps reference and was rejected. In the model bench a 40 ps cap
+moved the detector's flips by 7.5 to 12 ps and was rejected.
 
 Block benches
 -------------

@@ -301,8 +301,12 @@ Review of the revised plan
    * - P5
      - Gain shift 2 during the trim leaves 5 to 17 ps of error.
      - serious
-     - Gain shift 0 until the trim holds its mean after a settle test.
-     - ``tb_loop``; logic bench ``trim_mean``; loop bench ``spe_ps``.
+     - Gain shift 0 until the trim holds its mean after a settle test. The
+       test slides a window of the last 16 trim values against the window 16
+       updates back, so the trim settles in 49 to 65 updates on the model's
+       nominal set and 61 to 77 on the fitted ss set.
+     - ``tb_loop``, ``tb_trim``; logic bench ``trim_mean``; loop bench
+       ``spe_ps``.
    * - P6
      - A monitor that resets its own counter never releases.
      - moderate

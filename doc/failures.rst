@@ -131,6 +131,30 @@ Slow interpolator after the cell grew
    The blend inverters sized for the old cell added about 1 ns before tap 4
    once a cell input carried 24 um of gate. They are three times larger.
 
+Share capped by the fixed delay
+   A cell with 24/48 um starving devices, six times its switch width, moved
+   the bias share at ss only from 55% to 61%. A fit of delay = d0 + k/I puts
+   95 to 117 ps of the 240 ps delay at ss in d0, because a wider starving
+   device adds its own drain load. Its extracted ratio rose from 1.180 to
+   1.359, because the wiring weighs more against a lighter cell, and it
+   followed the dac's spread more closely, so f_low at ff 125 C 1.14 V rose
+   to 276.5 MHz. It was not taken.
+
+Dac diodes in wide fingers
+   With the dac's diodes in 8.75 um fingers against the cells' 4 um, the
+   mirror ran 20 to 25% fast at low gate drive (749.6 MHz at ss). Diodes must
+   use the cells' finger width.
+
+Band capacitors sized on a chain
+   Capacitors sized on the six-cell chain gave a matrix in-band ratio of 1.223
+   against 1.255 on the chain, and the overlap fell to 23.6% at ss.
+
+Temperature-weighted dac on the lighter cell
+   The dac whose fast feed-forward falls with temperature met the ripple row
+   at ss on the 24/48 um cell (11.1 ps pp), but its make-up units, sized for
+   ss, made ff 8% faster, so f_low at ff was 270.7 MHz and the overlap at ss
+   25.8%. It needs retuning for that cell.
+
 Interpolator and matrix
 -----------------------
 
@@ -160,6 +184,29 @@ Starved blending inverters
 Fixed code in the matrix bench
    At a fixed code 32 the span was 1945 ps, and the wrap step pushed DNL to
    0.86 LSB. The matrix bench now finds its own code for a 2 ns span.
+
+Bias kick at the first waves
+   The line's first waves pull vcp about 5 mV down and vcn about 3 mV up, and
+   the dac restores them in about 5 ns, so the first waves read up to 25 ps
+   short and a free one-code step shows half its span change two waves later.
+   The phases bench holds the bias at its operating point until 0.6 T after
+   phase 0's first edge and pushes it to the next code's point for 0.45 T at
+   every step.
+
+Drift after release
+   After release the delay drifts about 0.3 ps a cycle at ss and ff for about
+   15 ns, and tap (0, 9) alternates by +-0.7 ps between even and odd cycles.
+   A null window from wave 5 read 2.24 ps pp at ss. The null window starts at
+   wave 9.
+
+Ripple code from the search estimate
+   After 16-code forced steps the search read short at ff, and a ripple code
+   frozen from its estimate missed the period by more than a code step. The
+   ripple code is taken from the phases bracket.
+
+Bands deck parsed for every case
+   alterparam with reset re-parsed the bands deck for every case, about 4.7 s
+   each. Code, band and clock are now set with alter on sources scaled by vdd.
 
 Drawn cell
 ----------
@@ -249,6 +296,30 @@ Static error over a part of the dither
    The mean error over the last four updates depends on where the limit
    cycle stands, 13.6 against 5.5 ps at ss. spe_ps and power are taken over
    the first whole dither cycle.
+
+Latch at a metastable decision with trtol 2
+   At ff the settling part ended with timestep too small at 358.8 ns, where
+   the latch resolved a decision at its flip point. Trapezoidal ringing on the
+   PSP internal nodes with XSPICE's trtol raised to 2 left 40 ps steps across
+   the latch edge. The settling deck keeps trtol 1.
+
+Singular-matrix notes at the operating point
+   The fits failed on singular-matrix notes for a PSP noise node and an off
+   band plate, which gmin stepping then solved. Every deck of the bench sets
+   rshunt=1e12 and noopiter.
+
+Every reference cycle timed at 40 ps
+   The settling part took 0.65 s a reference cycle, because the 40 ps step
+   cap gave 62 steps a cycle while nothing but the taps moved. The taps now
+   switch only in the last three reference cycles before each clk_div edge,
+   with a 200 ps cap in the idle cycles (222 s against 607 s for 506 cycles
+   at tt, the same flip point at trim 32).
+
+Transistor part started at the flip point
+   The whole transistor deck locks 1.5 (tt), 0.5 (ss) and 2.5 (ff) codes
+   below the lock code of the span fit, so a start two codes below it at ff
+   sat at the detector's flip point and gave less than two updates of
+   approach. The transistor part starts four codes below at every corner.
 
 Clock path, buffers and harmonic check
 --------------------------------------
@@ -430,6 +501,19 @@ Kick size
 Noise analysis without an ac source
    A .noise run whose input source had no ``ac 1`` gave no plot and no error.
    Every noise deck sets it, and the reader fails on a missing plot.
+
+Interpolator switching point at ff
+   The 20 uV DC sweep that placed the interpolator's stages at their
+   switching point lost convergence at ff (vint 0.6279 V, band 0, code 26),
+   because each step started from the last point through three steep stages.
+   A slow servo now holds the stage output at vdd/2 in one operating point.
+   Its loop gain is below 1e-9 from 1 kHz up, so the noise is unchanged, and a
+   stage that settles more than 5 mV off vdd/2 fails the bench.
+
+Narrow fine detector sweep
+   A fine sweep of the coarse bracket +-3 ps found no flip at trim 24, because
+   the flip point moves by more than 4.5 ps with the skews swept before it.
+   The fine sweep stays at +-12 ps.
 
 Testbenches and measurements
 ----------------------------
