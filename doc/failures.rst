@@ -321,6 +321,15 @@ Transistor part started at the flip point
    sat at the detector's flip point and gave less than two updates of
    approach. The transistor part starts four codes below at every corner.
 
+Dither judged against the fitted lock code at ff
+   At ff the transistor part started at code 23, four below the span fit's
+   lock code of 27. It turned at code 28 and then dithered between 22 and 28
+   with its decisions flipping near code 25, so it reached code 21, six
+   below the fitted code, and failed the judgement that keeps the dither
+   within five codes of it. The fit reads the lock code about two codes high
+   at ff, and the three-edge pipeline swings the code by about three codes
+   either way. Open in the pending list (lock_corners).
+
 Clock path, buffers and harmonic check
 --------------------------------------
 

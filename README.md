@@ -25,33 +25,38 @@ clk_in -50R-> rx --clk_rx--> interp --rin[3:0]--> matrix 4 x 10 --t[39:0]--> obu
 ## Results
 
 All figures are from transistor simulations of the schematics (no matrix
-layout yet) at 500 MHz unless the row says otherwise. "Sign-off run" is
-`signoff run signoff/tidal_taps.toml` on the commit before this README's
-last edit, run in a fresh clone by `.ci/run`. Model figures come from the
-edge model fitted at run time to that corner's transistor benches.
+layout yet) at 500 MHz unless the row says otherwise. They come from
+`signoff sim signoff/tidal_taps.toml BENCH --corner C` runs of this round,
+one bench at one corner, on the commits that carry the bench as it stands.
+The 16 mismatch samples come from the sign-off run of the previous landing
+(commit 214ae79), whose phases bench gave the same nominal figures within
+0.005 LSB. Model figures come from the edge model fitted at run time to
+that corner's transistor benches.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Lowest lock frequency, band 7 code 55 | ≤ 250 MHz | 212.4 | 195.5 | 211.7 | bands bench, sign-off run | met |
-| Highest lock frequency, band 0 code 8 | ≥ 500 MHz | 560.1 | 517.0 | 550.8 | bands bench, sign-off run | met |
-| Least band overlap | ≥ 10 % | 44.6 | 28.4 | 56.3 | bands bench, sign-off run | met |
-| Failed starts of 1536 presets and the band-edge auto starts | 0 | 0 | 0 | no figure | model bench, sign-off run | pending (ff) |
-| Lock time from reset, worst case | ≤ 4,000 cycles | 2860 | 3028 | no figure | model bench, sign-off run | pending (ff) |
-| Random jitter at the last tap (estimate) | ≤ 3 ps rms | 0.79 | 0.67 | no figure | model bench, sign-off run | pending (ff) |
-| Phase DNL / INL, nominal | ≤ 0.5 / 1.0 LSB | 0.156 / 0.128 | 0.182 / 0.151 | 0.129 / 0.109 | phases bench, sign-off run | met |
-| Phase DNL / INL, 16 mismatch samples, worst | ≤ 0.5 / 1.0 LSB | | 0.425 / 0.400 | | phases bench, sign-off run | met |
-| Supply-ripple jitter, 20 mV pp at 10 MHz | ≤ 25 ps pp | 11.9 | 50.8 | 21.4 | ripple bench, sign-off run | pending (ss) |
-| Closed loop locks | locked | 1 | 1 | no figure | loop bench, both parts, sign-off run | met at tt, pending (ff) |
-| Static phase error after trim | ≤ 16 ps | 1.9 | 6.7 | no figure | loop bench, transistor part | pending (ff) |
-| Model against transistors, slew | ≤ 20 % | 4.8 | 1.3 | no figure | loop bench, transistor part and model | pending (ff) |
-| Power over the dither in lock | ≤ 12 mW | 11.27 | 10.26 | | loop bench, transistor part | met (tt) |
+| Lowest lock frequency, band 7 code 55 | ≤ 250 MHz | 212.4 | 195.5 | 211.7 | bands bench | met |
+| Highest lock frequency, band 0 code 8 | ≥ 500 MHz | 560.1 | 517.0 | 550.8 | bands bench | met |
+| Least band overlap | ≥ 10 % | 44.6 | 28.4 | 56.3 | bands bench | met |
+| Failed starts of 1536 presets and the band-edge auto starts | 0 | 0 | 0 | 0 | model bench | met |
+| Lock time from reset, worst case | ≤ 4,000 cycles | 2268 | 2092 | 1972 | model bench | met |
+| Random jitter at the last tap (estimate) | ≤ 3 ps rms | 0.78 | 0.67 | 1.03 | model bench | met |
+| Phase DNL / INL, nominal | ≤ 0.5 / 1.0 LSB | 0.156 / 0.129 | 0.183 / 0.152 | 0.130 / 0.110 | phases bench | met |
+| Phase DNL / INL, 16 mismatch samples, worst | ≤ 0.5 / 1.0 LSB | | 0.425 / 0.400 | | phases bench, sign-off run of 214ae79 | met |
+| Supply-ripple jitter, 20 mV pp at 10 MHz | ≤ 25 ps pp | 12.4 | 51.2 | 20.6 | ripple bench | pending (ss) |
+| Closed loop locks | locked | 1 | 1 | 0 | loop bench, both parts | met at tt, pending (ff) |
+| Static phase error after trim | ≤ 16 ps | 6.9 | 6.7 | no figure | loop bench, transistor part | pending (ff) |
+| Model against transistors, slew | ≤ 20 % | 4.9 | 1.3 | no figure | loop bench, transistor part and model | pending (ff) |
+| Power over the dither in lock | ≤ 12 mW | 11.28 | 10.26 | | loop bench, transistor part | met (tt) |
 | Logic bench failures / cases | 0 / ≥ 10 | 0 / 29 | | | logic bench (no corner) | met |
 | Outputs unknown after reset | 0 | 0 | | | reset test in Icarus | met |
 
-At ff the model bench and the loop bench stop on a simulator failure (the
-interpolator's noise deck and the loop's settling part), so those rows have
-no ff figure and stand in `signoff/pending` with the reason. The logic's
-OpenROAD flow and the C bring-up code are not written yet.
+At ff the loop's settling part locks, but the whole transistor deck dithers
+about five codes below the lock code of the span fit, so the transistor
+part fails its judgement and the loop rows have no ff figure. The ripple
+row misses at ss, and the sign-off run is over its CPU budget. These rows,
+the logic's OpenROAD flow and the C bring-up code stand in
+`signoff/pending` with their reasons.
 
 The loop bench judges lock by the specification's two runs. The settling
 part keeps the pd and the dac on transistors with the logic in d_cosim and
@@ -75,6 +80,7 @@ Block figures from their own benches (schematic):
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | dcell | share of the delay that follows the bias, band 0 | 69 % | 55 % | 81 % |
+| model fit | largest code step at a lock point, share of T | 1/138 | 1/166 | 1/118 |
 | dcell | code 63 to code 0 delay ratio, band 0 | 1.41 | 1.31 | 1.49 |
 | dac | settling after a one-code step (ns) | 14.0 | 15.8 | 12.4 |
 | drawn unit | extracted to schematic delay ratio, band 0 code 8 | 1.157 | 1.180 | 1.127 |
