@@ -50,6 +50,21 @@ def log_failure(text):
     return found.group(0).strip() if found else None
 
 
+def control_failure(text, first_pause, end_marker):
+    """Failure of a run whose control block pauses on its own stop condition, or None.
+
+    The first pause that matches first_pause is forgiven once. The block must print
+    'end_marker = 1' as its last step.
+    """
+    rest = first_pause.sub("", text, count=1)
+    failure = log_failure(rest)
+    if failure:
+        return failure
+    if not re.search(rf"^{re.escape(end_marker)} = 1\s*$", rest, re.MULTILINE):
+        return "the control block did not finish"
+    return None
+
+
 def run_ngspice(deck_path, title=None):
     """One batch ngspice run of one thread; fails on a non-zero exit or any failure line. Returns (log, seconds)."""
     deck_path = pathlib.Path(deck_path)

@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 # after the root, so that model/ is found before benches/model.py
 sys.path.insert(1, str(ROOT / "benches"))
 
-from common import (BenchError, bits, environment, figure, log_failure, preamble,  # noqa: E402
-                    run_ngspice)
+from common import (BenchError, bits, control_failure, environment, figure,  # noqa: E402
+                    preamble, run_ngspice)
 from measure import loop as judge  # noqa: E402
 from measure import waves  # noqa: E402
 from model import fit as fit_model  # noqa: E402
@@ -470,13 +470,7 @@ STOPPED = re.compile(r"^.*condition met: stop\s+when .*\n(?:doAnalyses: (?:pause
 
 def stop_failure(text):
     """Reason why the log of a run with a stop condition is not to be trusted, or None."""
-    rest = STOPPED.sub("", text, count=1)
-    failure = log_failure(rest)
-    if failure:
-        return failure
-    if not re.search(rf"^{DECK_END} = 1\s*$", rest, re.MULTILINE):
-        return "the control block did not finish"
-    return None
+    return control_failure(text, STOPPED, DECK_END)
 
 
 def child_seconds():

@@ -22,7 +22,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
-from common import BenchError, bits, environment, log_failure, preamble, run_ngspice  # noqa: E402
+from common import (BenchError, bits, control_failure, environment, preamble,  # noqa: E402
+                    run_ngspice)
 from measure import edges, phases, waves  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
@@ -428,13 +429,7 @@ def search_deck(env, data_file, levels):
 
 def search_failure(text):
     """Reason why the log of a search is not to be trusted, or None."""
-    rest = FIRST_PAUSE.sub("", text, count=1)
-    failure = log_failure(rest)
-    if failure:
-        return failure
-    if not re.search(rf"^{DECK_END} = 1\s*$", rest, re.MULTILINE):
-        return "the control block did not finish"
-    return None
+    return control_failure(text, FIRST_PAUSE, DECK_END)
 
 
 def run_search(deck):

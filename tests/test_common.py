@@ -55,3 +55,12 @@ def test_run_ngspice_fails_on_error_line(tmp_path):
     deck.write_text("* bad deck\nr1 a 0 1k\n.control\nprint v(nothere)\n.endc\n.end\n")
     with pytest.raises(common.BenchError):
         common.run_ngspice(deck)
+
+
+def test_control_failure_forgives_one_pause_and_needs_the_end():
+    import re
+    first = re.compile(r"^paused here\n", re.MULTILINE)
+    assert common.control_failure("paused here\nrun_end = 1\n", first, "run_end") is None
+    assert common.control_failure("paused here\n", first, "run_end") == "the control block did not finish"
+    assert common.control_failure("paused here\nError: no vector\nrun_end = 1\n", first, "run_end") is not None
+    assert common.control_failure("simulation interrupted\nrun_end = 1\n", first, "run_end") is not None
