@@ -25,25 +25,25 @@ clk_in -50R-> rx --clk_rx--> interp --rin[3:0]--> matrix 4 x 10 --t[39:0]--> obu
 ## Results
 
 All figures are from transistor simulations of the schematics (no matrix
-layout yet) at 500 MHz unless the row says otherwise. They come from
-`signoff sim signoff/tidal_taps.toml BENCH --corner C` runs of this round,
-one bench at one corner, on the commits that carry the bench as it stands.
-The 16 mismatch samples come from the sign-off run of the previous landing
-(commit 214ae79), whose phases bench gave the same nominal figures within
-0.005 LSB. Model figures come from the edge model fitted at run time to
-that corner's transistor benches.
+layout yet) at 500 MHz unless the row says otherwise. "Sign-off run" is
+`signoff run signoff/tidal_taps.toml`, run by `.ci/run` in a fresh clone of
+commit 8214f29. The loop figures come from `signoff sim
+signoff/tidal_taps.toml loop --corner C` runs of this round, because the
+loop bench of that sign-off run had not finished when this README was
+written. Model figures come from the edge model fitted at run time to that
+corner's transistor benches.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Lowest lock frequency, band 7 code 55 | ≤ 250 MHz | 212.4 | 195.5 | 211.7 | bands bench | met |
-| Highest lock frequency, band 0 code 8 | ≥ 500 MHz | 560.1 | 517.0 | 550.8 | bands bench | met |
-| Least band overlap | ≥ 10 % | 44.6 | 28.4 | 56.3 | bands bench | met |
-| Failed starts of 1536 presets and the band-edge auto starts | 0 | 0 | 0 | 0 | model bench | met |
-| Lock time from reset, worst case | ≤ 4,000 cycles | 2268 | 2092 | 1972 | model bench | met |
-| Random jitter at the last tap (estimate) | ≤ 3 ps rms | 0.78 | 0.67 | 1.03 | model bench | met |
-| Phase DNL / INL, nominal | ≤ 0.5 / 1.0 LSB | 0.156 / 0.129 | 0.183 / 0.152 | 0.130 / 0.110 | phases bench | met |
-| Phase DNL / INL, 16 mismatch samples, worst | ≤ 0.5 / 1.0 LSB | | 0.425 / 0.400 | | phases bench, sign-off run of 214ae79 | met |
-| Supply-ripple jitter, 20 mV pp at 10 MHz | ≤ 25 ps pp | 12.4 | 51.2 | 20.6 | ripple bench | pending (ss) |
+| Lowest lock frequency, band 7 code 55 | ≤ 250 MHz | 212.4 | 195.5 | 211.7 | bands bench, sign-off run | met |
+| Highest lock frequency, band 0 code 8 | ≥ 500 MHz | 560.1 | 517.0 | 550.8 | bands bench, sign-off run | met |
+| Least band overlap | ≥ 10 % | 44.6 | 28.4 | 56.3 | bands bench, sign-off run | met |
+| Failed starts of 1536 presets and the band-edge auto starts | 0 | 0 | 0 | 0 | model bench, sign-off run | met |
+| Lock time from reset, worst case | ≤ 4,000 cycles | 2268 | 2092 | 1972 | model bench, sign-off run | met |
+| Random jitter at the last tap (estimate) | ≤ 3 ps rms | 0.78 | 0.67 | 1.03 | model bench, sign-off run | met |
+| Phase DNL / INL, nominal | ≤ 0.5 / 1.0 LSB | 0.156 / 0.129 | 0.183 / 0.152 | 0.130 / 0.110 | phases bench, sign-off run | met |
+| Phase DNL / INL, 16 mismatch samples, worst | ≤ 0.5 / 1.0 LSB | | 0.424 / 0.401 | | phases bench, sign-off run | met |
+| Supply-ripple jitter, 20 mV pp at 10 MHz | ≤ 25 ps pp | 12.4 | 51.2 | 20.6 | ripple bench, sign-off run | pending (ss) |
 | Closed loop locks | locked | 1 | 1 | 0 | loop bench, both parts | met at tt, pending (ff) |
 | Static phase error after trim | ≤ 16 ps | 6.9 | 6.7 | no figure | loop bench, transistor part | pending (ff) |
 | Model against transistors, slew | ≤ 20 % | 4.9 | 1.3 | no figure | loop bench, transistor part and model | pending (ff) |
