@@ -9,16 +9,18 @@ slower than on an idle machine. Each row names the run that gave it.
 Whole sign-off run
 ------------------
 
-The whole of ``.ci/run`` ran in a fresh clone of this round's last tested
-commit under ``/usr/bin/time -f "%U %S %e"``, on the 8-core machine while
-three other simulations shared it for its first 40 minutes: 26,524 s user
-and 132 s system time (444 core-minutes) in 7,334 s of wall time (122
-minutes). The specification benches took 5,636 s, because the loop bench,
-the longest, is scheduled after the phases and ripple benches, and the
-faults took 1,614 s, most of it three model bench runs of the detector
-fault, which is now left out of the fault list. The run is far over the 200
-core-minute budget, and a 2-core machine cannot pass within 120 minutes
-(pending row ``cpu_budget``).
+The previous landing's sign-off run (``.ci/run`` in a fresh clone of commit
+214ae79 under ``/usr/bin/time -f "%U %S %e"``, on the 8-core machine while
+three other simulations shared it for its first 40 minutes) took 26,524 s
+user and 132 s system time (444 core-minutes) in 7,334 s of wall time.
+
+This round's run (``.ci/run`` in a fresh clone of commit 8214f29, the same
+way) had not finished when this table was written. Its benches reported
+these CPU figures of their own: model 664, 600 and 702 s at tt, ss and ff,
+and loop 42.0 core-minutes at tt (fits 234 s, settling part 428 s,
+transistor part 1855 s) and 35.6 at ss (244, 460 and 1431 s). The whole run
+is still over the 200 core-minute budget, so a 2-core machine cannot pass
+within 120 minutes (pending row ``cpu_budget``).
 
 Budget by bench
 ---------------
