@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -92,3 +93,26 @@ def figure(text, name):
         return float(found[-1])
     except ValueError as error:
         raise BenchError(f"figure {name} is not a number: {found[-1]}") from error
+
+
+def child_seconds():
+    """CPU seconds of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_paused(deck_path, first_pause, end_marker, title=None):
+    """One ngspice run whose control block pauses on its own stop condition. Returns (log, CPU seconds)."""
+    deck_path = pathlib.Path(deck_path)
+    began = child_seconds()
+    try:
+        run_ngspice(deck_path, title)
+    except BenchError as error:
+        # an exit status without a failure line is not the pause's
+        if re.search(r"ngspice failed \(-?\d+\)", str(error)):
+            raise
+    text = deck_path.with_suffix(".log").read_text(errors="replace")
+    failure = control_failure(text, first_pause, end_marker)
+    if failure:
+        raise BenchError(f"ngspice failed ({failure}), see {deck_path.with_suffix('.log')}")
+    return text, child_seconds() - began

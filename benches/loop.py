@@ -4,7 +4,6 @@ import argparse
 import math
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -15,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 # after the root, so that model/ is found before benches/model.py
 sys.path.insert(1, str(ROOT / "benches"))
 
-from common import (BenchError, bits, control_failure, environment, figure,  # noqa: E402
-                    preamble, run_ngspice)
+from common import (BenchError, bits, child_seconds, control_failure, environment,  # noqa: E402
+                    figure, preamble, run_ngspice, run_paused)
 from measure import loop as judge  # noqa: E402
 from measure import waves  # noqa: E402
 from model import fit as fit_model  # noqa: E402
@@ -473,29 +472,13 @@ def stop_failure(text):
     return control_failure(text, STOPPED, DECK_END)
 
 
-def child_seconds():
-    """CPU seconds of every finished child process so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def run_to_stop(deck_path):
     """One ngspice run that ends on its stop condition or at its time limit.
 
     Returns the log and the run's CPU seconds.
     """
-    began = child_seconds()
-    try:
-        run_ngspice(deck_path)
-    except BenchError as error:
-        # an exit status without a failure line is not the stop's
-        if re.search(r"ngspice failed \(-?\d+\)", str(error)):
-            raise
-    text = deck_path.with_suffix(".log").read_text(errors="replace")
-    failure = stop_failure(text)
-    if failure:
-        raise BenchError(f"ngspice failed ({failure}), see {deck_path.with_suffix('.log')}")
-    return text, child_seconds() - began
+    return run_paused(deck_path, STOPPED, DECK_END)
 
 
 def update_counter(name, enable):

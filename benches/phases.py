@@ -13,7 +13,6 @@ from the header that signoff writes for each.
 import argparse
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -22,8 +21,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
-from common import (BenchError, bits, control_failure, environment, preamble,  # noqa: E402
-                    run_ngspice)
+from common import (BenchError, bits, child_seconds, control_failure, environment,  # noqa: E402
+                    preamble, run_paused)
 from measure import edges, phases, waves  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
@@ -434,23 +433,8 @@ def search_failure(text):
 
 def run_search(deck):
     """The search's one ngspice run, its log and CPU seconds."""
-    began = child_seconds()
-    try:
-        run_ngspice(deck, "phases")
-    except BenchError as error:
-        # an exit status without a failure line is not the first pause's
-        if re.search(r"ngspice failed \(-?\d+\)", str(error)):
-            raise
-    text = deck.with_suffix(".log").read_text(errors="replace")
-    failure = search_failure(text)
-    if failure:
-        raise BenchError(f"ngspice failed ({failure}), see {deck.with_suffix('.log')}")
-    return text, child_seconds() - began
+    return run_paused(deck, FIRST_PAUSE, DECK_END, "phases")
 
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def read_visits(text):
