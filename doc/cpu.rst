@@ -15,10 +15,13 @@ three other simulations shared it for its first 40 minutes) took 26,524 s
 user and 132 s system time (444 core-minutes) in 7,334 s of wall time.
 
 This round's run (``.ci/run`` in a fresh clone of commit 8214f29, the same
-way) had not finished when this table was written. Its benches reported
+way) finished its spec check in 4,225 s of wall time on the 8-core machine,
+and its faults stage had not finished when this table was written. Its
+benches reported
 these CPU figures of their own: model 664, 600 and 702 s at tt, ss and ff,
 and loop 42.0 core-minutes at tt (fits 234 s, settling part 428 s,
-transistor part 1855 s) and 35.6 at ss (244, 460 and 1431 s). The whole run
+transistor part 1855 s), 35.6 at ss (244, 460 and 1431 s) and 53.0 at ff
+(320, 459 and 2401 s). The whole run
 is still over the 200 core-minute budget, so a 2-core machine cannot pass
 within 120 minutes (pending row ``cpu_budget``).
 

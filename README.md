@@ -27,10 +27,8 @@ clk_in -50R-> rx --clk_rx--> interp --rin[3:0]--> matrix 4 x 10 --t[39:0]--> obu
 All figures are from transistor simulations of the schematics (no matrix
 layout yet) at 500 MHz unless the row says otherwise. "Sign-off run" is
 `signoff run signoff/tidal_taps.toml`, run by `.ci/run` in a fresh clone of
-commit 8214f29. The ff loop figure comes from a `signoff sim
-signoff/tidal_taps.toml loop --corner ff` run of this round on the same
-bench, because that part of the sign-off run had not finished when this
-README was written. Model figures come from the edge model fitted at run time to that
+commit 8214f29, whose spec check ended OPEN with every failed row on the
+pending list. Model figures come from the edge model fitted at run time to that
 corner's transistor benches.
 
 | Row | Limit | tt | ss | ff | Run | Status |
@@ -44,7 +42,7 @@ corner's transistor benches.
 | Phase DNL / INL, nominal | ≤ 0.5 / 1.0 LSB | 0.156 / 0.129 | 0.183 / 0.152 | 0.130 / 0.110 | phases bench, sign-off run | met |
 | Phase DNL / INL, 16 mismatch samples, worst | ≤ 0.5 / 1.0 LSB | | 0.424 / 0.401 | | phases bench, sign-off run | met |
 | Supply-ripple jitter, 20 mV pp at 10 MHz | ≤ 25 ps pp | 12.4 | 51.2 | 20.6 | ripple bench, sign-off run | pending (ss) |
-| Closed loop locks | locked | 1 | 1 | 0 | loop bench, both parts, sign-off run (ff: own run) | met at tt, pending (ff) |
+| Closed loop locks | locked | 1 | 1 | 0 | loop bench, both parts, sign-off run | met at tt, pending (ff) |
 | Static phase error after trim | ≤ 16 ps | 6.9 | 9.2 | no figure | loop bench, transistor part, sign-off run | pending (ff) |
 | Model against transistors, slew | ≤ 20 % | 4.9 | 1.2 | no figure | loop bench, transistor part and model, sign-off run | pending (ff) |
 | Power over the dither in lock | ≤ 12 mW | 11.28 | 10.26 | | loop bench, transistor part, sign-off run | met (tt) |
