@@ -16,7 +16,8 @@ user and 132 s system time (444 core-minutes) in 7,334 s of wall time.
 
 This round's run (``.ci/run`` in a fresh clone of commit 8214f29, the same
 way) finished its spec check in 4,225 s of wall time on the 8-core machine,
-and its faults stage had not finished when this table was written. Its
+and the whole run took 19,205 s user and 106 s system time (322
+core-minutes) in 5,226 s, with faults 3 of 3 caught in 914 s. Its
 benches reported
 these CPU figures of their own: model 664, 600 and 702 s at tt, ss and ff,
 and loop 42.0 core-minutes at tt (fits 234 s, settling part 428 s,
