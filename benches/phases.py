@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
 from common import (BenchError, bits, child_seconds, control_failure, environment,  # noqa: E402
-                    preamble, run_paused)
+                    preamble, run_ngspice, run_paused)
 from measure import edges, phases, waves  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
