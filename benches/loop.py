@@ -664,13 +664,13 @@ def transistor_deck(env, library, band, code, trim, fit, options, release=None,
     return "\n".join(lines) + "\n"
 
 
-def transistor_part(env, work, library, band, code, trim, lock, fit, options):
+def transistor_part(env, work, library, band, code, trim, fit, options):
     vdd = float(env["SIGNOFF_VDD"])
     deck = work / "transistor.sp"
     deck.write_text(transistor_deck(env, library, band, code, trim, fit, options))
     _, seconds = run_to_stop(deck)
     data, record = read_record(work / "transistor.txt", vdd, "v(p0)", "v(xdut.fb)")
-    verdict = judge.judge_transistor(record, lock)
+    verdict = judge.judge_transistor(record)
     if verdict.passed and not held_levels(data, "running", vdd):
         verdict = judge.Verdict(False, "the clk_div domain was not running from the start")
     cycle = None
@@ -820,8 +820,7 @@ def main(argv=None):
 
     options = {"reltol": args.reltol, "xtrtol": args.xtrtol, "max_step": MAX_STEP,
                "updates": args.updates}
-    transistor = transistor_part(env, work, library, band, code - offset, trim, code, fit,
-                                 options)
+    transistor = transistor_part(env, work, library, band, code - offset, trim, fit, options)
     record = transistor["record"]
     print(f"tr_start_code = {code - offset}")
     print(f"tr_trim = {trim}")
@@ -829,6 +828,8 @@ def main(argv=None):
     for index in range(1, len(record)):
         print(f"tr_update{index}_cycles = {record.counts[index]}")
     print(f"tr_passed = {int(transistor['verdict'].passed)}")
+    if transistor["verdict"].flip is not None:
+        print(f"tr_flip_code = {transistor['verdict'].flip:.2f}")
     print(f"tr_cycles = {transistor['cycles']:.0f}")
     print(f"tr_cpu_seconds = {transistor['seconds']:.0f}")
     print(f"tr_cpu_seconds_per_cycle = {transistor['seconds'] / transistor['cycles']:.2f}")

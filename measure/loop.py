@@ -8,8 +8,10 @@ from measure.waves import MeasureError
 CYCLES_PER_UPDATE = 8
 PIPELINE = 3
 DITHER_UPDATES = 4
-# the pipeline swings the code three codes either side of the detector's flip point,
-# which can lie up to two codes from the lock code that the span fit gives
+# a three-edge pipeline swings the code 2.5 codes either side of the decisions'
+# flip point, and the bias's lag behind the code adds up to one more
+DITHER_SWING = PIPELINE + 1
+# code spread allowed while the settling part holds lock
 DITHER_CODES = 5
 HOLD_UPDATES = 16
 CODE_MAX = 63
@@ -47,6 +49,7 @@ class Verdict:
     reason: str
     approach: tuple = None  # first and last update of the approach
     dither: tuple = None  # first and last update of the dither
+    flip: float = None  # the decisions' flip point, in codes
 
 
 def _levels(name, values, time, at, vdd, whole, top):
@@ -175,15 +178,31 @@ def decision_failure(record, index):
     return None
 
 
-def judge_transistor(record, lock_code):
+def flip_point(record, decisions):
+    """Mean code at which consecutive decisions of the phase loop change sign.
+
+    Each change counts at the midpoint of the two codes it was taken at, so
+    the mean is the code where the detector reads no error, as the
+    transistors see it, with the bias's lag averaged over both directions.
+    """
+    flips = [(record.codes[before] + record.codes[after]) / 2
+             for before, after in zip(decisions, decisions[1:])
+             if record.decisions[before] != record.decisions[after]]
+    if not flips:
+        raise MeasureError("the decisions never change sign")
+    return float(np.mean(flips))
+
+
+def judge_transistor(record):
     """Judge a transistor run started in tracking below or above its lock code.
 
     Decisions of both signs must reach the filter, every decision must move
     the code (or, with swap high, the trim) by one step its own way exactly
     three clk_div edges after it was taken, and at least four updates must
-    follow the first decision of the second sign, with the code within five
-    of lock_code. The approach runs from the first code step to the update
-    before that decision reached the filter, and the dither after it.
+    follow the first decision of the second sign, with the code within
+    DITHER_SWING of the decisions' flip point. The approach runs from the
+    first code step to the update before that decision reached the filter,
+    and the dither after it.
     """
     failure = count_failure(record)
     if failure:
@@ -212,12 +231,15 @@ def judge_transistor(record, lock_code):
     if dither[1] - dither[0] + 1 < DITHER_UPDATES:
         return Verdict(False, f"{dither[1] - dither[0] + 1} updates of dither after the turn, "
                               f"{DITHER_UPDATES} needed", approach, dither)
-    distance = np.abs(record.codes[dither[0]:] - lock_code)
-    if np.any(distance > DITHER_CODES):
+    centre = flip_point(record, phase)
+    distance = np.abs(record.codes[dither[0]:] - centre)
+    if np.any(distance > DITHER_SWING):
         far = dither[0] + int(np.argmax(distance))
         return Verdict(False, f"code {record.codes[far]} in update {far} is more than "
-                              f"{DITHER_CODES} from the lock code {lock_code}", approach, dither)
-    return Verdict(True, "both signs corrected in three edges, then dither", approach, dither)
+                              f"{DITHER_SWING} from the decisions' flip point {centre:.2f}",
+                       approach, dither, centre)
+    return Verdict(True, "both signs corrected in three edges, then dither", approach, dither,
+                   centre)
 
 
 def approach_from_codes(codes):

@@ -53,7 +53,7 @@ def delayed(lag):
 
 def test_tracking_from_four_below_passes():
     codes, decisions = tracking()
-    verdict = loop.judge_transistor(record(codes, decisions), 20)
+    verdict = loop.judge_transistor(record(codes, decisions))
 
     assert verdict.passed, verdict.reason
     assert list(codes[:10]) == [16, 16, 16, 17, 18, 19, 20, 21, 22, 21]
@@ -63,7 +63,7 @@ def test_tracking_from_four_below_passes():
 
 def test_tracking_from_above_passes():
     codes, decisions = tracking(start=24)
-    verdict = loop.judge_transistor(record(codes, decisions), 20)
+    verdict = loop.judge_transistor(record(codes, decisions))
 
     assert verdict.passed, verdict.reason
     assert codes[3] == 23
@@ -71,7 +71,7 @@ def test_tracking_from_above_passes():
 
 def test_stuck_high_fails():
     codes, decisions = tracking(stuck=1)
-    verdict = loop.judge_transistor(record(codes, decisions), 20)
+    verdict = loop.judge_transistor(record(codes, decisions))
 
     assert not verdict.passed
     assert "only dec = 1 reached the filter" in verdict.reason
@@ -79,7 +79,7 @@ def test_stuck_high_fails():
 
 def test_stuck_low_fails():
     codes, decisions = tracking(start=24, stuck=0)
-    verdict = loop.judge_transistor(record(codes, decisions), 20)
+    verdict = loop.judge_transistor(record(codes, decisions))
 
     assert not verdict.passed
     assert "only dec = 0" in verdict.reason
@@ -87,7 +87,7 @@ def test_stuck_low_fails():
 
 def test_inverted_loop_fails():
     codes, decisions = tracking(inverted=True)
-    verdict = loop.judge_transistor(record(codes, decisions), 20)
+    verdict = loop.judge_transistor(record(codes, decisions))
 
     assert not verdict.passed
     assert "moved the code by -1 at edge 3, +1 expected" in verdict.reason
@@ -95,14 +95,14 @@ def test_inverted_loop_fails():
 
 @pytest.mark.parametrize("lag", [2, 4])
 def test_correction_off_by_one_edge_fails(lag):
-    verdict = loop.judge_transistor(delayed(lag), 20)
+    verdict = loop.judge_transistor(delayed(lag))
 
     assert not verdict.passed
     assert "moved the code by" in verdict.reason
 
 
 def test_correction_in_three_edges_passes():
-    assert loop.judge_transistor(delayed(3), 20).passed
+    assert loop.judge_transistor(delayed(3)).passed
 
 
 def test_decision_with_swap_moves_the_trim():
@@ -113,34 +113,76 @@ def test_decision_with_swap_moves_the_trim():
     codes[14:] -= 1 if decisions[11] else -1
     trims = np.full(16, 32)
     trims[14:] = 31 if decisions[11] else 33
-    verdict = loop.judge_transistor(record(codes, decisions, swaps=swaps, trims=trims), 20)
+    verdict = loop.judge_transistor(record(codes, decisions, swaps=swaps, trims=trims))
     assert verdict.passed, verdict.reason
 
     wrong = trims.copy()
     wrong[14:] = 33 if decisions[11] else 31
-    verdict = loop.judge_transistor(record(codes, decisions, swaps=swaps, trims=wrong), 20)
+    verdict = loop.judge_transistor(record(codes, decisions, swaps=swaps, trims=wrong))
     assert not verdict.passed
     assert "moved the trim by" in verdict.reason
 
 
 def test_three_dither_updates_are_too_few():
     codes, decisions = tracking(count=12)
-    verdict = loop.judge_transistor(record(codes, decisions), 20)
+    verdict = loop.judge_transistor(record(codes, decisions))
 
     assert not verdict.passed
     assert "3 updates of dither" in verdict.reason
     codes, decisions = tracking(count=13)
-    assert loop.judge_transistor(record(codes, decisions), 20).passed
+    assert loop.judge_transistor(record(codes, decisions)).passed
 
 
-@pytest.mark.parametrize("lock_code, passed", [(20, True), (21, True), (15, False), (25, False)])
-def test_dither_about_the_lock_code(lock_code, passed):
+# ff transistor run: the bias lags the code, so decisions flip at 24.5 rising
+# and near 23.5 after that
+FF_CODES = [23, 23, 23, 24, 25, 26, 27, 26, 25, 24, 23, 22, 21, 22, 23, 24, 25, 26, 25]
+FF_DECISIONS = [1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0]
+
+
+def following(decisions, start=16):
+    """Codes that follow each decision exactly three edges after it was taken."""
+    codes = [start] * len(decisions)
+    for index, dec in enumerate(decisions):
+        for later in range(index + 3, len(codes)):
+            codes[later] += 1 if dec else -1
+    return np.array(codes)
+
+
+def test_dither_about_the_flip_point():
     codes, decisions = tracking()
-    verdict = loop.judge_transistor(record(codes, decisions), lock_code)
+    verdict = loop.judge_transistor(record(codes, decisions))
 
-    assert verdict.passed == passed
+    assert verdict.passed, verdict.reason
+    assert verdict.flip == pytest.approx(19.5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lagging_dither_passes_both_ways(sign):
+    codes = sign * np.array(FF_CODES)
+    decisions = np.array(FF_DECISIONS) if sign > 0 else 1 - np.array(FF_DECISIONS)
+    verdict = loop.judge_transistor(record(codes, decisions))
+
+    assert verdict.passed, verdict.reason
+    assert verdict.flip == pytest.approx(sign * (24.5 + 23.5 + 23.5) / 3)
+    assert verdict.dither == (7, 18)
+
+
+@pytest.mark.parametrize("late, passed", [(0, True), (2, True), (4, False)])
+def test_dither_that_runs_off_fails(late, passed):
+    # decisions that hold on past the flip by late updates widen the swing
+    decisions = [1] * 5 + [0] * (6 + late) + [1] * 6 + [0] * 3
+    codes = following(decisions)
+    verdict = loop.judge_transistor(record(codes, decisions))
+
+    assert verdict.passed == passed, verdict.reason
     if not passed:
-        assert f"from the lock code {lock_code}" in verdict.reason
+        assert "from the decisions' flip point" in verdict.reason
+
+
+def test_flip_point_needs_a_change_of_sign():
+    codes, decisions = tracking(stuck=1)
+    with pytest.raises(MeasureError, match="never change sign"):
+        loop.flip_point(record(codes, decisions), list(range(len(codes))))
 
 
 @pytest.mark.parametrize("cycles", [7, 9])
@@ -148,7 +190,7 @@ def test_update_of_wrong_length_fails(cycles):
     codes, decisions = tracking()
     counts = np.full(codes.size, 8)
     counts[5] = cycles
-    verdict = loop.judge_transistor(record(codes, decisions, counts=counts), 20)
+    verdict = loop.judge_transistor(record(codes, decisions, counts=counts))
 
     assert not verdict.passed
     assert f"update 5 holds {cycles} reference cycles" in verdict.reason
@@ -158,11 +200,11 @@ def test_first_update_count_is_not_judged():
     codes, decisions = tracking()
     counts = np.full(codes.size, 8)
     counts[0] = 3
-    assert loop.judge_transistor(record(codes, decisions, counts=counts), 20).passed
+    assert loop.judge_transistor(record(codes, decisions, counts=counts)).passed
 
 
 def test_record_without_decisions_fails():
-    verdict = loop.judge_transistor(record([16, 16, 16], [1, 1, 1]), 20)
+    verdict = loop.judge_transistor(record([16, 16, 16], [1, 1, 1]))
     assert not verdict.passed
     assert "no decision" in verdict.reason
 
@@ -173,7 +215,7 @@ def test_static_phase_error_over_the_dither():
     codes, decisions = tracking()
     for offset in (0.0, 7.0, -7.0):
         updates = record(codes, decisions, offset_ps=offset)
-        verdict = loop.judge_transistor(updates, 20)
+        verdict = loop.judge_transistor(updates)
         # codes 21, 20, 19, 18, 17 over the dither
         expected = np.mean((codes[9:] - 19.5) * STEP_PS) + offset
         assert loop.mean_error(updates, verdict.dither) * 1e12 == pytest.approx(expected)
@@ -185,7 +227,7 @@ def test_slew_over_the_approach(scale):
     codes, decisions = tracking()
     updates = record(codes, decisions)
     updates.errors = updates.errors * scale
-    verdict = loop.judge_transistor(updates, 20)
+    verdict = loop.judge_transistor(updates)
 
     assert loop.slew(updates, verdict.approach) * 1e12 == pytest.approx(STEP_PS * scale)
 
@@ -194,7 +236,7 @@ def test_window_without_fb_edge_fails():
     codes, decisions = tracking()
     updates = record(codes, decisions)
     updates.errors[10] = np.nan
-    verdict = loop.judge_transistor(updates, 20)
+    verdict = loop.judge_transistor(updates)
     with pytest.raises(MeasureError, match="update 10 holds no fb edge"):
         loop.mean_error(updates, verdict.dither)
     with pytest.raises(MeasureError, match="no window"):
@@ -204,7 +246,7 @@ def test_window_without_fb_edge_fails():
 def test_power_over_the_window():
     codes, decisions = tracking()
     updates = record(codes, decisions)
-    verdict = loop.judge_transistor(updates, 20)
+    verdict = loop.judge_transistor(updates)
     time = np.linspace(0, 14 * UPDATE, 5001)
     current = np.where(time < updates.starts[verdict.dither[0]], -10e-3, -7.5e-3)
     power = loop.window_power(updates, verdict.dither, time, VDD, current)
@@ -402,7 +444,7 @@ def test_missing_ref_edges():
 
 def test_approach_from_codes_matches_the_record():
     codes, decisions = tracking()
-    verdict = loop.judge_transistor(record(codes, decisions), 20)
+    verdict = loop.judge_transistor(record(codes, decisions))
     assert loop.approach_from_codes(codes) == verdict.approach
     assert loop.approach_from_codes(tracking(start=24)[0]) == (3, 9)
 
@@ -428,7 +470,7 @@ def test_trace_slew(step):
 def test_dither_cycle_spans_both_sides():
     codes, decisions = tracking(count=22)
     updates = record(codes, decisions)
-    verdict = loop.judge_transistor(updates, 20)
+    verdict = loop.judge_transistor(updates)
     assert list(codes[8:20]) == [22, 21, 20, 19, 18, 17, 18, 19, 20, 21, 22, 21]
     assert loop.dither_cycle(updates, verdict.dither) == (9, 18)
     # a cycle about the lock point between codes 19 and 20 has a mean error of zero
@@ -439,7 +481,7 @@ def test_dither_cycle_spans_both_sides():
 def test_dither_cycle_from_above():
     codes, decisions = tracking(start=24, count=22)
     updates = record(codes, decisions)
-    verdict = loop.judge_transistor(updates, 20)
+    verdict = loop.judge_transistor(updates)
     first, last = loop.dither_cycle(updates, verdict.dither)
     assert codes[first] > codes[first - 1] and codes[last + 1] > codes[last]
 
@@ -447,7 +489,7 @@ def test_dither_cycle_from_above():
 def test_dither_cycle_needs_a_whole_cycle():
     codes, decisions = tracking(count=16)
     updates = record(codes, decisions)
-    verdict = loop.judge_transistor(updates, 20)
+    verdict = loop.judge_transistor(updates)
     with pytest.raises(MeasureError, match="no whole dither cycle in updates 9 to 15"):
         loop.dither_cycle(updates, verdict.dither)
     with pytest.raises(MeasureError, match="no dither"):
