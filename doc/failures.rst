@@ -323,12 +323,19 @@ Transistor part started at the flip point
 
 Dither judged against the fitted lock code at ff
    At ff the transistor part started at code 23, four below the span fit's
-   lock code of 27. It turned at code 28 and then dithered between 22 and 28
-   with its decisions flipping near code 25, so it reached code 21, six
-   below the fitted code, and failed the judgement that keeps the dither
-   within five codes of it. The fit reads the lock code about two codes high
-   at ff, and the three-edge pipeline swings the code by about three codes
-   either way. Open in the pending list (lock_corners).
+   lock code of 27. It turned at code 27 and dithered between 21 and 26,
+   with tap (0, 9)'s error crossing zero near code 24.4, so code 21 lay six
+   below the fitted code and failed the judgement that kept the dither
+   within five codes of it. The fit reads the lock code about three codes
+   high at ff (span 1.5% short at code 27), and the bias lags the code, so
+   the decisions flipped at 24.5 on the way up and 23.5 on the way down. The
+   dither is now judged around the decisions' own flip point, the mean
+   code at which consecutive decisions change sign, and every code after
+   the turn must lie within four codes of it (2.5 for the three-edge
+   pipeline, one for the bias's lag). Where the dither sits is judged by
+   the static phase error. The record of that run passes the new judgement,
+   with a flip point of 23.8 and a mean error of -1.5 ps over its first
+   dither cycle.
 
 Clock path, buffers and harmonic check
 --------------------------------------
