@@ -1,13 +1,16 @@
 """Phase linearity at 500 MHz, read at the obuf outputs.
 
 One transient searches for the lock point. It starts at code 32 with the
-bias held at its operating point, times the span from phase 0 to tap (0, 9)
-on the third wave of each code, and steps to the code where the secant
-through the last two spans crosses one period, with the bias pushed to the
-new code's operating point at the step. It stops once two neighbouring codes
-bracket the period. Every phase is interpolated between the timed waves of
-those two codes to the point where the span equals T. Mismatch samples come
-from the header that signoff writes for each.
+bias held at its operating point and times the span from phase 0 to tap
+(0, 9) on the first clean wave of each code. A code whose span lies more
+than 30 ps from one period steps at once, and a nearer one is timed again
+on the next wave, which is checked against the first. Each step goes to the
+code where the secant through the last two spans crosses one period, with
+the bias pushed to the new code's operating point at the step. The search
+stops once two neighbouring codes bracket the period, and every phase is
+interpolated between the timed waves of those two codes to the point where
+the span equals T. Mismatch samples come from the header that signoff
+writes for each.
 """
 
 import argparse
@@ -37,11 +40,19 @@ MAX_STEP = "20p"
 SETTLED_PS = 5.0
 START_CODE = 32
 DAC_GRID = (0, 8, 16, 24, 32, 40, 48, 56, 63)
-# every code is timed on its third wave and checked against its second, because the wave that
-# carries the step is partly at the old code and moved 5.3 ps at ff for a one-code step
+# the wave that carries a step is partly at the old code and moved 5.3 ps at ff for a one-code
+# step, so a later code is first timed on the second wave after its step and, when near, again
+# on the third; the start code is first timed on wave 1 under the hold and, when near, again on
+# wave 3, because wave 2 dips by up to 10 ps after the release
+FIRST_PROBE = 1
 FIRST_TIMED = 3
-WAVES = 3
-SLOPE_GUESS = 9e-12
+PROBE_WAVES = 2
+# beyond a code step (at most 17 ps) and the drift of a first clean wave (6 ps), so a code this
+# far off can never be one of the bracketing pair
+FAR_PS = 30.0
+# at ss, where the mismatch samples run, the span falls by 7.1 to 7.5 ps a code on average from
+# code 32 to the lock codes, so the first step lands on one of the bracketing pair there
+SLOPE_GUESS = 7.2e-12
 MAX_CODES = 8
 # the search pauses well before this, which only bounds a run whose control block fails
 STOP_LIMIT = 100e-9
@@ -285,7 +296,8 @@ def search_control(vdd, vectors, data_file, levels):
         "let last = -1",
         "let lastspan = 0",
         f"let slope = {SLOPE_GUESS:.6e}",
-        f"let timed = {FIRST_TIMED}",
+        f"let timed = {FIRST_PROBE}",
+        "let probe = 1",
         "compose tablep values " + " ".join(f"{positive:.6e}" for positive, _ in levels),
         "compose tablen values " + " ".join(f"{negative:.6e}" for _, negative in levels),
         "",
@@ -321,8 +333,19 @@ def search_control(vdd, vectors, data_file, levels):
         "  end",
         f"  meas tran close when v(fb)={half} rise=1 td=$&from",
         "  let span = close - start",
+        "",
+        "  * a near code waits for its next wave",
+        f"  if probe & (abs(span - period) <= {FAR_PS * 1e-12:.6e})",
+        "    let probe = 0",
+        f"    if timed = {FIRST_PROBE}",
+        f"      let timed = {FIRST_TIMED}",
+        "    else",
+        "      let timed = timed + 1",
+        "    end",
+        "    continue",
+        "  end",
         "  let visits = visits + 1",
-        '  echo "visit = $&band $&code $&span"',
+        '  echo "visit = $&band $&code $&span $&timed"',
         "  let spans[band * 65 + code + 1] = span",
         "",
         "  * pair closed",
@@ -405,7 +428,8 @@ def search_control(vdd, vectors, data_file, levels):
         "  resume",
         "  delete all",
         "  alter vforce dc = 0",
-        f"  let timed = timed + {WAVES}",
+        f"  let timed = timed + {PROBE_WAVES}",
+        "  let probe = 1",
         "end",
         f"wrdata {data_file} {vectors}",
         f'echo "{DECK_END} = 1"',
@@ -438,11 +462,12 @@ def run_search(deck):
 
 
 def read_visits(text):
-    """Steps of the search as the control block logged them, and phase 0's first edge."""
-    visits = [phases.Visit(int(band), int(code), float(span)) for band, code, span in
-              re.findall(r"^visit = (\d+) (\d+) ([-+0-9.eE]+)\s*$", text, re.MULTILINE)]
-    if len(visits) != len(re.findall(r"^visit =", text, re.MULTILINE)):
+    """Steps of the search as the control block logged them, their timed waves, and phase 0's first edge."""
+    found = re.findall(r"^visit = (\d+) (\d+) ([-+0-9.eE]+) (\d+)\s*$", text, re.MULTILINE)
+    if len(found) != len(re.findall(r"^visit =", text, re.MULTILINE)):
         raise BenchError("a search step line does not parse")
+    visits = [phases.Visit(int(band), int(code), float(span)) for band, code, span, _ in found]
+    timed = [int(index) for *_, index in found]
     for name, words in (("long", "longer than 1.15 T"), ("short", "short of one period")):
         found = re.search(rf"^{name} = (\d+) (\d+)\s*$", text, re.MULTILINE)
         if found:
@@ -450,7 +475,7 @@ def read_visits(text):
     zero = re.search(r"^zero = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)
     if not zero:
         raise BenchError("the search logged no first edge of phase 0")
-    return visits, float(zero.group(1))
+    return visits, timed, float(zero.group(1))
 
 
 def read_edges(path, vdd, names):
@@ -474,7 +499,7 @@ def lock_point(env, work):
     One transient searches and holds every wave. The bench replays the
     search's own log against measure.phases.next_code and times the waves
     again from the written data, and only the bracketing pair must have
-    settled.
+    been timed twice and settled.
     """
     vdd = float(env["SIGNOFF_VDD"])
     began = child_seconds()
@@ -482,27 +507,41 @@ def lock_point(env, work):
     deck.write_text(search_deck(env, "search.txt", dac_levels(env, work)))
     text, _ = run_search(deck)
     seconds = child_seconds() - began
-    visits, zero = read_visits(text)
+    visits, timed, zero = read_visits(text)
     band, low, high = phases.replay(visits, PERIOD, SLOPE_GUESS, (0, START_CODE), MAX_CODES)
+    twice = phases.settled_visits(visits, timed, PERIOD, FAR_PS * 1e-12,
+                                  (FIRST_PROBE, FIRST_TIMED), PROBE_WAVES)
 
     names = [f"p{index}" for index in range(32)] + ["fb"]
     found = read_edges(work / "search.txt", vdd, names)
-    pairs = phases.code_waves(found, zero, len(visits), PERIOD, FIRST_TIMED, WAVES)
+    pairs = phases.code_waves(found, zero, timed, PERIOD)
     print("phases: " + ", ".join(f"band {visit.band} code {visit.code} span "
-                                 f"{timed.span * 1e12:.2f} ps"
-                                 for visit, (_, timed) in zip(visits, pairs)), file=sys.stderr)
-    print(f"phases: drift of the timed waves (ps) {drift_text(pairs)}", file=sys.stderr)
-    for visit, (_, timed) in zip(visits, pairs):
-        if abs(timed.span - visit.span) > SAME_SPAN:
+                                 f"{pair[1].span * 1e12:.2f} ps on wave {index}"
+                                 for visit, pair, index in zip(visits, pairs, timed)),
+          file=sys.stderr)
+    checked = [pair for pair, flag in zip(pairs, twice) if flag]
+    print(f"phases: drift of the codes timed twice (ps) {drift_text(checked)}", file=sys.stderr)
+    for visit, (_, wave) in zip(visits, pairs):
+        if abs(wave.span - visit.span) > SAME_SPAN:
             raise BenchError(f"code {visit.code}: the control block timed "
-                             f"{visit.span * 1e12:.2f} ps, the data {timed.span * 1e12:.2f} ps")
-    states = {}
-    for visit, (earlier, timed) in zip(visits, pairs):
-        if visit.band == band and visit.code in (low, high):
-            # a drift of 5 ps a wave bends the phases of one wave by about a ps
-            phases.settled(earlier, timed, SETTLED_PS * 1e-12)
-            states[visit.code] = timed
-    return band, low, high, states[low], states[high], zero, len(visits), seconds
+                             f"{visit.span * 1e12:.2f} ps, the data {wave.span * 1e12:.2f} ps")
+    short, long = bracket_waves(visits, pairs, twice, band, (low, high))
+    return band, low, high, short, long, zero, len(visits), seconds
+
+
+def bracket_waves(visits, pairs, twice, band, codes):
+    """Timed waves of the bracketing codes from their last visits, which must have settled."""
+    latest = {(visit.band, visit.code): (pair, flag)
+              for visit, pair, flag in zip(visits, pairs, twice)}
+    found = []
+    for code in codes:
+        (earlier, wave), flag = latest[band, code]
+        if not flag:
+            raise BenchError(f"code {code} brackets the period but was timed once")
+        # a drift of 5 ps a wave bends the phases of one wave by about a ps
+        phases.settled(earlier, wave, SETTLED_PS * 1e-12)
+        found.append(wave)
+    return found
 
 
 def main(argv=None):

@@ -117,26 +117,61 @@ def settled(earlier, later, limit):
     return drift
 
 
-def code_waves(edges, zero, count, period, first=3, waves=2):
+def code_waves(edges, zero, timed, period):
     """Timed wave of each code of a run whose phase 0 first rises at zero, and the wave before.
 
-    Waves are counted from 1 at zero. The first code is timed on wave first,
-    and each later code owns the next waves waves, the first of which
-    carries its step. Returns (earlier, timed) pairs, one a code.
+    Waves are counted from 1 at zero, and timed lists the wave on which each
+    code was timed. Returns (earlier, timed) pairs, one a code, where earlier
+    is None for wave 1.
     """
     period = _positive(period, "period")
     zeros = _edges(edges, "p0")
     if abs(zeros[0] - zero) > period / 4:
         raise MeasureError(f"phase 0 first rises at {zeros[0] * 1e9:.3f} ns, "
                            f"{zero * 1e9:.3f} ns expected")
-    needed = first + waves * (count - 1) + 1
+    timed = [int(index) for index in timed]
+    if not timed or min(timed) < 1:
+        raise MeasureError(f"timed waves {timed} are not counted from 1")
+    needed = max(timed) + 1
     if zeros.size < needed:
         raise MeasureError(f"{zeros.size} edges of phase 0, {needed} needed")
     pairs = []
-    for index in range(count):
-        timed = first - 1 + waves * index
-        pairs.append((wave(edges, zeros[timed - 1], period), wave(edges, zeros[timed], period)))
+    for index in timed:
+        earlier = wave(edges, zeros[index - 2], period) if index > 1 else None
+        pairs.append((earlier, wave(edges, zeros[index - 1], period)))
     return pairs
+
+
+def settled_visits(visits, timed, period, far, first=(1, 3), probe=2):
+    """Which codes of a search were timed twice, checked against the wave order of the run.
+
+    A code is first timed on its first clean wave (first[0] for the start
+    code, probe waves after the last timed wave for a later one). One whose
+    span lies more than far from the period steps at once, and any other is
+    timed on the next clean wave (first[1], or probe + 1 waves on). Returns
+    one flag a code, True where the code was timed twice.
+    """
+    period = _positive(period, "period")
+    far = _positive(far, "far")
+    if len(timed) != len(visits) or not visits:
+        raise MeasureError(f"{len(visits)} codes and {len(timed)} timed waves")
+    flags = []
+    for index, (visit, wave_index) in enumerate(zip(visits, timed)):
+        if index == 0:
+            steps = {first[0]: False, first[1]: True}
+            key = wave_index
+        else:
+            steps = {probe: False, probe + 1: True}
+            key = wave_index - timed[index - 1]
+        if key not in steps:
+            raise MeasureError(f"code {visit.code} was timed on wave {wave_index}, off the "
+                               "order of the search")
+        twice = steps[key]
+        if not twice and not abs(visit.span - period) > far:
+            raise MeasureError(f"code {visit.code} is {(visit.span - period) * 1e12:+.2f} ps "
+                               "off the period and was timed once")
+        flags.append(twice)
+    return flags
 
 
 Visit = namedtuple("Visit", "band code span")

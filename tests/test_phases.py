@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure.phases import (Visit, Wave, at_span, code_waves, linearity, near_period, next_code,
-                            replay, settled, wave)
+                            replay, settled, settled_visits, wave)
 from measure.waves import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -208,9 +208,9 @@ def staircase_edges(spans, zero=3.3e-9, shape=None):
     return edges
 
 
-def test_code_waves_take_the_last_two_waves_of_each_code():
+def test_code_waves_take_the_listed_waves_and_the_waves_before():
     spans = PERIOD + 1e-12 * np.array([-30, -10, -9, 40, 1, 0, 40, 12, 11])
-    pairs = code_waves(staircase_edges(spans), 3.3e-9, 3, PERIOD, waves=3)
+    pairs = code_waves(staircase_edges(spans), 3.3e-9, [3, 6, 9], PERIOD)
 
     assert [timed.span for _, timed in pairs] == pytest.approx(list(spans[[2, 5, 8]]), abs=1e-16)
     assert [earlier.span for earlier, _ in pairs] == pytest.approx(list(spans[[1, 4, 7]]),
@@ -218,26 +218,52 @@ def test_code_waves_take_the_last_two_waves_of_each_code():
     assert pairs[1][1].zero == pytest.approx(3.3e-9 + 5 * PERIOD)
 
 
-def test_later_codes_are_timed_on_the_wave_after_their_step():
-    spans = PERIOD + 1e-12 * np.array([-30, -10, -9, 40, 1, 12, 11])
-    pairs = code_waves(staircase_edges(spans), 3.3e-9, 3, PERIOD)
+def test_first_wave_has_no_wave_before():
+    spans = PERIOD + 1e-12 * np.array([60, 70, 40, 1, 0])
+    pairs = code_waves(staircase_edges(spans), 3.3e-9, [1, 3, 5], PERIOD)
 
-    assert [timed.span for _, timed in pairs] == pytest.approx(list(spans[[2, 4, 6]]), abs=1e-16)
-    assert [earlier.span for earlier, _ in pairs] == pytest.approx(list(spans[[1, 3, 5]]),
+    assert pairs[0][0] is None
+    assert pairs[0][1].span == pytest.approx(spans[0], abs=1e-16)
+    assert [timed.span for _, timed in pairs[1:]] == pytest.approx(list(spans[[2, 4]]),
                                                                    abs=1e-16)
-    assert pairs[2][1].zero == pytest.approx(3.3e-9 + 6 * PERIOD)
-    with pytest.raises(MeasureError, match="8 edges of phase 0, 10 needed"):
-        code_waves(staircase_edges(spans), 3.3e-9, 4, PERIOD)
+    assert pairs[2][0].span == pytest.approx(spans[3], abs=1e-16)
 
 
 def test_code_waves_fail_on_a_moved_start_or_too_few_waves():
     steady = np.full(9, PERIOD)
     with pytest.raises(MeasureError, match="3.300 ns expected"):
-        code_waves(staircase_edges(steady, zero=3.9e-9), 3.3e-9, 3, PERIOD)
+        code_waves(staircase_edges(steady, zero=3.9e-9), 3.3e-9, [3, 6], PERIOD)
     with pytest.raises(MeasureError, match="10 edges of phase 0, 13 needed"):
-        code_waves(staircase_edges(steady), 3.3e-9, 4, PERIOD, waves=3)
+        code_waves(staircase_edges(steady), 3.3e-9, [3, 6, 9, 12], PERIOD)
+    with pytest.raises(MeasureError, match="not counted from 1"):
+        code_waves(staircase_edges(steady), 3.3e-9, [0, 3], PERIOD)
     with pytest.raises(MeasureError, match="no edges of p0"):
-        code_waves({"fb": [1e-9]}, 3.3e-9, 3, PERIOD)
+        code_waves({"fb": [1e-9]}, 3.3e-9, [3], PERIOD)
+
+
+def test_far_codes_are_timed_once_and_near_codes_twice():
+    visits = [Visit(0, 32, PERIOD + 105e-12), Visit(0, 18, PERIOD + 1e-12),
+              Visit(0, 17, PERIOD - 5e-12)]
+    assert settled_visits(visits, [1, 4, 7], PERIOD, 30e-12) == [False, True, True]
+    assert settled_visits(visits, [3, 6, 9], PERIOD, 30e-12) == [True, True, True]
+    far = [visits[0], Visit(0, 10, PERIOD - 60e-12), visits[1]]
+    assert settled_visits(far, [1, 3, 6], PERIOD, 30e-12) == [False, False, True]
+
+
+def test_wave_order_off_the_search_fails():
+    visits = [Visit(0, 32, PERIOD + 105e-12), Visit(0, 18, PERIOD + 1e-12)]
+    with pytest.raises(MeasureError, match="code 18 is \\+1.00 ps off the period and was timed once"):
+        settled_visits(visits, [1, 3], PERIOD, 30e-12)
+    with pytest.raises(MeasureError, match="code 32 is \\+29.00 ps"):
+        settled_visits([Visit(0, 32, PERIOD + 29e-12)], [1], PERIOD, 30e-12)
+    with pytest.raises(MeasureError, match="code 18 was timed on wave 5"):
+        settled_visits(visits, [1, 5], PERIOD, 30e-12)
+    with pytest.raises(MeasureError, match="code 32 was timed on wave 2"):
+        settled_visits(visits, [2, 5], PERIOD, 30e-12)
+    with pytest.raises(MeasureError, match="2 codes and 1 timed waves"):
+        settled_visits(visits, [1], PERIOD, 30e-12)
+    with pytest.raises(MeasureError, match="timed once"):
+        settled_visits([Visit(0, 32, np.nan)], [1], PERIOD, 30e-12)
 
 
 # search rule
@@ -393,42 +419,81 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngsp
 def test_control_block_brackets_in_one_transient(tmp_path):
     deck = stand_in(tmp_path, "2n + 9p * (v(setting) - 24.4)")
     text, _ = bench.run_search(deck)
-    visits, zero = bench.read_visits(text)
+    visits, timed, zero = bench.read_visits(text)
 
-    assert [visit.code for visit in visits] == [32, 24, 25]
-    assert [visit.span for visit in visits] == pytest.approx([2068.4e-12, 1996.4e-12, 2005.4e-12],
-                                                            abs=0.25e-12)
+    assert [visit.code for visit in visits] == [32, 23, 24, 25]
+    assert [visit.span for visit in visits] == pytest.approx(
+        [2068.4e-12, 1987.4e-12, 1996.4e-12, 2005.4e-12], abs=0.25e-12)
+    # the start code is far and steps after its first wave, every later code is near
+    assert timed == [1, 4, 7, 10]
     assert zero == pytest.approx(1.3e-9, abs=1e-12)
     assert bench.phases.replay(visits, PERIOD, bench.SLOPE_GUESS, (0, 32), 8) == (0, 24, 25)
     assert "bracket = 0 25" in text
 
 
 @needs_ngspice
+def test_control_block_times_a_near_start_code_on_its_third_wave(tmp_path):
+    deck = stand_in(tmp_path, "2n + 12p * (v(setting) - 31.6)")
+    text, _ = bench.run_search(deck)
+    visits, timed, _ = bench.read_visits(text)
+
+    assert [visit.code for visit in visits] == [32, 31]
+    assert timed == [3, 6]
+    assert bench.phases.replay(visits, PERIOD, bench.SLOPE_GUESS, (0, 32), 8) == (0, 31, 32)
+
+
+@needs_ngspice
 def test_control_block_that_never_brackets_stops_at_its_limit(tmp_path):
     deck = stand_in(tmp_path, "1.7n + 1p * v(setting) - 50p * v(layer)")
     text, _ = bench.run_search(deck)
-    visits, _ = bench.read_visits(text)
+    visits, timed, _ = bench.read_visits(text)
 
     assert len(visits) == bench.MAX_CODES
-    assert [(visit.band, visit.code) for visit in visits][-3:] == [(2, 32), (2, 63), (3, 32)]
+    assert [(visit.band, visit.code) for visit in visits][-3:] == [(2, 63), (3, 32), (3, 63)]
+    assert timed == [1 + 2 * index for index in range(bench.MAX_CODES)]
     assert "bracket" not in text
     with pytest.raises(MeasureError, match="after 8 codes"):
         bench.phases.replay(visits, PERIOD, bench.SLOPE_GUESS, (0, 32), bench.MAX_CODES)
 
 
 def test_search_log_is_read_or_refused():
-    text = ("zero = 3.28183E-09\nvisit = 0 32 2.00832E-09\nvisit = 0 31 1.99921E-09\n"
+    text = ("zero = 3.28183E-09\nvisit = 0 32 2.00832E-09 3\nvisit = 0 31 1.99921E-09 6\n"
             "bracket = 0 31\n")
-    visits, zero = bench.read_visits(text)
+    visits, timed, zero = bench.read_visits(text)
     assert visits == [Visit(0, 32, 2.00832e-9), Visit(0, 31, 1.99921e-9)]
+    assert timed == [3, 6]
     assert zero == pytest.approx(3.28183e-9)
 
     with pytest.raises(BenchError, match="does not parse"):
         bench.read_visits(text.replace("0 31 1.99921E-09", "0 31 nan"))
+    with pytest.raises(BenchError, match="does not parse"):
+        bench.read_visits(text.replace("1.99921E-09 6", "1.99921E-09"))
     with pytest.raises(BenchError, match="no first edge"):
         bench.read_visits(text.replace("zero", "origin"))
     with pytest.raises(BenchError, match="band 0 code 40 is longer than 1.15 T"):
         bench.read_visits(text + "long = 0 40\n")
+
+
+def test_bracket_takes_the_last_settled_visit_of_each_code():
+    def state(span):
+        return Wave(0.0, even(), span)
+
+    visits = [Visit(0, 32, PERIOD + 90e-12), Visit(0, 17, PERIOD - 3e-12),
+              Visit(0, 18, PERIOD + 4e-12)]
+    pairs = [(None, state(PERIOD + 90e-12)), (state(PERIOD - 4e-12), state(PERIOD - 3e-12)),
+             (state(PERIOD + 5e-12), state(PERIOD + 4e-12))]
+    short, long = bench.bracket_waves(visits, pairs, [False, True, True], 0, (17, 18))
+    assert (short.span, long.span) == (PERIOD - 3e-12, PERIOD + 4e-12)
+
+    with pytest.raises(BenchError, match="code 17 brackets the period but was timed once"):
+        bench.bracket_waves(visits, pairs, [False, False, True], 0, (17, 18))
+    moving = pairs[:2] + [(state(PERIOD - 2e-12), state(PERIOD + 4e-12))]
+    with pytest.raises(MeasureError, match="still moves by 6.00 ps"):
+        bench.bracket_waves(visits, moving, [False, True, True], 0, (17, 18))
+    again = visits + [Visit(0, 17, PERIOD - 2e-12)]
+    settled_again = pairs + [(state(PERIOD - 2e-12), state(PERIOD - 2e-12))]
+    short, _ = bench.bracket_waves(again, settled_again, [False, False, True, True], 0, (17, 18))
+    assert short.span == PERIOD - 2e-12
 
 
 def test_first_pause_alone_is_forgiven():
