@@ -33,8 +33,10 @@ STEP_AT = 20e-9
 FIT_REACH = 5
 SETTLING_LIMIT = 320
 TRANSISTOR_LIMIT = 28
-# the record must close the update in which the code turns again
-CLOSING_UPDATES = 1.25
+# The record must close the update in which the code turns again. The count starts about
+# 0.6 ns after the clk_div edge that applies the turn, so the run stops about 1.4 ns after the
+# edge that closes that update.
+CLOSING_UPDATES = 1.05
 MAX_STEP = "40p"
 # The settling part keeps XSPICE's trtol of 1, because at 2 the detector's latch at ff ran into
 # "Timestep too small" while it resolved a decision at the flip point (trapezoidal ringing).
@@ -90,18 +92,20 @@ def control_lines(vdd, code, band):
     return lines
 
 
-def span_deck(env, code, band):
-    """rx, interp, matrix, dac and 40 obufs with lane loads, code and band held.
+def span_deck(env, codes, band):
+    """rx, interp, matrix, dac and 40 obufs with lane loads, band held, one transient a code.
 
     The span is timed from tap (0, 1) to tap (0, 9) on their second rising
     edges. Both follow a whole low period, because the first edge out of the
-    operating point runs slow.
+    operating point runs slow. The codes share one parse of the netlist, and
+    every figure carries its code.
     """
     vdd = float(env["SIGNOFF_VDD"])
     taps = " ".join(f"t{index}" for index in range(40))
     half = vdd / 2
-    lines = preamble(env, f"span at band {band}, code {code}", LEVELS[:2], SOLVER, supply=True)
-    lines += clock_source(vdd, 5, True) + control_lines(vdd, code, band)
+    title = f"span at band {band}, code " + ", ".join(str(code) for code in codes)
+    lines = preamble(env, title, LEVELS[:2], SOLVER, supply=True)
+    lines += clock_source(vdd, 5, True) + control_lines(vdd, codes[0], band)
     lines += [
         "xrx clk_in clk_rx vdd 0 rx",
         "xinterp clk_rx rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp",
@@ -111,31 +115,35 @@ def span_deck(env, code, band):
     for index in range(40):
         lines += [f"xob{index} t{index} o{index} vdd 0 obuf", f"xlane{index} o{index} vdd 0 lane"]
     stop = 4 * PERIOD + 0.2e-9
-    lines += [
-        ".control",
-        f"tran 5p {stop:.4e} 0 {MAX_STEP}",
-        f"meas tran clock when v(clk_in)={half} fall=2",
-        f"meas tran first when v(t4)={half} rise=2",
-        f"meas tran last when v(t36)={half} rise=2",
-        f"meas tran low when v(t36)={0.2 * vdd} rise=2",
-        f"meas tran high when v(t36)={0.8 * vdd} rise=2",
-        f"meas tran high_f when v(t36)={0.8 * vdd} fall=2",
-        f"meas tran low_f when v(t36)={0.2 * vdd} fall=2",
-        f"meas tran vcp_mean avg v(vcp) from={2 * PERIOD:.4e} to={4 * PERIOD:.4e}",
-        f"meas tran vcn_mean avg v(vcn) from={2 * PERIOD:.4e} to={4 * PERIOD:.4e}",
-        "let span_ps = (last - first) * 1e12",
-        "let delay_ps = (first - clock) * 1e12",
-        "let rise_ps = (high - low) * 1e12",
-        "let fall_ps = (low_f - high_f) * 1e12",
-        'echo "span_ps = $&span_ps"',
-        'echo "delay_ps = $&delay_ps"',
-        'echo "rise_ps = $&rise_ps"',
-        'echo "fall_ps = $&fall_ps"',
-        'echo "vcp = $&vcp_mean"',
-        'echo "vcn = $&vcn_mean"',
-        ".endc",
-        ".end",
-    ]
+    lines.append(".control")
+    for code in codes:
+        lines += [f"alter vc{index} dc = {level * vdd}"
+                  for index, level in enumerate(bits(code, 6))]
+        lines += [
+            f"tran 5p {stop:.4e} 0 {MAX_STEP}",
+            f"meas tran clock when v(clk_in)={half} fall=2",
+            f"meas tran first when v(t4)={half} rise=2",
+            f"meas tran last when v(t36)={half} rise=2",
+            f"meas tran low when v(t36)={0.2 * vdd} rise=2",
+            f"meas tran high when v(t36)={0.8 * vdd} rise=2",
+            f"meas tran high_f when v(t36)={0.8 * vdd} fall=2",
+            f"meas tran low_f when v(t36)={0.2 * vdd} fall=2",
+            f"meas tran vcp_mean avg v(vcp) from={2 * PERIOD:.4e} to={4 * PERIOD:.4e}",
+            f"meas tran vcn_mean avg v(vcn) from={2 * PERIOD:.4e} to={4 * PERIOD:.4e}",
+            "let span_ps = (last - first) * 1e12",
+            "let delay_ps = (first - clock) * 1e12",
+            "let rise_ps = (high - low) * 1e12",
+            "let fall_ps = (low_f - high_f) * 1e12",
+            f'echo "span_ps_c{code} = $&span_ps"',
+            f'echo "delay_ps_c{code} = $&delay_ps"',
+            f'echo "rise_ps_c{code} = $&rise_ps"',
+            f'echo "fall_ps_c{code} = $&fall_ps"',
+            f'echo "vcp_c{code} = $&vcp_mean"',
+            f'echo "vcn_c{code} = $&vcn_mean"',
+            # a failed measure of the next code must not find this one's vectors
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -168,18 +176,27 @@ def divider_deck(env):
 
 
 def bias_deck(env):
-    """DC bias points of the dac at every code, code bits through kit buffers."""
+    """DC bias points of the dac at every code, code bits through kit buffers.
+
+    One DC sweep steps through all 64 codes, and every point starts from the
+    last one, so only the first needs gmin stepping. The sweep runs at tight
+    Newton tolerances, because at the default ones a point that starts from its
+    neighbour lands up to 0.5 mV from the operating point that a run of its own
+    finds.
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, "bias points", options=SOLVER, supply=True)
-    lines += control_lines(vdd, 0, 0)[:13]
-    lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
-              ".control", "let code = 0", "while code < 64"]
+    lines = preamble(env, "bias points", options=f"{SOLVER} reltol=1e-6 vntol=1e-9",
+                     supply=True)
+    lines += ["* code as a voltage, its bits through kit buffers", "vcode code_in 0 0"]
     for index in range(6):
-        lines.append(f"  let level = {vdd} * (floor(code / {1 << index}) - "
-                     f"2 * floor(code / {2 << index}))")
-        lines.append(f"  alter vc{index} dc = $&level")
-    # a file of its own, because the gmin-stepping notes on stderr split lines of the log
-    lines += ["  op", f'  echo "bias $&code $&v(vcp) $&v(vcn)" >> {BIAS_FILE}',
+        lines += [f"bc{index} c{index}_a 0 v={vdd} * (floor((v(code_in) + 0.5) / {1 << index}) - "
+                  f"2 * floor((v(code_in) + 0.5) / {2 << index}))",
+                  f"xc{index} c{index} c{index}_a vdd 0 sg13g2_buf_1"]
+    lines += ["xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac",
+              ".control", "dc vcode 0 63 1", "let code = 0", "while code < 64",
+              "  let bias_p = v(vcp)[code]", "  let bias_n = v(vcn)[code]",
+              # a file of its own, because the gmin-stepping notes on stderr split lines of the log
+              f'  echo "bias $&code $&bias_p $&bias_n" >> {BIAS_FILE}',
               "  let code = code + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -243,16 +260,16 @@ def fit_line(env, work, band):
 
     def measure(codes):
         codes = [code for code in dict.fromkeys(codes) if code not in spans]
-        decks = []
+        if not codes:
+            return
+        deck = work / f"span_b{band}_c{'_'.join(str(code) for code in codes)}.sp"
+        deck.write_text(span_deck(env, codes, band))
+        text, _ = run_ngspice(deck)
         for code in codes:
-            deck = work / f"span_b{band}_c{code}.sp"
-            deck.write_text(span_deck(env, code, band))
-            decks.append(deck)
-        for code, deck in zip(codes, decks):
-            text, _ = run_ngspice(deck)
-            spans[code] = figure(text, "span_ps") * 1e-12
-            figures[code] = {name: figure(text, name)
+            spans[code] = figure(text, f"span_ps_c{code}") * 1e-12
+            figures[code] = {name: figure(text, f"{name}_c{code}")
                              for name in ("delay_ps", "rise_ps", "fall_ps", "vcp", "vcn")}
+
 
     measure([20, 40])
     while (guess := next_guess(sorted(spans.items()), PERIOD)) is not None:

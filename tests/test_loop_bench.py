@@ -331,7 +331,7 @@ def test_transistor_deck_starts_at_the_preset():
     text = bench.transistor_deck(ENV, "lib.so", 0, 17, 30, fake_fit(), options)
     assert ".ic v(xdut.vcp)=0.534000 v(xdut.vcn)=0.616000" in text
     assert "set xtrtol=2" in text and ".options klu rshunt=1e12 noopiter" in text
-    assert "stop when v(closing) > 1.25" in text
+    assert "stop when v(closing) > 1.05" in text
     assert re.search(r"^\.save .*v\(closing\)", text, re.MULTILINE)
     assert re.search(r"^bclosing 0 closing i=.*\(v\(again\) > 0\.5\)", text, re.MULTILINE)
     stop = float(re.search(r"^tran 5p (\S+) 0 40p$", text, re.MULTILINE).group(1))
@@ -379,8 +379,10 @@ def test_model_params_hold_the_fitted_band():
 
 def test_bias_deck_writes_its_own_file():
     text = bench.bias_deck(ENV)
-    assert re.search(r'^  echo "bias \$&code \$&v\(vcp\) \$&v\(vcn\)" >> bias\.txt$', text,
+    assert re.search(r'^  echo "bias \$&code \$&bias_p \$&bias_n" >> bias\.txt$', text,
                      re.MULTILINE)
+    assert re.search(r"^dc vcode 0 63 1$", text, re.MULTILINE)
+    assert re.search(r"^\.options .*reltol=1e-6 vntol=1e-9", text, re.MULTILINE)
     with pytest.raises(bench.BenchError, match="63 codes"):
         bench.bias_points("bias 2Note: Starting dynamic gmin stepping\n" + "\n".join(
             f"bias {code} 0.5 0.6" for code in range(64) if code != 2))
@@ -393,3 +395,71 @@ def test_stand_in_inputs_out_of_range():
         bench.detector_window(2.36e-9, 3.16e-9, 8)
     with pytest.raises(bench.BenchError, match="do not fit"):
         bench.pulse(1e-9, PERIOD, 700e-12, 700e-12, 1.2)
+
+
+def bit_levels(text, code):
+    levels = []
+    for index in range(6):
+        line = next(line for line in text.splitlines() if line.startswith(f"bc{index} "))
+        expression = line.split("v=", 1)[1].replace("v(code_in)", repr(float(code)))
+        levels.append(eval(expression, {"floor": math.floor}))
+    return levels
+
+
+@pytest.mark.parametrize("code", [0, 1, 31, 32, 45, 63])
+def test_bias_deck_bits_follow_the_swept_code(code):
+    text = bench.bias_deck(ENV)
+    assert bit_levels(text, code) == [1.2 * ((code >> index) & 1) for index in range(6)]
+    # the sweep's own rounding must not move a bit
+    assert bit_levels(text, code - 1e-9) == bit_levels(text, code + 1e-9)
+
+
+def test_span_deck_runs_every_code_in_one_parse():
+    text = bench.span_deck(ENV, [20, 45], 0)
+    control = text.split(".control", 1)[1]
+    runs = control.split("tran 5p")
+    assert len(runs) == 3
+    for code, before in zip((20, 45), runs[:2]):
+        levels = dict(re.findall(r"^alter (vc\d) dc = (\S+)$", before, re.MULTILINE))
+        assert levels == {f"vc{index}": str(1.2 * ((code >> index) & 1)) for index in range(6)}
+    assert re.search(r'^echo "span_ps_c20 = \$&span_ps"$', runs[1], re.MULTILINE)
+    assert re.search(r'^echo "span_ps_c45 = \$&span_ps"$', runs[2], re.MULTILINE)
+    # stale measures of one code must never stand in for the next
+    between = runs[1].splitlines()
+    assert between.index("destroy all") > max(index for index, text in enumerate(between)
+                                                if text.startswith("echo"))
+    assert between.index("destroy all") < min(index for index, text in enumerate(between)
+                                                if text.startswith("alter"))
+
+
+def test_fit_line_reads_each_code_from_its_own_figures(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_run(deck):
+        codes = [int(code) for code in re.findall(r"^echo \"span_ps_c(\d+) =", deck.read_text(),
+                                                  re.MULTILINE)]
+        runs.append(codes)
+        lines = []
+        for code in codes:
+            lines += [f"span_ps_c{code} = {line(code) * 1e12}", f"delay_ps_c{code} = {900 + code}",
+                      f"rise_ps_c{code} = 160", f"fall_ps_c{code} = 130",
+                      f"vcp_c{code} = 0.4", f"vcn_c{code} = 0.6"]
+        # a figure of another code with no suffix must not be read
+        lines.append("span_ps = 1")
+        return "\n".join(lines) + "\n", 1.0
+
+    monkeypatch.setattr(bench, "run_ngspice", fake_run)
+    code, spans, edges = bench.fit_line(ENV, tmp_path, 0)
+    assert runs[0] == [20, 40]
+    assert line(code - 1) < PERIOD <= line(code + 1)
+    assert dict(spans)[code] == pytest.approx(line(code))
+    assert edges["delay_ps"] == 900 + code
+    assert all(len(set(codes)) == len(codes) for codes in runs)
+    assert sorted(sum(runs, [])) == sorted(dict(spans))
+
+
+def test_fit_line_fails_on_a_missing_figure(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "run_ngspice",
+                        lambda deck: ("span_ps_c20 = 1877\nspan_ps = 2100\n", 1.0))
+    with pytest.raises(bench.BenchError, match="no figure"):
+        bench.fit_line(ENV, tmp_path, 0)
