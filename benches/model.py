@@ -16,6 +16,7 @@ import os
 import pathlib
 import random
 import re
+import subprocess
 import sys
 import time
 
@@ -30,7 +31,8 @@ from model.plant import DECISION_EDGE, Plant  # noqa: E402
 
 # appended, so that benches/model.py cannot shadow the model package
 sys.path.append(str(ROOT / "benches"))
-from common import BenchError, bits, environment, figure, preamble, run_ngspice  # noqa: E402
+from common import (BenchError, bits, control_failure, environment, figure, preamble,  # noqa: E402
+                    run_ngspice)
 
 BANDS = 8
 CODES = 64
@@ -60,6 +62,9 @@ PARALLEL = 2
 # plain Newton fails on the dac's operating point and falls back to gmin stepping after 100
 # iterations, so every deck starts with gmin stepping
 OPTIONS = "noopiter"
+# KLU gave the chain and path decks identical spans in 8 to 12% less time. The detector and
+# kick decks gained nothing, and .noise needs the default solver.
+KLU_OPTIONS = OPTIONS + " klu"
 LEVELS = ("spice/interp.sp", "spice/matrix.sp")
 PRESET_FREQUENCIES = (250e6, 375e6, 500e6)
 # a preset that loses its lock restarts as a whole auto search, so it gets the same count
@@ -144,6 +149,72 @@ class Runner:
     def submit(self, name, text):
         return self.pool.submit(self._run, name, text)
 
+    def _session(self, name, text, steps):
+        deck = self.work / f"{name}.sp"
+        deck.write_text(text)
+        began = time.monotonic()
+        session = Session(deck)
+        try:
+            steps(session)
+        finally:
+            status = session.close()
+        self.wall[name] = time.monotonic() - began
+        log = deck.with_suffix(".log")
+        failure = control_failure(log.read_text(errors="replace"), STOPPED, f"{name}_done")
+        if status != 0 or failure:
+            raise BenchError(f"ngspice failed ({failure or status}), see {log}")
+        print(f"model bench: {deck.name} took {self.wall[name]:.0f} s", file=sys.stderr)
+
+    def submit_session(self, name, text, steps):
+        """A deck without a control block, whose commands steps(session) sends one step at a
+        time. Its last step must echo '{name}_done = 1'."""
+        return self.pool.submit(self._session, name, text, steps)
+
+
+# ngspice reports a stop condition met inside tran as an iteration limit
+STOPPED = re.compile(r"^\d+\s*: condition met: stop\s+when time > \S+\s*\n"
+                     r"doAnalyses: (?:pause requested|Too many iterations without convergence)\s*\n"
+                     r"\s*\n?tran simulation interrupted\s*\n", re.MULTILINE)
+
+
+class Session:
+    """ngspice in pipe mode, so that this process can read a paused run and alter it."""
+
+    def __init__(self, deck):
+        self.log = deck.with_suffix(".log").open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.steps = 0
+
+    def send(self, commands):
+        """Runs the commands and returns once ngspice has finished them."""
+        self.steps += 1
+        marker = f"step {self.steps} done"
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise BenchError(f"ngspice stopped before step {self.steps}, "
+                             f"see {self.log.name}") from error
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                return
+        raise BenchError(f"ngspice stopped during step {self.steps}, see {self.log.name}")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        for line in self.process.stdout:
+            self.log.write(line)
+        status = self.process.wait()
+        self.log.close()
+        return status
+
 
 def read(work, name):
     """wrdata columns by vector name, the first being time, frequency or a DC sweep.
@@ -205,8 +276,9 @@ def read_dac(work):
 
 def chain_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
-    stop = CHAIN_WAVES * CHAIN_PERIOD + 3.5e-9
-    lines = preamble(env, "dcell chains at four codes", options=OPTIONS, supply=True)
+    # the last wave reaches n2 about 1.4 ns after its clock edge at tt
+    stop = CHAIN_WAVES * CHAIN_PERIOD + 2.5e-9
+    lines = preamble(env, "dcell chains at four codes", options=KLU_OPTIONS, supply=True)
     lines += clock_pwl("clk", "clk", vdd, CHAIN_PERIOD, stop)
     for band in range(BANDS):
         lines += band_lines(band, vdd, f"_{band}")
@@ -254,8 +326,8 @@ def path_deck(env, band, code, period, estimate):
     # rx, interpolator and column 0 come on top of the span
     stop = PATH_WAVES * period + 1.4 * estimate + 0.5e-9
     taps = " ".join(f"t{i}" for i in range(40))
-    lines = preamble(env, f"whole path at band {band}, code {code}", LEVELS, options=OPTIONS,
-                     supply=True)
+    lines = preamble(env, f"whole path at band {band}, code {code}", LEVELS,
+                     options=KLU_OPTIONS, supply=True)
     lines += clock_pwl("clk", "clk_in", vdd, period, stop)
     lines += level_lines("c", code, 6, vdd)
     lines += word_lines("b", band, 3, vdd, "sg13g2_buf_4")
@@ -359,7 +431,8 @@ def pd_deck(env, name, conditions):
         # the tie of a unit just switched off takes several periods to bring its plate up
         trim_points.append((now, trim))
         swap_points.append((now, swap))
-        settle = PD_SWAP_SETTLE if trim == last_trim else PD_TRIM_SETTLE
+        # the first trim is already settled at the operating point
+        settle = PD_SWAP_SETTLE if trim == last_trim or last_trim is None else PD_TRIM_SETTLE
         last_trim = trim
         # the settling periods run at the middle of the sweep, because the trim line keeps a
         # memory of the recent skews over many periods
@@ -536,10 +609,13 @@ KICK_SPLIT = {"int_rin0": "int_mid", "cell_mid": "int_a", "cell_out": "int_rin0"
 KICK_EDGE = 100e-12
 
 
-def kick_deck(env, name, band, code, waves_count, kicks):
-    """rx, interpolator and a column of dcells on the dac; kicks: {node: [(time, charge)]}."""
+def kick_deck(env, band, code, stop, hook):
+    """rx, interpolator and a column of dcells on the dac, with a kick source on every node.
+
+    Each kick source holds zero with a corner at hook, which the run passes as a breakpoint.
+    A source altered before hook then passes on its own corners as breakpoints, which a source
+    altered without that corner would skip."""
     vdd = float(env["SIGNOFF_VDD"])
-    stop = (waves_count + 1.5) * KICK_PERIOD + 1.5e-9
     lines = preamble(env, f"kicked path at band {band}, code {code}", ("spice/interp.sp",),
                      options=OPTIONS, supply=True)
     lines += clock_pwl("clk", "clk_in", vdd, KICK_PERIOD, stop, edge=KICK_EDGE)
@@ -560,18 +636,22 @@ def kick_deck(env, name, band, code, waves_count, kicks):
     ]
     lines += [cell_line(env, f"xcol{r}", f"rin{r}", f"col{r}") for r in range(1, 4)]
     for label, (node, _) in KICK_NODES.items():
-        points = [(0.0, 0.0)]
-        for moment, charge in kicks.get(label, []):
-            # 15 ps of full current carries the charge
-            current = charge / 15e-12
-            points += [(moment - 10e-12, 0.0), (moment - 5e-12, current),
-                       (moment + 5e-12, current), (moment + 10e-12, 0.0)]
-        text = " ".join(f"{t:.7e} {v:.6e}" for t, v in points + [(stop, 0.0)])
-        lines.append(f"ik_{label} 0 {node} pwl({text})")
-    lines += [".control", f"tran 1p {stop:.5e} 0 {KICK_PERIOD / 200:.4e}"]
-    lines += write_lines(f"{name}.txt", ["clk_in"] + [node for node, _ in KICK_NODES.values()]
-                         + ["k2"])
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
+        lines.append(f"ik_{label} 0 {node} pwl({kick_points([], stop, hook)})")
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def kick_points(kicks, stop, hook):
+    """PWL text of a kick source; kicks: [(time, charge)], all after hook."""
+    points = [(0.0, 0.0), (hook, 0.0)]
+    for moment, charge in kicks:
+        # 15 ps of full current carries the charge
+        current = charge / 15e-12
+        points += [(moment - 10e-12, 0.0), (moment - 5e-12, current),
+                   (moment + 5e-12, current), (moment + 10e-12, 0.0)]
+    points.append((stop, 0.0))
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise BenchError("kicks overlap or start before the run is altered")
+    return " ".join(f"{t:.7e} {v:.6e}" for t, v in points)
 
 
 def wave_starts(count):
@@ -591,26 +671,25 @@ def kick_record(work, name, count, vdd):
     return data, arrivals, starts
 
 
-def kick_fit(runner, env, work, band, code):
-    vdd = float(env["SIGNOFF_VDD"])
-    reference_waves = 4
-    runner.submit("kick_reference", kick_deck(env, "kick_reference", band, code,
-                                              reference_waves, {})).result()
-    data, arrivals, starts = kick_record(work, "kick_reference", reference_waves, vdd)
+def place_kicks(work, vdd):
+    """Kick moments on every node from the last settling wave, swept across its transition."""
+    data, arrivals, starts = kick_record(work, "kick_reference", KICK_SETTLE_WAVES, vdd)
     if any(value is None for values in arrivals.values() for value in values):
         raise BenchError("a wave of the unkicked path did not reach the last cell")
     offsets, crossings = {}, {}
     for label, (node, edge) in KICK_NODES.items():
         # transition from 10 to 90% in the last unkicked wave
-        crossings[label] = arrivals[label][-1] - starts[-1]
+        arrival = arrivals[label][-1]
+        crossings[label] = arrival - starts[-1]
         low = edges.crossings(data["time"], data[node], 0.1 * vdd, edge)
         high = edges.crossings(data["time"], data[node], 0.9 * vdd, edge)
         first, last = (low, high) if edge == "rise" else (high, low)
-        begin = first[first < arrivals[label][-1]][-1]
-        end = last[last > arrivals[label][-1]][0]
-        offsets[label] = np.linspace(begin - arrivals[label][-1] - 0.3 * (end - begin),
-                                     end - arrivals[label][-1] + 0.3 * (end - begin),
-                                     KICKS_PER_NODE)
+        first, last = first[first < arrival], last[last > arrival]
+        if not first.size or not last.size:
+            raise BenchError(f"the transition of {label} is not whole before the pause")
+        begin, end = first[-1], last[0]
+        offsets[label] = np.linspace(begin - arrival - 0.3 * (end - begin),
+                                     end - arrival + 0.3 * (end - begin), KICKS_PER_NODE)
     for upstream, downstream in (group for group in KICK_GROUPS if len(group) == 2):
         between = crossings[KICK_SPLIT[downstream]]
         if not (crossings[upstream] + offsets[upstream][-1] < between
@@ -628,8 +707,34 @@ def kick_fit(runner, env, work, band, code):
                 kicks[label].append((begin + crossings[label] + offsets[label][index],
                                      KICK_CHARGE))
             wave += 1
-    total = wave + 2
-    runner.submit("kick", kick_deck(env, "kick", band, code, total, kicks)).result()
+    return {"kicks": kicks, "offsets": offsets, "waves": waves}
+
+
+def kick_fit(runner, env, work, band, code):
+    """Kicks on the path's nodes in one run. The run pauses after the settling waves, whose
+    last wave places the kicks, and goes on with the kick sources altered."""
+    vdd = float(env["SIGNOFF_VDD"])
+    total = KICK_SETTLE_WAVES + KICKS_PER_NODE * len(KICK_GROUPS) + 2
+    stop = (total + 1.5) * KICK_PERIOD + 1.5e-9
+    # the last settling wave has crossed the column well before the pause
+    first_kicked = wave_starts(KICK_SETTLE_WAVES + 1)[-1]
+    pause, hook = first_kicked - 0.2e-9, first_kicked - 0.1e-9
+    vectors = ["clk_in"] + [node for node, _ in KICK_NODES.values()] + ["k2"]
+    placed = {}
+
+    def steps(session):
+        session.send([f"stop when time > {pause:.6e}",
+                      f"tran 1p {stop:.5e} 0 {KICK_PERIOD / 200:.4e}"]
+                     + write_lines("kick_reference.txt", vectors))
+        placed.update(place_kicks(work, vdd))
+        session.send(["delete all"]
+                     + [f"alter @ik_{label}[pwl] = [ {kick_points(kicks, stop, hook)} ]"
+                        for label, kicks in placed["kicks"].items()]
+                     + ["resume"])
+        session.send(write_lines("kick.txt", vectors) + ['echo "kick_done = 1"'])
+
+    runner.submit_session("kick", kick_deck(env, band, code, stop, hook), steps).result()
+    offsets, waves = placed["offsets"], placed["waves"]
     _, arrivals, starts = kick_record(work, "kick", total, vdd)
     plain = [KICK_SETTLE_WAVES - 1, total - 2, total - 1]
 

@@ -1,3 +1,5 @@
+import shutil
+
 import numpy as np
 import pytest
 
@@ -358,3 +360,134 @@ def test_first_drive_groups_states_and_leaves_the_window_out():
     params["pd_window_ps"] = 50.0
     # band 0 code 50 is exactly one period long, inside the window
     assert bench.first_drive(params, 500e6, first, (0, 50)) is None
+
+
+def test_kick_points_carry_the_charge_after_the_hook():
+    bench = bench_module()
+    text = bench.kick_points([(2e-9, 0.25e-15), (4e-9, 0.5e-15)], 6e-9, 1e-9)
+    values = np.array([float(word) for word in text.split()]).reshape(-1, 2)
+    assert list(values[:2, 0]) == [0.0, 1e-9]
+    assert values[-1, 0] == pytest.approx(6e-9)
+    assert np.all(values[[0, 1, -1], 1] == 0.0)
+    first, second = values[2:6], values[6:10]
+    for corners, charge in ((first, 0.25e-15), (second, 0.5e-15)):
+        area = np.sum(np.diff(corners[:, 0]) * (corners[1:, 1] + corners[:-1, 1]) / 2)
+        assert area == pytest.approx(charge, rel=1e-5)
+    assert first[:, 0].mean() == pytest.approx(2e-9)
+    with pytest.raises(bench.BenchError, match="before the run is altered"):
+        bench.kick_points([(1.005e-9, 0.25e-15)], 6e-9, 1e-9)
+    with pytest.raises(bench.BenchError, match="overlap"):
+        bench.kick_points([(2e-9, 0.25e-15), (2.01e-9, 0.25e-15)], 6e-9, 1e-9)
+
+
+def test_stop_inside_tran_is_forgiven_once():
+    from common import control_failure
+    bench = bench_module()
+    pause = ("1 : condition met: stop  when time > 1.885e-08\n"
+             "doAnalyses: Too many iterations without convergence\n\n"
+             "tran simulation interrupted\n")
+    done = "kick_done = 1\n"
+    assert control_failure(pause + done, bench.STOPPED, "kick_done") is None
+    assert control_failure(pause + "Error: no such vector\n" + done, bench.STOPPED,
+                           "kick_done") is not None
+    assert control_failure(pause + pause + done, bench.STOPPED, "kick_done") is not None
+    assert control_failure(pause, bench.STOPPED, "kick_done") == \
+        "the control block did not finish"
+
+
+RC_DECK = "* kicked rc\nik 0 n pwl({points})\nr1 n 0 1k\nc1 n 0 1p\n"
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_session_alters_a_paused_run_with_the_kick_as_breakpoints(tmp_path):
+    bench = bench_module()
+    stop, hook, kick = 6e-9, 2.9e-9, [(3e-9, 1e-12)]
+    runner = bench.Runner(tmp_path)
+
+    def steps(session):
+        session.send(["stop when time > 2e-9", "tran 1p 6n 0 50p"])
+        session.send(["delete all", f"alter @ik[pwl] = [ {bench.kick_points(kick, stop, hook)} ]",
+                      "resume"])
+        session.send(["let peak = maximum(v(n))", 'echo "peak = $&peak"',
+                      'echo "rc_done = 1"'])
+
+    runner.submit_session("rc", RC_DECK.format(points=bench.kick_points([], stop, hook))
+                          + ".end\n", steps).result()
+    altered = bench.figure((tmp_path / "rc.log").read_text(), "peak")
+    whole = tmp_path / "whole.sp"
+    whole.write_text(RC_DECK.format(points=bench.kick_points(kick, stop, hook))
+                     + '.control\ntran 1p 6n 0 50p\nlet peak = maximum(v(n))\n'
+                       'echo "peak = $&peak"\n.endc\n.end\n')
+    text, _ = bench.run_ngspice(whole)
+    # 1 pC into 1 pF, less the decay through 1 kohm over the 15 ps pulse
+    assert altered == pytest.approx(0.99, abs=0.01)
+    assert altered == pytest.approx(bench.figure(text, "peak"), rel=1e-6)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_session_that_does_not_finish_fails(tmp_path):
+    bench = bench_module()
+    runner = bench.Runner(tmp_path)
+    deck = RC_DECK.format(points="0 0 1n 0") + ".end\n"
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        runner.submit_session("rc", deck, lambda session: session.send(["op"])).result()
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        runner.submit_session("bad", deck, lambda session: session.send(
+            ["alter @nothere[pwl] = [ 0 0 ]", 'echo "bad_done = 1"'])).result()
+
+
+KICK_CROSSINGS = {"xrx.mid": 55.8e-12, "clk_rx": 139.8e-12, "xinterp.xcell_a.mid": 246.5e-12,
+                  "xinterp.a": 404.0e-12, "rin0": 509.3e-12, "xline1.mid": 613.7e-12,
+                  "k1": 744.7e-12, "k2": 991.0e-12}
+
+
+def kick_reference(path, bench, ramp=100e-12, end=None):
+    """Settling waves in which every node crosses half supply at its own delay after the
+    wave's start, on linear ramps of the given 0 to 100% time."""
+    starts = bench.wave_starts(bench.KICK_SETTLE_WAVES)
+    end = end or starts[-1] + 1.8e-9
+    time_axis = np.arange(0.0, end, 1e-12)
+    senses = {node: edge for node, edge in bench.KICK_NODES.values()}
+    columns = []
+    for node, delay in KICK_CROSSINGS.items():
+        level = np.zeros_like(time_axis)
+        for start in starts:
+            up = np.clip((time_axis - (start + delay - ramp / 2)) / ramp, 0, 1)
+            down = np.clip((time_axis - (start + delay + bench.KICK_PERIOD / 2 - ramp / 2))
+                           / ramp, 0, 1)
+            level += up - down
+        columns.append(1.2 * (1 - level) if senses.get(node) == "fall" else 1.2 * level)
+    header = " time " + " ".join(KICK_CROSSINGS) + "\n"
+    rows = np.column_stack([time_axis] + columns)
+    path.write_text(header + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def test_kicks_sweep_each_transition_of_the_last_settling_wave(tmp_path):
+    bench = bench_module()
+    kick_reference(tmp_path / "kick_reference.txt", bench)
+    placed = bench.place_kicks(tmp_path, 1.2)
+    # 10 to 90% spans 80 ps of the ramp, widened by 30% of it on each side
+    assert placed["offsets"]["int_a"] == pytest.approx(
+        np.linspace(-64e-12, 64e-12, bench.KICKS_PER_NODE), abs=0.1e-12)
+    first = bench.wave_starts(bench.KICK_SETTLE_WAVES + 1)[-1]
+    moments = [moment for moment, _ in placed["kicks"]["rx_mid"]]
+    assert moments[0] == pytest.approx(first + 55.8e-12 - 64e-12, abs=0.1e-12)
+    assert np.diff(moments) == pytest.approx(bench.KICK_PERIOD + 128e-12 / 3, abs=0.1e-12)
+    assert placed["waves"][("rx_mid", "int_rin0")] == [8, 9, 10, 11]
+    assert placed["waves"][("int_a",)] == [20, 21, 22, 23]
+    assert [moment for moment, _ in placed["kicks"]["int_rin0"]][0] == \
+        pytest.approx(first + 509.3e-12 - 64e-12, abs=0.1e-12)
+
+
+def test_kicks_refuse_a_cut_record_and_overlapping_windows(tmp_path):
+    bench = bench_module()
+    last = bench.wave_starts(bench.KICK_SETTLE_WAVES)[-1]
+    kick_reference(tmp_path / "kick_reference.txt", bench, end=last + 0.7e-9)
+    with pytest.raises(bench.BenchError, match="did not reach the last cell"):
+        bench.place_kicks(tmp_path, 1.2)
+    kick_reference(tmp_path / "kick_reference.txt", bench, ramp=300e-12)
+    with pytest.raises(bench.BenchError, match="cannot share a wave"):
+        bench.place_kicks(tmp_path, 1.2)
+    (tmp_path / "kick_reference.txt").unlink()
+    with pytest.raises(bench.BenchError, match="no such wrdata file"):
+        bench.place_kicks(tmp_path, 1.2)
