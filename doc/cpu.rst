@@ -33,8 +33,9 @@ The plan prices the whole sign-off run, faults included, at 200
 core-minutes, so that CI passes within 120 minutes on a 2-core machine.
 The figures below are user plus system time under ``/usr/bin/time`` of
 ``signoff sim`` runs of this round, one bench at one corner, on the 8-core
-machine with a load of 3 to 9. Every bench is still over its budget
-(pending row ``cpu_budget``).
+machine with a load of 3 to 9. The same unchanged model bench read 432 and
+501 core-seconds in two runs at tt, so single figures carry about 30% of
+load. Iteration counts and paired runs started together decided each change.
 
 .. list-table::
    :header-rows: 1
@@ -45,49 +46,64 @@ machine with a load of 3 to 9. Every bench is still over its budget
      - Where the time goes
    * - bands, a corner
      - 6
-     - 7.5 to 10.6
+     - 6.9 (tt), 5.9 (ss), 9.8 (ff) before this round's change
      - 16 transients; code, band and clock set by ``alter``
    * - phases, a corner, nominal
      - 3
-     - 1.8 (tt), 2.5 (ss), 3.0 (ff)
+     - 1.1 to 1.7 (tt), 1.1 (ss), 1.6 (ff)
      - one adaptive transient of 2 to 4 codes
    * - phases, a mismatch sample at ss
      - 1.5
-     - 2.3 to 2.6
-     - the same transient, 4 codes
+     - 1.1 (sample 1)
+     - the same transient, 3 codes
    * - ripple, a corner, with its null run
      - 8
-     - 12.1 to 12.9
-     - code search 1.7 to 2.9, ripple transient with its null window
+     - 9.6 to 10.1
+     - code search 1.5 to 1.9, ripple transient of about 68 periods at 7
+       to 8 s a period
    * - model, a corner
      - 5
-     - 10.3 (tt), 10.3 (ss), 11.9 (ff)
-     - chain 125 s, detector 155 s, whole-path spans 145 s, kicks 103 s,
-       model runs 61 s (tt)
+     - 7.0 to 9.3
+     - detector sweeps 80 to 90 s, chain 70 to 85 s, whole-path spans
+       about 100 s, kicks 88 s, model runs 51 to 86 s
    * - loop, a corner
      - 15
-     - 41.0 (tt), 35.2 (ss), 44.4 (ff)
-     - fits 197 to 289 s, settling part 364 to 391 s, transistor part 1438
-       to 1978 s
+     - 35.4 (tt), 45.4 (ff)
+     - fits 172 to 229 s, settling part 305 to 329 s, transistor part
+       1595 to 2124 s
    * - logic and reset
      - 5 with bringup
      - under 1
      - Icarus and one Verilator build
    * - faults
      - 35
-     - about 45
+     - about 30
      - ``pd_trim_inverted`` reruns the model bench at three corners,
        ``matrix_chain_gap`` the phases bench at three corners
+
+The loop sets the floor. Its transistor part needs 150 reference cycles at
+tt: 6 before the first clk_div edge, 3 updates before the first decision
+reaches the code, an approach of 5 updates, a first whole dither cycle of
+10 updates for the static phase error, and one update that closes the
+record. Each cycle costs 84 accepted and 17 rejected time points at tt (107
+and 32 at ff) of 4.7 Newton iterations, at 23 ms an iteration for about
+1850 PSP transistors. The steps sit at 20 to 39 ps, set by the truncation
+error and not by the 40 ps cap, and the only looser tolerance that was
+tried moved tap (0, 9) by 6.7 ps.
 
 Model bench
 -----------
 
-At tt the fits take about 570 s of CPU and the model runs about 61 s. The
-decks run two at a time: the span chain (125 s), the detector's coarse and
-fine sweeps (64 and 91 s), two whole-path spans (54 and 91 s), the kick
-reference and 16 kicked waves that carry four kicks on every node (24 and
-79 s), the bias step with its noise (29 s), three interpolator noise stages
-(22 s) and the dac sweep (5 s). Every deck pays about 7 s to parse the
+At tt the fits take about 330 s of CPU and the model runs 51 to 86 s. The
+decks run two at a time: the span chain (KLU, about 80 s), the detector's
+coarse and fine sweeps (58 and about 90 s), two whole-path spans (KLU, 52 s
+and about 45 s), one kicked run (88 s), the bias step with its noise (29 s),
+three interpolator noise stages (17 s) and the dac sweep (5 s). The kicked
+run pauses after eight settling waves, the bench places the kicks on the
+last of them, alters the kick sources and resumes, so the kick reference
+needs no deck of its own. Every kick source carries a zero-valued corner
+before the first kicked wave, because ngspice does not take the corners of
+an altered source as breakpoints. Every deck pays about 7 s to parse the
 netlist and 5 to 7 s of gmin stepping for its operating point, because the
 off band plates are held only by leakage. The 1536 preset starts, the auto
 runs and the bias starting states run in one Verilator session. Of the
@@ -103,34 +119,30 @@ Loop bench
 
    * - Part
      - tt
-     - ss
      - ff
    * - fits
-     - 197 s
-     - 217 s
-     - 289 s
+     - 172 s
+     - 229 s
    * - settling part
-     - 104 updates, 830 cycles, 372 s
-     - 128 updates, 1022 cycles, 391 s
-     - 102 updates, 814 cycles, 364 s
+     - 104 updates, 830 cycles, 305 s
+     - 102 updates, 814 cycles, 329 s
    * - transistor part
-     - 19 updates, 152 cycles, 1829 s
-     - 21 updates, 168 cycles, 1438 s
-     - 15 updates, 120 cycles, 1978 s (failed, started two codes below)
+     - 19 updates, 150 cycles, 1595 s
+     - 19 updates, 150 cycles, 2124 s
    * - whole bench
-     - 41.0 core-minutes
-     - 35.2 core-minutes
-     - 44.4 core-minutes
+     - 35.4 core-minutes
+     - 45.4 core-minutes
 
-The settling part spends 75% of its time in PSP evaluation, about 2.4 ms
-an iteration for 234 transistors. Its taps switch only in the last three
+The fits run the codes of one search step in one ngspice session (alter,
+then tran, with every figure named by its code) and take the bias points of
+all 64 codes from one DC sweep with reltol 1e-6 and vntol 1e-9, which agrees
+with 64 separate operating points within 1 uV (3,352 iterations against
+20,259). The settling part spends 90% of its time in PSP evaluation, about
+3 ms an iteration for 234 transistors. Its taps switch only in the last three
 reference cycles before each clk_div edge, with a 200 ps step cap in the
-idle cycles, which gave the same flip point at trim 32 in 222 s against
-607 s for 506 cycles at tt. The transistor part has about 1850 PSP
-transistors (22 ms an iteration) and stops one update after its first whole
-dither cycle. The ss and tt figures come from runs with the transistor part
-two codes below lock at ss. It now starts four codes below at every corner,
-which adds about two updates there.
+idle cycles. The transistor part stops 1.05 updates after its first whole
+dither cycle, which closes the last update about 1.4 ns after its clk_div
+edge.
 
 Solver settings of the loop deck
 --------------------------------
@@ -170,14 +182,84 @@ low for 24 cycles and the preset presented gave per-update errors within
 0.2 ps after the first active edge (code 17: -35.2 against -35.0 ps), and
 saved the 24 cycles (350 s for 37.9 cycles against 532 s for 53.9).
 
-Settings compared in this round, once each: damped trapezoidal integration
-(xmu 0.3) moved tap (0, 9)'s error by -44 ps on 22 cycles of the transistor
-deck at tt and was rejected; vntol 1e-4 or 1e-5 with abstol 1e-10 left the
-iteration count within 2%. In the phases bench a 40 ps step cap moved spans
-by 9 ps against 20 ps and was rejected, and reltol 2e-3 changed neither the
-time points nor the figures. In the ripple bench a 30 ps cap read dj 3% low
-against a 10 ps reference and was rejected. In the model bench a 40 ps cap
-moved the detector's flips by 7.5 to 12 ps and was rejected.
+Settings compared in earlier rounds, once each: damped trapezoidal
+integration (xmu 0.3) moved tap (0, 9)'s error by -44 ps on 22 cycles of
+the transistor deck at tt and was rejected. vntol 1e-4 or 1e-5 with abstol
+1e-10 left the iteration count within 2%. In the phases bench a 40 ps step
+cap moved spans by 9 ps against 20 ps and was rejected, and reltol 2e-3
+changed neither the time points nor the figures. In the ripple bench a 30
+ps cap read dj 3% low against a 10 ps reference and was rejected. In the
+model bench a 40 ps cap moved the detector's flips by 7.5 to 12 ps and was
+rejected.
+
+Compared in this round, each against the deck as it stood:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and change
+     - Cost
+     - Figures
+     - Taken
+   * - loop fits, codes of a search step in one session
+     - 42.0 s against 22.7 + 24.3 s
+     - equal to the last digit
+     - yes
+   * - loop fits, one DC sweep for the bias points at default tolerances
+     - 3.2 s against 15.8 s
+     - vcn up to 0.52 mV off at code 55 (about 3 ps of span)
+     - no
+   * - the same sweep with reltol 1e-6 and vntol 1e-9
+     - 2.7 s
+     - within 1 uV
+     - yes
+   * - loop transistor part, a smooth behavioural reference clock
+     - 4% fewer iterations over 3 updates
+     - tap (0, 9) moved 0.86 ps on average and 2.5 ps at most
+     - no
+   * - loop settling part, 2 active cycles instead of 3
+     - 20% fewer iterations
+     - 112 updates and trim 24 against 104 and 25
+     - no
+   * - loop settling part, 500 ps idle step cap
+     - 3% fewer iterations
+     - mean error over the hold -1.09 ps against +0.17 ps, and with the
+       window moved into the tap expressions the step became too small
+     - no
+   * - model chain and path decks, KLU and a stop 1 ns sooner
+     - 83.9 s against 97.5 s
+     - spans within 0.012 ps at tt and ss, 0.34 ps at ff
+     - yes
+   * - model kicks, one paused run against a reference deck and a kicked deck
+     - 88.3 s against 103.3 s
+     - sensitivities within 1%, rj 0.783 against 0.784 ps
+     - yes
+   * - model detector, first trim settle of 2 periods instead of 10
+     - 57.9 s against 62.0 s
+     - identical
+     - yes
+   * - model detector and kicked decks, KLU
+     - 1 to 4% slower
+     - 
+     - no
+   * - model noise, three stages in one deck
+     - 70.5 s against 16.5 s
+     - identical switching levels
+     - no
+   * - operating point of a span or search deck without noopiter, with
+       other gmin or source stepping, or with nodesets on the band plates
+       or the dac
+     - 1.2 to 2.6 times slower, or no operating point
+     - 
+     - no
+   * - phases, a code farther than 30 ps from one period timed once
+     - 68 s against 107 s for an ss mismatch sample
+     - DNL and INL within 0.0005 LSB
+     - yes
+   * - ripple, vcp and vcn held at the search's levels, or not held
+     - no shorter settling (-1.18 and -1.35 ps at waves 12 to 13)
+     - 
+     - no
 
 Block benches
 -------------

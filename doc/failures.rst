@@ -555,6 +555,21 @@ Slow wrdata reader
    rows. It now uses numpy's loader and goes back row by row only to name a
    bad line.
 
+Phases bench called a runner it did not import
+   When the benches were moved onto one shared deck runner, the phases bench
+   kept a call to ``run_ngspice`` in its dac deck without importing it. Its
+   tests never reached that line, so every phases run of the next sign-off
+   run stopped with a NameError, and the matrix fault could catch nothing. A
+   test now reads the symbol table of every module and fails on a name that
+   no import, definition or builtin gives.
+
+Altered kick sources lost their corners
+   When the kicks moved into one paused run, the kick sources were altered
+   after the pause, and ngspice did not take the corners of an altered PWL
+   source as breakpoints, so a kick peaked at 0.3778 V against 0.3808 V. Every
+   kick source now carries a zero-valued corner before the first kicked wave,
+   and both sources then match exactly.
+
 Phases and ripple benches
 -------------------------
 
