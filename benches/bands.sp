@@ -133,6 +133,54 @@ xlane37 out37 vdd 0 lane
 xlane38 out38 vdd 0 lane
 xlane39 out39 vdd 0 lane
 
+* operating point start
+* Newton reaches the operating point from these guesses, for a low input, in 20 to 50 iterations. Without
+* them the first attempt fails and gmin stepping brings the count to about 550, because the starved sources
+* and the off band plates carry only leakage. The code nodes are set for code 55 and serve code 8 as well.
+* Source-driven nodes are left out, because a nodeset on every node stopped ngspice under KLU.
+.nodeset v(xdac.x)=0.56 v(xdac.y)=0.35 v(xdac.z)=0.56 v(xdac.su)=0.01 v(xdac.gn)=0.5 v(xdac.gp)=0.62 v(xdac.gk)=0.14 v(xdac.gs)=0
+.nodeset v(xdac.nref)=0.3 v(xdac.pref)=0.66 v(xdac.fd)=0.43 v(xdac.fe)=0.43 v(xdac.fp)=0.51
+.nodeset v(vcp)=0.42 v(vcn)=0.62 v(xdac.dumpp)=0.26 v(xdac.dumpn)=0.78
+.nodeset v(xdac.nn0)=0.25 v(xdac.nn1)=0.25 v(xdac.nn2)=0.25 v(xdac.nn3)=0.4 v(xdac.nn4)=0.25 v(xdac.nn5)=0.25
+.nodeset v(xdac.np0)=0.79 v(xdac.np1)=0.79 v(xdac.np2)=0.8 v(xdac.np3)=0.65 v(xdac.np4)=0.8 v(xdac.np5)=0.8
+.nodeset v(xinterp.a)=0 v(xinterp.b)=0 v(xinterp.xcell_a.mid)={vdd} v(xinterp.xcell_b.mid)={vdd} v(xinterp.xload_b.mid)={vdd} v(xinterp.xload_pad.mid)=0
+.nodeset v(rin0)={vdd} v(rin1)={vdd} v(rin2)={vdd} v(rin3)={vdd}
+.nodeset v(t0)={vdd} v(t1)={vdd} v(t2)={vdd} v(t3)={vdd} v(xmatrix.xcell_0_0.mid)=0 v(xmatrix.xcell_1_0.mid)=0 v(xmatrix.xcell_2_0.mid)=0 v(xmatrix.xcell_3_0.mid)=0
+.nodeset v(t4)={vdd} v(t5)={vdd} v(t6)={vdd} v(t7)={vdd} v(xmatrix.xcell_0_1.mid)=0 v(xmatrix.xcell_1_1.mid)=0 v(xmatrix.xcell_2_1.mid)=0 v(xmatrix.xcell_3_1.mid)=0
+.nodeset v(t8)={vdd} v(t9)={vdd} v(t10)={vdd} v(t11)={vdd} v(xmatrix.xcell_0_2.mid)=0 v(xmatrix.xcell_1_2.mid)=0 v(xmatrix.xcell_2_2.mid)=0 v(xmatrix.xcell_3_2.mid)=0
+.nodeset v(t12)={vdd} v(t13)={vdd} v(t14)={vdd} v(t15)={vdd} v(xmatrix.xcell_0_3.mid)=0 v(xmatrix.xcell_1_3.mid)=0 v(xmatrix.xcell_2_3.mid)=0 v(xmatrix.xcell_3_3.mid)=0
+.nodeset v(t16)={vdd} v(t17)={vdd} v(t18)={vdd} v(t19)={vdd} v(xmatrix.xcell_0_4.mid)=0 v(xmatrix.xcell_1_4.mid)=0 v(xmatrix.xcell_2_4.mid)=0 v(xmatrix.xcell_3_4.mid)=0
+.nodeset v(t20)={vdd} v(t21)={vdd} v(t22)={vdd} v(t23)={vdd} v(xmatrix.xcell_0_5.mid)=0 v(xmatrix.xcell_1_5.mid)=0 v(xmatrix.xcell_2_5.mid)=0 v(xmatrix.xcell_3_5.mid)=0
+.nodeset v(t24)={vdd} v(t25)={vdd} v(t26)={vdd} v(t27)={vdd} v(xmatrix.xcell_0_6.mid)=0 v(xmatrix.xcell_1_6.mid)=0 v(xmatrix.xcell_2_6.mid)=0 v(xmatrix.xcell_3_6.mid)=0
+.nodeset v(t28)={vdd} v(t29)={vdd} v(t30)={vdd} v(t31)={vdd} v(xmatrix.xcell_0_7.mid)=0 v(xmatrix.xcell_1_7.mid)=0 v(xmatrix.xcell_2_7.mid)=0 v(xmatrix.xcell_3_7.mid)=0
+.nodeset v(t32)={vdd} v(t33)={vdd} v(t34)={vdd} v(t35)={vdd} v(xmatrix.xcell_0_8.mid)=0 v(xmatrix.xcell_1_8.mid)=0 v(xmatrix.xcell_2_8.mid)=0 v(xmatrix.xcell_3_8.mid)=0
+.nodeset v(t36)={vdd} v(t37)={vdd} v(t38)={vdd} v(t39)={vdd} v(xmatrix.xcell_0_9.mid)=0 v(xmatrix.xcell_1_9.mid)=0 v(xmatrix.xcell_2_9.mid)=0 v(xmatrix.xcell_3_9.mid)=0
+.nodeset v(xmatrix.dummy0)={vdd} v(xmatrix.dummy1)={vdd} v(xmatrix.dummy2)={vdd} v(xmatrix.dummy3)={vdd} v(xmatrix.xdummy_0.mid)=0 v(xmatrix.xdummy_1.mid)=0 v(xmatrix.xdummy_2.mid)=0 v(xmatrix.xdummy_3.mid)=0
+.nodeset v(xmatrix.xcell_0_0.sp1)={vdd} v(xmatrix.xcell_0_0.sp2)={vdd} v(xmatrix.xcell_0_0.sn1)=0 v(xmatrix.xcell_0_0.sn2)=0 v(xmatrix.xcell_1_0.sp1)={vdd} v(xmatrix.xcell_1_0.sp2)={vdd} v(xmatrix.xcell_1_0.sn1)=0 v(xmatrix.xcell_1_0.sn2)=0
+.nodeset v(xmatrix.xcell_2_0.sp1)={vdd} v(xmatrix.xcell_2_0.sp2)={vdd} v(xmatrix.xcell_2_0.sn1)=0 v(xmatrix.xcell_2_0.sn2)=0 v(xmatrix.xcell_3_0.sp1)={vdd} v(xmatrix.xcell_3_0.sp2)={vdd} v(xmatrix.xcell_3_0.sn1)=0 v(xmatrix.xcell_3_0.sn2)=0
+.nodeset v(xmatrix.xcell_0_1.sp1)={vdd} v(xmatrix.xcell_0_1.sp2)={vdd} v(xmatrix.xcell_0_1.sn1)=0 v(xmatrix.xcell_0_1.sn2)=0 v(xmatrix.xcell_1_1.sp1)={vdd} v(xmatrix.xcell_1_1.sp2)={vdd} v(xmatrix.xcell_1_1.sn1)=0 v(xmatrix.xcell_1_1.sn2)=0
+.nodeset v(xmatrix.xcell_2_1.sp1)={vdd} v(xmatrix.xcell_2_1.sp2)={vdd} v(xmatrix.xcell_2_1.sn1)=0 v(xmatrix.xcell_2_1.sn2)=0 v(xmatrix.xcell_3_1.sp1)={vdd} v(xmatrix.xcell_3_1.sp2)={vdd} v(xmatrix.xcell_3_1.sn1)=0 v(xmatrix.xcell_3_1.sn2)=0
+.nodeset v(xmatrix.xcell_0_2.sp1)={vdd} v(xmatrix.xcell_0_2.sp2)={vdd} v(xmatrix.xcell_0_2.sn1)=0 v(xmatrix.xcell_0_2.sn2)=0 v(xmatrix.xcell_1_2.sp1)={vdd} v(xmatrix.xcell_1_2.sp2)={vdd} v(xmatrix.xcell_1_2.sn1)=0 v(xmatrix.xcell_1_2.sn2)=0
+.nodeset v(xmatrix.xcell_2_2.sp1)={vdd} v(xmatrix.xcell_2_2.sp2)={vdd} v(xmatrix.xcell_2_2.sn1)=0 v(xmatrix.xcell_2_2.sn2)=0 v(xmatrix.xcell_3_2.sp1)={vdd} v(xmatrix.xcell_3_2.sp2)={vdd} v(xmatrix.xcell_3_2.sn1)=0 v(xmatrix.xcell_3_2.sn2)=0
+.nodeset v(xmatrix.xcell_0_3.sp1)={vdd} v(xmatrix.xcell_0_3.sp2)={vdd} v(xmatrix.xcell_0_3.sn1)=0 v(xmatrix.xcell_0_3.sn2)=0 v(xmatrix.xcell_1_3.sp1)={vdd} v(xmatrix.xcell_1_3.sp2)={vdd} v(xmatrix.xcell_1_3.sn1)=0 v(xmatrix.xcell_1_3.sn2)=0
+.nodeset v(xmatrix.xcell_2_3.sp1)={vdd} v(xmatrix.xcell_2_3.sp2)={vdd} v(xmatrix.xcell_2_3.sn1)=0 v(xmatrix.xcell_2_3.sn2)=0 v(xmatrix.xcell_3_3.sp1)={vdd} v(xmatrix.xcell_3_3.sp2)={vdd} v(xmatrix.xcell_3_3.sn1)=0 v(xmatrix.xcell_3_3.sn2)=0
+.nodeset v(xmatrix.xcell_0_4.sp1)={vdd} v(xmatrix.xcell_0_4.sp2)={vdd} v(xmatrix.xcell_0_4.sn1)=0 v(xmatrix.xcell_0_4.sn2)=0 v(xmatrix.xcell_1_4.sp1)={vdd} v(xmatrix.xcell_1_4.sp2)={vdd} v(xmatrix.xcell_1_4.sn1)=0 v(xmatrix.xcell_1_4.sn2)=0
+.nodeset v(xmatrix.xcell_2_4.sp1)={vdd} v(xmatrix.xcell_2_4.sp2)={vdd} v(xmatrix.xcell_2_4.sn1)=0 v(xmatrix.xcell_2_4.sn2)=0 v(xmatrix.xcell_3_4.sp1)={vdd} v(xmatrix.xcell_3_4.sp2)={vdd} v(xmatrix.xcell_3_4.sn1)=0 v(xmatrix.xcell_3_4.sn2)=0
+.nodeset v(xmatrix.xcell_0_5.sp1)={vdd} v(xmatrix.xcell_0_5.sp2)={vdd} v(xmatrix.xcell_0_5.sn1)=0 v(xmatrix.xcell_0_5.sn2)=0 v(xmatrix.xcell_1_5.sp1)={vdd} v(xmatrix.xcell_1_5.sp2)={vdd} v(xmatrix.xcell_1_5.sn1)=0 v(xmatrix.xcell_1_5.sn2)=0
+.nodeset v(xmatrix.xcell_2_5.sp1)={vdd} v(xmatrix.xcell_2_5.sp2)={vdd} v(xmatrix.xcell_2_5.sn1)=0 v(xmatrix.xcell_2_5.sn2)=0 v(xmatrix.xcell_3_5.sp1)={vdd} v(xmatrix.xcell_3_5.sp2)={vdd} v(xmatrix.xcell_3_5.sn1)=0 v(xmatrix.xcell_3_5.sn2)=0
+.nodeset v(xmatrix.xcell_0_6.sp1)={vdd} v(xmatrix.xcell_0_6.sp2)={vdd} v(xmatrix.xcell_0_6.sn1)=0 v(xmatrix.xcell_0_6.sn2)=0 v(xmatrix.xcell_1_6.sp1)={vdd} v(xmatrix.xcell_1_6.sp2)={vdd} v(xmatrix.xcell_1_6.sn1)=0 v(xmatrix.xcell_1_6.sn2)=0
+.nodeset v(xmatrix.xcell_2_6.sp1)={vdd} v(xmatrix.xcell_2_6.sp2)={vdd} v(xmatrix.xcell_2_6.sn1)=0 v(xmatrix.xcell_2_6.sn2)=0 v(xmatrix.xcell_3_6.sp1)={vdd} v(xmatrix.xcell_3_6.sp2)={vdd} v(xmatrix.xcell_3_6.sn1)=0 v(xmatrix.xcell_3_6.sn2)=0
+.nodeset v(xmatrix.xcell_0_7.sp1)={vdd} v(xmatrix.xcell_0_7.sp2)={vdd} v(xmatrix.xcell_0_7.sn1)=0 v(xmatrix.xcell_0_7.sn2)=0 v(xmatrix.xcell_1_7.sp1)={vdd} v(xmatrix.xcell_1_7.sp2)={vdd} v(xmatrix.xcell_1_7.sn1)=0 v(xmatrix.xcell_1_7.sn2)=0
+.nodeset v(xmatrix.xcell_2_7.sp1)={vdd} v(xmatrix.xcell_2_7.sp2)={vdd} v(xmatrix.xcell_2_7.sn1)=0 v(xmatrix.xcell_2_7.sn2)=0 v(xmatrix.xcell_3_7.sp1)={vdd} v(xmatrix.xcell_3_7.sp2)={vdd} v(xmatrix.xcell_3_7.sn1)=0 v(xmatrix.xcell_3_7.sn2)=0
+.nodeset v(xmatrix.xcell_0_8.sp1)={vdd} v(xmatrix.xcell_0_8.sp2)={vdd} v(xmatrix.xcell_0_8.sn1)=0 v(xmatrix.xcell_0_8.sn2)=0 v(xmatrix.xcell_1_8.sp1)={vdd} v(xmatrix.xcell_1_8.sp2)={vdd} v(xmatrix.xcell_1_8.sn1)=0 v(xmatrix.xcell_1_8.sn2)=0
+.nodeset v(xmatrix.xcell_2_8.sp1)={vdd} v(xmatrix.xcell_2_8.sp2)={vdd} v(xmatrix.xcell_2_8.sn1)=0 v(xmatrix.xcell_2_8.sn2)=0 v(xmatrix.xcell_3_8.sp1)={vdd} v(xmatrix.xcell_3_8.sp2)={vdd} v(xmatrix.xcell_3_8.sn1)=0 v(xmatrix.xcell_3_8.sn2)=0
+.nodeset v(xmatrix.xcell_0_9.sp1)={vdd} v(xmatrix.xcell_0_9.sp2)={vdd} v(xmatrix.xcell_0_9.sn1)=0 v(xmatrix.xcell_0_9.sn2)=0 v(xmatrix.xcell_1_9.sp1)={vdd} v(xmatrix.xcell_1_9.sp2)={vdd} v(xmatrix.xcell_1_9.sn1)=0 v(xmatrix.xcell_1_9.sn2)=0
+.nodeset v(xmatrix.xcell_2_9.sp1)={vdd} v(xmatrix.xcell_2_9.sp2)={vdd} v(xmatrix.xcell_2_9.sn1)=0 v(xmatrix.xcell_2_9.sn2)=0 v(xmatrix.xcell_3_9.sp1)={vdd} v(xmatrix.xcell_3_9.sp2)={vdd} v(xmatrix.xcell_3_9.sn1)=0 v(xmatrix.xcell_3_9.sn2)=0
+.nodeset v(xmatrix.xdummy_0.sp1)={vdd} v(xmatrix.xdummy_0.sp2)={vdd} v(xmatrix.xdummy_0.sn1)=0 v(xmatrix.xdummy_0.sn2)=0 v(xmatrix.xdummy_1.sp1)={vdd} v(xmatrix.xdummy_1.sp2)={vdd} v(xmatrix.xdummy_1.sn1)=0 v(xmatrix.xdummy_1.sn2)=0
+.nodeset v(xmatrix.xdummy_2.sp1)={vdd} v(xmatrix.xdummy_2.sp2)={vdd} v(xmatrix.xdummy_2.sn1)=0 v(xmatrix.xdummy_2.sn2)=0 v(xmatrix.xdummy_3.sp1)={vdd} v(xmatrix.xdummy_3.sp2)={vdd} v(xmatrix.xdummy_3.sn1)=0 v(xmatrix.xdummy_3.sn2)=0
+.nodeset v(xinterp.xcell_a.sp1)={vdd} v(xinterp.xcell_a.sp2)={vdd} v(xinterp.xcell_a.sn1)=0 v(xinterp.xcell_a.sn2)=0 v(xinterp.xcell_b.sp1)={vdd} v(xinterp.xcell_b.sp2)={vdd} v(xinterp.xcell_b.sn1)=0 v(xinterp.xcell_b.sn2)=0
+.nodeset v(xinterp.xload_b.sp1)={vdd} v(xinterp.xload_b.sp2)={vdd} v(xinterp.xload_b.sn1)=0 v(xinterp.xload_b.sn2)=0 v(xinterp.xload_pad.sp1)={vdd} v(xinterp.xload_pad.sp2)={vdd} v(xinterp.xload_pad.sn1)=0 v(xinterp.xload_pad.sn2)=0
+
 .control
 let spans = vector(16)
 let guess = vector(16)
@@ -149,10 +197,12 @@ let index = 0
 let step_band = 1.13
 let stretch = 1.22
 let good = 1
+let vstop = 0.6*@vdd[dc]
 
 * rising wave from t4 to t36, the first one after the long first low phase
-* The input period is the expected span. The run stops once the wave can have reached t36 and is
-* repeated with a longer period only where the edge at t36 was not reached.
+* The input period is the expected span. The run halts at the first point past the rise of t36 after
+* two periods, by when the first falling wave has left t36, and is repeated with a longer period only
+* where that edge was not reached within 2.8 periods.
 while case < 16
   let band = floor(case/2)
   let code = 8 + 47*(case - 2*band)
@@ -183,6 +233,9 @@ while case < 16
     alter @vclk[pwl] = [ 0 0 100p 1 $&period 1 $&p1 0 $&p2 0 $&p3 1 $&p4 1 $&p5 0 $&p6 0 $&p7 1 $&p8 1 $&p9 0 ]
     let tmax = period/50
     let tstop = 2.8*period
+    let twait = 2*period
+    delete all
+    stop when time > $&twait when v(t36) > $&vstop
     tran 1p $&tstop 0 $&tmax
     let runs = runs + 1
     meas tran vsup find v(vdd) at=10p
