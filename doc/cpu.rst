@@ -46,8 +46,9 @@ load. Iteration counts and paired runs started together decided each change.
      - Where the time goes
    * - bands, a corner
      - 6
-     - 6.9 (tt), 5.9 (ss), 9.8 (ff) before this round's change
-     - 16 transients; code, band and clock set by ``alter``
+     - 5.4 (tt), 4.8 (ss), 7.4 to 8.5 (ff)
+     - 16 transients; code, band and clock set by ``alter``, each halted
+       past the timed edge
    * - phases, a corner, nominal
      - 3
      - 1.1 to 1.7 (tt), 1.1 (ss), 1.6 (ff)
@@ -256,6 +257,20 @@ Compared in this round, each against the deck as it stood:
      - 68 s against 107 s for an ss mismatch sample
      - DNL and INL within 0.0005 LSB
      - yes
+   * - bands, nodesets for a low input (Newton in 20 to 50 iterations
+       instead of about 550 through gmin stepping) and a halt past the
+       timed edge
+     - 325.6 s against 432.7 s at tt, 511.2 against 616.0 at ff
+     - spans within 0.63 ps, every corner and both crossings
+     - yes
+   * - bands, reltol 2e-3
+     - 288 s against 350 s
+     - spans 0.3 to 11.7 ps longer, f_low 211.88 against 212.41 MHz
+     - no
+   * - bands, a first low phase of 0.75 period
+     - 
+     - spans moved by -3 to -14 ps
+     - no
    * - ripple, vcp and vcn held at the search's levels, or not held
      - no shorter settling (-1.18 and -1.35 ps at waves 12 to 13)
      - 
