@@ -9,22 +9,47 @@ slower than on an idle machine. Each row names the run that gave it.
 Whole sign-off run
 ------------------
 
-The previous landing's sign-off run (``.ci/run`` in a fresh clone of commit
-214ae79 under ``/usr/bin/time -f "%U %S %e"``, on the 8-core machine while
-three other simulations shared it for its first 40 minutes) took 26,524 s
-user and 132 s system time (444 core-minutes) in 7,334 s of wall time.
+This round's sign-off run (``.ci/run`` in a fresh clone of commit 1426273
+under ``/usr/bin/time -f "%U %S %e"`` with an empty HOME, on the 8-core
+machine while one other simulation shared it) took 15,878 s user and 82 s
+system time (266 core-minutes) in 4,487 s of wall time. Its spec check
+ended OPEN with 19 of 27 items passed in 3,762 s, and its faults passed 3 of
+3 in 655 s. Under that load the benches reported these CPU figures of
+their own:
 
-This round's run (``.ci/run`` in a fresh clone of commit 8214f29, the same
-way) finished its spec check in 4,225 s of wall time on the 8-core machine,
-and the whole run took 19,205 s user and 106 s system time (322
-core-minutes) in 5,226 s, with faults 3 of 3 caught in 914 s. Its
-benches reported
-these CPU figures of their own: model 664, 600 and 702 s at tt, ss and ff,
-and loop 42.0 core-minutes at tt (fits 234 s, settling part 428 s,
-transistor part 1855 s), 35.6 at ss (244, 460 and 1431 s) and 53.0 at ff
-(320, 459 and 2401 s). The whole run
-is still over the 200 core-minute budget, so a 2-core machine cannot pass
-within 120 minutes (pending row ``cpu_budget``).
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - loop (fits, settling part, transistor part)
+     - 40.3 core-minutes (178, 407, 1834 s)
+     - 33.8 (198, 436, 1393 s)
+     - 51.7 (266, 420, 2414 s)
+   * - model
+     - 8.6 core-minutes
+     - 7.0
+     - 7.9
+   * - ripple (search and ripple transient)
+     - 10.8 core-minutes
+     - 11.3
+     - 12.0
+   * - phases, nominal transient
+     - 86 s
+     - 77 s
+     - 113 s
+   * - phases, 16 mismatch samples at ss
+     -
+     - 1,494 s in all, 93 s on average, 116 s at most
+     -
+
+The loop takes 126 of the 266 core-minutes and the model bench with its
+fault reruns about 47, so the run stays over the 200 core-minute budget
+(pending row ``cpu_budget``) and would need about 133 minutes on a 2-core
+machine. The previous round's run (commit 8214f29) took 322 core-minutes,
+and the one before it (commit 214ae79) 444.
 
 Budget by bench
 ---------------
