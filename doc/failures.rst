@@ -155,6 +155,23 @@ Temperature-weighted dac on the lighter cell
    ss, made ff 8% faster, so f_low at ff was 270.7 MHz and the overlap at ss
    25.8%. It needs retuning for that cell.
 
+Segmented dac with shrinking units
+   To hold the code step under T/160, an eight-segment dac was tried whose
+   units shrink toward the slow end of each band (2.25 down to 0.25 of a
+   unit) while codes 8 and 55 keep their currents. Its quarter units, built
+   as stacks of four nmos fingers, carried 0.22 of a unit at ff, because a
+   stack loses the drain-induced gain of a single 4 um finger, so the steps
+   varied by up to 50% at the segment carries and the model bench read
+   0.00736 of T at ff (band 2, code 47) against 0.00846. With every nmos
+   source built of stacks the map came out accurate and the step 0.00652 of
+   T, but the bias current's supply slope rose from -1.18 to -1.70, the dac
+   settled in 21.4 ns against 12.8 and drew 1.12 mW. Neither was taken. A fit
+   of the model bench's data puts the best eight-segment map near 0.0063 of
+   T at every corner, because ff wants small steps near code 55 and ss near
+   code 13, where band 0 locks at 500 MHz. Note that the model bench fits
+   the span on four chain codes (0, 21, 42 and 63), which overstates the
+   steps of a shaped map near its segment ends by up to about 25%.
+
 Interpolator and matrix
 -----------------------
 
