@@ -192,9 +192,11 @@ waveforms of a clean sign-off run.
      - serious
      - Start at the preset's operating point; require decisions of both
        signs, each moving the code exactly three edges later, then four
-       updates of dither.
+       updates of dither within four codes of the decisions' own flip
+       point.
      - ``tests/test_loop.py`` (stuck-high, inverted, late corrections, 7-
-       and 9-cycle updates); loop bench.
+       and 9-cycle updates, a dither that runs off, the ff record in both
+       directions); loop bench at tt, ss and ff.
    * - L3
      - The span read a period long where the first pulse from rest died in
        the line.
