@@ -46,7 +46,7 @@ their own:
      -
 
 The loop takes 126 of the 266 core-minutes and the model bench with its
-fault reruns about 47, so the run stays over the 200 core-minute budget
+fault reruns about 47, so the run stays over the plan's 200 core-minute budget, and over 180
 (pending row ``cpu_budget``) and would need about 133 minutes on a 2-core
 machine. The previous round's run (commit 8214f29) took 322 core-minutes,
 and the one before it (commit 214ae79) 444.
