@@ -46,9 +46,9 @@ their own:
      -
 
 The loop takes 126 of the 266 core-minutes and the model bench with its
-fault reruns about 47, so the run stays over the plan's 200 core-minute budget, and over 180
-(pending row ``cpu_budget``) and would need about 133 minutes on a 2-core
-machine. The previous round's run (commit 8214f29) took 322 core-minutes,
+fault reruns about 47. The run is over the plan's budget of 200
+core-minutes and over 180 as well (pending row ``cpu_budget``), and it would
+need about 133 minutes on a 2-core machine. The previous round's run (commit 8214f29) took 322 core-minutes,
 and the one before it (commit 214ae79) 444.
 
 Budget by bench
