@@ -8,7 +8,7 @@ BLOCK_BENCHES := rx dcell interp taps dac pd div8 obuf hcheck bands
 
 .PHONY: all setup rtl cosim loop model logic bench $(BLOCK_BENCHES) test test-own signoff plots clean
 
-all: rtl cosim
+all: rtl cosim layout-build merge
 
 setup:
 	bash scripts/setup.sh
@@ -64,17 +64,32 @@ tuning:
 	$(PYTHON) doc/tuning.py
 
 # drawn matrix unit and its extracted-to-schematic delay ratio
-.PHONY: layout cell-ratio
+.PHONY: layout layout-gds layout-build cell-ratio layout-png layout-caps
 
 UNIT_CONFIG := layout/unit.toml
+MATRIX_CONFIG := signoff/matrix.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # LVS reads the dcell schematic without its wire estimates, which the drawn cell replaces
-layout: | $(BUILD)
+layout-gds: | $(BUILD)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/matrix.py
 	sed '/^[cC]/d' spice/dcell.sp > $(BUILD)/layout/dcell.sp
+
+layout-build: layout-gds
 	$(PYTHON) layout/check.py $(BUILD)/layout
+
+layout: layout-build
 	signoff run $(UNIT_CONFIG) --only drc,lvs
+	signoff run $(MATRIX_CONFIG) --only drc,lvs
+
+# wire capacitance of every tap and mid net of the extracted matrix
+layout-caps: layout
+	signoff extract $(MATRIX_CONFIG) matrix
+	$(PYTHON) layout/check.py caps $(BUILD)/extracted/matrix.spice
+
+# doc/layout_matrix.png is generated here from the drawn matrix
+layout-png: layout
+	LAYOUT_GDS=$(BUILD)/layout/matrix.gds LAYOUT_PNG=doc/layout_matrix.png KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py
 
 cell-ratio: layout
 	signoff sim $(UNIT_CONFIG) cell_ratio --corner $(CORNER)
@@ -82,8 +97,9 @@ cell-ratio: layout
 test-own:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and the target fails if any of them fails
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(MATRIX_CONFIG) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 test: all test-own signoff
 	@echo "pending rows (signoff/pending):"
@@ -94,3 +110,20 @@ clean:
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# Magic's netlists of the drawn cells, each transistor's fingers merged into one device
+# The models configuration names the merged netlists, so Magic's come from the cells' own configurations.
+.PHONY: merge
+
+merge: layout-build
+	mkdir -p $(BUILD)/merged
+	signoff extract $(UNIT_CONFIG) unit
+	$(PYTHON) layout/merge.py $(BUILD)/extracted/unit.spice $(BUILD)/merged/unit.spice
+	signoff extract $(MATRIX_CONFIG) matrix
+	$(PYTHON) layout/merge.py $(BUILD)/extracted/matrix.spice $(BUILD)/merged/matrix.spice
+
+# phase spacing of the drawn matrix alone
+.PHONY: spacing
+
+spacing:
+	signoff sim signoff/matrix.toml spacing --corner $(CORNER)

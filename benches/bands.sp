@@ -2,7 +2,6 @@ bands bench, lock range of every band at the lock-code limits 8 and 55
 .option klu
 
 .include $ROOT/spice/interp.sp
-.include $ROOT/spice/matrix.sp
 
 vdd vdd 0 {vdd}
 

@@ -29,19 +29,9 @@ def schematic_unit(text):
     return renamed
 
 
-# The schematic unit carries the matrix schematic's tap wire estimate, because the benches that
-# set the range target simulate it. The bare run without it is printed as well.
-def tap_estimate():
-    """The matrix schematic's wire estimate on one tap, in farads."""
-    text = (ROOT / "spice" / "matrix.sp").read_text()
-    found = re.search(r"^cwire_0\s+t0\s+vss\s+(\S+)", text, re.MULTILINE)
-    if not found:
-        raise BenchError("spice/matrix.sp holds no cwire_0 on t0")
-    value = found.group(1)
-    scale = {"f": 1e-15, "p": 1e-12}.get(value[-1])
-    if scale is None:
-        raise BenchError(f"cwire_0 of {value} is not in fF or pF")
-    return float(value[:-1]) * scale
+# The schematic unit carries the tap estimate that the matrix schematic held before the matrix
+# was drawn, because that schematic set the range target. The bare run without it is printed as well.
+TAP_ESTIMATE = 6e-15
 
 
 def clock(vdd):
@@ -98,7 +88,7 @@ def deck(env, variant, code, band):
             else:
                 neighbour = "chain_end"
             if variant == "schematic":
-                lines.append(f"cw{row}_{column} {tap(row, column)} 0 {tap_estimate():.4g}")
+                lines.append(f"cw{row}_{column} {tap(row, column)} 0 {TAP_ESTIMATE:.4g}")
             lines += [f"xu{row}_{column} {source} {tap(row, column)} {neighbour} vcp vcn b0 b1 b2 bb0 bb1 bb2 vdd 0 {model}",
                       f"xo{row}_{column} {tap(row, column)} o{row}_{column} vdd 0 obuf",
                       f"xl{row}_{column} o{row}_{column} vdd 0 lane"]

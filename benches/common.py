@@ -46,6 +46,37 @@ def preamble(env, title, levels=(), options=None, supply=False):
     return lines
 
 
+def subckt_body(text, name):
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?$(.*?)^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise BenchError(f"the netlist holds no subcircuit {name}")
+    return found.group(1)
+
+
+def inner_net(text, subckt, instance, net):
+    """A net of an instance inside a subcircuit, as ngspice names it below that subcircuit.
+
+    An extracted cell is flat, with the net named instance_net, and a schematic one keeps
+    the instance, so the net is instance.net."""
+    body = subckt_body(text, subckt)
+    if re.search(rf"(?<![\w.]){re.escape(instance)}_{re.escape(net)}(?![\w.])", body):
+        return f"{instance}_{net}"
+    if re.search(rf"^{re.escape(instance)}\s", body, re.MULTILINE | re.IGNORECASE):
+        return f"{instance}.{net}"
+    raise BenchError(f"{subckt} holds neither {instance}_{net} nor an instance {instance}")
+
+
+def matrix_view(env):
+    """'extracted' or 'schematic', after the matrix that the corner's netlist holds."""
+    body = subckt_body(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text(), "matrix")
+    if re.search(r"\sdcell\s*$", body, re.MULTILINE | re.IGNORECASE):
+        return "schematic"
+    if re.search(r"\ssg13_lv_[np]mos\s", body, re.IGNORECASE):
+        return "extracted"
+    raise BenchError("the matrix holds neither dcells nor transistors")
+
+
 def log_failure(text):
     found = FAILURE.search(PAUSE.sub("", text))
     return found.group(0).strip() if found else None

@@ -46,7 +46,10 @@ DECK_END = "deck_end"
 BIAS_FILE = "bias.txt"
 DIVIDER_RESET_NS = 3.0
 CLOCK_START = 0.3e-9
-LEVELS = ("spice/interp.sp", "spice/matrix.sp", "spice/tidal_taps.sp")
+LEVELS = ("spice/interp.sp", "spice/tidal_taps.sp")
+# the bias step's gate load counts the schematic's cells, because the drawn matrix holds the
+# same starving devices
+LINE_SCHEMATICS = ("spice/interp.sp", "spice/matrix.sp")
 # The operating point went through a singular-matrix warning (a band plate of an off band,
 # a PSP noise node) into gmin stepping anyway. rshunt and noopiter go there without it, and
 # moved no span of the fit by more than 0.01 ps at tt and ff.
@@ -104,7 +107,7 @@ def span_deck(env, codes, band):
     taps = " ".join(f"t{index}" for index in range(40))
     half = vdd / 2
     title = f"span at band {band}, code " + ", ".join(str(code) for code in codes)
-    lines = preamble(env, title, LEVELS[:2], SOLVER, supply=True)
+    lines = preamble(env, title, LEVELS[:1], SOLVER, supply=True)
     lines += clock_source(vdd, 5, True) + control_lines(vdd, codes[0], band)
     lines += [
         "xrx clk_in clk_rx vdd 0 rx",
@@ -736,7 +739,7 @@ def model_params(corner, band, spans, points, step, trim):
                                            [points[code][1] for code in range(64)])
     row = fit_model.span_against_code(codes, [span for _, span in spans], coordinate)
     return {
-        "run": f"loop bench, {corner}, schematic, band {band} fitted and used in every band",
+        "run": f"loop bench, {corner}, band {band} fitted and used in every band",
         "span_ps": [[float(value) * 1e12 for value in row]] * 8,
         "bias_step": step,
         "pd_offset_ps": -(trim - MID_TRIM) * 1.0,
@@ -764,7 +767,7 @@ def fits(env, work, offset):
     band = 0
     code, spans, edges = fit_line(env, work, band)
     cells, loads = starving_loads((ROOT / "spice/dcell.sp").read_text(),
-                                  [(ROOT / level).read_text() for level in LEVELS[:2]])
+                                  [(ROOT / level).read_text() for level in LINE_SCHEMATICS])
     bias = work / "bias.sp"
     bias.write_text(bias_deck(env))
     (work / BIAS_FILE).unlink(missing_ok=True)

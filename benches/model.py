@@ -1,8 +1,9 @@
 """Model bench: fit the loop model to the blocks at one corner, then run it.
 
 The fits time the blocks through the corner's netlist: span against code in
-every band (dcell chains on the dac at four codes, scaled by two spans of the
-whole path), the bias step under the matrix's own starving gates, the
+every band (chains of drawn units on the dac at four codes, scaled by two
+spans of the whole path), the bias step under the starving gates of as many
+drawn units as the line has cells, the
 detector's flip points, trim step and metastability window behind obufs, and
 .noise at the switching points for the random-jitter figure. rj_rms_ps is an
 estimate from .noise and kick sensitivities, because ngspice has no periodic
@@ -31,8 +32,8 @@ from model.plant import DECISION_EDGE, Plant  # noqa: E402
 
 # appended, so that benches/model.py cannot shadow the model package
 sys.path.append(str(ROOT / "benches"))
-from common import (BenchError, bits, control_failure, environment, figure, preamble,  # noqa: E402
-                    run_ngspice)
+from common import (BenchError, bits, control_failure, environment, figure, inner_net,  # noqa: E402
+                    matrix_view, preamble, run_ngspice)
 
 BANDS = 8
 CODES = 64
@@ -65,7 +66,7 @@ OPTIONS = "noopiter"
 # KLU gave the chain and path decks identical spans in 8 to 12% less time. The detector and
 # kick decks gained nothing, and .noise needs the default solver.
 KLU_OPTIONS = OPTIONS + " klu"
-LEVELS = ("spice/interp.sp", "spice/matrix.sp")
+LEVELS = ("spice/interp.sp",)
 PRESET_FREQUENCIES = (250e6, 375e6, 500e6)
 # a preset that loses its lock restarts as a whole auto search, so it gets the same count
 PRESET_UPDATES = 1200
@@ -96,24 +97,39 @@ def band_lines(band, vdd, suffix=""):
     return lines
 
 
+# A line cell is the drawn unit (a dcell with its tap wiring and one chain resistor), so that
+# the chains, kicks and loads see the extracted cell. Its chain resistor ends on a net of its own.
+LINE_CELL = "unit"
+
+
 def cell_ports(env):
-    """Port names of the dcell in the corner's netlist."""
+    """Port names of the line cell in the corner's netlist."""
     text = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
-    found = re.search(r"^\.subckt\s+dcell\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    found = re.search(rf"^\.subckt\s+{LINE_CELL}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if not found:
-        raise BenchError("no dcell in the netlist")
+        raise BenchError(f"no {LINE_CELL} in the netlist")
     return found.group(1).split()
 
 
 def cell_line(env, name, node_in, node_out, suffix="", vcp="vcp", vcn="vcn"):
-    nets = {"in": node_in, "out": node_out, "vcp": vcp, "vcn": vcn, "vdd": "vdd", "vss": "0"}
+    nets = {"in": node_in, "tap": node_out, "chain": f"{name}_chain", "vcp": vcp, "vcn": vcn,
+            "vdd": "vdd", "vss": "0"}
     nets.update({f"b{i}": f"b{i}{suffix}" for i in range(3)})
     nets.update({f"bb{i}": f"bb{i}{suffix}" for i in range(3)})
     ports = cell_ports(env)
     unknown = [port for port in ports if port not in nets]
     if unknown:
-        raise BenchError("dcell has ports the bench cannot connect: " + ", ".join(unknown))
-    return f"{name} " + " ".join(nets[port] for port in ports) + " dcell"
+        raise BenchError(f"{LINE_CELL} has ports the bench cannot connect: " + ", ".join(unknown))
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {LINE_CELL}"
+
+
+def mid_alias(env, alias, instance):
+    """A zero-volt source from a top-level net to the first stage output of a line cell.
+
+    Kicks and noise probes go on the alias, because the extracted cell names that node
+    xcell_mid and the schematic one xcell.mid."""
+    text = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+    return f"v{alias} {alias} {instance}.{inner_net(text, LINE_CELL, 'xcell', 'mid')} 0"
 
 
 def clock_pwl(name, node, vdd, period, stop, edge=100e-12):
@@ -272,13 +288,13 @@ def read_dac(work):
     return data["vcp"], data["vcn"]
 
 
-# span: dcell chains at a few codes, one dac each
+# span: chains of line cells at a few codes, one dac each
 
 def chain_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     # the last wave reaches n2 about 1.4 ns after its clock edge at tt
     stop = CHAIN_WAVES * CHAIN_PERIOD + 2.5e-9
-    lines = preamble(env, "dcell chains at four codes", options=KLU_OPTIONS, supply=True)
+    lines = preamble(env, "line cell chains at four codes", options=KLU_OPTIONS, supply=True)
     lines += clock_pwl("clk", "clk", vdd, CHAIN_PERIOD, stop)
     for band in range(BANDS):
         lines += band_lines(band, vdd, f"_{band}")
@@ -297,9 +313,6 @@ def chain_deck(env):
                 cell_line(env, f"xload_{node}", f"{node}n2", f"{node}n3", **bias),
                 f"xob1_{node} {node}n1 {node}o1 vdd 0 obuf",
                 f"xob2_{node} {node}n2 {node}o2 vdd 0 obuf",
-                f"cw1_{node} {node}n1 0 6f",
-                f"cw2_{node} {node}n2 0 6f",
-                f"cw3_{node} {node}n3 0 6f",
             ]
             saved += [f"{node}n1", f"{node}n2"]
     lines += [".control", f"tran 1p {stop:.4e} 0 {CHAIN_PERIOD / 50:.4e}"]
@@ -528,7 +541,7 @@ def pd_fit(runner, env, work):
 
 STAGES = {
     "cell": {"input": "cell_in", "node": "cell_out", "inverting": False,
-             "probes": {"cell_mid": "xcut.mid", "cell_out": "cell_out"}},
+             "probes": {"cell_mid": "cut_mid", "cell_out": "cell_out"}},
     "rx": {"input": "rx_src", "node": "rx_out", "inverting": False,
            "probes": {"rx_mid": "xrx.mid", "rx_out": "rx_out"}},
     "int": {"input": "int_in", "node": "irin0", "inverting": True,
@@ -560,7 +573,7 @@ def stage_noise_deck(env, stage, band, code):
         lines += [cell_line(env, "xcut", "cell_in", "cell_out"),
                   cell_line(env, "xcut_next", "cell_out", "cell_next"),
                   "xcut_ob cell_out cell_ob vdd 0 obuf",
-                  "ccut cell_out 0 6f"]
+                  mid_alias(env, "cut_mid", "xcut")]
     elif stage == "rx":
         lines += ["rrx rx_src rx_in 50", "xrx rx_in rx_out vdd 0 rx",
                   "xrx_load rx_out rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp"]
@@ -598,7 +611,7 @@ def read_noise(work, name):
 
 KICK_NODES = {"rx_mid": ("xrx.mid", "rise"), "rx_out": ("clk_rx", "fall"),
               "int_mid": ("xinterp.xcell_a.mid", "rise"), "int_a": ("xinterp.a", "fall"),
-              "int_rin0": ("rin0", "rise"), "cell_mid": ("xline1.mid", "fall"),
+              "int_rin0": ("rin0", "rise"), "cell_mid": ("line1_mid", "fall"),
               "cell_out": ("k1", "rise")}
 KICK_PERIOD = 2e-9
 # Two nodes share a wave where a node between them, two stages ahead of the second, reads the
@@ -610,7 +623,7 @@ KICK_EDGE = 100e-12
 
 
 def kick_deck(env, band, code, stop, hook):
-    """rx, interpolator and a column of dcells on the dac, with a kick source on every node.
+    """rx, interpolator and a column of line cells on the dac, with a kick source on every node.
 
     Each kick source holds zero with a corner at hook, which the run passes as a breakpoint.
     A source altered before hook then passes on its own corners as breakpoints, which a source
@@ -630,9 +643,7 @@ def kick_deck(env, band, code, stop, hook):
         cell_line(env, "xline3", "k2", "k3"),
         "xob1 k1 o1 vdd 0 obuf",
         "xob2 k2 o2 vdd 0 obuf",
-        "cw1 k1 0 6f",
-        "cw2 k2 0 6f",
-        "cw3 k3 0 6f",
+        mid_alias(env, "line1_mid", "xline1"),
     ]
     lines += [cell_line(env, f"xcol{r}", f"rin{r}", f"col{r}") for r in range(1, 4)]
     for label, (node, _) in KICK_NODES.items():
@@ -1144,7 +1155,7 @@ def main(argv=None):
     fit_seconds = sum(os.times()[:4]) - sum(cpu_began[:4])
 
     params = {
-        "run": f"model bench, {env['SIGNOFF_CORNER']}, schematic",
+        "run": f"model bench, {env['SIGNOFF_CORNER']}, {matrix_view(env)} matrix",
         "span_ps": [[float(value * 1e12) for value in row] for row in table],
         "bias_step": step,
         "pd_offset_ps": detector["offset"] * 1e12,

@@ -31,7 +31,7 @@ from measure.waves import MeasureError  # noqa: E402
 
 FREQUENCY = 500e6
 PERIOD = 1.0 / FREQUENCY
-LEVELS = ("spice/interp.sp", "spice/matrix.sp")
+LEVELS = ("spice/interp.sp",)
 OPTIONS = "klu noopiter"
 PHASE_TAPS = range(4, 36)
 FEEDBACK_TAP = 36

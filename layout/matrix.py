@@ -67,15 +67,21 @@ VDD_RAIL = (22.9, 23.5)
 NMOS_Y = 2.3
 TRACK_PITCH = 0.46
 TRACK_PITCH_MAX = 1.2
+TRACK_PITCH_CLOSE = 0.52
 TRACK_WIDTH = 0.2
 DEVICE_GAP = 0.75
+# bottom plates this far apart leave the capacitors' own TopMetal1 at least 1.64 um apart
+CAPACITOR_GAP = 0.34
+# Plate ties with the gate contact beside the plate's strip rather than the mid or out strip, so
+# that their gate columns run beside a plate column.
+GATE_BY_DRAIN = {"xtm0", "xtm1", "xtm2", "xto0", "xto1", "xto2"}
 EDGE = 0.9
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
-    "topmetal1": (126, 0),
+    "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
 }
 TEXT = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25)}
 VIAS = {1: "via1", 2: "via2", 3: "via3", 4: "via4"}
@@ -99,13 +105,12 @@ def schematic_ports():
     return ["in", "tap", "chain"] + [port for port in PORTS if port not in ("in", "out")]
 
 
-class Unit:
-    def __init__(self, layout):
+class Sheet:
+    def __init__(self, layout, name):
         self.layout = layout
-        self.cell = layout.create_cell("unit")
+        self.cell = layout.create_cell(name)
         self.layers = {key: layout.layer(*spec) for key, spec in LAYERS.items()}
-        self.pins = []
-        self.record = {"devices": {}, "capacitors": {}, "resistor": {}, "labels": [], "tracks": {}}
+        self.record = {"labels": []}
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -130,6 +135,27 @@ class Unit:
     def instance(self, cell, x, y, mirror=False):
         rotation = pya.DTrans.M0 if mirror else pya.DTrans.R0
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(snap(x), snap(y)))))
+
+    # vias from one metal to another, counting TopMetal1 and TopMetal2 as 6 and 7
+    def lift(self, x, y, low, high):
+        self.stack(low, min(high, 5), x, y)
+        if high > 5:
+            self.box("metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+            self.box("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            self.box("topmetal1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+        if high > 6:
+            self.box("topvia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+            self.box("topmetal2", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+
+    def riser(self, x, y, low=1):
+        self.lift(x, y, low, 7)
+
+
+class Unit(Sheet):
+    def __init__(self, layout):
+        super().__init__(layout, "unit")
+        self.pins = []
+        self.record = {"devices": {}, "capacitors": {}, "resistor": {}, "labels": [], "tracks": {}}
 
     # one transistor with its gate strap and a via on every strip that leaves for a track
     def transistor(self, name, x, y):
@@ -168,10 +194,11 @@ class Unit:
         rect("metal1", gate_x - 0.15, pad_y - 0.16, gate_x + 0.15, pad_y + 0.16)
         pin(gate, gate_x, pad_y)
 
-        # even strips are sources; supply strips run to their rail
+        # even strips are sources (drains for the plate ties); supply strips run to their rail
         rail = VSS_RAIL[1] if kind == "nmos" else VDD_RAIL[0]
+        even, odd = (drain, source) if name in GATE_BY_DRAIN else (source, drain)
         for index, (left, right) in enumerate(strips):
-            net = source if index % 2 == 0 else drain
+            net = even if index % 2 == 0 else odd
             centre = (left + right) / 2
             if net in ("vdd", "vss"):
                 if net != ("vss" if kind == "nmos" else "vdd"):
@@ -283,7 +310,7 @@ def build(out_dir):
     channel_high = min(pmos_pins) - 0.145 - 0.5
     middle = (channel_low + channel_high) / 2
 
-    # capacitor rows over each stage, top plates joined on TopMetal1 and 1.64 um apart
+    # capacitor rows over each stage, top plates joined by a TopMetal1 strip
     drops = []
     plate_end = -10.0
     for stage, names in enumerate(STAGE_CAPACITORS):
@@ -293,15 +320,21 @@ def build(out_dir):
             side, top, bottom = CAPACITORS[name]
             cx += 0.6
             drops.append({"net": bottom, "x": snap(cx + side / 2), "y": snap(middle - side / 2 - 0.3)})
+            first = plate.empty()
             plate += unit.capacitor(name, cx, middle - side / 2)
-            cx += side + 0.6 + 0.3
+            if first:
+                strip_start = plate.center().x
+            cx += side + 0.6 + CAPACITOR_GAP
         landing = snap(cx + 0.31)
         top = CAPACITORS[names[0]][1]
         unit.box("metal5", landing - 0.31, middle - 0.31, landing + 0.31, middle + 0.31)
         unit.box("topvia1", landing - 0.21, middle - 0.21, landing + 0.21, middle + 0.21)
-        # one TopMetal1 plate over the whole row, because strips between the caps leave notches under 1.64 um
-        plate += pya.DBox(landing - 0.82, middle - 0.82, landing + 0.82, middle + 0.82)
-        unit.box("topmetal1", plate.left, plate.bottom, plate.right, plate.top)
+        # The strip is as narrow as the rules allow, so that the mid and out plates see little of the
+        # bottom plates and tracks beside the capacitors.
+        strip = pya.DBox(strip_start, middle - 0.82, landing + 0.82, middle + 0.82)
+        unit.box("topmetal1", strip.left, strip.bottom, strip.right, strip.top)
+        plate += strip
+        unit.record.setdefault("plates", []).append([snap(plate.left), snap(plate.bottom), snap(plate.right), snap(plate.top)])
         plate_end = plate.right
         unit.via(4, landing, middle)
         drops.append({"net": top, "x": landing, "y": snap(middle)})
@@ -309,8 +342,9 @@ def build(out_dir):
     width = snap(resistor_x + RESISTOR_W + 0.2 + 0.7)
     spine_x = resistor_x + RESISTOR_W / 2
 
-    # tracks from the bottom: nmos lines, nmos-side local nets, out, mid, in, pmos-side local nets, pmos lines
-    # Every nmos column then stops below every pmos column it meets, so both can share Metal2.
+    # tracks from the bottom: nmos-side local nets, nmos lines, out, mid, in, pmos-side local nets, pmos lines
+    # Every nmos column then stops below every pmos column it meets, so both can share Metal2. The
+    # source columns beside mid and out columns stay short, and out meets vcn rather than a band line.
     nmos_nets = {p["net"] for p in unit.pins if p["side"] > 0}
     pmos_nets = {p["net"] for p in unit.pins if p["side"] < 0}
     through = [port for port in PORTS if port not in ("in", "out", "vdd", "vss")]
@@ -327,13 +361,13 @@ def build(out_dir):
         raise ValueError("a local net other than in, mid and out has both nmos and pmos columns")
     index = {}
     position = 0
-    for net in through:
-        if net not in pmos_nets:
-            index[net] = position
-            position += 1
+    nmos_lines = [net for net in through if net not in pmos_nets]
     packed, count = assign_tracks(locals_low, position)
     index.update(packed)
     position += count
+    for net in sorted(nmos_lines, key=lambda net: net == "vcn"):
+        index[net] = position
+        position += 1
     for net in shared:
         index[net] = position
         position += 1
@@ -352,8 +386,17 @@ def build(out_dir):
     base = middle - (tracks - 1) * pitch / 2
     unit.record["track_pitch"] = round(pitch, 3)
 
+    # the other tracks close up, so that out, mid and in sit further from their neighbours
+    slots = {index[net] for net in shared}
+    wide = [slot for slot in range(tracks - 1) if slot in slots or slot + 1 in slots]
+    wide_pitch = ((tracks - 1) * pitch - (tracks - 1 - len(wide)) * TRACK_PITCH_CLOSE) / len(wide)
+    offsets = [0.0]
+    for slot in range(tracks - 1):
+        offsets.append(offsets[-1] + (wide_pitch if slot in wide else TRACK_PITCH_CLOSE))
+    unit.record["track_pitch_wide"] = round(wide_pitch, 3)
+
     def track_y(net):
-        return snap(base + index[net] * pitch)
+        return snap(base + offsets[index[net]])
 
     for low_pin in unit.pins:
         for high_pin in unit.pins:
@@ -446,12 +489,236 @@ def build(out_dir):
     unit.record["width"] = width
     unit.record["height"] = HEIGHT
     unit.record["ports"] = schematic_ports()
+    unit.record["spine_x"] = snap(spine_x)
+    unit.record["obuf_y"] = obuf_y
+    unit.record["tap_y"] = tap_y
+    unit.record["top_stub"] = [snap(resistor_x + 0.02), snap(RESISTOR_Y + RESISTOR_L + 0.13), snap(resistor_x + RESISTOR_W - 0.02), HEIGHT]
     os.makedirs(out_dir, exist_ok=True)
-    layout.write(os.path.join(out_dir, "unit.gds"))
+    save(layout, unit.cell, os.path.join(out_dir, "unit.gds"))
     with open(os.path.join(out_dir, "unit.json"), "w") as handle:
         json.dump(unit.record, handle, indent=1)
-    return unit.record
+    return unit
 
 
-record = build(os.environ.get("LAYOUT_OUT", "build/layout"))
-print(f"unit {record['width']:.2f} x {record['height']:.2f} um")
+
+def save(layout, cell, path):
+    options = pya.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(path, options)
+
+
+# matrix frame
+ROWS = 4
+COLUMNS = 10
+STRAP_WIDTH = 0.4
+INVERTER_Y = -9.0
+# x span of the TopMetal1 shields in cell coordinates
+SHIELD = (1.5, 35.4)
+# comb lines (y, left, right, width) in cell coordinates; the top one reaches over the next cell's out plate alone
+COMB_LINES = [(17.66, 2.24, 35.1, 2.5), (22.16, 2.24, 35.1, 2.5), (26.66, 2.24, 35.1, 2.5), (31.16, 2.24, 35.1, 2.5), (35.41, 17.8, 35.1, 2.0)]
+COMB_SPINE = 17.8
+COMB_TIE = 10.0
+INVERTER_X = [-9.0, -12.6, -16.2]
+SUPPLY_STRAPS = {"vss": (-3.0, -2.0), "vdd": (-4.5, -3.5)}
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+
+
+def inverter_cell(layout):
+    kit = pya.Layout()
+    kit.read(KIT_CELLS)
+    source = kit.cell("sg13g2_inv_1")
+    if source is None:
+        raise RuntimeError(f"{KIT_CELLS} holds no sg13g2_inv_1")
+    target = layout.create_cell("sg13g2_inv_1")
+    target.copy_tree(source)
+    return target
+
+
+def array(layout, unit, out_dir):
+    record = unit.record
+    width, height = record["width"], record["height"]
+    spine_x, obuf_y = record["spine_x"], record["obuf_y"]
+    resistor_x = record["resistor"]["x"]
+    stub_left, stub_right = resistor_x + 0.02, resistor_x + RESISTOR_W - 0.02
+
+    # the matrix reads no unit label, so the tap nets keep their own names
+    for spec in TEXT.values():
+        unit.cell.shapes(layout.layer(*spec)).clear()
+
+    # column 9's last unit and the dummy cells end the chain without a resistor
+    closed = layout.create_cell("unit_end")
+    for instance in unit.cell.each_inst():
+        if not instance.cell.name.startswith("rppd"):
+            closed.insert(instance.cell_inst)
+    top_stub = pya.DBox(*record["top_stub"])
+    for index in layout.layer_indexes():
+        for shape in unit.cell.shapes(index).each():
+            if index == unit.layers["metal1"] and shape.dbbox() == top_stub:
+                continue
+            closed.shapes(index).insert(shape)
+
+    matrix = Sheet(layout, "matrix")
+    placed = []
+    for column in range(COLUMNS + 1):
+        for row in range(ROWS):
+            ends = column == COLUMNS or (column, row) == (COLUMNS - 1, ROWS - 1)
+            matrix.instance(closed if ends else unit.cell, column * width, row * height)
+            placed.append({"row": row, "column": column, "cell": "unit_end" if ends else "unit"})
+
+    # wraps on TopMetal2 down the column gap, clear of the plates, then over row 0 to the next tap
+    plates = record["plates"]
+    gap = snap((max(p[2] for p in plates) + width + min(p[0] for p in plates)) / 2)
+    top = ROWS * height
+    landing_x = snap(record["tracks"]["out"][1] + 0.4)
+    landing_y = snap(max(p[3] for p in plates) + 1.64 + 1.0)
+    tap_y = record["tap_y"]
+
+    def land(x, y0):
+        matrix.riser(x, y0 + landing_y, low=4)
+        matrix.box("metal4", x - 0.19, y0 + tap_y - 0.19, x + 0.19, y0 + landing_y + 0.19)
+        matrix.via(3, x, y0 + tap_y)
+
+    for column in range(COLUMNS - 1):
+        head = column * width + spine_x
+        lane = column * width + gap
+        landing = (column + 1) * width + landing_x
+        matrix.box("metal1", column * width + stub_left, top - 0.2, column * width + stub_right, top + 2.5)
+        matrix.riser(head, top + 2.0)
+        matrix.box("topmetal2", head - 1.0, top + 1.0, lane + 1.0, top + 3.0)
+        matrix.box("topmetal2", lane - 1.0, landing_y - 1.0, lane + 1.0, top + 3.0)
+        matrix.box("topmetal2", lane - 1.0, landing_y - 1.0, landing + 1.0, landing_y + 1.0)
+        land(landing, 0.0)
+
+    # tied lanes in the two outer gaps, so that every column sees a lane on each side
+    vss_x = sum(SUPPLY_STRAPS["vss"]) / 2
+    first_lane = gap - width
+    matrix.box("topmetal2", first_lane - 1.0, landing_y - 1.0, first_lane + 1.0, top + 3.0)
+    # the tie sits half a um above the lane's end to clear the vcp track on Metal3
+    matrix.box("topmetal2", vss_x - 1.0, landing_y - 1.0, first_lane + 1.0, landing_y + 1.0)
+    matrix.riser(vss_x, landing_y + 0.5, low=2)
+    last_lane = COLUMNS * width + gap - width
+    tie = (COLUMNS + 1) * width + 2.0
+    matrix.box("topmetal2", last_lane - 1.0, landing_y - 1.0, last_lane + 1.0, top + 3.0)
+    matrix.box("topmetal2", last_lane - 1.0, landing_y - 1.0, tie + 1.0, landing_y + 1.0)
+    matrix.riser(tie, landing_y)
+    matrix.box("metal1", tie - 0.25, VSS_RAIL[0], tie + 0.25, landing_y + 0.3)
+    matrix.box("metal1", (COLUMNS + 1) * width - 0.1, VSS_RAIL[0], tie + 0.25, VSS_RAIL[1])
+
+    # Every cell has a TopMetal1 shield on vss above its pmos row, and so does a row below the array.
+    # Where no wrap lands, a TopMetal2 comb over the shield loads the tap through the landing that a
+    # wrap would use, so that every tap sees about the wrap's capacitance. The shield keeps the comb
+    # off the cell's own nets.
+    shield_low = snap(max(p[3] for p in plates) + 1.64)
+    shield_high = snap(height + min(p[1] for p in plates) - 1.64)
+    bus_y = top + 4.8
+
+    def region(x0, y0, x1, y1):
+        return pya.Region(pya.DBox(x0, y0, x1, y1).to_itype(layout.dbu))
+
+    for column in range(COLUMNS):
+        for row in range(-1, ROWS):
+            x0, y0 = column * width, row * height
+            wrapped = row == 0 and column > 0
+            shield = region(x0 + SHIELD[0], y0 + shield_low, x0 + SHIELD[1], y0 + shield_high)
+            shield -= region(x0 + landing_x - 2.64, y0 + shield_low, x0 + landing_x + 2.64, y0 + landing_y + 2.64)
+            if wrapped:
+                shield -= region(x0, y0 + shield_low, x0 + landing_x, y0 + landing_y + 2.64)
+            if row == ROWS - 1:
+                # the top row's comb sees plates above it, as the rows below do
+                for left, bottom, right, upper in plates:
+                    start = x0 + max(left, SHIELD[0])
+                    shield += region(x0 + left, y0 + height + bottom, x0 + right, y0 + height + upper)
+                    shield += region(start, y0 + shield_high - 1.0, start + 1.64, y0 + height + bottom + 1.0)
+            matrix.cell.shapes(matrix.layers["topmetal1"]).insert(shield.merged())
+            matrix.lift(x0 + COMB_TIE, bus_y if row == ROWS - 1 else y0 + height + sum(VSS_RAIL) / 2, 1, 6)
+
+            # the next row's out plate sees the comb's top line, so a wrapped cell and the first cell
+            # below the array carry that line tied to their shield
+            if wrapped or (row < 0 and column == 0):
+                y, left, right, line = COMB_LINES[-1]
+                matrix.box("topmetal2", x0 + left, y0 + y - line / 2, x0 + right, y0 + y + line / 2)
+                matrix.box("topmetal2", x0 + left, y0 + shield_high - 2.0, x0 + left + 2.0, y0 + y)
+                matrix.box("topvia2", x0 + left + 0.55, y0 + shield_high - 1.45, x0 + left + 1.45, y0 + shield_high - 0.55)
+            if wrapped or row < 0:
+                continue
+            for y, left, right, line in COMB_LINES:
+                matrix.box("topmetal2", x0 + left, y0 + y - line / 2, x0 + right, y0 + y + line / 2)
+            low = min(y - line / 2 for y, _, _, line in COMB_LINES)
+            high = max(y + line / 2 for y, _, _, line in COMB_LINES)
+            matrix.box("topmetal2", x0 + COMB_SPINE, y0 + low, x0 + COMB_SPINE + 2.0, y0 + high)
+            land(x0 + landing_x, y0)
+
+    # vss bus above the array for the top row's shields
+    vss_left = SUPPLY_STRAPS["vss"][0]
+    matrix.box("metal1", vss_left, bus_y - 0.3, COLUMNS * width, bus_y + 0.3)
+    matrix.box("metal2", vss_left, (ROWS - 1) * height, vss_left + 1.0, bus_y + 0.3)
+    for offset in (0.25, 0.75):
+        matrix.via(1, vss_left + offset, bus_y)
+
+    # supply straps on Metal2 at the left edge
+    rails = {"vss": VSS_RAIL, "vdd": VDD_RAIL}
+    inverter_rails = {"vss": (INVERTER_Y - 0.22, INVERTER_Y + 0.22), "vdd": (INVERTER_Y + 3.56, INVERTER_Y + 4.0)}
+    for net, (left, right) in SUPPLY_STRAPS.items():
+        low = inverter_rails[net][0]
+        matrix.box("metal2", left, low, right, (ROWS - 1) * height + rails[net][1])
+        centre = (left + right) / 2
+        for row in range(ROWS):
+            y0, y1 = row * height + rails[net][0], row * height + rails[net][1]
+            matrix.box("metal1", left, y0, 0.0, y1)
+            for offset in (-0.25, 0.25):
+                matrix.via(1, centre + offset, (y0 + y1) / 2)
+        matrix.box("metal1", INVERTER_X[-1], inverter_rails[net][0], right, inverter_rails[net][1])
+        for offset in (-0.25, 0.25):
+            matrix.via(1, centre + offset, sum(inverter_rails[net]) / 2)
+        matrix.label("metal2", net, centre, (ROWS - 1) * height + sum(rails[net]) / 2)
+
+    # control straps on Metal4, the band lines above their inverters
+    straps = {"vcp": -5.0, "vcn": -6.0}
+    for bit, x in enumerate(INVERTER_X):
+        straps[f"b{bit}"] = x - 0.4
+        straps[f"bb{bit}"] = x + 1.84
+    tracks = record["tracks"]
+    strap_top = (ROWS - 1) * height + max(tracks[net][0] for net in straps) + 1.0
+    for net, x in straps.items():
+        low = INVERTER_Y + 1.4 if net.startswith("b") else tracks[net][0] - 0.3
+        matrix.box("metal4", x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, strap_top)
+        for row in range(ROWS):
+            y = row * height + tracks[net][0]
+            matrix.box("metal3", x - 0.3, y - TRACK_WIDTH / 2, 0.0, y + TRACK_WIDTH / 2)
+            matrix.via(3, x, y)
+        if not net.startswith("bb"):
+            matrix.label("metal4", net, x, strap_top - 0.3)
+
+    # band complements, input and output lifted to their straps
+    inverter = inverter_cell(layout)
+    for bit, x in enumerate(INVERTER_X):
+        matrix.instance(inverter, x, INVERTER_Y)
+        for pin_x, pin_y, strap in ((0.468, 1.685, f"b{bit}"), (0.97, 2.6, f"bb{bit}")):
+            px, py, sx = x + pin_x, INVERTER_Y + pin_y, straps[strap]
+            matrix.via(1, px, py)
+            matrix.box("metal2", min(px, sx) - 0.19, py - 0.145, max(px, sx) + 0.19, py + 0.145)
+            matrix.stack(2, 4, sx, py)
+
+    # ports
+    edge_y = tracks["in_edge"][0]
+    for row in range(ROWS):
+        matrix.label("metal3", f"rin{row}", 0.2, row * height + edge_y)
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            matrix.label("metal4", f"t{4 * column + row}", column * width + spine_x, row * height + obuf_y)
+
+    frame = matrix.cell.dbbox()
+    result = {"width": (COLUMNS + 1) * width, "height": ROWS * height, "unit_width": width, "unit_height": height,
+              "frame": [frame.left, frame.bottom, frame.right, frame.top], "placed": placed,
+              "labels": matrix.record["labels"], "wrap_gap": gap, "inverters": INVERTER_X}
+    save(layout, matrix.cell, os.path.join(out_dir, "matrix.gds"))
+    with open(os.path.join(out_dir, "matrix.json"), "w") as handle:
+        json.dump(result, handle, indent=1)
+    return result
+
+
+out = os.environ.get("LAYOUT_OUT", "build/layout")
+drawn = build(out)
+print(f"unit {drawn.record['width']:.2f} x {drawn.record['height']:.2f} um")
+whole = array(drawn.layout, drawn, out)
+print(f"matrix {whole['frame'][2] - whole['frame'][0]:.2f} x {whole['frame'][3] - whole['frame'][1]:.2f} um")

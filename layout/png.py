@@ -9,7 +9,7 @@ PROPERTIES = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 # drawing layers worth seeing; fill, marker and text layers stay hidden
 SHOWN = {(1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0),
-         (49, 0), (50, 0), (66, 0), (67, 0), (36, 0), (125, 0), (126, 0), (128, 0)}
+         (49, 0), (50, 0), (66, 0), (67, 0), (36, 0), (125, 0), (126, 0), (128, 0), (133, 0), (134, 0)}
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)

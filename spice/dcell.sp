@@ -35,8 +35,9 @@ xco2 out bo2 cap_cmim w=5.6u l=5.6u $ as on mid
 xso2 bo2 b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as on mid
 xto2 bo2 bb2 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as on mid
 
-* wire estimates
-cwmid mid vss 1f
-cwout out vss 3f
+* wire estimates, from the drawn unit's extraction
+* The matrix is simulated from its layout, so these serve the schematic cells outside it.
+cwmid mid vss 20f
+cwout out vss 17f
 
 .ends dcell

@@ -66,8 +66,9 @@ xload_b b load_b vcp vcn b0 b1 b2 bb0 bb1 bb2 vdd vss dcell
 xload_pad pad load_pad vcp vcn b0 b1 b2 bb0 bb1 bb2 vdd vss dcell
 
 * wire estimates
-cwire_a a vss 5f
-cwire_b b vss 5f
+* a and b carry what a drawn matrix tap carries outside its cell, the matching comb and the next cell's input track
+cwire_a a vss 20f
+cwire_b b vss 20f
 cwire_rin0 rin0 vss 5f
 cwire_rin1 rin1 vss 5f
 cwire_rin2 rin2 vss 5f

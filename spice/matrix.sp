@@ -112,50 +112,4 @@ xres_35 t35 t36 vss rppd w=1u l=23u b=0
 xres_36 t36 t37 vss rppd w=1u l=23u b=0
 xres_37 t37 t38 vss rppd w=1u l=23u b=0
 xres_38 t38 t39 vss rppd w=1u l=23u b=0
-
-* wire estimates, about 30 um a tap to the next cell, the chain and the obuf
-cwire_0 t0 vss 6f
-cwire_1 t1 vss 6f
-cwire_2 t2 vss 6f
-cwire_3 t3 vss 6f
-cwire_4 t4 vss 6f
-cwire_5 t5 vss 6f
-cwire_6 t6 vss 6f
-cwire_7 t7 vss 6f
-cwire_8 t8 vss 6f
-cwire_9 t9 vss 6f
-cwire_10 t10 vss 6f
-cwire_11 t11 vss 6f
-cwire_12 t12 vss 6f
-cwire_13 t13 vss 6f
-cwire_14 t14 vss 6f
-cwire_15 t15 vss 6f
-cwire_16 t16 vss 6f
-cwire_17 t17 vss 6f
-cwire_18 t18 vss 6f
-cwire_19 t19 vss 6f
-cwire_20 t20 vss 6f
-cwire_21 t21 vss 6f
-cwire_22 t22 vss 6f
-cwire_23 t23 vss 6f
-cwire_24 t24 vss 6f
-cwire_25 t25 vss 6f
-cwire_26 t26 vss 6f
-cwire_27 t27 vss 6f
-cwire_28 t28 vss 6f
-cwire_29 t29 vss 6f
-cwire_30 t30 vss 6f
-cwire_31 t31 vss 6f
-cwire_32 t32 vss 6f
-cwire_33 t33 vss 6f
-cwire_34 t34 vss 6f
-cwire_35 t35 vss 6f
-cwire_36 t36 vss 6f
-cwire_37 t37 vss 6f
-cwire_38 t38 vss 6f
-cwire_39 t39 vss 6f
-cwire_dummy0 dummy0 vss 1f
-cwire_dummy1 dummy1 vss 1f
-cwire_dummy2 dummy2 vss 1f
-cwire_dummy3 dummy3 vss 1f
 .ends matrix

@@ -128,14 +128,6 @@ def test_unit_without_subcircuit_is_refused():
         cell_ratio.schematic_unit("* nothing here\n")
 
 
-def test_garbled_tap_estimate_is_refused(monkeypatch, tmp_path):
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / "matrix.sp").write_text("cwire_0 t0 vss 6\n")
-    monkeypatch.setattr(cell_ratio, "ROOT", tmp_path)
-    with pytest.raises(cell_ratio.BenchError, match="not in fF or pF"):
-        cell_ratio.tap_estimate()
-
-
 def test_failed_simulation_fails(monkeypatch, tmp_path):
     def fake(command, cwd, stdout, stderr):
         stdout.write("Error: no such model\n")

@@ -64,3 +64,55 @@ def test_control_failure_forgives_one_pause_and_needs_the_end():
     assert common.control_failure("paused here\n", first, "run_end") == "the control block did not finish"
     assert common.control_failure("paused here\nError: no vector\nrun_end = 1\n", first, "run_end") is not None
     assert common.control_failure("simulation interrupted\nrun_end = 1\n", first, "run_end") is not None
+
+
+# nets inside extracted and schematic cells
+
+EXTRACTED = """* unit, extracted by Magic
+.subckt unit in tap chain vcp vdd vss
+X0 xcell_mid in xcell_sn1 vss sg13_lv_nmos w=4u l=0.13u
+X1 tap xcell_mid xcell_sn2 vss sg13_lv_nmos w=4u l=0.13u
+Cw0 xcell_mid vss 1e-15
+.ends
+"""
+SCHEMATIC = """.subckt unit in tap chain vcp vdd vss
+xcell in tap vcp vdd vss dcell
+.ends unit
+"""
+
+
+def test_inner_net_is_flat_in_an_extracted_cell():
+    assert common.inner_net(EXTRACTED, "unit", "xcell", "mid") == "xcell_mid"
+
+
+def test_inner_net_keeps_the_instance_in_a_schematic_cell():
+    assert common.inner_net(SCHEMATIC, "unit", "xcell", "mid") == "xcell.mid"
+
+
+def test_inner_net_missing_fails():
+    with pytest.raises(common.BenchError):
+        common.inner_net(EXTRACTED, "unit", "xcell", "out")
+    with pytest.raises(common.BenchError):
+        common.inner_net(EXTRACTED, "matrix", "xcell", "mid")
+    with pytest.raises(common.BenchError):
+        common.inner_net("", "unit", "xcell", "mid")
+
+
+@pytest.mark.parametrize("text, view", [
+    (EXTRACTED.replace("unit", "matrix"), "extracted"),
+    (SCHEMATIC.replace("unit", "matrix"), "schematic"),
+])
+def test_matrix_view(tmp_path, text, view):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text.replace("vss dcell", "vss vcp vcn dcell"))
+    assert common.matrix_view({"SIGNOFF_NETLIST": str(netlist)}) == view
+
+
+def test_matrix_view_without_a_matrix_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    with pytest.raises(common.BenchError):
+        common.matrix_view({"SIGNOFF_NETLIST": str(netlist)})
+    netlist.write_text(".subckt matrix a b\nr1 a b 1k\n.ends\n")
+    with pytest.raises(common.BenchError):
+        common.matrix_view({"SIGNOFF_NETLIST": str(netlist)})

@@ -437,7 +437,7 @@ def test_session_that_does_not_finish_fails(tmp_path):
 
 
 KICK_CROSSINGS = {"xrx.mid": 55.8e-12, "clk_rx": 139.8e-12, "xinterp.xcell_a.mid": 246.5e-12,
-                  "xinterp.a": 404.0e-12, "rin0": 509.3e-12, "xline1.mid": 613.7e-12,
+                  "xinterp.a": 404.0e-12, "rin0": 509.3e-12, "line1_mid": 613.7e-12,
                   "k1": 744.7e-12, "k2": 991.0e-12}
 
 
@@ -491,3 +491,28 @@ def test_kicks_refuse_a_cut_record_and_overlapping_windows(tmp_path):
     (tmp_path / "kick_reference.txt").unlink()
     with pytest.raises(bench.BenchError, match="no such wrdata file"):
         bench.place_kicks(tmp_path, 1.2)
+
+
+# line cells of the model bench
+
+UNIT_NETLIST = """* unit, extracted by Magic
+.subckt unit in tap chain vcp vcn b0 b1 b2 bb0 bb1 bb2 vdd vss
+X0 xcell_mid in xcell_sn1 vss sg13_lv_nmos w=4u l=0.13u
+.ends
+"""
+
+
+def test_line_cell_connects_its_tap_and_a_chain_end_of_its_own(tmp_path):
+    bench = bench_module()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(UNIT_NETLIST)
+    env = {"SIGNOFF_NETLIST": str(netlist)}
+    line = bench.cell_line(env, "xline1", "rin0", "k1", "_3", vcn="vcn2")
+    assert line == "xline1 rin0 k1 xline1_chain vcp vcn2 b0_3 b1_3 b2_3 bb0_3 bb1_3 bb2_3 vdd 0 unit"
+    assert bench.mid_alias(env, "line1_mid", "xline1") == "vline1_mid line1_mid xline1.xcell_mid 0"
+    netlist.write_text(UNIT_NETLIST.replace(" chain ", " spare "))
+    with pytest.raises(bench.BenchError, match="spare"):
+        bench.cell_line(env, "xline1", "rin0", "k1")
+    netlist.write_text(UNIT_NETLIST.replace("unit", "dcell"))
+    with pytest.raises(bench.BenchError):
+        bench.cell_line(env, "xline1", "rin0", "k1")

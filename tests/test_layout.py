@@ -159,3 +159,98 @@ def test_tap_short_of_the_edge_fails(built, tmp_path):
     faults = check.unit_faults(folder, ROOT)
     assert "label tap on 30/25 lies on no metal" in faults
     assert [fault for fault in faults if fault.startswith("30/0: left edge")]
+
+
+# the drawn matrix
+
+def copy_matrix(built, tmp_path):
+    for name in ("matrix.gds", "matrix.json"):
+        shutil.copy(built / name, tmp_path / name)
+    return tmp_path
+
+
+def test_matrix_is_clean(built):
+    assert check.matrix_faults(built, ROOT) == []
+
+
+def test_matrix_labels_every_port(built):
+    ports, _ = schematic.subcircuit(ROOT / "spice" / "matrix.sp", "matrix")
+    record = json.loads((built / "matrix.json").read_text())
+    assert sorted(label["text"] for label in record["labels"]) == sorted(ports)
+
+
+def test_matrix_places_the_dummy_column(built):
+    record = json.loads((built / "matrix.json").read_text())
+    ends = sorted((item["row"], item["column"]) for item in record["placed"] if item["cell"] == "unit_end")
+    assert ends == [(0, 10), (1, 10), (2, 10), (3, 9), (3, 10)]
+    assert len(record["placed"]) == 44
+
+
+def test_matrix_missing_tap_label_fails(built, tmp_path):
+    folder = copy_matrix(built, tmp_path)
+
+    def drop_t36(layout, top):
+        index = layout.find_layer(50, 25)
+        for shape in list(top.shapes(index).each()):
+            if shape.is_text() and shape.text.string == "t36":
+                top.shapes(index).erase(shape)
+
+    edit(folder / "matrix.gds", drop_t36)
+    assert check.matrix_faults(folder, ROOT) == ["port t36 has no label on metal"]
+
+
+def test_matrix_shorter_resistors_fail(built, tmp_path):
+    folder = copy_matrix(built, tmp_path)
+
+    def shorten(layout, top):
+        index = layout.find_layer(128, 0)
+        for cell in layout.each_cell():
+            for shape in list(cell.shapes(index).each()):
+                box = shape.box
+                shape.box = db.Box(box.left, box.bottom, box.right, box.top - 1000)
+
+    edit(folder / "matrix.gds", shorten)
+    faults = check.matrix_faults(folder, ROOT)
+    assert len(faults) == 39
+    assert all("drawn w x l = (1.0, 22.0), schematic [(1.0, 23.0)]" in fault for fault in faults)
+
+
+def test_matrix_missing_dummy_fails(built, tmp_path):
+    folder = copy_matrix(built, tmp_path)
+
+    def drop_dummy(layout, top):
+        ends = [instance for instance in top.each_inst() if instance.cell.name == "unit_end"]
+        max(ends, key=lambda instance: instance.dcplx_trans.disp.x).delete()
+
+    edit(folder / "matrix.gds", drop_dummy)
+    faults = check.matrix_faults(folder, ROOT)
+    assert faults[0] == "43 units placed, 44 dcells in the schematic"
+    assert faults[1].startswith("drawn gate width ")
+
+
+# wire capacitance of an extracted netlist
+
+def test_net_capacitance_sums_every_capacitor(tmp_path):
+    netlist = tmp_path / "net.spice"
+    netlist.write_text("* extracted\nX0 a b c d sg13_lv_nmos w=1u l=0.13u\nC0 t0 vss 1e-15\nCw1 t0 t1 2f\nc2 t1 vss 0.5e-15\n")
+    assert check.net_capacitance(netlist) == pytest.approx({"t0": 3.0, "t1": 2.5, "vss": 1.5})
+
+
+@pytest.mark.parametrize("text", ["C0 t0 vss one\n", "C0 t0 1e-15\n", "* nothing\nX0 a b c d sg13_lv_nmos\n", ""])
+def test_net_capacitance_refuses_a_garbled_netlist(tmp_path, text):
+    netlist = tmp_path / "net.spice"
+    netlist.write_text(text)
+    with pytest.raises(ValueError):
+        check.net_capacitance(netlist)
+
+
+def test_matrix_capacitance_needs_every_tap_and_mid(tmp_path):
+    netlist = tmp_path / "net.spice"
+    lines = [f"C{index} t{index} vss 1f" for index in range(8)]
+    lines += [f"Cm{row}{column} xcell_{row}_{column}_mid vss 2f" for row in range(4) for column in range(2)]
+    netlist.write_text("\n".join(lines) + "\n")
+    taps, mids = check.matrix_capacitance(netlist, columns=2)
+    assert taps["t7"] == pytest.approx(1.0) and mids["xcell_3_1_mid"] == pytest.approx(2.0)
+    netlist.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(ValueError, match="t0"):
+        check.matrix_capacitance(netlist, columns=2)
