@@ -11,7 +11,8 @@ python3 -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "pytest
 python3 -m pip install --quiet --disable-pip-version-check "cocotb>=2,<3"
 
 missing=()
-for tool in ngspice verilator iverilog vvp yosys signoff; do
+python3 -c "import klayout.db" 2>/dev/null || missing+=("the klayout Python module")
+for tool in ngspice verilator iverilog vvp yosys klayout magic signoff; do
     command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
 done
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "${PDK_ROOT}/ihp-sg13g2" ]; then

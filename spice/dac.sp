@@ -30,14 +30,14 @@ xgpm gn gp vdd vdd sg13_lv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12
 xgs1 gs vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ start-up, as xsu1
 xgs2 gs gn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xsu2
 xgs3 gp gs vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xsu3
-xp6 nref gp vdd vdd sg13_lv_pmos w=6.5u l=4u ng=1 as=2.21p ad=2.21p ps=14.36u pd=14.36u $ weighs the rising current against the falling one, within about 7% from -40 to 125 C
+xp6 nref gp vdd vdd sg13_lv_pmos w=2.22u l=4u ng=1 as=0.7548p ad=0.7548p ps=5.8u pd=5.8u $ weighs the rising current low, so that the sum falls by about 28% from -40 to 125 C and ss keeps the bias its vcp sinks can carry
 
 * supply feed-forward
 * the current of xrf grows with vdd and is taken from the reference, so the cells slow with vdd by about as much as their own inverters speed up
 * it acts through the gate load of the nref line, which filters it well below 1 MHz
 xrf vdd fd vss rppd w=0.5u l=442u b=0 $ about 230 kohm
 xfd fd fd vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low gate drive keeps fd low and the feed-forward large
-xfm nref fd vss vss sg13_lv_nmos w=2.45u l=2u ng=1 as=0.833p ad=0.833p ps=5.58u pd=5.58u $ sets the supply slope, about -0.6 of the current per unit of relative vdd at tt
+xfm nref fd vss vss sg13_lv_nmos w=2.93u l=2u ng=1 as=0.9962p ad=0.9962p ps=7.22u pd=7.22u $ sets the supply slope, about -0.86 of the vcp current per unit of relative vdd at tt, and takes more from ff than from tt
 
 * fast supply feed-forward
 * xcf makes fe follow vdd above about 1 MHz, so the sinks below draw extra current in step with the ripple
@@ -52,14 +52,14 @@ xfp fp fp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68
 xfo vcp fp vdd vdd sg13_lv_pmos w=5.1u l=1u ng=1 as=1.73p ad=1.73p ps=10.88u pd=10.88u $ sets the vcp slope at 10 MHz, as xfn
 
 * sum into the unit lines
-xp5 nref z vdd vdd sg13_lv_pmos w=6.8u l=2u ng=1 as=2.312p ad=2.312p ps=14.28u pd=14.28u $ weighs the falling current, see xp6
+xp5 nref z vdd vdd sg13_lv_pmos w=9.72u l=2u ng=1 as=3.3048p ad=3.3048p ps=20.8u pd=20.8u $ weighs the falling current, see xp6
 xmr nref nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=9 $ sets about 1 uA in a unit of this size
 xmq pref nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=9 $ same as xmr
-xpr pref pref vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=9 $ sets the pmos unit current
+xpr pref pref vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=7 $ gives the pmos units 9/7 of the nmos unit current, the most they carry at ss code 0 and stay saturated
 
 * base currents
 xmb vcp nref vss vss sg13_lv_nmos w=4.5u l=4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=102 $ 93 units as in the range plan and 9 more that return the draw of xfo
-xpb vcn pref vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u m=109 $ 93 units and 16 more that return the draw of xfn
+xpb vcn pref vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u m=106 $ 93 units and 13 more that return the draw of xfn
 
 * binary arrays
 * a unit is steered into its diode when its bit is 0 and dumped when it is 1, so the reference never sees a code change
