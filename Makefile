@@ -26,10 +26,10 @@ rtl: | $(BUILD)
 cosim:
 	bash cosim/build.sh $(BUILD)/cosim
 
-loop:
+loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-model:
+model: all
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 logic:
@@ -37,16 +37,16 @@ logic:
 
 .PHONY: phases phases-samples ripple
 
-phases ripple:
+phases ripple: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-phases-samples:
+phases-samples: all
 	signoff sim $(CONFIG) phases --corner ss --samples 16
 
-bench:
+bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-$(BLOCK_BENCHES):
+$(BLOCK_BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 .PHONY: bands-crossings bands-ss-cold bands-ff-hot tuning
@@ -54,10 +54,10 @@ $(BLOCK_BENCHES):
 # bands at the crossings of the specification's ranges: slow and cold, fast and hot, both at low supply
 bands-crossings: bands-ss-cold bands-ff-hot
 
-bands-ss-cold:
+bands-ss-cold: all
 	signoff sim $(CONFIG) bands --corner ss --at temp=-40 --at vdd=1.14 --out $(BUILD)/bands_ss_cold
 
-bands-ff-hot:
+bands-ff-hot: all
 	signoff sim $(CONFIG) bands --corner ff --at temp=125 --at vdd=1.14 --out $(BUILD)/bands_ff_hot
 
 tuning:
@@ -125,5 +125,5 @@ merge: layout-build
 # phase spacing of the drawn matrix alone
 .PHONY: spacing
 
-spacing:
+spacing: layout-build
 	signoff sim signoff/matrix.toml spacing --corner $(CORNER)

@@ -51,6 +51,25 @@ core-minutes and over 180 as well (pending row ``cpu_budget``), and it would
 need about 133 minutes on a 2-core machine. The previous round's run (commit 8214f29) took 322 core-minutes,
 and the one before it (commit 214ae79) 444.
 
+Drawn matrix
+------------
+
+The drawn matrix has its own configuration, ``signoff/matrix.toml``, priced
+at 12 core-minutes. Its whole run (DRC, LVS, extraction, the ``spacing``
+bench at tt, ss and ff and the layout fault) took 239 s user and 6 s system
+time (4.1 core-minutes) in 96 s of wall time on the loaded 8-core machine.
+DRC takes about 30 s, LVS and the extraction about 21 s each, and one
+``spacing`` run about 43 s of ngspice time, because the bias search starts
+from a fitted current and needs one transient a corner. ``make layout-build
+merge``, which draws the unit and the matrix, checks them and writes the
+merged netlists, takes 29 core-seconds.
+
+Magic extracts every finger as a transistor, 1,590 in the matrix against 886
+after merging. On the bands bench at tt the merged netlist took 494 s
+against 745 s for Magic's, with every span within 0.42 ps, so the benches
+simulate the merged one. On the extracted matrix the bands bench takes 330
+to 460 s a corner (reference of this round, bands runs of this round).
+
 Budget by bench
 ---------------
 

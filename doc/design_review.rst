@@ -298,8 +298,10 @@ Review of the revised plan
      - serious
      - One unit (dcell, tap wiring, chain resistor) is drawn and extracted,
        and its ratio sets the target.
-     - ``make cell-ratio``: 1.157, 1.180 and 1.127 at tt, ss, ff. The
-       target is not met (``range_target``).
+     - ``make cell-ratio``: 1.157, 1.180 and 1.127 at tt, ss, ff on the
+       first drawn unit. The drawn matrix is now simulated extracted in
+       every bench that holds it, and the bands bench judges the range on
+       it. f_high at ss is not met (``range_high``).
    * - P5
      - Gain shift 2 during the trim leaves 5 to 17 ps of error.
      - serious
@@ -329,3 +331,46 @@ A decision taken in tracking before the lock rule is first met that reflects
 a code of 8 or below and still says long now restarts the auto search. It is
 covered by ``tb_loop``, the logic bench case ``preset_low_point`` and model
 ``start_failures`` at ss.
+
+Drawn matrix
+------------
+
+The matrix was read again once drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The wraps from (3, c) to (0, c + 1) put about 11 fF more wiring on
+       every row-0 tap, and a first route 14 fF, so the row-0 phases
+       lagged and the spacing DNL of the matrix alone read 0.67 to 0.78 LSB.
+     - serious
+     - Every tap without a wrap carries a TopMetal2 comb over a vss
+       TopMetal1 shield, joined where a wrap would land, so every tap sees
+       the same wiring within 0.9%.
+     - Matrix configuration, ``spacing`` bench at tt, ss and ff;
+       ``make layout-caps``.
+   * - D2
+     - The extracted wiring (about 38 fF a tap with its comb, 21 fF a mid
+       node) and the off band plates slow the line, so 500 MHz is out of
+       reach at ss even with the dac's sinks at the edge of saturation.
+     - serious
+     - The unit's wiring was cut by about a quarter, and the dac's
+       reference now falls with temperature with the pmos units at 9/7,
+       which lifts tt and ff over 500 MHz. ss stays short.
+     - Bands bench on the extracted matrix (``range_high``, pending with
+       four attempts).
+   * - D3
+     - Magic extracts every finger as a transistor, which nearly doubles
+       the PSP work of the matrix.
+     - moderate
+     - The benches simulate Magic's netlist with each transistor's fingers
+       merged by m (``layout/merge.py``), which reads the same spans within
+       0.42 ps at about two thirds of the CPU.
+     - ``tests/test_merge.py``; bands at tt on both netlists, :doc:`cpu`.

@@ -612,3 +612,117 @@ Metastability runs cut short
    The pd bench's metastability runs ended 311 ps after the sampling clock,
    so at ss the 0.01 ps pair never resolved and the measure failed. They now
    end half a period after the clock edge.
+
+Drawn matrix
+------------
+
+Wrap below the array
+   The first wraps from the chain head of (3, c) to the tap of (0, c + 1) ran
+   on 2 um TopMetal2 down the column gap and under row 0, about 150 um long.
+   Magic models that line at about 69 aF/um, so every row-0 tap carried 43.5 fF
+   of wiring against 29.6 fF on the other rows. The spacing bench read a DNL of
+   0.73, 0.78 and 0.67 LSB at tt, ss and ff, with row 0 lagging more at each
+   column. The wraps now land in row 0 over the next cell (111 um, 10.8 fF).
+
+Row-0 taps heavier than the rest
+   A wrap cannot be much shorter than 108 um, because the chain runs up each
+   column, so row 0 stayed 37% heavier. Every tap without a wrap now carries a
+   TopMetal2 comb over a vss TopMetal1 shield, connected where a wrap would
+   land. Combs without the shield coupled to the neighbouring wraps and left
+   row 0 21% heavier, and four-line combs 7.9%. With the comb spine in the
+   middle, a fifth line and dummy plates above the top row, the taps agree
+   within 0.9%. The combs add about 16 fF to 31 taps, which the range pays for.
+
+Capacitor top plate over its bottom plate edge
+   Cutting the TopMetal1 plate back to the capacitors cut the coupling from mid
+   to each bottom plate by only 0.1 to 0.2 fF, because most of it is the
+   PCell's own TopMetal1 edge, drawn 0.6 um past the MIM over its Metal5 plate.
+
+Band lines beside mid and out
+   Reordering the unit's through tracks so that vcn runs next to out left about
+   1 fF from each bb line on mid and on the tap, because the plate-tie gate
+   columns ran 4.7 um beside the mid and out columns. Their gate contacts now
+   sit on the plate side. With the tracks spread apart too, the unit's mid
+   wiring fell from 26.9 to 19.8 fF and its tap from 23.9 to 17.2 fF, and its
+   extracted delay ratio at ss from 1.180 to 1.127.
+
+Spacing bench stop and first edge
+   The spacing bench's first stop condition fired at once at a low bias,
+   because tap (0, 9) had not yet fallen from the operating point. The bench
+   now times only the rising wave that follows a low phase of at least 1 ns,
+   and fails on a shorter one.
+
+Row drive too fast
+   A sg13g2_buf_4 drove the rows with 47 ps edges against 78 to 134 ps from
+   the interpolator. sg13g2_buf_2 gives 81 ps. The DNL moved by less than
+   0.01 LSB between them.
+
+Range after extraction
+----------------------
+
+Line slower than 500 MHz once drawn
+   With the drawn matrix extracted, f_high at band 0 code 8 fell from 560.1,
+   517.0 and 550.8 MHz on the schematic to 460.6, 414.4 and 463.9 MHz at tt,
+   ss and ff (bands bench on the extracted matrix with the former dac). Every
+   tap carries about 38 fF of wiring with its
+   matching comb and every mid node about 21 fF, against schematic estimates of
+   9 and 1 fF, and the off band plates add their own parasitics to band 0. No
+   500 MHz bench can lock at a corner that misses, so the phases, ripple, loop
+   and model rows fail there with it.
+
+Dac units scaled for the extracted range
+   The extracted unit is 1.157, 1.180 and 1.127 times slower than the
+   schematic at tt, ss and ff, so f_high must reach about 602 MHz at ss on the
+   schematic for 510 MHz after extraction. Scaling every dac unit by 9/8, 9/7
+   and 1.5 (xmr, xmq and xpr at 8, 7 and 6 fingers) gave 541.4, 565.9 and
+   589.2 MHz at ss. vcp fell to 0.190, 0.163 and 0.139 V at code 8, which put
+   the vcp units 26, 59 and 90 mV below their saturation voltage, and code 8
+   lost the current that code 55 kept, so the band overlap at ss fell to
+   23.6, 15.2 and -1.4%. At 1.5, f_low at ff also rose to 287.9 MHz, 255 MHz
+   after extraction. None was taken.
+
+Extra base units for the extracted range
+   24 more base units on each bias line gave 549.6 MHz at ss with vcp at
+   0.180 V at code 8, 29 mV under the units' saturation voltage. Base current
+   narrows every band (in-band ratio 1.154 at ss against 1.216), so the band
+   overlap at ss fell to 7.3%. It was not taken.
+
+Reference weighted toward the constant-gm part
+   More current at 125 C should have lifted ss, which is hot, without lifting
+   ff, which is cold. On the extracted matrix it raised the vcp current at ss
+   by 24% and pushed the vcp sinks 58 mV out of saturation, so ss reached only
+   451.1 MHz with its overlap down to 21.6%. The vcp sinks have no headroom at
+   ss, so the reference now falls with temperature instead and the pmos units
+   carry 9/7 of the nmos unit current (xp5 9.89 um, xp6 2.26 um, xfm 2.93 um,
+   xpr at 7 fingers). That lifts tt and ff over 500 MHz and leaves ss short.
+
+Dac ceiling at ss
+   With vcp and vcn held by ideal sources at ss, band 0 of the schematic ran
+   at 566.7 MHz at 0.20 and 0.89 V, where the 4.5/4 um sinks and the 3/4 um
+   sources leave saturation, and at 705.5 MHz at the rails. On the extracted
+   matrix even a nref diode of 4 fingers, which drives the sinks 138 mV into
+   triode, reached only 491.4 MHz at ss. Without the off band network the
+   extracted line reached 496.3 MHz, with half its wiring 523 MHz and without
+   wiring 694 MHz. The wiring of the drawn matrix sets the range at ss, not the
+   dac.
+
+Fingers merged by ng
+   Magic extracts every finger as a transistor, which doubles the PSP work of
+   the matrix, so its netlist is merged into one device per transistor.
+   Merging by ng made PSP read 11% less gate and drain capacitance on the
+   16 um pmos and a chain of four units 8% faster. Fingers are merged by m,
+   which reads within 0.02 ps of Magic's netlist.
+
+Pmos units of lower saturation voltage
+   Pmos units of 13.5/2 um from a 9/2 um diode carried 1.64 times the current
+   in saturation, with the nmos switches three times wider. ss reached 445.7
+   MHz and tt 504.9 MHz, at 0.15 mW more dac power, 18.2 ns of settling and
+   43% more gate area. The vcp sinks cannot follow, because their saturation
+   voltage stays at 145 to 150 mV at 125 C even at a W/L of 9 to 18, and nref
+   must stay above about 0.28 V for xfm. It was not taken.
+
+Reference scaled down for f_low at ff
+   The reference that falls with temperature gave f_low 252.1 MHz at ff on the
+   extracted matrix. Scaling xp5 and xp6 down by 3.5% brought it to 235.1 MHz
+   but tt fell to 497.9 MHz, and a wider xfm dropped every corner by about
+   8%. Scaling them by 1.7% gives 243.7 MHz at ff and 508.1 MHz at tt.

@@ -87,13 +87,37 @@ Block figures from their own benches (schematic):
 | pd | aperture offset at code 32, swap 0 (ps) | 20.3 | 46.8 | 7.3 |
 
 The dcell and dac figures come from their benches on the cell and the first
-supply feed-forward of this round, the drawn unit's ratio from `make
-cell-ratio`, and the pd figures from the pd bench rerun at every corner.
-The rx, div8, obuf and hcheck figures of the first landing were made with
-the first-cut cell and are not repeated here. The drawn unit is 39.5 x 25 um
-(987.5 um2), DRC and LVS clean.
+supply feed-forward of the previous round, the drawn unit's ratio from `make
+cell-ratio` on the first drawn unit, and the pd figures from the pd bench
+rerun at every corner. The rx, div8, obuf and hcheck figures of the first
+landing were made with the first-cut cell and are not repeated here.
+
+## Layout
+
+The delay matrix is the one drawn block. `layout/matrix.py` draws one unit
+(a dcell, its tap wiring and its chain resistor, 39.74 x 25 um), arrays it
+4 x 10 with a column of four dummy cells, strings the 39 rppd resistors up
+each column and wraps each column head to the next column's row-0 tap. Every
+tap without a wrap carries a matching comb, so all 40 taps see the same
+wiring within 0.9%. The matrix is 457.0 x 124.0 um (56,668 um2), clean in
+DRC and LVS, and its own configuration, `signoff/matrix.toml`, judges the
+phase spacing of the matrix alone on the extracted netlist.
+
+| Figure (extracted, `spacing` bench, matrix alone, span of tap (0, 9) 2 ns) | tt | ss | ff |
+|---|---|---|---|
+| DNL of the 32 phase taps (LSB = span / 32, at most 0.5) | 0.086 | 0.077 | 0.092 |
+| INL (LSB) | 0.133 | 0.115 | 0.159 |
+
+These come from `spacing` bench runs of this round on the final layout.
+The run of `signoff run signoff/matrix.toml` of this round read the same
+DNL (0.0772 to 0.0917 LSB) and passed DRC, LVS, its row and its layout
+fault.
+
+![drawn matrix](doc/layout_matrix.png)
 
 ![drawn unit](doc/layout_unit.png)
+
+The PNGs are written by `make layout-png` (`layout/png.py`).
 
 Every figure names the run that made it and whether it comes from the
 schematic, an extracted layout or the model. Rows that are not met yet, and
@@ -107,7 +131,7 @@ Two commands do all set-up on a fresh machine and then run:
 | Command | What it does |
 |---|---|
 | `make setup loop` | installs what the project uses, then runs the closed loop at the typical corner and prints lock, power and the transistor slew |
-| `make setup test` | installs, builds the logic, runs the project's own tests and then `signoff run signoff/tidal_taps.toml`, and prints the pending list (the command that `.ci/run` calls) |
+| `make setup test` | installs, builds the logic and the layout, runs the project's own tests and then `signoff run` on `signoff/matrix.toml` and `signoff/tidal_taps.toml`, and prints the pending list (the command that `.ci/run` calls) |
 
 A single bench runs at one corner with `make BENCH CORNER=ss` (for example
 `make dcell CORNER=ff`). `make loop CORNER=ss` runs the loop at another
@@ -117,7 +141,7 @@ The project needs the `signoff` command, which judges every row of the
 specification at the typical, slow and fast corners. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list. ngspice 45 with OpenVAF's PSP
-models of the kit, Verilator, Icarus Verilog, Yosys and the IHP SG13G2 kit
+models of the kit, Verilator, Icarus Verilog, Yosys, KLayout with its Python module, Magic and the IHP SG13G2 kit
 under `$PDK_ROOT` come with the machine and are checked by `scripts/setup.sh`,
 which installs numpy, pytest and cocotb from PyPI.
 
@@ -131,7 +155,7 @@ which installs numpy, pytest and cocotb from PyPI.
 | `cosim/` | build of the logic for ngspice's d_cosim |
 | `measure/` | waveform measurements used by the benches |
 | `model/` | the edge-by-edge model of the loop, its fits and its cocotb harness |
-| `layout/` | the klayout.db script of the drawn unit and its checks |
+| `layout/` | the klayout.db script of the drawn matrix, its checks and the finger-merging tool for its extracted netlist |
 | `tests/` | the project's own tests, logic testbenches, hand-made inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the loop and of the drawn matrix, their locked limits and the pending list |
 | `doc/` | design review, CPU table, design failures, plots and their generators |
