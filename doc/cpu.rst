@@ -9,13 +9,18 @@ slower than on an idle machine. Each row names the run that gave it.
 Whole sign-off run
 ------------------
 
-This round's sign-off run (``.ci/run`` in a fresh clone of commit 1426273
+This round's sign-off run (``.ci/run`` in a fresh clone of commit c5eaef7
 under ``/usr/bin/time -f "%U %S %e"`` with an empty HOME, on the 8-core
-machine while one other simulation shared it) took 15,878 s user and 82 s
-system time (266 core-minutes) in 4,487 s of wall time. Its spec check
-ended OPEN with 19 of 27 items passed in 3,762 s, and its faults passed 3 of
-3 in 655 s. Under that load the benches reported these CPU figures of
-their own:
+machine while one loop bench shared it for its first 20 minutes) took
+12,994 s user and 80 s system time (218 core-minutes) in 4,051 s of wall
+time. It includes the build of the logic and the layout, the project's
+tests, the matrix configuration (4.1 core-minutes) and the loop
+configuration, whose spec check ended OPEN with 8 of 27 items passed in
+3,143 s and whose faults took 739 s. At ss the loop, ripple and phases
+benches stopped within a minute, because 500 MHz is out of reach there on
+the extracted matrix, and the two faults aimed at rows that fail at ss were
+not run. With ss running and those faults caught the run would come to
+about 320 core-minutes. The benches reported these CPU figures of their own:
 
 .. list-table::
    :header-rows: 1
@@ -25,31 +30,29 @@ their own:
      - ss
      - ff
    * - loop (fits, settling part, transistor part)
-     - 40.3 core-minutes (178, 407, 1834 s)
-     - 33.8 (198, 436, 1393 s)
-     - 51.7 (266, 420, 2414 s)
+     - 35.9 core-minutes (221, 344, 1587 s)
+     - stopped at the fits
+     - 42.8 (213, 363, 1994 s)
    * - model
-     - 8.6 core-minutes
-     - 7.0
-     - 7.9
+     - 9.4 core-minutes
+     - 8.4
+     - 10.2
    * - ripple (search and ripple transient)
-     - 10.8 core-minutes
-     - 11.3
-     - 12.0
+     - 10.7 core-minutes
+     - stopped at the search
+     - 10.9
    * - phases, nominal transient
-     - 86 s
-     - 77 s
-     - 113 s
-   * - phases, 16 mismatch samples at ss
-     -
-     - 1,494 s in all, 93 s on average, 116 s at most
-     -
+     - 124 s
+     - stopped at the search
+     - 126 s
 
-The loop takes 126 of the 266 core-minutes and the model bench with its
-fault reruns about 47. The run is over the plan's budget of 200
-core-minutes and over 180 as well (pending row ``cpu_budget``), and it would
-need about 133 minutes on a 2-core machine. The previous round's run (commit 8214f29) took 322 core-minutes,
-and the one before it (commit 214ae79) 444.
+The transistor part of the loop ran 10.0 CPU s a reference cycle at tt and
+14.0 at ff on the extracted matrix with merged fingers, against 10 to 16 on
+the schematic. The model bench's fits rose from about 330 s to 430 to 540 s,
+because its span chains and path decks now hold drawn units and the
+extracted matrix. The run is over the plan's budget of 200 core-minutes
+(pending row ``cpu_budget``). The previous round's run (commit 1426273) took
+266 core-minutes on the schematic matrix, and the one before it 322.
 
 Drawn matrix
 ------------
@@ -76,7 +79,8 @@ Budget by bench
 The plan prices the whole sign-off run, faults included, at 200
 core-minutes, so that CI passes within 120 minutes on a 2-core machine.
 The figures below are user plus system time under ``/usr/bin/time`` of
-``signoff sim`` runs of this round, one bench at one corner, on the 8-core
+``signoff sim`` runs of the previous round on the schematic matrix, one
+bench at one corner, on the 8-core
 machine with a load of 3 to 9. The same unchanged model bench read 432 and
 501 core-seconds in two runs at tt, so single figures carry about 30% of
 load. Iteration counts and paired runs started together decided each change.
@@ -124,7 +128,10 @@ load. Iteration counts and paired runs started together decided each change.
      - 35
      - about 30
      - ``pd_trim_inverted`` reruns the model bench at three corners,
-       ``matrix_chain_gap`` the phases bench at three corners
+       ``matrix_chain_gap`` the phases bench at three corners; in this
+       round's sign-off run both stood on rows that fail at ss and were
+       not run, and ``dac_msb_swapped`` reran the bands bench at three
+       corners (739 s of wall time for the faults)
 
 The loop sets the floor. Its transistor part needs 150 reference cycles at
 tt: 6 before the first clk_div edge, 3 updates before the first decision

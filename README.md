@@ -24,36 +24,44 @@ clk_in -50R-> rx --clk_rx--> interp --rin[3:0]--> matrix 4 x 10 --t[39:0]--> obu
 
 ## Results
 
-All figures are from transistor simulations of the schematics (no matrix
-layout yet) at 500 MHz unless the row says otherwise. "Sign-off run" is
-`signoff run signoff/tidal_taps.toml`, run by `.ci/run` in a fresh clone of
-commit 1426273, whose spec check ended OPEN with every failed row on the
-pending list. Model figures come from the edge model fitted at run time to that
-corner's transistor benches.
+The matrix is drawn, and every bench that holds it simulates its extracted
+netlist. Everything else is simulated from the schematics. All figures are
+from transistor simulations at 500 MHz unless the row says otherwise.
+"Sign-off run" is `.ci/run` in a fresh clone of commit c5eaef7, whose
+configurations ended PASS (matrix) and OPEN (loop, every failed row on the
+pending list). Model figures come from the edge model fitted at run time to
+that corner's transistor benches on the extracted matrix.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Lowest lock frequency, band 7 code 55 | ≤ 250 MHz | 212.4 | 195.5 | 211.7 | bands bench, sign-off run | met |
-| Highest lock frequency, band 0 code 8 | ≥ 500 MHz | 560.1 | 517.0 | 550.8 | bands bench, sign-off run | met |
-| Least band overlap | ≥ 10 % | 44.6 | 28.5 | 56.3 | bands bench, sign-off run | met |
-| Failed starts of 1536 presets and the band-edge auto starts | 0 | 0 | 0 | 0 | model bench, sign-off run | met |
-| Lock time from reset, worst case | ≤ 4,000 cycles | 2268 | 2092 | 1972 | model bench, sign-off run | met |
-| Random jitter at the last tap (estimate) | ≤ 3 ps rms | 0.78 | 0.67 | 1.03 | model bench, sign-off run | met |
-| Phase DNL / INL, nominal | ≤ 0.5 / 1.0 LSB | 0.156 / 0.129 | 0.183 / 0.152 | 0.131 / 0.110 | phases bench, sign-off run | met |
-| Phase DNL / INL, 16 mismatch samples, worst | ≤ 0.5 / 1.0 LSB | | 0.424 / 0.401 | | phases bench, sign-off run | met |
-| Supply-ripple jitter, 20 mV pp at 10 MHz | ≤ 25 ps pp | 12.4 | 51.2 | 20.6 | ripple bench, sign-off run | pending (ss) |
-| Closed loop locks | locked | 1 | 1 | 1 | loop bench, both parts, sign-off run | met |
-| Static phase error after trim | ≤ 16 ps | 6.9 | 9.2 | 1.5 | loop bench, transistor part, sign-off run | met |
-| Model against transistors, slew | ≤ 20 % | 4.9 | 1.2 | 0.1 | loop bench, transistor part and model, sign-off run | met |
-| Power over the dither in lock | ≤ 12 mW | 11.28 | 10.26 | 12.61 | loop bench, transistor part, sign-off run | met (tt) |
+| Lowest lock frequency, band 7 code 55 | ≤ 250 MHz | 229.1 | 191.2 | 243.7 | bands bench, extracted, sign-off run | met |
+| Highest lock frequency, band 0 code 8 | ≥ 500 MHz | 508.1 | 425.0 | 539.3 | bands bench, extracted, sign-off run | pending (ss) |
+| Least band overlap | ≥ 10 % | 44.8 | 31.6 | 55.5 | bands bench, extracted, sign-off run | met |
+| Failed starts of 1536 presets and the band-edge auto starts | 0 | 0 | 515 | 0 | model bench, extracted, sign-off run | pending (ss) |
+| Lock time from reset, worst case | ≤ 4,000 cycles | 2204 | none | 2324 | model bench, extracted, sign-off run | pending (ss) |
+| Random jitter at the last tap (estimate) | ≤ 3 ps rms | 0.63 | 0.67 | 0.92 | model bench, extracted, sign-off run | met |
+| Phase DNL / INL, nominal | ≤ 0.5 / 1.0 LSB | 0.250 / 0.245 | no lock | 0.216 / 0.204 | phases bench, extracted, sign-off run | pending (ss) |
+| Phase DNL / INL, 16 mismatch samples, worst | ≤ 0.5 / 1.0 LSB | | no lock | | phases bench, extracted, sign-off run | pending (ss) |
+| Supply-ripple jitter, 20 mV pp at 10 MHz | ≤ 25 ps pp | 36.4 | no lock | 8.9 | ripple bench, extracted, sign-off run | pending |
+| Closed loop locks | locked | 1 | no lock | 1 | loop bench, both parts, extracted, sign-off run | met at tt, pending (ss) |
+| Static phase error after trim | ≤ 16 ps | 2.3 | no lock | 4.2 | loop bench, transistor part, extracted, sign-off run | pending (ss) |
+| Model against transistors, slew | ≤ 20 % | 0.43 | no lock | 4.49 | loop bench, transistor part and model, extracted, sign-off run | pending (ss) |
+| Power over the dither in lock | ≤ 12 mW | 12.69 | no lock | 14.07 | loop bench, transistor part, extracted, sign-off run | pending |
+| Phase DNL of the matrix alone, span 2 ns | ≤ 0.5 LSB | 0.086 | 0.077 | 0.092 | spacing bench, extracted, matrix configuration | met |
 | Logic bench failures / cases | 0 / ≥ 10 | 0 / 29 | | | logic bench (no corner) | met |
 | Outputs unknown after reset | 0 | 0 | | | reset test in Icarus | met |
 
-The power row is held at the typical corner. At ff the loop draws 12.61 mW
-over its dither, because the fast cells and the higher supply raise the
-matrix's switching power. The ripple row misses at ss, and the sign-off run
-is over its CPU budget. These rows, the logic's OpenROAD flow and the C
-bring-up code stand in `signoff/pending` with their reasons.
+Once extracted, the line no longer reaches 500 MHz at ss. Every tap carries
+about 38 fF of wiring with its matching comb and every mid node about 21 fF,
+against 10 fF of schematic estimates, and the off band plates load band 0.
+The dac's reference now falls with temperature and its pmos units carry 9/7
+of the nmos unit current, which lifts tt and ff over 500 MHz, but the vcp
+sinks have no headroom left at ss (doc/failures.rst). Every 500 MHz bench
+therefore finds no lock point at ss, and those rows stand in
+`signoff/pending` together with the range row. The same wiring raises the
+loop's power at tt to 12.69 mW. Before the matrix was drawn, every row but
+the ripple row was met on the schematic (sign-off run of commit 1426273).
+The logic's OpenROAD flow and the C bring-up code are not built yet.
 
 The loop bench judges lock by the specification's two runs. The settling
 part keeps the pd and the dac on transistors with the logic in d_cosim and
@@ -72,6 +80,8 @@ where the decisions change sign.
 
 The lock transient is made by `make plots` (doc/plots.py) from a loop bench
 run folder at ss, and the tuning curves by `make tuning` (doc/tuning.py).
+Both were made on the schematic matrix in the previous round and are not
+yet redrawn from the extracted one.
 
 Block figures from their own benches (schematic):
 
