@@ -632,6 +632,9 @@ Row-0 taps heavier than the rest
    row 0 21% heavier, and four-line combs 7.9%. With the comb spine in the
    middle, a fifth line and dummy plates above the top row, the taps agree
    within 0.9%. The combs add about 16 fF to 31 taps, which the range pays for.
+   Without combs and shields, on the final unit and wraps, the spacing DNL at
+   tt read 0.584 LSB and the phases bench 0.487 LSB (runs of this round on a
+   copy), so the combs stay.
 
 Capacitor top plate over its bottom plate edge
    Cutting the TopMetal1 plate back to the capacitors cut the coupling from mid
