@@ -51,7 +51,7 @@ The transistor part of the loop ran 10.0 CPU s a reference cycle at tt and
 the schematic. The model bench's fits rose from about 330 s to 430 to 540 s,
 because its span chains and path decks now hold drawn units and the
 extracted matrix. The run is over the plan's budget of 200 core-minutes
-(pending row ``cpu_budget``). The previous round's run (commit 1426273) took
+and over 180 as well (pending row ``cpu_budget``). The previous round's run (commit 1426273) took
 266 core-minutes on the schematic matrix, and the one before it 322.
 
 Drawn matrix
