@@ -63,18 +63,22 @@ def test_frame_abuts_on_the_resistor_pitch(built):
     assert record["resistor"]["l"] + 1.0 < record["height"]
 
 
+def drop_label(layer, name):
+    """An edit that erases every top-cell label of one name on one text layer."""
+    def erase(layout, top):
+        index = layout.find_layer(*layer)
+        for shape in list(top.shapes(index).each()):
+            if shape.is_text() and shape.text.string == name:
+                top.shapes(index).erase(shape)
+    return erase
+
+
 # records that must fail
 
 def test_missing_label_fails(built, tmp_path):
     folder = copy(built, tmp_path)
 
-    def drop_chain(layout, top):
-        index = layout.find_layer(8, 25)
-        for shape in list(top.shapes(index).each()):
-            if shape.is_text() and shape.text.string == "chain":
-                top.shapes(index).erase(shape)
-
-    edit(folder / "unit.gds", drop_chain)
+    edit(folder / "unit.gds", drop_label((8, 25), "chain"))
     assert check.unit_faults(folder, ROOT) == ["port chain has no label on metal"]
 
 
@@ -189,13 +193,7 @@ def test_matrix_places_the_dummy_column(built):
 def test_matrix_missing_tap_label_fails(built, tmp_path):
     folder = copy_matrix(built, tmp_path)
 
-    def drop_t36(layout, top):
-        index = layout.find_layer(50, 25)
-        for shape in list(top.shapes(index).each()):
-            if shape.is_text() and shape.text.string == "t36":
-                top.shapes(index).erase(shape)
-
-    edit(folder / "matrix.gds", drop_t36)
+    edit(folder / "matrix.gds", drop_label((50, 25), "t36"))
     assert check.matrix_faults(folder, ROOT) == ["port t36 has no label on metal"]
 
 
