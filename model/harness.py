@@ -100,7 +100,8 @@ def _build(runner, sources, build_dir, simulator):
                  log_file=build_dir / "build.log")
 
 
-def run_cases(params, cases, work, simulator=None, rtl=None, registers=None, build=True):
+def run_cases(params, cases, work, simulator=None, rtl=None, registers=None, build=True,
+              test_module="model.testbench"):
     """Run every case around the logic in one simulator session and return one result a case.
 
     build=False reuses the simulator built by an earlier call with the same work folder."""
@@ -145,7 +146,7 @@ def run_cases(params, cases, work, simulator=None, rtl=None, registers=None, bui
         "COCOTB_RANDOM_SEED": "1",
     }
     try:
-        xml = runner.test(test_module="model.testbench", hdl_toplevel="model_top",
+        xml = runner.test(test_module=test_module, hdl_toplevel="model_top",
                           build_dir=build_dir, test_dir=work, extra_env=environment,
                           results_xml=str(work / "results.xml"), log_file=work / "sim.log")
     except RuntimeError as error:

@@ -35,6 +35,7 @@ class Session:
         self.pclk = None
         self.pclk_ps = None
         self.apb_busy = False
+        self.case_run = CaseRun
 
     # clocks
     def stop_reference(self):
@@ -120,7 +121,7 @@ class Session:
 
         plant = Plant(case.get("params", self.params), case.get("bias_code", 0.0),
                       case.get("bias_band", case.get("band", 0)), case.get("seed", 1))
-        run = CaseRun(self, case, plant)
+        run = self.case_run(self, case, plant)
 
         if case.get("start", "rst_n") == "test_start":
             dut.test_code.value = case["code"]
