@@ -620,6 +620,7 @@ KICK_GROUPS = (("rx_mid", "int_rin0"), ("rx_out", "cell_mid"), ("int_mid", "cell
                ("int_a",))
 KICK_SPLIT = {"int_rin0": "int_mid", "cell_mid": "int_a", "cell_out": "int_rin0"}
 KICK_EDGE = 100e-12
+KICK_WAVES = KICK_SETTLE_WAVES + KICKS_PER_NODE * len(KICK_GROUPS) + 2
 
 
 def kick_deck(env, band, code, stop, hook):
@@ -725,8 +726,7 @@ def kick_fit(runner, env, work, band, code):
     """Kicks on the path's nodes in one run. The run pauses after the settling waves, whose
     last wave places the kicks, and goes on with the kick sources altered."""
     vdd = float(env["SIGNOFF_VDD"])
-    total = KICK_SETTLE_WAVES + KICKS_PER_NODE * len(KICK_GROUPS) + 2
-    stop = (total + 1.5) * KICK_PERIOD + 1.5e-9
+    stop = (KICK_WAVES + 1.5) * KICK_PERIOD + 1.5e-9
     # the last settling wave has crossed the column well before the pause
     first_kicked = wave_starts(KICK_SETTLE_WAVES + 1)[-1]
     pause, hook = first_kicked - 0.2e-9, first_kicked - 0.1e-9
@@ -745,9 +745,15 @@ def kick_fit(runner, env, work, band, code):
         session.send(write_lines("kick.txt", vectors) + ['echo "kick_done = 1"'])
 
     runner.submit_session("kick", kick_deck(env, band, code, stop, hook), steps).result()
+    return kick_sensitivities(work, vdd, placed)
+
+
+def kick_sensitivities(work, vdd, placed):
+    """Kick moments and sensitivities of every node from the kicked run, with the unkicked
+    delay to the end of the path."""
     offsets, waves = placed["offsets"], placed["waves"]
-    _, arrivals, starts = kick_record(work, "kick", total, vdd)
-    plain = [KICK_SETTLE_WAVES - 1, total - 2, total - 1]
+    _, arrivals, starts = kick_record(work, "kick", KICK_WAVES, vdd)
+    plain = [KICK_SETTLE_WAVES - 1, KICK_WAVES - 2, KICK_WAVES - 1]
 
     def shifts(label, chosen):
         """Delays to a node in the chosen waves, and the unkicked delay there, which still
@@ -800,42 +806,64 @@ def own_current(work, label):
     return freq_first, current_first * ratio
 
 
+CELL_NODES = ("cell_mid", "cell_out")
+RX_INTERP_NODES = ("rx_mid", "rx_out", "int_mid", "int_a", "int_rin0")
+ROW_CELLS = 10
+
+
+def node_noise(work, label, moments, sensitivity, corner):
+    """One node's per-edge jitter from its white noise current (s rms), its delay per steady
+    current (s/A), and the spectrum of the current above the white level with the high-pass
+    that acts on it."""
+    freq, current = own_current(work, label)
+    white = noise.white_level(freq, current, 200e6, 2e9)
+    flat = np.full_like(moments[label], white)
+    edge = noise.edge_jitter(moments[label], sensitivity[label], flat)
+    excess = np.clip(current - white, 0.0, None)
+    slow = abs(noise.slow_sensitivity(moments[label], sensitivity[label]))
+    highpass = corner if label.startswith("cell") else 0.0
+    return {"edge": edge, "slow": slow, "freq": freq, "excess": excess, "highpass": highpass}
+
+
+def bias_gains(lock, dac_sweep, table):
+    """Delay of tap (0, 9) per volt on vcp and on vcn (s/V) near the lock code; table in ps."""
+    band, code = lock
+    vcp_all, vcn_all = dac_sweep
+    low, high = max(code - 2, 0), min(code + 2, CODES - 1)
+    span_slope = (table[band][high] - table[band][low]) / (high - low) * 1e-12
+    path = 11.0 / 8.0
+    gains = {}
+    for name, values in (("vcp", vcp_all), ("vcn", vcn_all)):
+        slope_v = (values[high] - values[low]) / (high - low)
+        if abs(slope_v) < 1e-6:
+            raise BenchError(f"{name} does not move with code near code {code}")
+        # each bias line carries half of a code step's delay
+        gains[name] = path * span_slope / (2 * abs(slope_v))
+    return gains
+
+
 def jitter(work, moments, sensitivity, lock, dac_sweep, table, frequency):
     """Random-jitter estimate at tap (0, 9), with its parts."""
     corner = noise.loop_corner(frequency)
     nyquist = frequency / 2
     node_edge, node_slow = {}, {}
     for label in KICK_NODES:
-        freq, current = own_current(work, label)
-        white = noise.white_level(freq, current, 200e6, 2e9)
-        flat = np.full_like(moments[label], white)
-        node_edge[label] = noise.edge_jitter(moments[label], sensitivity[label], flat)
-        excess = np.clip(current - white, 0.0, None)
-        slow = abs(noise.slow_sensitivity(moments[label], sensitivity[label]))
-        highpass = corner if label.startswith("cell") else 0.0
-        node_slow[label] = slow * noise.psd_rms(freq, excess, NOISE_LOW, nyquist, highpass)
+        node = node_noise(work, label, moments, sensitivity, corner)
+        node_edge[label] = node["edge"]
+        node_slow[label] = node["slow"] * noise.psd_rms(node["freq"], node["excess"], NOISE_LOW,
+                                                        nyquist, node["highpass"])
 
     def part(labels):
         return noise.combine([node_edge[label] for label in labels]
                              + [node_slow[label] for label in labels])
 
-    cell = part(["cell_mid", "cell_out"])
+    cell = part(CELL_NODES)
     # every one of the ten cells in row 0 adds its own, with no credit for averaging
-    cells = cell * np.sqrt(10)
-    rx_interp = part(["rx_mid", "rx_out", "int_mid", "int_a", "int_rin0"])
+    cells = cell * np.sqrt(ROW_CELLS)
+    rx_interp = part(RX_INTERP_NODES)
 
-    band, code = lock
-    vcp_all, vcn_all = dac_sweep
-    low, high = max(code - 2, 0), min(code + 2, CODES - 1)
-    span_slope = (table[band][high] - table[band][low]) / (high - low) * 1e-12
-    path = 11.0 / 8.0
     parts = []
-    for name, values in (("vcp", vcp_all), ("vcn", vcn_all)):
-        slope_v = (values[high] - values[low]) / (high - low)
-        if abs(slope_v) < 1e-6:
-            raise BenchError(f"{name} does not move with code near code {code}")
-        # each bias line carries half of a code step's delay
-        gain = path * span_slope / (2 * abs(slope_v))
+    for name, gain in bias_gains(lock, dac_sweep, table).items():
         freq, voltage, _ = read_noise(work, name)
         parts.append(gain * noise.psd_rms(freq, voltage, NOISE_LOW, nyquist, corner))
     # the two lines share the reference, so their parts add, not in quadrature
@@ -887,6 +915,15 @@ def nearest_point(table, period):
     distance = np.abs(np.asarray(table) - period)
     band, code = np.unravel_index(np.argmin(distance), distance.shape)
     return int(band), int(max(code, 1))
+
+
+def jitter_point(table):
+    """Band and code of the jitter estimate, and whether a band locks at JITTER_FREQUENCY;
+    where none does, the span nearest to its period stands in."""
+    lock = lock_point(table, 1.0 / JITTER_FREQUENCY)
+    if lock is not None:
+        return lock, True
+    return nearest_point(table, 1.0 / JITTER_FREQUENCY), False
 
 
 def worst_step(table, low_hz=250e6, high_hz=500e6, points=251):
@@ -1135,9 +1172,8 @@ def main(argv=None):
         path_points[(band, code)], path_drift[(band, code)] = read_path(work, band, code, vdd)
     table, offset, gain = span_table(chain, path_points, dac_sweep)
     check_table(table)
-    lock = lock_point(table, 1.0 / JITTER_FREQUENCY)
-    if lock is None:
-        lock = nearest_point(table, 1.0 / JITTER_FREQUENCY)
+    lock, locks = jitter_point(table)
+    if not locks:
         print(f"model bench: no band locks at {JITTER_FREQUENCY / 1e6:.0f} MHz, the jitter is "
               f"estimated at band {lock[0]}, code {lock[1]}", file=sys.stderr)
 
