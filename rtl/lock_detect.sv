@@ -50,20 +50,32 @@ module lock_detect (
   assign same_sign = filled != 5'd0 && up == decisions[0];
   assign next_run  = !same_sign ? 6'd1 : run >= 6'(RunLimit) ? run : run + 6'd1;
 
-  // sign changes and code span
+  // sign changes
   always_comb begin
     changes = '0;
     for (int i = 1; i < Window; i++) begin
       changes = changes + 5'(next_decisions[i] ^ next_decisions[i-1]);
     end
+  end
 
-    lowest  = next_codes[0];
-    highest = next_codes[0];
-    for (int i = 1; i < Window; i++) begin
-      if (next_codes[i] < lowest) lowest = next_codes[i];
-      if (next_codes[i] > highest) highest = next_codes[i];
+  // The code span is reduced as a balanced tree (node i joins nodes 2i+1 and 2i+2), because a
+  // chain of 15 compares after the code's own logic missed a clk_div period at the slow corner.
+  logic [5:0] low_tree  [2*Window-1];
+  logic [5:0] high_tree [2*Window-1];
+
+  always_comb begin
+    for (int i = 0; i < Window; i++) begin
+      low_tree[Window-1+i]  = next_codes[i];
+      high_tree[Window-1+i] = next_codes[i];
+    end
+    for (int i = Window - 2; i >= 0; i--) begin
+      low_tree[i]  = low_tree[2*i+2] < low_tree[2*i+1] ? low_tree[2*i+2] : low_tree[2*i+1];
+      high_tree[i] = high_tree[2*i+2] > high_tree[2*i+1] ? high_tree[2*i+2] : high_tree[2*i+1];
     end
   end
+
+  assign lowest  = low_tree[0];
+  assign highest = high_tree[0];
 
   assign lock_met = update && filled >= 5'(Window - 1) && changes >= 5'd2 &&
                     highest - lowest < 6'(CodeSpan) && lowest != 6'd0 && highest != 6'd63 &&
