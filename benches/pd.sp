@@ -99,7 +99,7 @@ while c < 4
   let code_now = cases_code[c]
   let swap_now = cases_swap[c]
   let center = 0
-  let span = 64
+  let span = 192
   if c > 1
     let center = offset[0] + delay[code_now] - delay[32]
     let span = 16
@@ -125,6 +125,11 @@ while c < 4
       let hi = mid
     end
     destroy all
+  end
+  * a flip point at the window edge is no measurement, so the bench stops
+  if (lo lt center - span + 1) | (hi gt center + span - 1)
+    echo "error: flip point of case $&c outside its bisection window"
+    quit 1
   end
   let offset[c] = (lo + hi)/2
   let c = c + 1
