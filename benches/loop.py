@@ -33,6 +33,9 @@ STEP_AT = 20e-9
 FIT_REACH = 5
 SETTLING_LIMIT = 320
 TRANSISTOR_LIMIT = 28
+# The logic needs about 100 updates from four below lock: 16 to lock, at least 48 of trim,
+# 16 to lock again at gain shift 2 and 16 held.
+FULL_LIMIT = 150
 # The record must close the update in which the code turns again. The count starts about
 # 0.6 ns after the clk_div edge that applies the turn, so the run stops about 1.4 ns after the
 # edge that closes that update.
@@ -651,7 +654,7 @@ def reversal_lines(vdd):
 
 
 def transistor_deck(env, library, band, code, trim, fit, options, release=None,
-                    output="transistor.txt"):
+                    output="transistor.txt", until_held=False):
     vdd = float(env["SIGNOFF_VDD"])
     phases = " ".join(f"p{k}" for k in range(32))
     patterns = " ".join(f"pat{index}" for index in range(8))
@@ -672,15 +675,21 @@ def transistor_deck(env, library, band, code, trim, fit, options, release=None,
         lines.append(f"vrstn rst_n 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd})")
         inputs["rst_n"] = "rst_n"
     lines += logic_lines(vdd, library, code, band, trim, inputs)
-    lines += reversal_lines(vdd)
-    lines += update_counter("closing", "v(again) > 0.5")
+    if until_held:
+        lines += ["* updates with the lock flag raised"]
+        lines += update_counter("held", f"v(v_lock) > {vdd / 2}")
+        counter, monitor = "v(held)", f"v(held) > {judge.HOLD_UPDATES + 0.5}"
+    else:
+        lines += reversal_lines(vdd)
+        lines += update_counter("closing", "v(again) > 0.5")
+        counter, monitor = "v(closing)", f"v(closing) > {CLOSING_UPDATES}"
     saved = SAVED + ["v(p0)", "v(xdut.fb)", "i(vdd)"]
     first = fit["divided_s"]
     while release is not None and first < release:
         first += CYCLES_PER_UPDATE * PERIOD
     limit = update_time(first, options["updates"])
-    lines += [".save " + " ".join(saved + ["v(closing)"])]
-    lines += stop_lines(saved, output, f"v(closing) > {CLOSING_UPDATES}", limit, options)
+    lines += [".save " + " ".join(saved + [counter])]
+    lines += stop_lines(saved, output, monitor, limit, options)
     return "\n".join(lines) + "\n"
 
 
@@ -706,6 +715,58 @@ def transistor_part(env, work, library, band, code, trim, fit, options):
         result["slew"] = judge.slew(record, verdict.approach)
         result["power"] = judge.window_power(record, cycle, data["time"], vdd, data["i(vdd)"])
     return result
+
+
+def held_code(settling):
+    """Lock code L of the settling part: its mean code over the updates that held lock."""
+    window = settling["verdict"].dither
+    return int(round(float(np.mean(settling["record"].codes[window[0]:window[1] + 1]))))
+
+
+def full_part(env, work, library, band, code, trim, fit, options):
+    """Whole transistor deck from a preset start, run until lock holds after gain shift 2."""
+    vdd = float(env["SIGNOFF_VDD"])
+    deck = work / "full.sp"
+    deck.write_text(transistor_deck(env, library, band, code, trim, fit, options,
+                                    output="full.txt", until_held=True))
+    _, seconds = run_to_stop(deck)
+    data, record = read_record(work / "full.txt", vdd, "v(p0)", "v(xdut.fb)")
+    gain = judge.flag_levels("gain_fine", data["time"], data["v(v_gain_fine)"], record, vdd)
+    verdict = judge.judge_full(record, gain, PERIOD)
+    if verdict.passed and not held_levels(data, "running", vdd):
+        verdict = judge.Verdict(False, "the clk_div domain was not running from the start")
+    result = {"verdict": verdict, "record": record, "seconds": seconds, "gain": gain,
+              "cycles": data["time"][-1] / PERIOD, "updates": len(record)}
+    if verdict.passed:
+        result["spe"] = judge.mean_error(record, verdict.dither)
+        result["power"] = judge.window_power(record, verdict.dither, data["time"], vdd,
+                                             data["i(vdd)"])
+    return result
+
+
+def print_full(full):
+    record, verdict = full["record"], full["verdict"]
+    print(f"full_updates = {full['updates']}")
+    print(f"full_cycles = {full['cycles']:.0f}")
+    print(f"full_cpu_seconds = {full['seconds']:.0f}")
+    print(f"full_cpu_seconds_per_cycle = {full['seconds'] / full['cycles']:.2f}")
+    trimming = np.flatnonzero(record.swaps)
+    if trimming.size:
+        print(f"full_trim_update = {trimming[0]}")
+    for name, levels in (("gain", full["gain"]), ("lock", record.lock)):
+        raised = np.flatnonzero(levels)
+        if raised.size:
+            print(f"full_{name}_update = {raised[0]}")
+    print(f"full_final_trim = {record.trims[-1]}")
+    print(f"full_locked = {int(verdict.passed)}")
+    if verdict.passed:
+        first, last = verdict.dither
+        print(f"full_hold_code_spread = {int(np.ptp(record.codes[first:last + 1]))}")
+        print(f"full_mean_error_ps = {full['spe'] * 1e12:.3f}")
+        print(f"full_spe_ps = {abs(full['spe']) * 1e12:.3f}")
+        print(f"full_power_mw = {full['power'] * 1e3:.4f}")
+    else:
+        print(f"loop bench: full run, {verdict.reason}", file=sys.stderr)
 
 
 # model from the same start state
@@ -791,7 +852,10 @@ def fits(env, work, offset):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--part", choices=("both", "settling", "transistor"), default="both")
+    parser.add_argument("--part", choices=("both", "settling", "transistor", "full"),
+                        default="both",
+                        help="full runs the whole transistor deck to a held lock after the "
+                             "settling part")
     parser.add_argument("--trim", type=int, help="trim of a transistor part run alone")
     parser.add_argument("--xtrtol", type=float, default=XTRTOL,
                         help="trtol of the transistor part")
@@ -837,6 +901,18 @@ def main(argv=None):
         if args.part == "settling":
             return 0
     trim = settling["trim"] if settling else args.trim
+
+    if args.part == "full":
+        if not settling["verdict"].passed:
+            raise BenchError("the settling part did not hold lock, so the full run has no start")
+        start = held_code(settling) - TRANSISTOR_OFFSET
+        print(f"full_lock_code = {start + TRANSISTOR_OFFSET}")
+        print(f"full_start_code = {start}")
+        print(f"full_trim = {trim}")
+        options = {"reltol": args.reltol, "xtrtol": args.xtrtol, "max_step": MAX_STEP,
+                   "updates": FULL_LIMIT}
+        print_full(full_part(env, work, library, band, start, trim, fit, options))
+        return 0
 
     options = {"reltol": args.reltol, "xtrtol": args.xtrtol, "max_step": MAX_STEP,
                "updates": args.updates}

@@ -363,3 +363,65 @@ def judge_settling(record, period):
         return Verdict(False, f"mean error {error * 1e12:.1f} ps while lock is held is not "
                               "under T/32", dither=window)
     return Verdict(True, "lock held", dither=window)
+
+
+def flag_levels(name, time, values, record, vdd):
+    """Logic level of a flag at the middle of every update of the record."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise MeasureError(f"{name} has shape {values.shape}, time has {time.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return _levels(name, values, time, 0.5 * (record.starts + record.ends), vdd, False, 1)
+
+
+def judge_full(record, gain_fine, period):
+    """Judge a whole run from a preset start that must lock at gain shift 2 and hold.
+
+    The lock flag must first rise in an update that already runs at gain shift
+    2 (gain_fine), and hold for the 16 updates from that one with gain_fine
+    set, swap low and the trim held at its value from gain shift 2 on. The
+    mean error of tap (0, 9) over them must be under a phase step (T/32).
+    """
+    gain_fine = np.asarray(gain_fine)
+    if gain_fine.shape != record.codes.shape:
+        raise MeasureError(f"gain_fine holds {gain_fine.size} updates, the record "
+                           f"{len(record)}")
+    if not np.all(np.isin(gain_fine, (0, 1))) or not np.all(np.isin(record.lock, (0, 1))):
+        raise MeasureError("gain_fine and lock must be logic levels")
+    failure = count_failure(record)
+    if failure:
+        return Verdict(False, failure)
+    locked = np.flatnonzero(record.lock)
+    if locked.size == 0:
+        return Verdict(False, f"the lock flag never rises in {len(record)} updates")
+    first = int(locked[0])
+    fine = np.flatnonzero(gain_fine)
+    if fine.size == 0:
+        return Verdict(False, f"the lock flag rises in update {first} without gain shift 2")
+    if fine[0] > first:
+        return Verdict(False, f"the lock flag rises in update {first}, before gain shift 2 "
+                              f"in update {fine[0]}")
+    window = (first, first + HOLD_UPDATES - 1)
+    held = slice(first, window[1] + 1)
+    dropped = np.flatnonzero(record.lock[held] == 0)
+    if dropped.size:
+        return Verdict(False, f"lock flag low in update {first + int(dropped[0])}, "
+                              f"{int(dropped[0])} updates after it rose", dither=window)
+    if window[1] >= len(record):
+        return Verdict(False, f"{len(record) - first} updates after the lock flag rose, "
+                              f"{HOLD_UPDATES} needed", dither=window)
+    since = slice(int(fine[0]), window[1] + 1)
+    if not np.all(gain_fine[since]):
+        late = int(fine[0]) + int(np.flatnonzero(gain_fine[since] == 0)[0])
+        return Verdict(False, f"gain shift 2 left in update {late}", dither=window)
+    if np.any(record.swaps[since]):
+        return Verdict(False, "swap high after gain shift 2", dither=window)
+    if np.ptp(record.trims[since]) != 0:
+        return Verdict(False, "trim moves after gain shift 2", dither=window)
+    error = mean_error(record, window)
+    if not abs(error) < period / 32:
+        return Verdict(False, f"mean error {error * 1e12:.1f} ps while lock is held is not "
+                              "under T/32", dither=window)
+    return Verdict(True, "lock held at gain shift 2", dither=window)

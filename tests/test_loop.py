@@ -494,3 +494,111 @@ def test_dither_cycle_needs_a_whole_cycle():
         loop.dither_cycle(updates, verdict.dither)
     with pytest.raises(MeasureError, match="no dither"):
         loop.dither_cycle(updates, None)
+
+
+# whole run to a held lock
+
+def full(count=40, gain_from=14, lock_from=20):
+    updates = held(count=count, lock_from=lock_from)
+    updates.swaps = np.array([int(index < gain_from and index % 2) for index in range(count)])
+    updates.trims = np.where(np.arange(count) < gain_from, 30 + np.arange(count) % 3, 31)
+    return updates, (np.arange(count) >= gain_from).astype(int)
+
+
+def test_full_run_locks_and_holds():
+    updates, gain = full()
+    verdict = loop.judge_full(updates, gain, PERIOD)
+    assert verdict.passed, verdict.reason
+    assert verdict.dither == (20, 35)
+    assert loop.mean_error(updates, verdict.dither) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_full_run_that_never_locks_fails():
+    updates, gain = full(lock_from=40)
+    verdict = loop.judge_full(updates, gain, PERIOD)
+    assert not verdict.passed
+    assert verdict.reason == "the lock flag never rises in 40 updates"
+
+
+@pytest.mark.parametrize("low", [21, 27, 35])
+def test_full_run_that_loses_lock_fails(low):
+    updates, gain = full()
+    updates.lock = updates.lock.copy()
+    updates.lock[low] = 0
+    verdict = loop.judge_full(updates, gain, PERIOD)
+    assert verdict.reason == f"lock flag low in update {low}, {low - 20} updates after it rose"
+
+
+def test_full_run_needs_sixteen_held_updates():
+    updates, gain = full(count=35)
+    verdict = loop.judge_full(updates, gain, PERIOD)
+    assert not verdict.passed
+    assert "15 updates after the lock flag rose, 16 needed" in verdict.reason
+    updates, gain = full(count=36)
+    assert loop.judge_full(updates, gain, PERIOD).passed
+
+
+def test_full_run_lock_before_gain_shift_fails():
+    updates, gain = full()
+    verdict = loop.judge_full(updates, np.zeros_like(gain), PERIOD)
+    assert verdict.reason == "the lock flag rises in update 20 without gain shift 2"
+    updates, gain = full(gain_from=24)
+    verdict = loop.judge_full(updates, gain, PERIOD)
+    assert verdict.reason == "the lock flag rises in update 20, before gain shift 2 in update 24"
+
+
+def test_full_run_gain_shift_dropped_fails():
+    updates, gain = full()
+    gain[30] = 0
+    assert "gain shift 2 left in update 30" in loop.judge_full(updates, gain, PERIOD).reason
+
+
+def test_full_run_trim_and_swap_held_after_gain_shift():
+    updates, gain = full()
+    updates.trims = updates.trims.copy()
+    updates.trims[16] = 32
+    assert loop.judge_full(updates, gain, PERIOD).reason == "trim moves after gain shift 2"
+    updates, gain = full()
+    updates.swaps = updates.swaps.copy()
+    updates.swaps[33] = 1
+    assert loop.judge_full(updates, gain, PERIOD).reason == "swap high after gain shift 2"
+
+
+@pytest.mark.parametrize("offset, passed", [(60.0, True), (-60.0, True), (63.0, False),
+                                            (-63.0, False)])
+def test_full_run_mean_error(offset, passed):
+    updates, gain = full()
+    updates.edge_errors = updates.edge_errors + offset * 1e-12
+    verdict = loop.judge_full(updates, gain, PERIOD)
+    assert verdict.passed == passed
+    if not passed:
+        assert f"mean error {offset:.1f} ps" in verdict.reason
+
+
+def test_full_run_update_of_wrong_length():
+    updates, gain = full()
+    updates.counts = updates.counts.copy()
+    updates.counts[5] = 9
+    assert "update 5 holds 9" in loop.judge_full(updates, gain, PERIOD).reason
+
+
+def test_full_run_garbled_flags():
+    updates, gain = full()
+    with pytest.raises(MeasureError, match="gain_fine holds 39 updates, the record 40"):
+        loop.judge_full(updates, gain[1:], PERIOD)
+    gain[3] = 2
+    with pytest.raises(MeasureError, match="logic levels"):
+        loop.judge_full(updates, gain, PERIOD)
+
+
+def test_flag_levels_at_the_middle_of_each_update():
+    updates, _ = full(count=4)
+    time = np.linspace(0.0, 4 * UPDATE, 401)
+    values = np.where(time > 1.2 * UPDATE, VDD, 0.0)
+    assert list(loop.flag_levels("gain_fine", time, values, updates, VDD)) == [0, 1, 1, 1]
+    assert list(loop.flag_levels("gain_fine", time, VDD - values, updates, VDD)) == [1, 0, 0, 0]
+    with pytest.raises(MeasureError, match="gain_fine has shape"):
+        loop.flag_levels("gain_fine", time, values[1:], updates, VDD)
+    values[7] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        loop.flag_levels("gain_fine", time, values, updates, VDD)

@@ -347,6 +347,31 @@ def test_transistor_clock_covers_the_count_limit():
     assert times[-1] > bench.update_time(11.2e-9, 40)
 
 
+def test_full_deck_stops_on_held_lock():
+    options = {"xtrtol": 2, "reltol": 2e-3, "updates": 150}
+    text = bench.transistor_deck(ENV, "lib.so", 0, 17, 30, fake_fit(), options,
+                                 output="full.txt", until_held=True)
+    assert "stop when v(held) > 16.5" in text
+    assert re.search(r"^bheld 0 held i=.*\(v\(v_lock\) > 0\.6\)", text, re.MULTILINE)
+    assert "closing" not in text and "bturned" not in text
+    assert re.search(r"^wrdata full\.txt .*v\(v_gain_fine\).*i\(vdd\)$", text, re.MULTILINE)
+    stop = float(re.search(r"^tran 5p (\S+) 0 40p$", text, re.MULTILINE).group(1))
+    assert stop == pytest.approx(bench.update_time(11.2e-9, 150))
+
+
+def test_held_code_is_the_mean_over_the_hold():
+    codes = np.array([30] * 10 + [35, 36, 36, 35, 36, 36])
+    empty = np.zeros(codes.size)
+    updates = bench.judge.Updates(
+        starts=empty, ends=empty, counts=empty, decisions=empty, codes=codes, trims=empty,
+        swaps=empty, lock=empty, errors=empty, edge_times=empty, edge_errors=empty)
+    settling = {"verdict": bench.judge.Verdict(True, "lock held", dither=(10, 15)),
+                "record": updates}
+    assert bench.held_code(settling) == 36
+    settling["verdict"] = bench.judge.Verdict(True, "lock held", dither=(4, 9))
+    assert bench.held_code(settling) == 30
+
+
 @pytest.mark.parametrize("active", [3, 8])
 def test_settling_deck_counts_held_lock(active):
     options = {"reltol": 2e-3, "max_step": "200p", "active_cycles": active}
