@@ -29,11 +29,38 @@ cosim:
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# whole transistor loop to a held lock, outside CI
+.PHONY: loop-full
+
+loop-full: all
+	signoff sim $(CONFIG) loop_full --corner $(CORNER) --out $(BUILD)/loop_full
+
 model: all
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# the logic through the stock OpenROAD flow, and doc/layout_logic.png generated from its GDS
+.PHONY: flow flow-png
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out $(BUILD)/flow
+
+flow-png:
+	$(PYTHON) flow/run.py --png doc/layout_logic.png
+
+# C bring-up code: its register header, its library and its bench
+.PHONY: regs firmware bringup
+
+regs:
+	$(PYTHON) firmware/gen_regs.py
+
+firmware:
+	$(PYTHON) -m model.firmware $(BUILD)/firmware
+
+bringup:
+	signoff sim $(CONFIG) bringup --corner tt
 
 .PHONY: phases phases-samples ripple
 
@@ -60,8 +87,53 @@ bands-ss-cold: all
 bands-ff-hot: all
 	signoff sim $(CONFIG) bands --corner ff --at temp=125 --at vdd=1.14 --out $(BUILD)/bands_ff_hot
 
+# every block bench, bands and the matrix spacing at each crossing corner of benches/crossings_corners.toml
+CROSSINGS := ss_cold ff_hot ss_bcs ff_wcs
+CROSSING_BENCHES := rx dcell interp dac pd div8 obuf hcheck
+CROSSINGS_OUT ?= $(BUILD)/crossings
+crossing_temp_ss_cold := -40
+crossing_temp_ff_hot := 125
+crossing_temp_ss_bcs := 125
+crossing_temp_ff_wcs := -40
+
+.PHONY: crossings $(addprefix crossings-,$(CROSSINGS))
+
+crossings: $(addprefix crossings-,$(CROSSINGS))
+
+# bands carries rows at both temperature ends, so its run is held to the corner's own temperature
+# to avoid two more points of 6 to 10 core-minutes each
+define crossing_rules
+.PHONY: $(addprefix crossing-$(1)-,$(CROSSING_BENCHES) bands spacing)
+crossings-$(1): $(addprefix crossing-$(1)-,$(CROSSING_BENCHES) bands spacing)
+$(addprefix crossing-$(1)-,$(CROSSING_BENCHES)): crossing-$(1)-%: all
+	signoff sim -j 1 benches/crossings.toml $$* --corner $(1) --out $(CROSSINGS_OUT)/$(1)/$$*
+crossing-$(1)-bands: all
+	signoff sim -j 1 benches/crossings.toml bands --corner $(1) --at temp=$(crossing_temp_$(1)) --out $(CROSSINGS_OUT)/$(1)/bands
+crossing-$(1)-spacing: layout-build
+	signoff sim -j 1 benches/crossings_matrix.toml spacing --corner $(1) --out $(CROSSINGS_OUT)/$(1)/spacing
+endef
+$(foreach crossing,$(CROSSINGS),$(eval $(call crossing_rules,$(crossing))))
+
+# model bench runs at every corner, which the jitter and tuning plots read
+MODEL_RUNS ?= $(BUILD)/model_runs
+MODEL_CORNERS := tt ss ff
+JITTER_CORNERS ?= tt ss ff
+
+.PHONY: model-runs tuning-schematic plot-jitter
+
+model-runs: all
+	status=0; for corner in $(MODEL_CORNERS); do signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_RUNS)/model_$$corner || status=1; done; exit $$status
+
+# doc/tuning_curves.png from the spans that the model bench fits on the extracted matrix
 tuning:
-	$(PYTHON) doc/tuning.py
+	$(PYTHON) doc/tuning.py --model-runs $(addprefix $(MODEL_RUNS)/model_,$(MODEL_CORNERS))
+
+# the schematic tuning bench at every corner, with the code step check at every lock point
+tuning-schematic:
+	$(PYTHON) doc/tuning.py --png $(BUILD)/tuning/tuning_schematic.png
+
+plot-jitter:
+	$(PYTHON) doc/jitter.py $(addprefix $(MODEL_RUNS)/model_,$(JITTER_CORNERS))
 
 # drawn matrix unit and its extracted-to-schematic delay ratio
 .PHONY: layout layout-gds layout-build cell-ratio layout-png layout-caps
@@ -108,8 +180,13 @@ test: all test-own signoff
 clean:
 	rm -rf $(BUILD)
 
-plots:
-	$(PYTHON) doc/plots.py
+plots: plot-lock
+
+# doc/lock_transient.png is drawn here from the run folder of make loop-full
+.PHONY: plot-lock
+
+plot-lock:
+	$(PYTHON) doc/plots.py $(BUILD)/loop_full/spec/loop_full/$(CORNER) $(CORNER)
 
 # Magic's netlists of the drawn cells, each transistor's fingers merged into one device
 # The models configuration names the merged netlists, so Magic's come from the cells' own configurations.

@@ -222,9 +222,9 @@ waveforms of a clean sign-off run.
      - serious
      - Band step within 8 codes of 63 in tracking, overlap for the next band
        to lock at code 8 or above, code step at most T/160.
-     - Logic bench edge cases; model auto starts at every band edge;
-       ``doc/tuning_curves.png``. The step is not met at tt and ff
-       (``code_step``).
+     - Logic bench edge cases; model auto starts at every band edge; the
+       model bench's ``code_step_share_t`` and ``make tuning-schematic``.
+       The step is not met at tt and ff (``code_step``).
    * - L7
      - The loop deck's tolerance, solver and reset cycles made CI too long.
      - moderate
@@ -374,3 +374,16 @@ The matrix was read again once drawn and extracted.
        merged by m (``layout/merge.py``), which reads the same spans within
        0.42 ps at about two thirds of the CPU.
      - ``tests/test_merge.py``; bands at tt on both netlists, :doc:`cpu`.
+   * - D4
+     - The planted fault on the phase rows cut the chain of the matrix
+       schematic, which no bench simulates once the matrix is extracted, so
+       it could catch nothing.
+     - serious
+     - The circuit fault of the phase rows sits in the interpolator, which
+       every bench simulates from its schematic: ``rin1_weights_reversed``
+       blends row input 1 from one unit of cell A and three of cell B. The
+       drawn chain is cut by the layout fault ``chain_contact_left_out`` of
+       the matrix configuration.
+     - Planted fault ``rin1_weights_reversed`` (phases bench,
+       ``phase_dnl_nominal`` 1.017 LSB at tt and 0.861 at ff against 0.250
+       and 0.216 clean, phases runs on patched copies of commit ea3d8be).

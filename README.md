@@ -168,4 +168,4 @@ which installs numpy, pytest and cocotb from PyPI.
 | `layout/` | the klayout.db script of the drawn matrix, its checks and the finger-merging tool for its extracted netlist |
 | `tests/` | the project's own tests, logic testbenches, hand-made inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations of the loop and of the drawn matrix, their locked limits and the pending list |
-| `doc/` | design review, CPU table, design failures, plots and their generators |
+| `doc/` | design review, CPU table, design failures, crossings, plots and their generators |
