@@ -196,6 +196,64 @@ idle cycles. The transistor part stops 1.05 updates after its first whole
 dither cycle, which closes the last update about 1.4 ns after its clk_div
 edge.
 
+Whole transistor loop to a held lock
+------------------------------------
+
+``make loop-full CORNER=tt`` runs the loop bench as ``loop_full`` (``--part full``), which no
+row names. After the fits and the settling part, the whole transistor deck (the extracted
+matrix, every other block from its schematic) with the logic in d_cosim starts in preset mode
+four codes below the settling part's lock code, with the trim that the settling part ended
+with. It runs until the lock flag has held for 16 updates after gain shift 2, or for 150
+updates at most. The update numbers below count from the start of the record, whose first
+entry ends at the first clk_div edge after 5.6 reference cycles.
+
+The run was made once as ``make -o all loop-full CORNER=tt``, because the build was already
+made, on commit ea3d8be with the working tree as it was, which held this mode uncommitted,
+under ``/usr/bin/time -f "%U %S %e"``. It took 9,404 s user and 15 s system time (157
+core-minutes) in 9,436 s of wall time, on the 8-core machine shared with other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Result
+     - CPU
+   * - fits
+     - lock code 12 in band 0
+     - 252 s
+   * - settling part
+     - locked from code 8 and trim 32 after 113 updates (902 cycles), trim 24
+     - 418 s
+   * - whole transistor loop
+     - locked from code 8 and trim 24, 101 updates (810 reference cycles)
+     - 8,692 s, 10.7 s a cycle
+
+.. list-table::
+   :header-rows: 1
+
+   * - Whole transistor loop (extracted matrix)
+     - Result
+   * - offset trim starts (first update with swap high)
+     - update 19
+   * - gain shift 2
+     - update 68, trim held at 25
+   * - lock flag raised
+     - update 85, held through update 100
+   * - code while lock is held
+     - 11 and 12
+   * - mean error of tap (0, 9) over the 16 held updates (static phase error)
+     - +4.4 ps
+   * - supply power over the 16 held updates
+     - 12.69 mW
+
+``make plot-lock`` draws ``doc/lock_transient.png`` from this run's folder.
+
+The run's logic library was built from the logic of commit ea3d8be, in
+which the lock rule found its window's code span through a chain of
+compares. The balanced compare tree that replaced it for the flow's timing
+was proved equal by yosys at all 256 compare points, so the same decisions
+follow, but the run was not repeated on it.
+
 Solver settings of the loop deck
 --------------------------------
 

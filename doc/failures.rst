@@ -413,6 +413,13 @@ Unequal mux cells
    a swap residual of -2.25 ps. Both paths now use the same cell, and the
    residual is inside the 0.5 ps bisection step.
 
+Flip point outside the bisection window
+   The pd bench bisected the detector's flip point within ±64 ps. With ss
+   transistors and bcs passives the flip point lies at 81 ps, so the bench
+   printed the window's edge and derived the trim range from it without
+   failing. The window is now ±192 ps, and the bench stops with an error
+   when a bisection ends on its window's edge.
+
 Logic
 -----
 
@@ -464,6 +471,15 @@ Trim settle judged in fixed blocks
    arrived since the trim started. In the model the settle now takes 49 to 65
    updates on the nominal set and 61 to 77 on the fitted ss set (10 seeds at
    three lock points each).
+
+Lock window span as a compare chain
+   The lock rule found the lowest and highest code of its 16-update window
+   through a chain of 15 compares, behind the code's own logic, so the path
+   to the trim history's enable ran through about 60 gates. After placement
+   it missed the 16 ns clk_div period at the slow corner by 2.4 ns and kept
+   the flow's timing repair running for 6 minutes. The span is now reduced
+   by a balanced tree of compares, which yosys proved equal to the chain at
+   all 256 compare points.
 
 Model
 -----
