@@ -9,18 +9,23 @@ slower than on an idle machine. Each row names the run that gave it.
 Whole sign-off run
 ------------------
 
-This round's sign-off run (``.ci/run`` in a fresh clone of commit c5eaef7
+This round's sign-off run (``.ci/run`` in a fresh clone of commit 86d0a07
 under ``/usr/bin/time -f "%U %S %e"`` with an empty HOME, on the 8-core
-machine while one loop bench shared it for its first 20 minutes) took
-12,994 s user and 80 s system time (218 core-minutes) in 4,051 s of wall
-time. It includes the build of the logic and the layout, the project's
-tests, the matrix configuration (4.1 core-minutes) and the loop
-configuration, whose spec check ended OPEN with 8 of 27 items passed in
-3,143 s and whose faults took 739 s. At ss the loop, ripple and phases
-benches stopped within a minute, because 500 MHz is out of reach there on
-the extracted matrix, and the two faults aimed at rows that fail at ss were
-not run. With ss running and those faults caught the run would come to
-about 320 core-minutes. The benches reported these CPU figures of their own:
+machine while the one-core ``make loop-full`` run shared it for its first
+22 minutes) took 17,341 s user and 130 s system time (291 core-minutes) in
+5,067 s of wall time. It includes the build of the logic and the layout,
+the project's 630 tests, the matrix configuration and the loop
+configuration, whose spec check ended OPEN with 17 of 31 items passed in
+4,108 s and whose faults took 790 s. Against the previous round (218
+core-minutes, commit c5eaef7) it adds the logic's flow (about 7
+core-minutes), the bringup bench, the bands bench at the two new hot and
+cold points (about 15), and the phase-row fault on the phases bench. At ss
+the loop, ripple and phases benches still stop within a minute, because
+500 MHz is out of reach there on the extracted matrix, and the two faults
+aimed at rows that fail at ss are not caught. With ss running and those
+faults caught the run would come to about 400 core-minutes, twice the
+budget (pending row ``cpu_budget``). The benches reported these CPU figures
+of their own:
 
 .. list-table::
    :header-rows: 1
@@ -30,29 +35,30 @@ about 320 core-minutes. The benches reported these CPU figures of their own:
      - ss
      - ff
    * - loop (fits, settling part, transistor part)
-     - 35.9 core-minutes (221, 344, 1587 s)
+     - 48.1 core-minutes (268, 457, 2162 s)
      - stopped at the fits
-     - 42.8 (213, 363, 1994 s)
-   * - model
-     - 9.4 core-minutes
-     - 8.4
-     - 10.2
+     - 55.6 (262, 508, 2567 s)
+   * - model (fits and model)
+     - 10.0 core-minutes (517, 84 s)
+     - 9.1 (459, 87 s)
+     - 10.4 (563, 63 s)
    * - ripple (search and ripple transient)
-     - 10.7 core-minutes
+     - 13.7 core-minutes (149, 674 s)
      - stopped at the search
-     - 10.9
+     - 13.9 (146, 687 s)
    * - phases, nominal transient
-     - 124 s
+     - 152 s
      - stopped at the search
-     - 126 s
+     - 148 s
 
-The transistor part of the loop ran 10.0 CPU s a reference cycle at tt and
-14.0 at ff on the extracted matrix with merged fingers, against 10 to 16 on
-the schematic. The model bench's fits rose from about 330 s to 430 to 540 s,
-because its span chains and path decks now hold drawn units and the
-extracted matrix. The run is over the plan's budget of 200 core-minutes
-and over 180 as well (pending row ``cpu_budget``). The previous round's run (commit 1426273) took
-266 core-minutes on the schematic matrix, and the one before it 322.
+The transistor part of the loop ran 13.7 CPU s a reference cycle at tt
+and 18.1 at ff, against 10.0 and 14.0 on the same deck in the previous
+round's run, because the machine was loaded more heavily while it ran. The
+loop alone exceeds the 25 core-minute limit a corner at tt and ff. The
+logic's flow took about 7 core-minutes in its own bench runs (400 s user
+and 27 s system at three cores), and the bringup bench about 9 CPU seconds.
+The previous round's run (commit c5eaef7) took 218 core-minutes, the one
+before it 266 on the schematic matrix, and the one before that 322.
 
 Drawn matrix
 ------------
@@ -128,10 +134,15 @@ load. Iteration counts and paired runs started together decided each change.
      - 35
      - about 30
      - ``pd_trim_inverted`` reruns the model bench at three corners,
-       ``matrix_chain_gap`` the phases bench at three corners; in this
+       ``matrix_chain_gap`` the phases bench at three corners; in that
        round's sign-off run both stood on rows that fail at ss and were
        not run, and ``dac_msb_swapped`` reran the bands bench at three
        corners (739 s of wall time for the faults)
+
+In this round ``rin1_weights_reversed`` replaced ``matrix_chain_gap`` and
+costs about 2.6 core-minutes a corner on the phases bench (runs on patched
+copies at tt and ff). The logic's flow adds about 7 core-minutes against
+its line of 10, and the bringup bench about 0.15.
 
 The loop sets the floor. Its transistor part needs 150 reference cycles at
 tt: 6 before the first clk_div edge, 3 updates before the first decision

@@ -90,8 +90,8 @@ def keep(work, out):
 def picture(gds, png):
     klayout = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
     env = dict(os.environ, KLAYOUT_PATH=str(klayout), LAYOUT_GDS=str(gds),
-               LAYOUT_PNG=str(Path(png).resolve()))
-    run(["klayout", "-zz", "-r", str(ROOT / "flow" / "png.py")], ROOT,
+               LAYOUT_PNG=str(Path(png).resolve()), LAYOUT_LAYERS="routing", LAYOUT_WIDTH="600")
+    run(["klayout", "-zz", "-r", str(ROOT / "layout" / "png.py")], ROOT,
         gds.parent / "png.log", env)
 
 

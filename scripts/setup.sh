@@ -9,7 +9,7 @@ fi
 
 python3 -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "pytest>=7"
 python3 -m pip install --quiet --disable-pip-version-check "cocotb>=2,<3"
-python3 -m pip install --quiet --disable-pip-version-check "matplotlib>=3.7"
+python3 -m pip install --quiet --disable-pip-version-check "matplotlib>=3.7" "docutils>=0.19"
 
 missing=()
 python3 -c "import klayout.db" 2>/dev/null || missing+=("the klayout Python module")
