@@ -142,6 +142,28 @@ def harmonic_margin(result, case):
     return misses
 
 
+def locked_in_band(band, point):
+    """Lock in the given band within three codes of the lock point."""
+    def verdict(result, case):
+        misses = locked_in_time(result, case)
+        if not misses and result["band"] != band:
+            misses.append(f"locked in band {result['band']}, not {band}")
+        if not misses and abs(result["code"] - point) > 3:
+            misses.append(f"lock code {result['code']} not within 3 of {point}")
+        return misses
+    return verdict
+
+
+def stepped_to(band):
+    """Lock in the next band, inside the search's code range."""
+    def verdict(result, case):
+        misses = locked_in_range(result, case)
+        if not misses and result["band"] != band:
+            misses.append(f"locked in band {result['band']}, not {band}")
+        return misses
+    return verdict
+
+
 def expect(entry, label, **fields):
     if entry is None:
         return [f"{label}: no read"]
@@ -274,6 +296,22 @@ def cases(sets):
     add(locked_in_range, auto("edge_b3_top", edges, freq * 1.002),
         "band 3's top just inside the band")
     add(locked_in_range, auto("edge_b3_over", edges, freq * 0.998), "just past band 3's top")
+    # Q2: the untrimmed decision at the named code says short and the next one long, so the
+    # detector's offset at mid trim is taken off the span
+    for band in (3, 7):
+        for code in range(52, 59):
+            period = span_at(nominal["span_ps"][band], code + 0.5) - nominal["pd_offset_ps"]
+            freq = 1e12 / period
+            name = f"top_b{band}_c{code}"
+            if code <= 56:
+                add(locked_in_band(band, code + 0.5), auto(name, nominal, freq),
+                    f"Q2: band {band} locks at code {code}, inside its band")
+            elif band < 7:
+                add(stepped_to(band + 1), auto(name, nominal, freq),
+                    f"Q2: band {band} would lock at code {code}, so the band steps")
+            else:
+                add(search_fails, auto(name, nominal, freq),
+                    f"Q2: band 7 would lock at code {code}, past its top")
     add(half_period_hazard, auto("half_period_step", sets["wide_bands"], 250e6),
         "S3: band 2 starts below half a period after band 1 read short")
 

@@ -112,8 +112,10 @@ read high, the span has just passed one period. The code is set back to the
 last code that said short, the two ramp decisions still in the pipeline are
 dropped, and tracking starts at one code an update. The band steps up when a
 decision that reflects code 63 says short, and when a decision taken in
-tracking reflects code 55 or above, and the ramp then restarts at code 0
-after 4 updates of settling. Band overlap makes every new band start below
+tracking says short at code 57 or above, and the ramp then restarts at code
+0 after 4 updates of settling. The rule reads the decision's sign because
+the approach overshoots its lock point by three codes, so a rule on the code
+alone would step the band away from lock points that it covers. Band overlap makes every new band start below
 one period. If band 7 is passed without lock, STATUS.search_failed is set,
 no lock is claimed and the sequencer halts until the next start.
 

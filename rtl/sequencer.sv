@@ -59,7 +59,9 @@ module sequencer (
   } start_t;
 
   localparam logic [5:0] RampStep = 6'd8;
-  localparam logic [5:0] TopCodes = 6'd55;
+  // a short decision at 57 puts the lock point above 56, and the pipeline swing from there
+  // would reach the rail
+  localparam logic [5:0] TopCodes = 6'd57;
   localparam logic [5:0] BottomCodes = 6'd8;
   localparam logic [3:0] FirstSettle = 4'd15;
   localparam logic [3:0] BandSettle = 4'd3;
@@ -225,7 +227,7 @@ module sequencer (
         StateTrack, StateTrim, StateFinal, StateLocked: begin
           loss = (phase_use && lock_lost) || low_point ||
                  (freq_changed && (lock_seen || !auto_run));
-          if (state == StateTrack && phase_use && auto_run && !lock_seen &&
+          if (state == StateTrack && phase_use && auto_run && !lock_seen && dec_sync &&
               taken_code >= TopCodes) begin
             band_step = 1'b1;
             loss      = 1'b0;

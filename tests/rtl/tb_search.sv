@@ -43,6 +43,7 @@ module tb_search;
     int settle;
     int ramp_start;
     bit flag;
+    real point_codes[2] = '{54.5, 56.5};
 
     // settle, ramp and rewind: band 0 passes one period between codes 37 and 38
     base_ps[0] = period_ps - 37.5 * step_ps;
@@ -124,7 +125,8 @@ module tb_search;
     wait_state(StateTrim, 200, edges);
     check(edges > 0 && band == 3'd1 && code >= 6'd28 && code <= 6'd33, "band 1: lock rule met");
 
-    // band step within 8 codes of 63 in tracking
+    // band step on a short decision at code 57 in tracking: the decisions taken at the
+    // rewind code 56 act first, and the one taken at 57 steps the band three edges later
     base_ps[0] = period_ps - 57.5 * step_ps;
     auto_start();
     wait_state(StateTrack, 60, edges);
@@ -135,16 +137,19 @@ module tb_search;
       #1;
       edges++;
     end
-    check(band == 3'd1 && edges == 3, "near the top: band step on the first tracking decision");
+    check(band == 3'd1 && edges == 6,
+          $sformatf("near the top: band step on the short decision at 57 (%0d edges)", edges));
     wait_state(StateTrim, 200, edges);
     check(edges > 0 && band == 3'd1, "near the top: lock rule met in band 1");
 
-    // a lock point at 54.5 tracks into codes 55 and 56
-    base_ps[0] = period_ps - 54.5 * step_ps;
-    auto_start();
-    wait_state(StateTrack, 60, edges);
-    wait_state(StateSettle, 40, edges);
-    check(edges > 0 && band == 3'd1, "lock point 54.5: band steps");
+    // lock points at 54.5 and 56.5 track past code 57 on long decisions and keep their band
+    foreach (point_codes[i]) begin
+      base_ps[0] = period_ps - point_codes[i] * step_ps;
+      auto_start();
+      wait_state(StateTrim, 200, edges);
+      check(edges > 0 && band == 3'd0,
+            $sformatf("lock point %.1f: lock rule met in band 0", point_codes[i]));
+    end
 
     // search fails past band 7
     for (int i = 0; i < 8; i++) base_ps[i] = period_ps - 80.0 * step_ps;
