@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
 from common import (BenchError, bits, child_seconds, control_failure, environment,  # noqa: E402
-                    figure, preamble, run_ngspice, run_paused)
+                    figure, preamble, run_ngspice, run_paused, subckt_body)
 from measure import loop as judge  # noqa: E402
 from measure import waves  # noqa: E402
 from model import fit as fit_model  # noqa: E402
@@ -24,22 +24,25 @@ FREQUENCY = 500e6
 PERIOD = 1.0 / FREQUENCY
 CYCLES_PER_UPDATE = 8
 SETTLING_OFFSET = 4
-# Four codes below the fitted lock code at every corner. The whole transistor deck locked
-# about 1.5 (tt), 0.5 (ss) and 2.5 (ff) codes below it, so a start two below at ff was at
-# the detector's flip point.
-TRANSISTOR_OFFSET = 4
+# the whole run starts four codes below the settling part's lock code, the transistor part one
+FULL_OFFSET = 4
+TRANSISTOR_OFFSET = 1
 MID_TRIM = 32
 STEP_AT = 20e-9
 FIT_REACH = 5
 SETTLING_LIMIT = 320
-TRANSISTOR_LIMIT = 28
+# decisions of both signs must have acted within 12 whole updates
+TRANSISTOR_LIMIT = 13
 # The logic needs about 100 updates from four below lock: 16 to lock, at least 48 of trim,
 # 16 to lock again at gain shift 2 and 16 held.
 FULL_LIMIT = 150
-# The record must close the update in which the code turns again. The count starts about
-# 0.6 ns after the clk_div edge that applies the turn, so the run stops about 1.4 ns after the
-# edge that closes that update.
+# The record must close the update that follows the turn. The count starts about 0.6 ns after
+# the clk_div edge that applies the turn, so the run stops about 1.4 ns after the edge that
+# closes that update.
 CLOSING_UPDATES = 1.05
+# prime edges of the start state, before the first clk_div edge of the deck
+PRIME_EDGES = (150e-12, 250e-12)
+PRIME_HOLD = 350e-12
 MAX_STEP = "40p"
 # The settling part keeps XSPICE's trtol of 1, because at 2 the detector's latch at ff ran into
 # "Timestep too small" while it resolved a decision at the flip point (trapezoidal ringing).
@@ -47,7 +50,14 @@ MAX_STEP = "40p"
 SETTLING_MAX_STEP = "200p"
 DECK_END = "deck_end"
 BIAS_FILE = "bias.txt"
-DIVIDER_RESET_NS = 3.0
+# The line takes about ten periods to settle out of the operating point, while the bias
+# lines' mean moves by less than 0.3 mV, so the span of the second wave reads short (27 ps at
+# code 24 at ff, 1998.6 against 2024.9 ps by the eighth wave and 2026.2 by the fourteenth).
+# The fit times one run at the lock code to its eighth wave and shifts every span by the
+# difference, and in the transistor deck div8 leaves reset late enough that the first update
+# holds 12 periods.
+SETTLED_WAVE = 8
+DIVIDER_RESET_NS = 15.0
 CLOCK_START = 0.3e-9
 LEVELS = ("spice/interp.sp", "spice/tidal_taps.sp")
 # the bias step's gate load counts the schematic's cells, because the drawn matrix holds the
@@ -98,20 +108,22 @@ def control_lines(vdd, code, band):
     return lines
 
 
-def span_deck(env, codes, band):
+def span_deck(env, codes, band, settled=False):
     """rx, interp, matrix, dac and 40 obufs with lane loads, band held, one transient a code.
 
     The span is timed from tap (0, 1) to tap (0, 9) on their second rising
     edges. Both follow a whole low period, because the first edge out of the
     operating point runs slow. The codes share one parse of the netlist, and
-    every figure carries its code.
+    every figure carries its code. settled runs on to wave SETTLED_WAVE and
+    also times it, with the bias lines' mean over its last four periods.
     """
     vdd = float(env["SIGNOFF_VDD"])
     taps = " ".join(f"t{index}" for index in range(40))
     half = vdd / 2
     title = f"span at band {band}, code " + ", ".join(str(code) for code in codes)
     lines = preamble(env, title, LEVELS[:1], SOLVER, supply=True)
-    lines += clock_source(vdd, 5, True) + control_lines(vdd, codes[0], band)
+    waves_run = SETTLED_WAVE + 2 if settled else 4
+    lines += clock_source(vdd, waves_run + 1, True) + control_lines(vdd, codes[0], band)
     lines += [
         "xrx clk_in clk_rx vdd 0 rx",
         "xinterp clk_rx rin0 rin1 rin2 rin3 vcp vcn b0 b1 b2 vdd 0 interp",
@@ -120,7 +132,7 @@ def span_deck(env, codes, band):
     ]
     for index in range(40):
         lines += [f"xob{index} t{index} o{index} vdd 0 obuf", f"xlane{index} o{index} vdd 0 lane"]
-    stop = 4 * PERIOD + 0.2e-9
+    stop = waves_run * PERIOD + 0.2e-9
     lines.append(".control")
     for code in codes:
         lines += [f"alter vc{index} dc = {level * vdd}"
@@ -146,6 +158,20 @@ def span_deck(env, codes, band):
             f'echo "fall_ps_c{code} = $&fall_ps"',
             f'echo "vcp_c{code} = $&vcp_mean"',
             f'echo "vcn_c{code} = $&vcn_mean"',
+        ]
+        if settled:
+            late = f"{(waves_run - 4) * PERIOD:.4e}"
+            lines += [
+                f"meas tran first_settled when v(t4)={half} rise={SETTLED_WAVE}",
+                f"meas tran last_settled when v(t36)={half} rise={SETTLED_WAVE}",
+                f"meas tran vcp_settled avg v(vcp) from={late} to={stop - 0.2e-9:.4e}",
+                f"meas tran vcn_settled avg v(vcn) from={late} to={stop - 0.2e-9:.4e}",
+                "let settled_ps = (last_settled - first_settled) * 1e12",
+                f'echo "settled_ps_c{code} = $&settled_ps"',
+                f'echo "vcp_settled_c{code} = $&vcp_settled"',
+                f'echo "vcn_settled_c{code} = $&vcn_settled"',
+            ]
+        lines += [
             # a failed measure of the next code must not find this one's vectors
             "destroy all",
         ]
@@ -158,7 +184,8 @@ def divider_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     half = vdd / 2
     lines = preamble(env, "divider delay", options=SOLVER, supply=True)
-    lines += clock_source(vdd, 14, False)
+    cycles = int(DIVIDER_RESET_NS * 1e-9 / PERIOD) + 13
+    lines += clock_source(vdd, cycles, False)
     lines += [
         f"vrst rst_a 0 pwl(0 {vdd} {DIVIDER_RESET_NS}n {vdd} {DIVIDER_RESET_NS + 0.1}n 0)",
         "xrst rst rst_a vdd 0 sg13g2_buf_1",
@@ -167,7 +194,7 @@ def divider_deck(env):
         "* the logic's clock input and wire",
         "xload clk_div_b clk_div vdd 0 sg13g2_buf_1",
         ".control",
-        f"tran 5p {15 * PERIOD:.4e} 0 {MAX_STEP}",
+        f"tran 5p {(cycles + 1) * PERIOD:.4e} 0 {MAX_STEP}",
         f"meas tran clock when v(clk_in)={half} rise=1",
         f"meas tran divided when v(clk_div)={half} rise=1",
         f"meas tran later when v(clk_div)={half} rise=2",
@@ -241,11 +268,14 @@ def next_guess(table, period):
 
 
 def lock_code(table, period):
-    """Code whose fitted span lies nearest one period, once it is bracketed."""
+    """Code nearest the point where the fitted span, straight between fitted codes, is one
+    period."""
     points = monotonic(table)
     if points[0][1] >= period or points[-1][1] < period:
         raise BenchError(f"codes {points[0][0]} to {points[-1][0]} do not bracket one period")
-    return min(points, key=lambda point: abs(point[1] - period))[0]
+    above = next(index for index, (_, span) in enumerate(points) if span >= period)
+    (low, span_low), (high, span_high) = points[above - 1], points[above]
+    return int(round(low + (period - span_low) / (span_high - span_low) * (high - low)))
 
 
 def bias_tables(spans, points):
@@ -283,7 +313,16 @@ def fit_line(env, work, band):
     code = lock_code(sorted(spans.items()), PERIOD)
     reach = [min(max(code + step, 0), 63) for step in (-FIT_REACH, FIT_REACH)]
     measure([each for each in reach if all(abs(each - known) > 1 for known in spans)])
-    return code, sorted(spans.items()), figures[min(figures, key=lambda each: abs(each - code))]
+
+    deck = work / f"settled_b{band}_c{code}.sp"
+    deck.write_text(span_deck(env, [code], band, settled=True))
+    text, _ = run_ngspice(deck)
+    shift = (figure(text, f"settled_ps_c{code}") - figure(text, f"span_ps_c{code}")) * 1e-12
+    settled = {"code": code, "shift_s": shift, "vcp": figure(text, f"vcp_settled_c{code}"),
+               "vcn": figure(text, f"vcn_settled_c{code}")}
+    spans = sorted((each, span + shift) for each, span in spans.items())
+    code = lock_code(spans, PERIOD)
+    return code, spans, figures[min(figures, key=lambda each: abs(each - code))], settled
 
 
 def starving_loads(dcell_text, line_texts):
@@ -323,7 +362,8 @@ def starving_loads(dcell_text, line_texts):
 
 INPUTS = (["clk_div", "rst_n", "dec"] + [f"pattern{index}" for index in range(8)]
           + ["pclk", "test_start"] + [f"test_code{index}" for index in range(6)]
-          + [f"test_band{index}" for index in range(3)] + [f"test_trim{index}" for index in range(6)])
+          + [f"test_band{index}" for index in range(3)] + [f"test_trim{index}" for index in range(6)]
+          + ["prime_clock", "prime_hold"])
 OUTPUTS = ([f"code{index}" for index in range(6)] + [f"band{index}" for index in range(3)]
            + ["swap"] + [f"trim{index}" for index in range(6)]
            + ["lock", "gain_fine", "loss_of_lock", "trim_done", "search_failed", "trim_limit",
@@ -334,17 +374,33 @@ RECORDED = ["lock", "gain_fine", "loss_of_lock", "trim_done", "running", "phase_
             "applied_dec"]
 
 
-def logic_lines(vdd, library, code, band, trim, analog_inputs):
+def prime_lines(vdd):
+    """Two clock edges with dec held high, which leave two short decisions in the synchronizer."""
+    edge = 10e-12
+    clock = ["0 0"]
+    for at in PRIME_EDGES:
+        clock += [f"{at:.4e} 0", f"{at + edge:.4e} {vdd}", f"{at + 4 * edge:.4e} {vdd}",
+                  f"{at + 5 * edge:.4e} 0"]
+    return ["* start state: two short decisions preloaded in the synchronizer",
+            f"vprime_clock prime_clock_a 0 pwl({' '.join(clock)})",
+            f"vprime_hold prime_hold_a 0 pwl(0 {vdd} {PRIME_HOLD:.4e} {vdd} "
+            f"{PRIME_HOLD + edge:.4e} 0)"]
+
+
+def logic_lines(vdd, library, code, band, trim, analog_inputs, primed=False):
     """d_cosim logic started through test_start, with bridges to and from the analog side.
 
     analog_inputs maps clk_div, dec and pattern0 to pattern7 to analog nodes.
-    Driven outputs come out on <name>_a nodes, recorded ones on v_<name>.
+    Driven outputs come out on <name>_a nodes, recorded ones on v_<name>. primed preloads
+    two short decisions.
     """
     half = vdd / 2
-    fixed = {"test_start": 1}
+    fixed = {"test_start": 1, "prime_clock": 0, "prime_hold": 0}
     if "rst_n" not in analog_inputs:
         analog_inputs = {**analog_inputs, "rst_n": "rst_n_a"}
     analog_inputs = {**analog_inputs, "pclk": "pclk_a"}
+    if primed:
+        analog_inputs.update({"prime_clock": "prime_clock_a", "prime_hold": "prime_hold_a"})
     fixed.update({f"test_code{index}": level for index, level in enumerate(bits(code, 6))})
     fixed.update({f"test_band{index}": level for index, level in enumerate(bits(band, 3))})
     fixed.update({f"test_trim{index}": level for index, level in enumerate(bits(trim, 6))})
@@ -362,6 +418,8 @@ def logic_lines(vdd, library, code, band, trim, analog_inputs):
         power_up = [f"vrstn rst_n_a 0 pwl(0 {vdd} 60p {vdd} 70p 0 90p 0 100p {vdd})"]
     power_up.append(f"vpclk pclk_a 0 pwl(0 0 10p 0 15p {vdd} 20p {vdd} 25p 0 30p 0 35p {vdd} "
                     f"40p {vdd} 45p 0)")
+    if primed:
+        power_up += prime_lines(vdd)
     return [
         "* logic, started at the preset's operating point through test_start",
         *power_up,
@@ -638,59 +696,122 @@ def settling_part(env, work, library, band, code, fit, options):
 
 # transistor part
 
-def reversal_lines(vdd):
-    """Latches set by the first applied phase decision down (the turn), the next one up and
-    the next one down, which closes the first whole dither cycle."""
+# supply group of every block of the analog top, by the subcircuit an instance calls; kit
+# cells (the logic's buffers and the fb load) share one
+SUPPLY_GROUPS = {"rx": "rx", "interp": "interp", "matrix": "matrix", "dac": "dac",
+                 "obuf": "obuf", "lane": "obuf", "hcheck": "hcheck", "pd": "pd", "div8": "div8"}
+KIT_GROUP = "buffers"
+GROUPS = ("rx", "interp", "matrix", "dac", "obuf", "hcheck", "pd", "div8", KIT_GROUP)
+SPLIT_TOP = "tidal_taps_split"
+
+
+def split_supply(text):
+    """The analog top as tidal_taps_split, each block on the supply port of its group.
+
+    Only the supply nets change, so every block and every signal net stays as drawn.
+    """
+    found = re.search(r"^\.subckt\s+tidal_taps\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise BenchError("no subcircuit tidal_taps")
+    ports = found.group(1).split()
+    if ports[-2:] != ["vdd", "vss"]:
+        raise BenchError("tidal_taps does not end its ports with vdd vss")
+    lines, used = [], set()
+    for line in subckt_body(text, "tidal_taps").splitlines():
+        netlist, _, comment = line.partition(";")
+        tokens = netlist.split()
+        if not tokens or tokens[0].startswith("*"):
+            lines.append(line)
+            continue
+        if not tokens[0].lower().startswith("x"):
+            raise BenchError(f"tidal_taps holds a device that is not a block: {line.strip()}")
+        cell = tokens[-1]
+        group = SUPPLY_GROUPS.get(cell, KIT_GROUP if cell.startswith("sg13g2_") else None)
+        if group is None:
+            raise BenchError(f"no supply group for {cell} in tidal_taps")
+        if tokens[1:-1].count("vdd") != 1:
+            raise BenchError(f"{tokens[0]} in tidal_taps has no single vdd pin")
+        used.add(group)
+        tokens = [f"vdd_{group}" if token == "vdd" else token for token in tokens]
+        lines.append(" ".join(tokens) + (f" ;{comment}" if comment else ""))
+    if used != set(GROUPS):
+        raise BenchError(f"supply groups without a block: {sorted(set(GROUPS) - used)}")
+    head = [f".subckt {SPLIT_TOP} " + " ".join(ports[:-2] + [f"vdd_{group}" for group in GROUPS]
+                                                + ["vss"])]
+    return "\n".join(head + lines + [f".ends {SPLIT_TOP}"]) + "\n"
+
+
+def turn_lines(vdd, after):
+    """Latches set by the first applied phase decision of each sign after time after, which
+    leaves out the two preloaded decisions."""
     half = vdd / 2
-    applied = f"(v(v_phase_update) > {half})"
-    stages = [("turned", f"(v(v_applied_dec) < {half})", "1"),
-              ("back", f"(v(v_applied_dec) > {half})", "(v(turned) > 0.5)"),
-              ("again", f"(v(v_applied_dec) < {half})", "(v(back) > 0.5)")]
-    lines = ["* turns of the applied phase decision"]
-    for name, sign, after in stages:
-        lines += [f"b{name} 0 {name} i=1e-3 * {applied} * {sign} * {after} * (v({name}) < 1)",
+    applied = f"(v(v_phase_update) > {half}) * (time > {after:.4e})"
+    lines = ["* first transistor decision of each sign applied"]
+    for name, sign in (("raised", f"(v(v_applied_dec) > {half})"),
+                       ("lowered", f"(v(v_applied_dec) < {half})")):
+        lines += [f"b{name} 0 {name} i=1e-3 * {applied} * {sign} * (v({name}) < 1)",
                   f"c{name} {name} 0 1p", f"r{name} {name} 0 1g"]
     return lines
 
 
 def transistor_deck(env, library, band, code, trim, fit, options, release=None,
                     output="transistor.txt", until_held=False):
+    """Whole transistor deck with every block on a supply source of its own.
+
+    The transistor part starts with two short decisions preloaded and stops one update after
+    transistor decisions of both signs have acted. until_held runs from a plain preset start
+    until lock holds.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     phases = " ".join(f"p{k}" for k in range(32))
     patterns = " ".join(f"pat{index}" for index in range(8))
     control = " ".join([f"code{index}_a" for index in range(6)]
                        + [f"band{index}_a" for index in range(3)] + ["swap_a"]
                        + [f"trim{index}_a" for index in range(6)])
-    lines = preamble(env, "whole loop on transistors", LEVELS, options.get("solver", SOLVER),
-                     supply=True)
+    supplies = " ".join(f"vdd_{group}" for group in GROUPS)
+    split = pathlib.Path(env["SIGNOFF_DIR"]) / f"{SPLIT_TOP}.sp"
+    split.write_text(split_supply((ROOT / "spice/tidal_taps.sp").read_text()))
+    lines = preamble(env, "whole loop on transistors", LEVELS, options.get("solver", SOLVER))
+    lines += [f".include {split}", "* a supply source for every block"]
+    lines += [f"vsup_{group} vdd_{group} 0 {vdd}" for group in GROUPS]
     lines += [f".option reltol={options['reltol']}"] + start_bias("xdut.", fit["points"][code])
     lines += clock_source(vdd, options["updates"] * CYCLES_PER_UPDATE + 16, False)
-    lines += ["* lane loads"] + [f"xlane{k} p{k} vdd 0 lane" for k in range(32)]
+    lines += ["* lane loads"] + [f"xlane{k} p{k} vdd_obuf 0 lane" for k in range(32)]
     lines += [f"vrst rst 0 pwl(0 {vdd} {DIVIDER_RESET_NS}n {vdd} {DIVIDER_RESET_NS + 0.1}n 0)",
-              f"xdut clk_in {phases} {control} dec {patterns} clk_div rst vdd 0 tidal_taps"]
+              f"xdut clk_in {phases} {control} dec {patterns} clk_div rst {supplies} 0 "
+              f"{SPLIT_TOP}"]
     inputs = {"clk_div": "clk_div", "dec": "dec",
               **{f"pattern{index}": f"pat{index}" for index in range(8)}}
     if release is not None:
         # the logic held in reset until release, for comparison with a start at t = 0
         lines.append(f"vrstn rst_n 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {vdd})")
         inputs["rst_n"] = "rst_n"
-    lines += logic_lines(vdd, library, code, band, trim, inputs)
+    first = fit["divided_s"]
+    while release is not None and first < release:
+        first += CYCLES_PER_UPDATE * PERIOD
+    update = CYCLES_PER_UPDATE * PERIOD
+    lines += logic_lines(vdd, library, code, band, trim, inputs, primed=not until_held)
     if until_held:
         lines += ["* updates with the lock flag raised"]
         lines += update_counter("held", f"v(v_lock) > {vdd / 2}")
         counter, monitor = "v(held)", f"v(held) > {judge.HOLD_UPDATES + 0.5}"
     else:
-        lines += reversal_lines(vdd)
-        lines += update_counter("closing", "v(again) > 0.5")
+        # the preloaded decisions act at the first two edges, so the latches open after the third
+        lines += turn_lines(vdd, first + 2 * update + 0.5e-9)
+        lines += update_counter("closing", "(v(raised) > 0.5) * (v(lowered) > 0.5)")
         counter, monitor = "v(closing)", f"v(closing) > {CLOSING_UPDATES}"
-    saved = SAVED + ["v(p0)", "v(xdut.fb)", "i(vdd)"]
-    first = fit["divided_s"]
-    while release is not None and first < release:
-        first += CYCLES_PER_UPDATE * PERIOD
+    saved = SAVED + ["v(p0)", "v(xdut.fb)"] + [f"i(vsup_{group})" for group in GROUPS]
     limit = update_time(first, options["updates"])
     lines += [".save " + " ".join(saved + [counter])]
     lines += stop_lines(saved, output, monitor, limit, options)
     return "\n".join(lines) + "\n"
+
+
+def block_power(record, window, data, vdd):
+    """Mean power of every supply group over the window, in watts."""
+    return {group: judge.window_power(record, window, data["time"], vdd,
+                                      data[f"i(vsup_{group})"])
+            for group in GROUPS}
 
 
 def transistor_part(env, work, library, band, code, trim, fit, options):
@@ -699,21 +820,17 @@ def transistor_part(env, work, library, band, code, trim, fit, options):
     deck.write_text(transistor_deck(env, library, band, code, trim, fit, options))
     _, seconds = run_to_stop(deck)
     data, record = read_record(work / "transistor.txt", vdd, "v(p0)", "v(xdut.fb)")
-    verdict = judge.judge_transistor(record)
+    verdict = judge.judge_transistor(record, PERIOD)
     if verdict.passed and not held_levels(data, "running", vdd):
         verdict = judge.Verdict(False, "the clk_div domain was not running from the start")
-    cycle = None
-    if verdict.passed:
-        try:
-            cycle = judge.dither_cycle(record, verdict.dither)
-        except waves.MeasureError as error:
-            verdict = judge.Verdict(False, str(error), verdict.approach, verdict.dither)
     result = {"verdict": verdict, "record": record, "seconds": seconds,
-              "cycles": data["time"][-1] / PERIOD, "updates": len(record), "cycle": cycle}
+              "cycles": data["time"][-1] / PERIOD, "updates": len(record)}
     if verdict.passed:
-        result["spe"] = judge.mean_error(record, cycle)
+        result["spe"] = verdict.error
         result["slew"] = judge.slew(record, verdict.approach)
-        result["power"] = judge.window_power(record, cycle, data["time"], vdd, data["i(vdd)"])
+        window = (len(record) - 2, len(record) - 1)
+        result["blocks"] = block_power(record, window, data, vdd)
+        result["power"] = sum(result["blocks"].values())
     return result
 
 
@@ -739,8 +856,8 @@ def full_part(env, work, library, band, code, trim, fit, options):
               "cycles": data["time"][-1] / PERIOD, "updates": len(record)}
     if verdict.passed:
         result["spe"] = judge.mean_error(record, verdict.dither)
-        result["power"] = judge.window_power(record, verdict.dither, data["time"], vdd,
-                                             data["i(vdd)"])
+        result["blocks"] = block_power(record, verdict.dither, data, vdd)
+        result["power"] = sum(result["blocks"].values())
     return result
 
 
@@ -765,6 +882,8 @@ def print_full(full):
         print(f"full_mean_error_ps = {full['spe'] * 1e12:.3f}")
         print(f"full_spe_ps = {abs(full['spe']) * 1e12:.3f}")
         print(f"full_power_mw = {full['power'] * 1e3:.4f}")
+        for group, power in full["blocks"].items():
+            print(f"full_power_{group}_mw = {power * 1e3:.4f}")
     else:
         print(f"loop bench: full run, {verdict.reason}", file=sys.stderr)
 
@@ -816,8 +935,9 @@ def model_slew(work, params, band, code, trim, updates):
 
     case = {"name": "loop", "mode": "preset", "freq_hz": FREQUENCY, "band": band, "code": code,
             "trim": trim, "bias_code": code, "max_updates": updates, "start": "test_start",
-            "seed": 1}
-    result = run_cases(params, [case], work / "model")[0]
+            "preload": 2, "seed": 1}
+    # a few updates, so icarus's one-second build beats verilator's thirty
+    result = run_cases(params, [case], work / "model", simulator="icarus")[0]
     trace = np.array(result["trace"], dtype=float)
     window = judge.approach_from_codes(trace[:, 1])
     return judge.trace_slew(trace[:, 5] * 1e-12, window), window
@@ -826,7 +946,7 @@ def model_slew(work, params, band, code, trim, updates):
 def fits(env, work, offset):
     began = child_seconds()
     band = 0
-    code, spans, edges = fit_line(env, work, band)
+    code, spans, edges, settled = fit_line(env, work, band)
     cells, loads = starving_loads((ROOT / "spice/dcell.sp").read_text(),
                                   [(ROOT / level).read_text() for level in LINE_SCHEMATICS])
     bias = work / "bias.sp"
@@ -844,8 +964,10 @@ def fits(env, work, offset):
     clock, divided = figure(divider_text, "clock_s"), figure(divider_text, "divided_s")
     if abs(figure(divider_text, "update_s") / (CYCLES_PER_UPDATE * PERIOD) - 1) > 0.01:
         raise BenchError("div8 does not divide the reference by 8")
+    kick = (settled["vcp"] - points[settled["code"]][0],
+            settled["vcn"] - points[settled["code"]][1])
     fit = {"by_vcp": by_vcp, "by_vcn": by_vcn, "cells": cells, "loads": loads, "points": points,
-           "clock_s": clock, "divided_s": divided,
+           "clock_s": clock, "divided_s": divided, "settled": settled, "kick": kick,
            "divider_ps": ((divided - clock) % PERIOD) * 1e12, "bias_step": response, **edges}
     return band, code, spans, points, fit, child_seconds() - began
 
@@ -857,6 +979,7 @@ def main(argv=None):
                         help="full runs the whole transistor deck to a held lock after the "
                              "settling part")
     parser.add_argument("--trim", type=int, help="trim of a transistor part run alone")
+    parser.add_argument("--lock-code", type=int, help="lock code of a transistor part run alone")
     parser.add_argument("--xtrtol", type=float, default=XTRTOL,
                         help="trtol of the transistor part")
     parser.add_argument("--reltol", type=float, default=2e-3)
@@ -865,8 +988,8 @@ def main(argv=None):
     parser.add_argument("--updates", type=int, default=TRANSISTOR_LIMIT,
                         help="count limit of the transistor part")
     args = parser.parse_args(argv)
-    if args.part == "transistor" and args.trim is None:
-        parser.error("a transistor part run alone needs --trim")
+    if args.part == "transistor" and (args.trim is None or args.lock_code is None):
+        parser.error("a transistor part run alone needs --trim and --lock-code")
     env = environment()
     corner = env["SIGNOFF_CORNER"]
     work = pathlib.Path(env["SIGNOFF_DIR"])
@@ -881,6 +1004,9 @@ def main(argv=None):
     print(f"fit_vcp_lock = {points[code][0]:.4f}")
     print(f"fit_vcn_lock = {points[code][1]:.4f}")
     print(f"fit_divider_ps = {fit['divider_ps']:.1f}")
+    print(f"fit_settle_ps = {fit['settled']['shift_s'] * 1e12:.2f}")
+    print(f"fit_vcp_kick_mv = {fit['kick'][0] * 1e3:.2f}")
+    print(f"fit_vcn_kick_mv = {fit['kick'][1] * 1e3:.2f}")
     print(f"fit_cpu_seconds = {fit_seconds:.0f}")
     library = build_logic(work)
 
@@ -905,8 +1031,8 @@ def main(argv=None):
     if args.part == "full":
         if not settling["verdict"].passed:
             raise BenchError("the settling part did not hold lock, so the full run has no start")
-        start = held_code(settling) - TRANSISTOR_OFFSET
-        print(f"full_lock_code = {start + TRANSISTOR_OFFSET}")
+        start = held_code(settling) - FULL_OFFSET
+        print(f"full_lock_code = {start + FULL_OFFSET}")
         print(f"full_start_code = {start}")
         print(f"full_trim = {trim}")
         options = {"reltol": args.reltol, "xtrtol": args.xtrtol, "max_step": MAX_STEP,
@@ -914,34 +1040,44 @@ def main(argv=None):
         print_full(full_part(env, work, library, band, start, trim, fit, options))
         return 0
 
+    if settling is not None and not settling["verdict"].passed:
+        print("locked = 0")
+        return 0
+    lock = held_code(settling) if settling else args.lock_code
+    start = lock - TRANSISTOR_OFFSET
     options = {"reltol": args.reltol, "xtrtol": args.xtrtol, "max_step": MAX_STEP,
                "updates": args.updates}
-    transistor = transistor_part(env, work, library, band, code - offset, trim, fit, options)
-    record = transistor["record"]
-    print(f"tr_start_code = {code - offset}")
+    transistor = transistor_part(env, work, library, band, start, trim, fit, options)
+    record, verdict = transistor["record"], transistor["verdict"]
+    print(f"tr_lock_code = {lock}")
+    print(f"tr_start_code = {start}")
     print(f"tr_trim = {trim}")
     print(f"tr_updates = {transistor['updates']}")
     for index in range(1, len(record)):
         print(f"tr_update{index}_cycles = {record.counts[index]}")
-    print(f"tr_passed = {int(transistor['verdict'].passed)}")
-    if transistor["verdict"].flip is not None:
-        print(f"tr_flip_code = {transistor['verdict'].flip:.2f}")
+    print(f"tr_passed = {int(verdict.passed)}")
     print(f"tr_cycles = {transistor['cycles']:.0f}")
     print(f"tr_cpu_seconds = {transistor['seconds']:.0f}")
     print(f"tr_cpu_seconds_per_cycle = {transistor['seconds'] / transistor['cycles']:.2f}")
-    if transistor["verdict"].passed:
+    if verdict.passed:
+        print(f"tr_turn_update = {verdict.dither[0]}")
+        print(f"tr_short_code = {verdict.flip[0]}")
+        print(f"tr_long_code = {verdict.flip[1]}")
+        print(f"tr_error_short_ps = {verdict.ends[0] * 1e12:.3f}")
+        print(f"tr_error_long_ps = {verdict.ends[1] * 1e12:.3f}")
         print(f"tr_slew_ps_per_update = {transistor['slew'] * 1e12:.3f}")
-        print(f"tr_dither_cycle_updates = {transistor['cycle'][1] - transistor['cycle'][0] + 1}")
         print(f"tr_mean_error_ps = {transistor['spe'] * 1e12:.3f}")
         print(f"spe_ps = {abs(transistor['spe']) * 1e12:.3f}")
         print(f"power_mw = {transistor['power'] * 1e3:.4f}")
+        for group, power in transistor["blocks"].items():
+            print(f"power_{group}_mw = {power * 1e3:.4f}")
     else:
-        print(f"loop bench: transistor part, {transistor['verdict'].reason}", file=sys.stderr)
-    if transistor["verdict"].passed:
+        print(f"loop bench: transistor part, {verdict.reason}", file=sys.stderr)
+    if verdict.passed:
         # a model that cannot run leaves model_error_pct unprinted, so its row fails
         try:
             params = model_params(corner, band, spans, points, fit["bias_step"], trim)
-            slew, window = model_slew(work, params, band, code - offset, trim, len(record) + 2)
+            slew, window = model_slew(work, params, band, start, trim, len(record) + 2)
         except (ImportError, ValueError, RuntimeError) as error:
             print(f"loop bench: model comparison, {error}", file=sys.stderr)
         else:
@@ -949,7 +1085,7 @@ def main(argv=None):
             print(f"model_approach_updates = {window[1] - window[0] + 1}")
             print(f"model_error_pct = {abs(slew / transistor['slew'] - 1) * 100:.2f}")
     if settling:
-        print(f"locked = {int(settling['verdict'].passed and transistor['verdict'].passed)}")
+        print(f"locked = {int(verdict.passed)}")
     return 0
 
 

@@ -7,10 +7,11 @@ from measure.waves import MeasureError
 
 CYCLES_PER_UPDATE = 8
 PIPELINE = 3
-DITHER_UPDATES = 4
-# a three-edge pipeline swings the code 2.5 codes either side of the decisions'
-# flip point, and the bias's lag behind the code adds up to one more
-DITHER_SWING = PIPELINE + 1
+# the preloaded decisions act at edges 1 and 2, the first taken in the run at edge 3
+TURN_LIMIT = 12
+# The dac settles in about one update, so a decision's error is read at its update's end.
+# Successive fb edges alternate by about 3 ps, so the count is even.
+SETTLED_CYCLES = 4
 # code spread allowed while the settling part holds lock
 DITHER_CODES = 5
 HOLD_UPDATES = 16
@@ -48,8 +49,10 @@ class Verdict:
     passed: bool
     reason: str
     approach: tuple = None  # first and last update of the approach
-    dither: tuple = None  # first and last update of the dither
-    flip: float = None  # the decisions' flip point, in codes
+    dither: tuple = None  # first and last update of the dither, or from the turn on
+    flip: tuple = None  # highest code that said short and lowest that said long
+    ends: tuple = None  # settled errors at those two codes, in seconds
+    error: float = None  # static phase error, in seconds
 
 
 def _levels(name, values, time, at, vdd, whole, top):
@@ -178,31 +181,18 @@ def decision_failure(record, index):
     return None
 
 
-def flip_point(record, decisions):
-    """Mean code at which consecutive decisions of the phase loop change sign.
+def judge_transistor(record, period):
+    """Judge a transistor run started one code below lock with two short decisions preloaded.
 
-    Each change counts at the midpoint of the two codes it was taken at, so
-    the mean is the code where the detector reads no error, as the
-    transistors see it, with the bias's lag averaged over both directions.
-    """
-    flips = [(record.codes[before] + record.codes[after]) / 2
-             for before, after in zip(decisions, decisions[1:])
-             if record.decisions[before] != record.decisions[after]]
-    if not flips:
-        raise MeasureError("the decisions never change sign")
-    return float(np.mean(flips))
-
-
-def judge_transistor(record):
-    """Judge a transistor run started in tracking below or above its lock code.
-
-    Decisions of both signs must reach the filter, every decision must move
-    the code (or, with swap high, the trim) by one step its own way exactly
-    three clk_div edges after it was taken, and at least four updates must
-    follow the first decision of the second sign, with the code within
-    DITHER_SWING of the decisions' flip point. The approach runs from the
-    first code step to the update before that decision reached the filter,
-    and the dither after it.
+    The preloaded decisions move the code at the first two edges and are not judged. Every
+    decision taken in the run that reached the filter must move the code (or, with swap high,
+    the trim) by one step its own way exactly three clk_div edges later, and must agree in
+    sign with tap (0, 9)'s error at the end of its update wherever that error is over T/64.
+    Decisions of both signs must have acted by edge TURN_LIMIT, every short one at a lower
+    code than every long one, and the record must hold the whole update after the turn. The
+    approach runs from the first code step to the update before the turn. The static phase
+    error is the mean of the settled errors at the highest code that said short and at the
+    lowest that said long.
     """
     failure = count_failure(record)
     if failure:
@@ -215,31 +205,51 @@ def judge_transistor(record):
         if failure:
             return Verdict(False, failure)
 
+    ends = [settled_error(record, index, period) for index in range(judged)]
+    for index in range(judged):
+        if record.swaps[index] or not abs(ends[index]) > period / 64:
+            continue
+        if bool(record.decisions[index]) != (ends[index] < 0):
+            return Verdict(False, f"dec = {record.decisions[index]} in update {index} with tap "
+                                  f"(0, 9) {ends[index] * 1e12:+.1f} ps off one period")
+
     phase = [index for index in range(judged) if not record.swaps[index]]
-    signs = {int(record.decisions[index]) for index in phase}
-    if len(signs) < 2:
-        return Verdict(False, f"only dec = {signs.pop() if signs else '-'} reached the filter "
-                              f"in {len(phase)} decisions of the phase loop")
-    other = next(index for index in phase
-                 if record.decisions[index] != record.decisions[phase[0]])
+    short = [index for index in phase if record.decisions[index]]
+    long = [index for index in phase if not record.decisions[index]]
+    if not short or not long:
+        sign = 1 if short else 0
+        return Verdict(False, f"only dec = {sign} acted in {len(phase)} decisions of the phase "
+                              f"loop")
+    other = max(short[0], long[0])
     turn = other + PIPELINE
+    if turn > TURN_LIMIT:
+        return Verdict(False, f"decisions of both signs acted only by edge {turn}, "
+                              f"{TURN_LIMIT} at most")
+    if len(record) < turn + 1:
+        return Verdict(False, f"the record ends before the update after the turn at edge {turn}")
+    highest = max(short, key=lambda index: (record.codes[index], index))
+    lowest = min(long, key=lambda index: (record.codes[index], -index))
+    if record.codes[highest] >= record.codes[lowest]:
+        return Verdict(False, f"code {record.codes[highest]} said short and code "
+                              f"{record.codes[lowest]} long")
     moved = np.flatnonzero(record.codes != record.codes[0])
     if moved.size == 0 or moved[0] >= turn - 1:
         return Verdict(False, "fewer than two updates of approach before the turn")
-    approach = (int(moved[0]), turn - 1)
-    dither = (turn, len(record) - 1)
-    if dither[1] - dither[0] + 1 < DITHER_UPDATES:
-        return Verdict(False, f"{dither[1] - dither[0] + 1} updates of dither after the turn, "
-                              f"{DITHER_UPDATES} needed", approach, dither)
-    centre = flip_point(record, phase)
-    distance = np.abs(record.codes[dither[0]:] - centre)
-    if np.any(distance > DITHER_SWING):
-        far = dither[0] + int(np.argmax(distance))
-        return Verdict(False, f"code {record.codes[far]} in update {far} is more than "
-                              f"{DITHER_SWING} from the decisions' flip point {centre:.2f}",
-                       approach, dither, centre)
-    return Verdict(True, "both signs corrected in three edges, then dither", approach, dither,
-                   centre)
+    pair = (ends[highest], ends[lowest])
+    return Verdict(True, "both signs acted in three edges", (int(moved[0]), turn - 1),
+                   (turn, len(record) - 1),
+                   (int(record.codes[highest]), int(record.codes[lowest])),
+                   pair, 0.5 * (pair[0] + pair[1]))
+
+
+def settled_error(record, index, period):
+    """Mean error of tap (0, 9) over the fb edges of the last SETTLED_CYCLES of an update."""
+    inside = (record.edge_times > record.ends[index] - SETTLED_CYCLES * period) \
+        & (record.edge_times <= record.ends[index])
+    if not np.any(inside):
+        raise MeasureError(f"update {index} holds no fb edge in its last {SETTLED_CYCLES} "
+                           "reference cycles")
+    return float(np.mean(record.edge_errors[inside]))
 
 
 def approach_from_codes(codes):
@@ -272,27 +282,6 @@ def trace_slew(errors, window):
         raise MeasureError("an error in the window is not finite")
     index = np.arange(part.size, dtype=float) - (part.size - 1) / 2
     return float(np.sum(index * (part - part.mean())) / np.sum(index * index))
-
-
-def dither_cycle(record, dither):
-    """First and last update of the first whole dither cycle, which starts the dither.
-
-    The cycle runs from the first update of the dither to the update before the
-    code turns back to the direction it took at the start of the dither, so a
-    mean over it weighs both sides of the lock code alike.
-    """
-    if dither is None:
-        raise MeasureError("no dither to take a cycle from")
-    first = dither[0]
-    steps = np.sign(np.diff(record.codes[first - 1:dither[1] + 1]))
-    if steps.size == 0 or steps[0] == 0:
-        raise MeasureError(f"the code does not move at the start of the dither (update {first})")
-    back = np.flatnonzero(steps == -steps[0])
-    if back.size:
-        again = np.flatnonzero(steps[back[0]:] == steps[0])
-        if again.size:
-            return first, first + int(back[0] + again[0]) - 1
-    raise MeasureError(f"no whole dither cycle in updates {first} to {dither[1]}")
 
 
 def _window_errors(record, window):

@@ -60,6 +60,8 @@ def check_case(case, index):
         raise CaseError(f"{name}: test_start runs preset mode only")
     if case.get("bias_start", "release") not in ("release", "running"):
         raise CaseError(f"{name}: bias_start must be release or running")
+    if case.get("preload", 0) and start != "test_start":
+        raise CaseError(f"{name}: only a test_start run preloads decisions")
 
     if case["mode"] == "preset":
         for key, high in (("band", 7), ("code", 63), ("trim", 63)):
@@ -67,7 +69,8 @@ def check_case(case, index):
                 raise CaseError(f"{name}: preset {key} missing")
             case[key] = _integer(case, key, 0, high, name, f"preset {key}")
     case["max_updates"] = _integer(case, "max_updates", 1, 10**7, name)
-    for key, low, high in (("hold_updates", 2, 10**6), ("seed", 0, 2**63), ("bias_band", 0, 7)):
+    for key, low, high in (("hold_updates", 2, 10**6), ("seed", 0, 2**63), ("bias_band", 0, 7),
+                           ("preload", 0, 2)):
         if key in case:
             case[key] = _integer(case, key, low, high, name)
     for key in ("freq_hz", "pclk_hz"):

@@ -14,6 +14,8 @@ SEARCH_FAILED = 1 << 3
 TRIM_LIMIT = 1 << 4
 RUNNING = 1 << 8
 PCLK_RESET_CYCLES = 4
+# phases 18 to 30 high at phase 0's edge
+LOCKED_PATTERN = 0xF0
 
 
 def unpack(state):
@@ -102,6 +104,17 @@ class Session:
         value = await self.apb(self.registers.offset(register))
         return value, self.registers.unpack(register, value)
 
+    async def preload(self):
+        """One clk_div edge with a short decision and the pattern of a line at one period, as
+        the transistor deck's start state leaves in the synchronizer."""
+        dut = self.dut
+        dut.drive.value = (LOCKED_PATTERN << 1) | 1
+        await Timer(50, "ps")
+        dut.clk_div.value = 1
+        await Timer(50, "ps")
+        dut.clk_div.value = 0
+        await Timer(50, "ps")
+
     # one case
     async def reset(self):
         dut = self.dut
@@ -130,6 +143,8 @@ class Session:
             dut.test_start.value = 1
         dut.rst_n.value = 1
         await Timer(1, "ps")
+        for _ in range(case.get("preload", 0)):
+            await self.preload()
         run.release_ns = get_sim_time("ns")
         if case.get("reference_at_start", True):
             self.start_reference(case["freq_hz"])

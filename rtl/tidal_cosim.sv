@@ -1,10 +1,13 @@
 `timescale 1ns / 1ps
 
 module tidal_cosim (
-    input  logic [27:0] inp,
+    input  logic [29:0] inp,
     output logic [26:0] outp
 );
 
+  logic        clk_div;
+  logic        dec;
+  logic [7:0]  pattern;
   logic [5:0]  code;
   logic [2:0]  band;
   logic        swap;
@@ -28,11 +31,18 @@ module tidal_cosim (
   logic        pslverr;
   /* verilator lint_on UNUSEDSIGNAL */
 
+  // Start state of a transistor run: two clock edges ahead of the deck's first clk_div edge,
+  // with dec high and the pattern of a line at one period, leave two short decisions in the
+  // synchronizer. Both inputs are low in every other run.
+  assign clk_div = inp[0] | inp[28];
+  assign dec     = inp[2] | inp[29];
+  assign pattern = inp[29] ? 8'hf0 : inp[10:3];
+
   tidal_logic core (
-      .clk_div      (inp[0]),
+      .clk_div      (clk_div),
       .rst_n        (inp[1]),
-      .dec          (inp[2]),
-      .pattern      (inp[10:3]),
+      .dec          (dec),
+      .pattern      (pattern),
       .pclk         (inp[11]),
       .psel         (1'b0),
       .penable      (1'b0),

@@ -11,19 +11,6 @@ EDGE = 60e-12
 STEP_PS = 10.0
 
 
-def tracking(lock_code=20, start=16, count=14, lag=3, inverted=False, stuck=None):
-    """Codes and decisions of a bang-bang loop with a pipeline of lag edges."""
-    codes = [start] * count
-    decisions = []
-    for index in range(count):
-        dec = int(codes[index] < lock_code) if stuck is None else stuck
-        decisions.append(dec)
-        step = (1 if dec else -1) * (-1 if inverted else 1)
-        for later in range(index + lag, count):
-            codes[later] += step
-    return np.array(codes), np.array(decisions)
-
-
 def record(codes, decisions, lock_code=20, swaps=None, trims=None, lock=None, offset_ps=0.0,
            counts=None):
     count = len(codes)
@@ -42,214 +29,255 @@ def record(codes, decisions, lock_code=20, swaps=None, trims=None, lock=None, of
         edge_errors=np.repeat(errors_ps * 1e-12, 8))
 
 
-def delayed(lag):
-    """Record whose code follows each decision lag edges after it was taken."""
-    codes, _ = tracking(lag=lag)
-    decisions = (codes < 20).astype(int)
-    return record(codes, decisions)
-
-
 # transistor judgement
 
-def test_tracking_from_four_below_passes():
-    codes, decisions = tracking()
-    verdict = loop.judge_transistor(record(codes, decisions))
+LOCK = 20
+
+
+def primed(flip=LOCK + 0.5, count=None, stuck=None, inverted=False, lag=3, offset_ps=0.0):
+    """Record of a run from one code below LOCK with two short decisions preloaded.
+
+    Decisions say short below flip, and each moves the code lag edges after it was taken.
+    Without a count the record ends one update after the turn, or at 13 updates."""
+    codes = [LOCK - 1, LOCK, LOCK + 1]
+    decisions = []
+    signs = set()
+    turn = None
+    for index in range(40):
+        code = codes[index]
+        dec = int(code < flip) if stuck is None else stuck
+        if inverted:
+            dec = 1 - dec
+        decisions.append(dec)
+        signs.add(dec)
+        if turn is None and len(signs) == 2:
+            turn = index + lag
+        while len(codes) < index + lag + 1:
+            codes.append(codes[-1])
+        codes[index + lag:] = [value + (1 if dec else -1) for value in codes[index + lag:]]
+        length = count or (turn + 1 if turn is not None else 13)
+        if len(decisions) >= length and len(codes) >= length:
+            break
+    codes = np.array(codes[:length])
+    return settled(codes, np.array(decisions[:length]), flip, offset_ps)
+
+
+def settled(codes, decisions, flip, offset_ps=0.0, lag_ps=0.0, counts=None):
+    """Record whose tap error is (code - flip) steps, with lag_ps on all but the last four
+    fb edges of every update."""
+    count = len(codes)
+    errors_ps = (codes - flip) * STEP_PS + offset_ps
+    starts = np.arange(count) * UPDATE
+    edge_times = (starts[:, None] + (np.arange(8) + 0.5) * PERIOD).ravel()
+    edge_errors = np.repeat(errors_ps, 8).reshape(count, 8)
+    edge_errors[:, :4] += lag_ps
+    return loop.Updates(
+        starts=starts, ends=starts + UPDATE,
+        counts=np.full(count, 8) if counts is None else np.asarray(counts),
+        decisions=np.asarray(decisions), codes=codes, trims=np.full(count, 32),
+        swaps=np.zeros(count, int), lock=np.zeros(count, int),
+        errors=edge_errors.mean(axis=1) * 1e-12, edge_times=edge_times,
+        edge_errors=edge_errors.ravel() * 1e-12)
+
+
+def test_primed_run_turns_at_the_fifth_edge():
+    updates = primed()
+    verdict = loop.judge_transistor(updates, PERIOD)
 
     assert verdict.passed, verdict.reason
-    assert list(codes[:10]) == [16, 16, 16, 17, 18, 19, 20, 21, 22, 21]
-    assert verdict.approach == (3, 8)
-    assert verdict.dither == (9, 13)
+    assert list(updates.codes) == [19, 20, 21, 22, 23, 22]
+    assert verdict.approach == (1, 4)
+    assert verdict.dither == (5, 5)
+    assert verdict.flip == (20, 21)
+    assert np.array(verdict.ends) * 1e12 == pytest.approx([-5.0, 5.0])
+    assert verdict.error == pytest.approx(0.0, abs=1e-18)
 
 
-def test_tracking_from_above_passes():
-    codes, decisions = tracking(start=24)
-    verdict = loop.judge_transistor(record(codes, decisions))
-
+@pytest.mark.parametrize("offset", [7.0, -3.0])
+def test_static_phase_error_is_the_mean_at_the_two_codes(offset):
+    verdict = loop.judge_transistor(primed(offset_ps=offset), PERIOD)
     assert verdict.passed, verdict.reason
-    assert codes[3] == 23
+    assert verdict.error * 1e12 == pytest.approx(offset)
 
 
-def test_stuck_high_fails():
-    codes, decisions = tracking(stuck=1)
-    verdict = loop.judge_transistor(record(codes, decisions))
+@pytest.mark.parametrize("lag_ps", [8.0, -8.0])
+def test_static_phase_error_is_read_at_the_settled_end(lag_ps):
+    updates = primed()
+    settled_record = settled(updates.codes, updates.decisions, LOCK + 0.5, 2.0, lag_ps)
+    verdict = loop.judge_transistor(settled_record, PERIOD)
+    assert verdict.passed, verdict.reason
+    assert verdict.error * 1e12 == pytest.approx(2.0)
+    assert loop.slew(settled_record, verdict.approach) * 1e12 == pytest.approx(STEP_PS)
 
+
+def test_alternating_edges_cancel_in_the_settled_error():
+    updates = primed()
+    updates.edge_errors = updates.edge_errors + np.tile([1.5e-12, -1.5e-12],
+                                                        updates.edge_errors.size // 2)
+    verdict = loop.judge_transistor(updates, PERIOD)
+    assert verdict.passed, verdict.reason
+    assert verdict.error == pytest.approx(0.0, abs=1e-18)
+    assert np.array(verdict.ends) * 1e12 == pytest.approx([-5.0, 5.0])
+
+
+@pytest.mark.parametrize("flip, turn", [(LOCK - 1.5, 8), (LOCK + 2.5, 7)])
+def test_lock_code_a_few_codes_off_lengthens_the_run(flip, turn):
+    updates = primed(flip=flip)
+    verdict = loop.judge_transistor(updates, PERIOD)
+    assert verdict.passed, verdict.reason
+    assert verdict.dither[0] == turn and len(updates) == turn + 1
+    assert verdict.flip == (int(np.floor(flip)), int(np.ceil(flip)))
+    assert verdict.error == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("stuck", [1, 0])
+def test_stuck_detector_fails(stuck):
+    verdict = loop.judge_transistor(primed(stuck=stuck), PERIOD)
     assert not verdict.passed
-    assert "only dec = 1 reached the filter" in verdict.reason
+    assert f"only dec = {stuck} acted" in verdict.reason or "ps off one period" in verdict.reason
 
 
-def test_stuck_low_fails():
-    codes, decisions = tracking(start=24, stuck=0)
-    verdict = loop.judge_transistor(record(codes, decisions))
-
+def test_stuck_high_fails_on_its_sign():
+    verdict = loop.judge_transistor(primed(stuck=1, count=6), PERIOD)
     assert not verdict.passed
-    assert "only dec = 0" in verdict.reason
+    assert verdict.reason == "only dec = 1 acted in 3 decisions of the phase loop"
 
 
-def test_inverted_loop_fails():
-    codes, decisions = tracking(inverted=True)
-    verdict = loop.judge_transistor(record(codes, decisions))
-
+def test_inverted_detector_fails():
+    # the preloaded decisions carry the code over the flip, where the inverted detector says
+    # short, so decisions of both signs act but in the wrong order
+    updates = primed(inverted=True)
+    assert list(updates.codes) == [19, 20, 21, 20, 19, 20]
+    verdict = loop.judge_transistor(updates, PERIOD)
     assert not verdict.passed
-    assert "moved the code by -1 at edge 3, +1 expected" in verdict.reason
+    assert verdict.reason == "code 21 said short and code 19 long"
 
 
-@pytest.mark.parametrize("lag", [2, 4])
-def test_correction_off_by_one_edge_fails(lag):
-    verdict = loop.judge_transistor(delayed(lag))
-
+def test_decision_against_the_error_fails():
+    updates = primed()
+    updates.decisions = updates.decisions.copy()
+    updates.edge_errors = updates.edge_errors.copy()
+    # update 0 reads 40 ps long but its decision said short
+    updates.edge_errors[:8] = 40e-12
+    verdict = loop.judge_transistor(updates, PERIOD)
     assert not verdict.passed
-    assert "moved the code by" in verdict.reason
-
-
-def test_correction_in_three_edges_passes():
-    assert loop.judge_transistor(delayed(3)).passed
+    assert verdict.reason == "dec = 1 in update 0 with tap (0, 9) +40.0 ps off one period"
 
 
 def test_decision_with_swap_moves_the_trim():
-    codes, decisions = tracking(count=16)
-    swaps = np.zeros(16, int)
-    swaps[11] = 1
-    codes = codes.copy()
-    codes[14:] -= 1 if decisions[11] else -1
-    trims = np.full(16, 32)
-    trims[14:] = 31 if decisions[11] else 33
-    verdict = loop.judge_transistor(record(codes, decisions, swaps=swaps, trims=trims))
+    updates = primed(count=8)
+    updates.swaps = np.zeros(8, int)
+    updates.swaps[4] = 1
+    updates.trims = np.full(8, 32)
+    updates.trims[7:] = 32 - (1 if updates.decisions[4] else -1)
+    updates.codes = updates.codes.copy()
+    updates.codes[7:] -= 1 if updates.decisions[4] else -1
+    verdict = loop.judge_transistor(updates, PERIOD)
     assert verdict.passed, verdict.reason
-
-    wrong = trims.copy()
-    wrong[14:] = 33 if decisions[11] else 31
-    verdict = loop.judge_transistor(record(codes, decisions, swaps=swaps, trims=wrong))
+    updates.trims[7:] = 32 + (1 if updates.decisions[4] else -1)
+    verdict = loop.judge_transistor(updates, PERIOD)
     assert not verdict.passed
     assert "moved the trim by" in verdict.reason
 
 
-def test_three_dither_updates_are_too_few():
-    codes, decisions = tracking(count=12)
-    verdict = loop.judge_transistor(record(codes, decisions))
-
-    assert not verdict.passed
-    assert "3 updates of dither" in verdict.reason
-    codes, decisions = tracking(count=13)
-    assert loop.judge_transistor(record(codes, decisions)).passed
-
-
-# ff transistor run: the bias lags the code, so decisions flip at 24.5 rising
-# and near 23.5 after that
-FF_CODES = [23, 23, 23, 24, 25, 26, 27, 26, 25, 24, 23, 22, 21, 22, 23, 24, 25, 26, 25]
-FF_DECISIONS = [1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0]
-
-
-def following(decisions, start=16):
-    """Codes that follow each decision exactly three edges after it was taken."""
-    codes = [start] * len(decisions)
-    for index, dec in enumerate(decisions):
-        for later in range(index + 3, len(codes)):
-            codes[later] += 1 if dec else -1
-    return np.array(codes)
-
-
-def test_dither_about_the_flip_point():
-    codes, decisions = tracking()
-    verdict = loop.judge_transistor(record(codes, decisions))
-
-    assert verdict.passed, verdict.reason
-    assert verdict.flip == pytest.approx(19.5)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_lagging_dither_passes_both_ways(sign):
-    codes = sign * np.array(FF_CODES)
-    decisions = np.array(FF_DECISIONS) if sign > 0 else 1 - np.array(FF_DECISIONS)
-    verdict = loop.judge_transistor(record(codes, decisions))
-
-    assert verdict.passed, verdict.reason
-    assert verdict.flip == pytest.approx(sign * (24.5 + 23.5 + 23.5) / 3)
-    assert verdict.dither == (7, 18)
-
-
-@pytest.mark.parametrize("late, passed", [(0, True), (2, True), (4, False)])
-def test_dither_that_runs_off_fails(late, passed):
-    # decisions that hold on past the flip by late updates widen the swing
-    decisions = [1] * 5 + [0] * (6 + late) + [1] * 6 + [0] * 3
-    codes = following(decisions)
-    verdict = loop.judge_transistor(record(codes, decisions))
-
-    assert verdict.passed == passed, verdict.reason
-    if not passed:
-        assert "from the decisions' flip point" in verdict.reason
-
-
-def test_flip_point_needs_a_change_of_sign():
-    codes, decisions = tracking(stuck=1)
-    with pytest.raises(MeasureError, match="never change sign"):
-        loop.flip_point(record(codes, decisions), list(range(len(codes))))
-
-
 @pytest.mark.parametrize("cycles", [7, 9])
 def test_update_of_wrong_length_fails(cycles):
-    codes, decisions = tracking()
-    counts = np.full(codes.size, 8)
-    counts[5] = cycles
-    verdict = loop.judge_transistor(record(codes, decisions, counts=counts))
-
+    updates = primed()
+    updates.counts = updates.counts.copy()
+    updates.counts[3] = cycles
+    verdict = loop.judge_transistor(updates, PERIOD)
     assert not verdict.passed
-    assert f"update 5 holds {cycles} reference cycles" in verdict.reason
+    assert verdict.reason == f"update 3 holds {cycles} reference cycles, 8 expected"
 
 
 def test_first_update_count_is_not_judged():
-    codes, decisions = tracking()
-    counts = np.full(codes.size, 8)
-    counts[0] = 3
-    assert loop.judge_transistor(record(codes, decisions, counts=counts)).passed
+    updates = primed()
+    updates.counts = updates.counts.copy()
+    updates.counts[0] = 3
+    assert loop.judge_transistor(updates, PERIOD).passed
+
+
+def test_no_decision_of_one_sign_within_12_updates_fails():
+    # the first long decision is taken at code 29 in update 10 and acts at edge 13
+    updates = primed(flip=LOCK + 8.5)
+    assert len(updates) == 14 and updates.codes[10] == 29
+    verdict = loop.judge_transistor(updates, PERIOD)
+    assert not verdict.passed
+    assert verdict.reason == "decisions of both signs acted only by edge 13, 12 at most"
+    assert loop.judge_transistor(primed(flip=LOCK + 7.5), PERIOD).passed
+    verdict = loop.judge_transistor(primed(flip=LOCK + 8.5, count=13), PERIOD)
+    assert verdict.reason == "only dec = 1 acted in 10 decisions of the phase loop"
+
+
+@pytest.mark.parametrize("lag", [2, 4])
+def test_correction_off_by_one_edge_fails(lag):
+    verdict = loop.judge_transistor(primed(lag=lag), PERIOD)
+    assert not verdict.passed
+    assert "moved the code by" in verdict.reason
+
+
+def test_record_must_hold_the_update_after_the_turn():
+    verdict = loop.judge_transistor(primed(count=5), PERIOD)
+    assert not verdict.passed
+    assert verdict.reason == "only dec = 1 acted in 2 decisions of the phase loop"
+    updates = primed()
+    cut = settled(updates.codes[:5], updates.decisions[:5], LOCK + 0.5)
+    cut.codes = np.array([19, 20, 21, 22, 23])
+    verdict = loop.judge_transistor(cut, PERIOD)
+    assert not verdict.passed
+
+
+def test_decisions_out_of_order_fail():
+    # code 21 says short after code 20 said long
+    decisions = np.array([1, 0, 1, 0, 0, 0])
+    codes = np.array([19, 20, 21, 22, 21, 22])
+    updates = settled(codes, decisions, LOCK + 0.5)
+    updates.edge_errors = np.zeros_like(updates.edge_errors)
+    verdict = loop.judge_transistor(updates, PERIOD)
+    assert not verdict.passed
+    assert verdict.reason == "code 21 said short and code 20 long"
 
 
 def test_record_without_decisions_fails():
-    verdict = loop.judge_transistor(record([16, 16, 16], [1, 1, 1]))
+    verdict = loop.judge_transistor(settled(np.array([19, 20, 21]), np.array([1, 1, 1]),
+                                            LOCK + 0.5), PERIOD)
     assert not verdict.passed
     assert "no decision" in verdict.reason
 
 
-# figures over the windows
-
-def test_static_phase_error_over_the_dither():
-    codes, decisions = tracking()
-    for offset in (0.0, 7.0, -7.0):
-        updates = record(codes, decisions, offset_ps=offset)
-        verdict = loop.judge_transistor(updates)
-        # codes 21, 20, 19, 18, 17 over the dither
-        expected = np.mean((codes[9:] - 19.5) * STEP_PS) + offset
-        assert loop.mean_error(updates, verdict.dither) * 1e12 == pytest.approx(expected)
-    assert expected == pytest.approx(-7.0 - 5.0)
+def test_missing_fb_edges_at_an_update_end_fail():
+    updates = primed()
+    keep = ~((updates.edge_times > updates.ends[2] - 4 * PERIOD)
+             & (updates.edge_times <= updates.ends[2]))
+    updates.edge_times = updates.edge_times[keep]
+    updates.edge_errors = updates.edge_errors[keep]
+    with pytest.raises(MeasureError, match="update 2 holds no fb edge in its last 4"):
+        loop.judge_transistor(updates, PERIOD)
 
 
 @pytest.mark.parametrize("scale", [1.0, 2.0, -1.0])
 def test_slew_over_the_approach(scale):
-    codes, decisions = tracking()
-    updates = record(codes, decisions)
+    updates = primed()
     updates.errors = updates.errors * scale
-    verdict = loop.judge_transistor(updates)
-
+    verdict = loop.judge_transistor(updates, PERIOD)
     assert loop.slew(updates, verdict.approach) * 1e12 == pytest.approx(STEP_PS * scale)
 
 
 def test_window_without_fb_edge_fails():
-    codes, decisions = tracking()
-    updates = record(codes, decisions)
-    updates.errors[10] = np.nan
-    verdict = loop.judge_transistor(updates)
-    with pytest.raises(MeasureError, match="update 10 holds no fb edge"):
-        loop.mean_error(updates, verdict.dither)
+    updates = primed()
+    updates.errors[4] = np.nan
+    with pytest.raises(MeasureError, match="update 4 holds no fb edge"):
+        loop.mean_error(updates, (3, 5))
     with pytest.raises(MeasureError, match="no window"):
         loop.mean_error(updates, None)
 
 
-def test_power_over_the_window():
-    codes, decisions = tracking()
-    updates = record(codes, decisions)
-    verdict = loop.judge_transistor(updates)
-    time = np.linspace(0, 14 * UPDATE, 5001)
-    current = np.where(time < updates.starts[verdict.dither[0]], -10e-3, -7.5e-3)
-    power = loop.window_power(updates, verdict.dither, time, VDD, current)
+def test_power_over_the_last_two_updates():
+    updates = primed()
+    window = (len(updates) - 2, len(updates) - 1)
+    time = np.linspace(0, len(updates) * UPDATE, 5001)
+    current = np.where(time < updates.starts[window[0]], -10e-3, -7.5e-3)
+    power = loop.window_power(updates, window, time, VDD, current)
     assert power == pytest.approx(VDD * 7.5e-3, rel=1e-3)
 
 
@@ -443,10 +471,10 @@ def test_missing_ref_edges():
 # code traces of the model
 
 def test_approach_from_codes_matches_the_record():
-    codes, decisions = tracking()
-    verdict = loop.judge_transistor(record(codes, decisions))
-    assert loop.approach_from_codes(codes) == verdict.approach
-    assert loop.approach_from_codes(tracking(start=24)[0]) == (3, 9)
+    updates = primed()
+    verdict = loop.judge_transistor(updates, PERIOD)
+    assert loop.approach_from_codes(updates.codes) == verdict.approach
+    assert loop.approach_from_codes(primed(flip=LOCK + 2.5).codes) == (1, 6)
 
 
 @pytest.mark.parametrize("codes, message", [([16] * 6, "never moves"),
@@ -463,37 +491,6 @@ def test_trace_slew(step):
     assert loop.trace_slew(errors, (3, 8)) == pytest.approx(step)
     with pytest.raises(MeasureError, match="outside"):
         loop.trace_slew(errors, (3, 10))
-
-
-# whole dither cycles
-
-def test_dither_cycle_spans_both_sides():
-    codes, decisions = tracking(count=22)
-    updates = record(codes, decisions)
-    verdict = loop.judge_transistor(updates)
-    assert list(codes[8:20]) == [22, 21, 20, 19, 18, 17, 18, 19, 20, 21, 22, 21]
-    assert loop.dither_cycle(updates, verdict.dither) == (9, 18)
-    # a cycle about the lock point between codes 19 and 20 has a mean error of zero
-    assert loop.mean_error(updates, (9, 18)) * 1e12 == pytest.approx(0.0, abs=1e-9)
-    assert loop.mean_error(updates, (9, 11)) * 1e12 == pytest.approx(5.0)
-
-
-def test_dither_cycle_from_above():
-    codes, decisions = tracking(start=24, count=22)
-    updates = record(codes, decisions)
-    verdict = loop.judge_transistor(updates)
-    first, last = loop.dither_cycle(updates, verdict.dither)
-    assert codes[first] > codes[first - 1] and codes[last + 1] > codes[last]
-
-
-def test_dither_cycle_needs_a_whole_cycle():
-    codes, decisions = tracking(count=16)
-    updates = record(codes, decisions)
-    verdict = loop.judge_transistor(updates)
-    with pytest.raises(MeasureError, match="no whole dither cycle in updates 9 to 15"):
-        loop.dither_cycle(updates, verdict.dither)
-    with pytest.raises(MeasureError, match="no dither"):
-        loop.dither_cycle(updates, None)
 
 
 # whole run to a held lock

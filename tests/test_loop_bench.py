@@ -158,10 +158,10 @@ def test_starving_loads_need_both_lines():
         bench.starving_loads(DCELL, ["* empty"])
 
 
-def logic_vectors(code, band, trim):
+def logic_vectors(code, band, trim, primed=False):
     inputs = {"clk_div": "clk_div", "dec": "dec",
               **{f"pattern{index}": f"pat{index}" for index in range(8)}}
-    lines = bench.logic_lines(1.2, "lib.so", code, band, trim, inputs)
+    lines = bench.logic_lines(1.2, "lib.so", code, band, trim, inputs, primed=primed)
     logic = next(line for line in lines if line.startswith("alogic"))
     inputs, outputs = re.findall(r"\[([^\]]*)\]", logic)
     return inputs.split(), outputs.split()
@@ -171,16 +171,36 @@ def test_logic_vectors_follow_the_bit_map():
     inputs, outputs = logic_vectors(0b000101, 0b010, 0b100000)
     # the vectors are written from the top bit down
     bit = {index: name for index, name in enumerate(reversed(inputs))}
-    assert len(inputs) == 28 and len(outputs) == 27
+    assert len(inputs) == 30 and len(outputs) == 27
     assert (bit[0], bit[1], bit[2], bit[3], bit[10], bit[11], bit[12]) == (
         "d_clk_div", "d_rst_n", "d_dec", "d_pattern0", "d_pattern7", "d_pclk", "d_one")
     assert [bit[index] for index in range(13, 19)] == [
         "d_one", "d_zero", "d_one", "d_zero", "d_zero", "d_zero"]
     assert [bit[index] for index in range(19, 22)] == ["d_zero", "d_one", "d_zero"]
     assert [bit[index] for index in range(22, 28)] == ["d_zero"] * 5 + ["d_one"]
+    assert (bit[28], bit[29]) == ("d_zero", "d_zero")
     out = {index: name for index, name in enumerate(reversed(outputs))}
     assert (out[0], out[9], out[16], out[23], out[26]) == (
         "d_code0", "d_swap", "d_lock", "d_phase_update", "d_running")
+
+
+def test_primed_logic_samples_the_prime_sources():
+    inputs, _ = logic_vectors(20, 0, 32, primed=True)
+    bit = {index: name for index, name in enumerate(reversed(inputs))}
+    assert (bit[28], bit[29]) == ("d_prime_clock", "d_prime_hold")
+    inputs = {"clk_div": "clk_div", "dec": "dec",
+              **{f"pattern{index}": f"pat{index}" for index in range(8)}}
+    lines = bench.logic_lines(1.2, "lib.so", 20, 0, 32, inputs, primed=True)
+    clock = next(line for line in lines if line.startswith("vprime_clock"))
+    hold = next(line for line in lines if line.startswith("vprime_hold"))
+    points = [float(token) for token in re.search(r"pwl\((.*)\)", clock).group(1).split()]
+    times, levels = points[0::2], points[1::2]
+    rises = [at for at, before, after in zip(times[1:], levels, levels[1:]) if after > before]
+    assert len(rises) == 2
+    held = [float(token) for token in re.search(r"pwl\((.*)\)", hold).group(1).split()]
+    # dec stays high over both edges and drops before the deck's first clk_div edge
+    assert held[1] == 1.2 and held[-1] == 0.0 and held[-2] > max(rises) + 50e-12
+    assert held[-2] < 1e-9
 
 
 def test_logic_power_up_resets_the_pclk_domain():
@@ -248,15 +268,19 @@ def evaluate_source(expression, values):
     return eval(python.replace("time", repr(values.get("time", 0.0))), {})
 
 
-def latch_trace(decisions):
-    """Update at which each reversal latch sets for a list of applied phase decisions."""
-    lines = bench.reversal_lines(1.2)
+def latch_trace(decisions, after_update=2):
+    """Update at which each turn latch sets for a list of applied phase decisions, with the
+    latches open from after_update on."""
+    after = 1e-9
+    lines = bench.turn_lines(1.2, after)
     sources = {line.split()[2]: line.split("i=", 1)[1] for line in lines if line.startswith("b")}
     state = {name: 0.0 for name in sources}
     set_at = {}
     for update, decision in enumerate(decisions):
+        time = 2 * after if update >= after_update else 0.0
         for _ in range(3):
-            values = {**state, "v_phase_update": 1.2, "v_applied_dec": 1.2 * decision}
+            values = {**state, "v_phase_update": 1.2, "v_applied_dec": 1.2 * decision,
+                      "time": time}
             for name, expression in sources.items():
                 if evaluate_source(expression, values) > 0:
                     state[name] = 1.0
@@ -264,14 +288,60 @@ def latch_trace(decisions):
     return set_at
 
 
-def test_reversal_latches_close_a_dither_cycle():
-    assert latch_trace([1, 1, 1, 1, 0, 0, 0, 1, 1, 1, 0, 0]) == \
-        {"turned": 4, "back": 7, "again": 10}
+def test_turn_latches_leave_out_the_preloaded_decisions():
+    assert latch_trace([1, 1, 1, 1, 0, 0]) == {"raised": 2, "lowered": 4}
+    assert latch_trace([1, 1, 0, 0, 1]) == {"lowered": 2, "raised": 4}
 
 
-def test_reversal_latches_wait_for_the_turn():
-    assert latch_trace([1] * 12) == {}
-    assert latch_trace([1, 1, 0, 0, 0, 0]) == {"turned": 2}
+def test_turn_latches_wait_for_both_signs():
+    assert latch_trace([1] * 12) == {"raised": 2}
+    assert latch_trace([1, 1] + [0] * 10) == {"lowered": 2}
+
+
+TOP = """.subckt tidal_taps clk_in p0 dec vdd vss
+* control word from the logic
+xc0 c0_a c0 vdd vss sg13g2_buf_1
+xrx clk_in clk_rx vdd vss rx
+xdiv clk_rx clk_div rst_a vdd vss div8
+xinterp clk_rx rin0 vcp vcn b0_a vdd vss interp
+xmatrix rin0 t0 t1 vcp vcn b0_a vdd vss matrix
+xdac c0_a vcp vcn vdd vss dac
+xob0 t0 p0 vdd vss obuf
+xlane fb vdd vss lane
+xpd p0 fb dec vdd vss pd
+xhc p0 pat0 vdd vss hcheck ; eight flops
+.ends tidal_taps
+"""
+
+
+def test_split_supply_moves_only_the_supply_nets():
+    split = bench.split_supply(TOP)
+    head = split.splitlines()[0].split()
+    assert head[:2] == [".subckt", "tidal_taps_split"]
+    assert head[2:5] == ["clk_in", "p0", "dec"] and head[-1] == "vss"
+    assert head[5:-1] == [f"vdd_{group}" for group in bench.GROUPS]
+    lines = {line.split()[0]: line for line in split.splitlines()[1:-1] if line.startswith("x")}
+    assert lines["xc0"].split()[3] == "vdd_buffers"
+    assert lines["xlane"].split()[2] == "vdd_obuf"
+    assert lines["xhc"].endswith("; eight flops")
+    # back on one supply the top is the original
+    joined = [" ".join("vdd" if token.startswith("vdd_") else token
+                       for token in line.partition(";")[0].split())
+              for line in split.splitlines()[1:-1] if line.startswith("x")]
+    original = [" ".join(line.partition(";")[0].split()) for line in TOP.splitlines()
+                if line.startswith("x")]
+    assert joined == original
+
+
+@pytest.mark.parametrize("change, message", [
+    (("xrx clk_in clk_rx vdd vss rx", "xrx clk_in clk_rx vdd vss rx2"), "no supply group"),
+    (("xpd p0 fb dec vdd vss pd", "* no detector"), "without a block"),
+    (("xdac c0_a vcp vcn vdd vss dac", "rleak vdd vss 1meg"), "not a block"),
+    (("xob0 t0 p0 vdd vss obuf", "xob0 t0 p0 vdd vdd vss obuf"), "single vdd"),
+])
+def test_split_supply_refuses_a_top_it_cannot_split(change, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.split_supply(TOP.replace(*change))
 
 
 def test_pulse_matches_square():
@@ -326,35 +396,60 @@ ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGN
        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"}
 
 
-def test_transistor_deck_starts_at_the_preset():
-    options = {"xtrtol": 2, "reltol": 2e-3, "updates": 28}
-    text = bench.transistor_deck(ENV, "lib.so", 0, 17, 30, fake_fit(), options)
+def environment(folder):
+    return {**ENV, "SIGNOFF_DIR": str(folder)}
+
+
+def test_transistor_deck_starts_at_the_preset(tmp_path):
+    options = {"xtrtol": 2, "reltol": 2e-3, "updates": 13}
+    text = bench.transistor_deck(environment(tmp_path), "lib.so", 0, 17, 30, fake_fit(), options)
     assert ".ic v(xdut.vcp)=0.534000 v(xdut.vcn)=0.616000" in text
     assert "set xtrtol=2" in text and ".options klu rshunt=1e12 noopiter" in text
     assert "stop when v(closing) > 1.05" in text
     assert re.search(r"^\.save .*v\(closing\)", text, re.MULTILINE)
-    assert re.search(r"^bclosing 0 closing i=.*\(v\(again\) > 0\.5\)", text, re.MULTILINE)
+    assert re.search(r"^bclosing 0 closing i=.*\(v\(raised\) > 0\.5\) \* "
+                     r"\(v\(lowered\) > 0\.5\)", text, re.MULTILINE)
+    # the turn latches open after the third clk_div edge, past the two preloaded decisions
+    opening = float(re.search(r"^braised .*\(time > (\S+)\)", text, re.MULTILINE).group(1))
+    assert 11.2e-9 + 2 * 16e-9 < opening < 11.2e-9 + 2.5 * 16e-9
+    assert re.search(r"^vprime_clock prime_clock_a 0 pwl", text, re.MULTILINE)
     stop = float(re.search(r"^tran 5p (\S+) 0 40p$", text, re.MULTILINE).group(1))
-    assert stop == pytest.approx(bench.update_time(11.2e-9, 28))
+    assert stop == pytest.approx(bench.update_time(11.2e-9, 13))
     assert re.search(r"^echo \"deck_end = 1\"$", text, re.MULTILINE)
 
 
-def test_transistor_clock_covers_the_count_limit():
+def test_transistor_deck_gives_every_block_a_supply(tmp_path):
+    options = {"xtrtol": 2, "reltol": 2e-3, "updates": 13}
+    text = bench.transistor_deck(environment(tmp_path), "lib.so", 0, 17, 30, fake_fit(), options)
+    for group in bench.GROUPS:
+        assert re.search(rf"^vsup_{group} vdd_{group} 0 1\.2$", text, re.MULTILINE)
+        assert re.search(rf"^wrdata .*i\(vsup_{group}\)", text, re.MULTILINE)
+    assert f".include {tmp_path / 'tidal_taps_split.sp'}" in text
+    dut = next(line for line in text.splitlines() if line.startswith("xdut "))
+    assert dut.split()[-1] == "tidal_taps_split"
+    assert dut.split()[-11:-1] == [f"vdd_{group}" for group in bench.GROUPS] + ["0"]
+    assert "xlane0 p0 vdd_obuf 0 lane" in text
+    split = (tmp_path / "tidal_taps_split.sp").read_text()
+    assert split.startswith(".subckt tidal_taps_split ")
+
+
+def test_transistor_clock_covers_the_count_limit(tmp_path):
     options = {"xtrtol": 2, "reltol": 2e-3, "updates": 40}
-    text = bench.transistor_deck(ENV, "lib.so", 0, 17, 30, fake_fit(), options)
+    text = bench.transistor_deck(environment(tmp_path), "lib.so", 0, 17, 30, fake_fit(), options)
     times = [float(token) for token in re.search(r"^vclk clk_src 0 pwl\((.*)\)", text,
                                                   re.MULTILINE).group(1).split()[::2]]
     assert times[-1] > bench.update_time(11.2e-9, 40)
 
 
-def test_full_deck_stops_on_held_lock():
+def test_full_deck_stops_on_held_lock(tmp_path):
     options = {"xtrtol": 2, "reltol": 2e-3, "updates": 150}
-    text = bench.transistor_deck(ENV, "lib.so", 0, 17, 30, fake_fit(), options,
+    text = bench.transistor_deck(environment(tmp_path), "lib.so", 0, 17, 30, fake_fit(), options,
                                  output="full.txt", until_held=True)
     assert "stop when v(held) > 16.5" in text
     assert re.search(r"^bheld 0 held i=.*\(v\(v_lock\) > 0\.6\)", text, re.MULTILINE)
-    assert "closing" not in text and "bturned" not in text
-    assert re.search(r"^wrdata full\.txt .*v\(v_gain_fine\).*i\(vdd\)$", text, re.MULTILINE)
+    assert "closing" not in text and "braised" not in text and "vprime" not in text
+    assert re.search(r"^wrdata full\.txt .*v\(v_gain_fine\).*i\(vsup_buffers\)$", text,
+                     re.MULTILINE)
     stop = float(re.search(r"^tran 5p (\S+) 0 40p$", text, re.MULTILINE).group(1))
     assert stop == pytest.approx(bench.update_time(11.2e-9, 150))
 
@@ -457,30 +552,63 @@ def test_span_deck_runs_every_code_in_one_parse():
                                                 if text.startswith("alter"))
 
 
-def test_fit_line_reads_each_code_from_its_own_figures(monkeypatch, tmp_path):
-    runs = []
-
+def fake_span_run(runs, settle_ps=0.0):
     def fake_run(deck):
-        codes = [int(code) for code in re.findall(r"^echo \"span_ps_c(\d+) =", deck.read_text(),
+        text = deck.read_text()
+        codes = [int(code) for code in re.findall(r"^echo \"span_ps_c(\d+) =", text,
                                                   re.MULTILINE)]
-        runs.append(codes)
+        runs.append((codes, "settled_ps" in text))
         lines = []
         for code in codes:
             lines += [f"span_ps_c{code} = {line(code) * 1e12}", f"delay_ps_c{code} = {900 + code}",
                       f"rise_ps_c{code} = 160", f"fall_ps_c{code} = 130",
                       f"vcp_c{code} = 0.4", f"vcn_c{code} = 0.6"]
+            if "settled_ps" in text:
+                lines += [f"settled_ps_c{code} = {line(code) * 1e12 + settle_ps}",
+                          f"vcp_settled_c{code} = 0.41", f"vcn_settled_c{code} = 0.59"]
         # a figure of another code with no suffix must not be read
         lines.append("span_ps = 1")
         return "\n".join(lines) + "\n", 1.0
+    return fake_run
 
-    monkeypatch.setattr(bench, "run_ngspice", fake_run)
-    code, spans, edges = bench.fit_line(ENV, tmp_path, 0)
-    assert runs[0] == [20, 40]
+
+def test_fit_line_reads_each_code_from_its_own_figures(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(bench, "run_ngspice", fake_span_run(runs))
+    code, spans, edges, settled = bench.fit_line(ENV, tmp_path, 0)
+    assert runs[0] == ([20, 40], False)
     assert line(code - 1) < PERIOD <= line(code + 1)
     assert dict(spans)[code] == pytest.approx(line(code))
     assert edges["delay_ps"] == 900 + code
-    assert all(len(set(codes)) == len(codes) for codes in runs)
-    assert sorted(sum(runs, [])) == sorted(dict(spans))
+    assert all(len(set(codes)) == len(codes) for codes, _ in runs)
+    # one settled run at the lock code, after the others
+    assert runs[-1] == ([code], True) and not any(long for _, long in runs[:-1])
+    assert sorted(sum((codes for codes, _ in runs[:-1]), [])) == sorted(dict(spans))
+    assert settled == {"code": code, "shift_s": pytest.approx(0.0), "vcp": 0.41, "vcn": 0.59}
+
+
+@pytest.mark.parametrize("settle_ps", [27.0, -27.0])
+def test_fit_line_shifts_every_span_to_the_settled_wave(monkeypatch, tmp_path, settle_ps):
+    plain, shifted = [], []
+    monkeypatch.setattr(bench, "run_ngspice", fake_span_run(plain))
+    code, spans, _, _ = bench.fit_line(ENV, tmp_path, 0)
+    monkeypatch.setattr(bench, "run_ngspice", fake_span_run(shifted, settle_ps))
+    moved, moved_spans, _, settled = bench.fit_line(ENV, tmp_path, 0)
+    assert settled["shift_s"] == pytest.approx(settle_ps * 1e-12)
+    assert [span for _, span in moved_spans] == pytest.approx(
+        [span + settle_ps * 1e-12 for _, span in spans])
+    # a longer settled span moves the lock code down, a shorter one up
+    assert (moved < code) if settle_ps > 0 else (moved > code)
+    assert line(moved - 1) + settle_ps * 1e-12 < PERIOD <= line(moved + 1) + settle_ps * 1e-12
+
+
+def test_settled_span_deck_times_a_late_wave():
+    text = bench.span_deck(ENV, [24], 0, settled=True)
+    assert f"rise={bench.SETTLED_WAVE}" in text
+    stop = float(re.search(r"^tran 5p (\S+) 0", text, re.MULTILINE).group(1))
+    assert stop > (bench.SETTLED_WAVE + 1) * PERIOD
+    assert 'echo "settled_ps_c24 = $&settled_ps"' in text
+    assert "settled" not in bench.span_deck(ENV, [24], 0)
 
 
 def test_fit_line_fails_on_a_missing_figure(monkeypatch, tmp_path):
@@ -488,3 +616,20 @@ def test_fit_line_fails_on_a_missing_figure(monkeypatch, tmp_path):
                         lambda deck: ("span_ps_c20 = 1877\nspan_ps = 2100\n", 1.0))
     with pytest.raises(bench.BenchError, match="no figure"):
         bench.fit_line(ENV, tmp_path, 0)
+
+
+def test_lock_code_interpolates_between_fitted_codes():
+    table = [(10, 1.98e-9), (20, 2.08e-9), (30, 2.2e-9)]
+    assert bench.lock_code(table, PERIOD) == 12
+    assert bench.lock_code([(10, 1.90e-9), (20, 2.01e-9)], PERIOD) == 19
+
+
+def test_divider_deck_runs_past_two_clk_div_edges():
+    text = bench.divider_deck(ENV)
+    release = float(re.search(r"^vrst rst_a 0 pwl\(0 \S+ (\S+)n", text, re.MULTILINE).group(1))
+    stop = float(re.search(r"^tran 5p (\S+) 0", text, re.MULTILINE).group(1))
+    # div8 rises about four reference periods after its release and again eight later
+    assert stop - release * 1e-9 >= 13 * PERIOD
+    times = [float(token) for token in re.search(r"^vclk clk_src 0 pwl\((.*)\)", text,
+                                                  re.MULTILINE).group(1).split()[::2]]
+    assert times[-1] >= release * 1e-9 + 12 * PERIOD

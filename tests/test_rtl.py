@@ -135,3 +135,24 @@ def test_smoke_checker_rejects_missing_or_garbled_input():
     assert run.check_smoke(printout().replace("code_9 = 27", "code_9 = nan?"))[0] == [
         "code or update missing"]
     assert run.check_smoke(printout().replace("band = 5\n", ""))[0] == ["band missing"]
+
+
+PRIMED = [40, 41, 42] + list(range(41, 23, -1))
+
+
+def test_primed_checker_accepts_good_run():
+    assert run.check_smoke(printout(codes=PRIMED, updates=[1] * 20), 40, True)[0] == []
+
+
+@pytest.mark.parametrize("codes, updates", [
+    # no preload: the code waits for the pipeline and then falls
+    ([40, 40, 40] + list(range(39, 21, -1)), [0, 0] + [1] * 18),
+    # one decision preloaded
+    ([40, 41, 40] + list(range(39, 21, -1)), [1] * 20),
+    # the preloaded decisions read long
+    ([40, 39, 38] + list(range(37, 19, -1)), [1] * 20),
+    # the held dec is taken as short
+    ([40, 41, 42] + list(range(43, 61)), [1] * 20),
+])
+def test_primed_checker_rejects_a_wrong_start(codes, updates):
+    assert run.check_smoke(printout(codes=codes, updates=updates), 40, True)[0]

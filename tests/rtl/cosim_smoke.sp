@@ -16,9 +16,10 @@ apclock cntl pclk pclock
 .model pclock d_osc cntl_array=[-1 1] freq_array=[10meg 10meg] duty_cycle=0.5
 + init_phase=0 rise_delay=10p fall_delay=10p
 
-* inp[27:0] and outp[26:0] are listed from the top bit down
-* test trim 40, band 5, code 20, test_start, pclk, pattern f0, dec high, rst_n high
-alogic [one zero one zero zero zero
+* inp[29:0] and outp[26:0] are listed from the top bit down
+* no preload, test trim 40, band 5, code 20, test_start, pclk, pattern f0, dec high, rst_n high
+alogic [zero zero
++ one zero one zero zero zero
 + one zero one
 + zero one zero one zero zero
 + one pclk

@@ -37,8 +37,11 @@ def run_bench(name, build, plusargs=()):
     return int(passed), int(failed), output
 
 
-def check_smoke(output):
-    """Return the failed checks of the smoke deck's printout and the codes it read."""
+def check_smoke(output, start=20, primed=False):
+    """Return the failed checks of a smoke deck's printout and the codes it read.
+
+    The plain deck holds dec high from a test start at code 20, the primed one holds dec low
+    from code 40 after two short decisions were preloaded."""
     values = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
 
     def number(name):
@@ -53,13 +56,23 @@ def check_smoke(output):
     if None in codes or None in updates:
         failures.append("code or update missing")
         return failures, codes
-    # test start: the test code from t = 0, held for the three-edge pipeline, then one per edge
-    if codes[:3] != [20, 20, 20]:
-        failures.append("test code not held from t = 0 to edge 2")
-    if codes[3:] != list(range(21, 39)):
-        failures.append("code does not rise one per edge from edge 3")
-    if updates != [0, 0] + [1] * 18:
-        failures.append("phase_update not high from edge 3 on")
+    if primed:
+        # the preloaded decisions act at edges 1 and 2, the held dec = 0 from edge 3 on
+        if codes[:3] != [start, start + 1, start + 2]:
+            failures.append("preloaded decisions do not raise the code at edges 1 and 2")
+        if codes[3:] != [start + 1 - index for index in range(18)]:
+            failures.append("code does not fall one per edge from edge 3")
+        if updates != [1] * 20:
+            failures.append("phase_update not high from edge 1 on")
+    else:
+        # test start: the test code from t = 0, held for the three-edge pipeline, then one per
+        # edge
+        if codes[:3] != [start] * 3:
+            failures.append("test code not held from t = 0 to edge 2")
+        if codes[3:] != list(range(start + 1, start + 19)):
+            failures.append("code does not rise one per edge from edge 3")
+        if updates != [0, 0] + [1] * 18:
+            failures.append("phase_update not high from edge 3 on")
     for name, expected in (("running", 1), ("band", 5), ("trim", 40), ("flags", 0)):
         found = number(name)
         if found is None:
@@ -69,21 +82,28 @@ def check_smoke(output):
     return failures, codes
 
 
+SMOKE_DECKS = (("cosim_smoke.sp", {}), ("cosim_primed.sp", {"start": 40, "primed": True}))
+
+
 def run_smoke(build):
-    """Build the d_cosim library and run the smoke deck in its folder."""
+    """Build the d_cosim library and run the smoke decks in its folder."""
     folder = build / "cosim"
     made = subprocess.run(["bash", str(ROOT / "cosim" / "build.sh"), str(folder)],
                           capture_output=True, text=True, timeout=900)
     if made.returncode != 0:
         return ["cosim build failed"], made.stdout + made.stderr
-    deck = ROOT / "tests" / "rtl" / "cosim_smoke.sp"
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    failures, codes = check_smoke(output)
-    if result.returncode != 0:
-        failures.append(f"ngspice exited with {result.returncode}")
-    return failures, output + f"\ncodes {codes}\n"
+    failures, outputs = [], []
+    for name, expected in SMOKE_DECKS:
+        deck = ROOT / "tests" / "rtl" / name
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                                capture_output=True, text=True, timeout=600)
+        output = result.stdout + result.stderr
+        missed, codes = check_smoke(output, **expected)
+        if result.returncode != 0:
+            missed.append(f"ngspice exited with {result.returncode}")
+        failures += [f"{name}: {miss}" for miss in missed]
+        outputs.append(output + f"\n{name} codes {codes}\n")
+    return failures, "".join(outputs)
 
 
 def main():
