@@ -41,6 +41,7 @@ xband2 b2 band2_l vdd 0 sg13g2_buf_4 $ as at the top level
 * lasts a whole period. The timed rising wave at the taps then follows a long low phase of the taps
 * and not the edge out of the operating point.
 vclk clk_unit 0 pwl(0 0 100p 1 1.9n 1 2n 0)
+vtimer timer 0 pwl(0 0 3.8n 0 3.9n 1)
 bclk src 0 v = v(vdd)*v(clk_unit)
 rsrc src clk 50
 xrx clk clk_rx vdd 0 rx
@@ -233,8 +234,14 @@ while case < 16
     let tmax = period/50
     let tstop = 2.8*period
     let twait = 2*period
+
+    * A stop on time also sets a breakpoint in the run left paused by the case before, which fails
+    * whenever that run ended after twait. The wait is carried by the timer node instead. Its rise
+    * shares the clock corners at twait and p5, so it adds no breakpoint, and it passes 0.01 at 1 ps
+    * after twait.
+    alter @vtimer[pwl] = [ 0 0 $&twait 0 $&p5 1 ]
     delete all
-    stop when time > $&twait when v(t36) > $&vstop
+    stop when v(timer) > 0.01 when v(t36) > $&vstop
     tran 1p $&tstop 0 $&tmax
     let runs = runs + 1
     meas tran vsup find v(vdd) at=10p

@@ -132,16 +132,36 @@ def mid_alias(env, alias, instance):
     return f"v{alias} {alias} {instance}.{inner_net(text, LINE_CELL, 'xcell', 'mid')} 0"
 
 
-def clock_pwl(name, node, vdd, period, stop, edge=100e-12):
-    """Clock from a 50 ohm source whose first low phase lasts a whole period."""
+def clock_points(vdd, period, stop, edge=100e-12):
+    """Corners of a clock whose first low phase lasts a whole period, as PWL text pairs."""
     points = [(0.0, 0.0)]
     rise = period
     while rise < stop:
         points += [(rise, 0.0), (rise + edge, vdd), (rise + period / 2, vdd),
                    (rise + period / 2 + edge, 0.0)]
         rise += period
-    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return [(f"{t:.6e}", f"{v:g}") for t, v in points]
+
+
+def clock_pwl(name, node, vdd, period, stop, edge=100e-12):
+    """Clock from a 50 ohm source."""
+    text = " ".join(f"{t} {v}" for t, v in clock_points(vdd, period, stop, edge))
     return [f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {node} 50"]
+
+
+def corners_after(points, moment, stop):
+    """Corner times of clock_points from moment on and before stop."""
+    return [float(t) for t, _ in points if moment * (1 - 1e-9) <= float(t) < stop]
+
+
+def past_corner(corner):
+    """Moment of a stop condition that pauses on the first time point after a corner.
+
+    Each corner is a breakpoint of the run already. ngspice merges breakpoints closer than
+    1e-10 step caps into the earlier one, and the control line and the netlist read a number
+    to different last bits. A moment on the corner itself can so come out earlier and move the
+    breakpoint, and every later step with it. One a few ulps later merges into the corner."""
+    return f"{corner * (1 + 4e-15):.16e}"
 
 
 def write_lines(name, vectors):
@@ -165,7 +185,7 @@ class Runner:
     def submit(self, name, text):
         return self.pool.submit(self._run, name, text)
 
-    def _session(self, name, text, steps):
+    def _session(self, name, text, steps, timed=True):
         deck = self.work / f"{name}.sp"
         deck.write_text(text)
         began = time.monotonic()
@@ -174,23 +194,33 @@ class Runner:
             steps(session)
         finally:
             status = session.close()
-        self.wall[name] = time.monotonic() - began
+        seconds = time.monotonic() - began
+        if timed:
+            self.wall[name] = seconds
         log = deck.with_suffix(".log")
-        failure = control_failure(log.read_text(errors="replace"), STOPPED, f"{name}_done")
+        failure = control_failure(session_log(log.read_text(errors="replace"), session.stops),
+                                  STOPPED, f"{name}_done")
         if status != 0 or failure:
             raise BenchError(f"ngspice failed ({failure or status}), see {log}")
-        print(f"model bench: {deck.name} took {self.wall[name]:.0f} s", file=sys.stderr)
+        print(f"model bench: {deck.name} took {seconds:.0f} s", file=sys.stderr)
 
-    def submit_session(self, name, text, steps):
+    def submit_session(self, name, text, steps, timed=True):
         """A deck without a control block, whose commands steps(session) sends one step at a
-        time. Its last step must echo '{name}_done = 1'."""
-        return self.pool.submit(self._session, name, text, steps)
+        time. Its last step must echo '{name}_done = 1'. A session that times its own parts
+        passes timed=False and fills wall itself."""
+        return self.pool.submit(self._session, name, text, steps, timed)
 
 
-# ngspice reports a stop condition met inside tran as an iteration limit
+# ngspice reports a stop condition met inside tran as an iteration limit, and one met after
+# resume without the analysis name
 STOPPED = re.compile(r"^\d+\s*: condition met: stop\s+when time > \S+\s*\n"
                      r"doAnalyses: (?:pause requested|Too many iterations without convergence)\s*\n"
-                     r"\s*\n?tran simulation interrupted\s*\n", re.MULTILINE)
+                     r"\s*\n?(?:tran )?simulation interrupted\s*\n", re.MULTILINE)
+
+
+def session_log(text, stops):
+    """The log with all but one of the pauses that the session's stop conditions asked for."""
+    return STOPPED.sub("", text, count=max(stops - 1, 0))
 
 
 class Session:
@@ -202,6 +232,7 @@ class Session:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True)
         self.steps = 0
+        self.stops = 0
 
     def send(self, commands):
         """Runs the commands and returns once ngspice has finished them."""
@@ -218,6 +249,18 @@ class Session:
             if line.strip() == marker:
                 return
         raise BenchError(f"ngspice stopped during step {self.steps}, see {self.log.name}")
+
+    def run(self, start, moment, output):
+        """start ('tran ...' or 'resume') up to the first time point past moment (text), or to
+        the run's end for None, then output.
+
+        A stop condition sets a breakpoint at its moment, so a moment other than an existing
+        corner of the run must lie past every edge that the run still has to time."""
+        commands = ["delete all"]
+        if moment is not None:
+            commands.append(f"stop when time > {moment}")
+            self.stops += 1
+        self.send(commands + [start] + output)
 
     def close(self):
         try:
@@ -290,15 +333,24 @@ def read_dac(work):
 
 # span: chains of line cells at a few codes, one dac each
 
+def chain_nodes():
+    return [f"k{index}b{band}" for index in range(len(CHAIN_CODES)) for band in range(BANDS)]
+
+
+def chain_vectors():
+    return [f"{node}n{stage}" for node in chain_nodes() for stage in (1, 2)]
+
+
 def chain_deck(env):
+    """The chains without a control block, the transient's stop and its clock corners."""
     vdd = float(env["SIGNOFF_VDD"])
     # the last wave reaches n2 about 1.4 ns after its clock edge at tt
     stop = CHAIN_WAVES * CHAIN_PERIOD + 2.5e-9
+    clock = clock_points(vdd, CHAIN_PERIOD, stop)
     lines = preamble(env, "line cell chains at four codes", options=KLU_OPTIONS, supply=True)
     lines += clock_pwl("clk", "clk", vdd, CHAIN_PERIOD, stop)
     for band in range(BANDS):
         lines += band_lines(band, vdd, f"_{band}")
-    saved = []
     for index, code in enumerate(CHAIN_CODES):
         lines += level_lines("c", code, 6, vdd, f"_{index}")
         control = " ".join(f"c{i}_{index}" for i in range(6))
@@ -314,10 +366,31 @@ def chain_deck(env):
                 f"xob1_{node} {node}n1 {node}o1 vdd 0 obuf",
                 f"xob2_{node} {node}n2 {node}o2 vdd 0 obuf",
             ]
-            saved += [f"{node}n1", f"{node}n2"]
-    lines += [".control", f"tran 1p {stop:.4e} 0 {CHAIN_PERIOD / 50:.4e}"]
-    lines += write_lines("chain.txt", saved)
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
+    lines.append(".save " + " ".join(chain_vectors()))
+    return "\n".join(lines + [".end"]) + "\n", stop, clock
+
+
+def submit_chain(runner, env, work):
+    """The chain run, ended where the last wave's clock falls.
+
+    Every n2 has risen by then, and the corner is a breakpoint of its own, so the delays are
+    those of a run to the whole stop. A chain too slow for that runs on to the stop."""
+    vdd = float(env["SIGNOFF_VDD"])
+    text, stop, clock = chain_deck(env)
+    fall = corners_after(clock, CHAIN_WAVES * CHAIN_PERIOD + CHAIN_PERIOD / 2, stop)[0]
+    output = write_lines("chain.txt", chain_vectors())
+
+    def complete():
+        data = read(work, "chain.txt")
+        return all(rises(data, f"{node}n2", vdd).size >= CHAIN_WAVES for node in chain_nodes())
+
+    def steps(session):
+        session.run(f"tran 1p {stop:.4e} 0 {CHAIN_PERIOD / 50:.4e}", past_corner(fall), output)
+        if not complete():
+            session.run("resume", None, output)
+        session.send(['echo "chain_done = 1"'])
+
+    return runner.submit_session("chain", text, steps)
 
 
 def read_chain(work, vdd):
@@ -334,13 +407,26 @@ def read_chain(work, vdd):
 
 # span of the whole path at a few points
 
-def path_deck(env, band, code, period, estimate):
-    vdd = float(env["SIGNOFF_VDD"])
+PATH_VECTORS = [f"o{i}" for i in range(4, 37, 4)]
+
+
+def path_setting(vdd, period, estimate):
+    """Stop and clock corners of the whole path's transient at one point."""
     # rx, interpolator and column 0 come on top of the span
     stop = PATH_WAVES * period + 1.4 * estimate + 0.5e-9
+    return stop, clock_points(vdd, period, stop)
+
+
+def path_deck(env, points):
+    """The whole path without a control block, set to the first of points [(band, code,
+    period, estimate)]; path_alters sets the others."""
+    vdd = float(env["SIGNOFF_VDD"])
+    band, code, period, estimate = points[0]
+    stop, _ = path_setting(vdd, period, estimate)
     taps = " ".join(f"t{i}" for i in range(40))
-    lines = preamble(env, f"whole path at band {band}, code {code}", LEVELS,
-                     options=KLU_OPTIONS, supply=True)
+    title = "whole path at " + " and ".join(f"band {band}, code {code}"
+                                           for band, code, _, _ in points)
+    lines = preamble(env, title, LEVELS, options=KLU_OPTIONS, supply=True)
     lines += clock_pwl("clk", "clk_in", vdd, period, stop)
     lines += level_lines("c", code, 6, vdd)
     lines += word_lines("b", band, 3, vdd, "sg13g2_buf_4")
@@ -355,14 +441,81 @@ def path_deck(env, band, code, period, estimate):
         if 4 <= i <= 36:
             lines.append(f"xlane{i} o{i} vdd 0 lane")
     lines.append("xfbload fbx o36 vdd 0 sg13g2_buf_1")
-    lines += [".control", f"tran 1p {stop:.4e} 0 {period / 50:.4e}"]
-    lines += write_lines(f"path_b{band}_c{code}.txt", [f"o{i}" for i in range(4, 37, 4)])
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
+    lines.append(".save " + " ".join(PATH_VECTORS))
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def path_alters(vdd, band, code, clock):
+    lines = [f"alter vc{i} dc = {level * vdd}" for i, level in enumerate(bits(code, 6))]
+    lines += [f"alter vb{i} dc = {level * vdd}" for i, level in enumerate(bits(band, 3))]
+    lines.append("alter @vclk[pwl] = [ " + " ".join(f"{t} {v}" for t, v in clock) + " ]")
+    return lines
+
+
+def path_waves(work, band, code, vdd):
+    """o4 rises and the spans of the steady waves that have crossed the path so far."""
+    data = read(work, f"path_b{band}_c{code}.txt")
+    names = PATH_VECTORS[1:]
+    # hop one column at a time, each hop well under a period
+    starts = rises(data, "o4", vdd)
+    try:
+        spans = fit.wave_spans(starts, [rises(data, name, vdd) for name in names],
+                               skip=PATH_WAVES - 3, names=names)
+    except fit.FitError:
+        spans = np.array([])
+    return starts, spans
+
+
+def run_path(session, work, vdd, point, setting):
+    """One point's transient, until two steady waves have crossed the path.
+
+    The run pauses on clock corners, which are breakpoints already. Once the first wave has
+    crossed, it pauses a period and a tenth after that wave's arrival, which puts the
+    breakpoint of this stop condition past the second wave's last timed edge."""
+    band, code, period, _ = point
+    stop, clock = setting
+    output = write_lines(f"path_b{band}_c{code}.txt", PATH_VECTORS)
+    moments = [past_corner(t) for t in corners_after(clock, 4 * period, stop)]
+    command = f"tran 1p {stop:.4e} 0 {period / 50:.4e}"
+    aimed = False
+    while moments:
+        moment = moments.pop(0)
+        session.run(command, moment, output)
+        command = "resume"
+        starts, spans = path_waves(work, band, code, vdd)
+        if spans.size >= 2:
+            return
+        if spans.size == 1 and not aimed:
+            aimed = True
+            # five step caps past the second wave's arrival, which follows the first's by a
+            # period within the spread of the spans
+            due = float(starts[PATH_WAVES - 3] + spans[0]) + 1.1 * period
+            if float(moment) + period / 50 < due < stop:
+                moments = [f"{due:.6e}"] + [t for t in moments if float(t) > due]
+    session.run(command, None, output)
+
+
+def submit_paths(runner, env, work, points):
+    """The whole path at every point in one session, which parses the netlist once."""
+    vdd = float(env["SIGNOFF_VDD"])
+
+    def steps(session):
+        for index, point in enumerate(points):
+            began = time.monotonic()
+            band, code, period, estimate = point
+            setting = path_setting(vdd, period, estimate)
+            if index:
+                session.send(path_alters(vdd, band, code, setting[1]))
+            run_path(session, work, vdd, point, setting)
+            runner.wall[f"path_b{band}_c{code}"] = time.monotonic() - began
+        session.send(['echo "path_done = 1"'])
+
+    return runner.submit_session("path", path_deck(env, points), steps, timed=False)
 
 
 def read_path(work, band, code, vdd):
     data = read(work, f"path_b{band}_c{code}.txt")
-    names = [f"o{i}" for i in range(8, 37, 4)]
+    names = PATH_VECTORS[1:]
     # hop one column at a time, each hop well under a period
     starts = rises(data, "o4", vdd)
     spans = fit.wave_spans(starts, [rises(data, name, vdd) for name in names],
@@ -477,8 +630,10 @@ def pd_deck(env, name, conditions):
     lines.append(f"vswap swap 0 pwl({steps(levels)})")
     lines.append("xdut ref fb swap tr0 tr1 tr2 tr3 tr4 tr5 dec vdd 0 pd")
     lines.append("xsync dec_sync dec vdd 0 sg13g2_buf_1")
-    lines += [".control", f"tran 1p {stop:.5e} 0 {PD_PERIOD / 100:.4e}"]
-    lines += write_lines(f"{name}.txt", ["dec", "xdut.clk", "xdut.out_d", "xdut.out_r"])
+    vectors = ["dec", "xdut.clk", "xdut.out_d", "xdut.out_r"]
+    lines += [".save " + " ".join(vectors), ".control",
+              f"tran 1p {stop:.5e} 0 {PD_PERIOD / 100:.4e}"]
+    lines += write_lines(f"{name}.txt", vectors)
     return "\n".join(lines + [".endc", ".end"]) + "\n", schedule
 
 
@@ -565,7 +720,7 @@ def stage_noise_deck(env, stage, band, code):
     setting = STAGES[stage]
     source, node = setting["input"], setting["node"]
     lines = preamble(env, f"{stage} noise at band {band}, code {code}", ("spice/interp.sp",),
-                     options=OPTIONS, supply=True)
+                     options=OPTIONS + " keepopinfo", supply=True)
     lines += level_lines("c", code, 6, vdd)
     lines += band_lines(band, vdd)
     lines.append("xdac c0 c1 c2 c3 c4 c5 vcp vcn vdd 0 dac")
@@ -587,9 +742,14 @@ def stage_noise_deck(env, stage, band, code):
     lines += [f"vtarget target 0 {vdd / 2}", f"ehold {source} 0 hold 0 1",
               f"ghold 0 hold {sense} 1n", "chold hold 0 1k"]
     lines += [f"i{name} 0 {probe} dc 0 ac 1" for name, probe in setting["probes"].items()]
-    lines += [".control", "op", f"let reached = v({node})", f"let input = v({source})",
+    # every .noise solves its own operating point, and keepopinfo keeps the first one's, so the
+    # stage needs no op of its own
+    analyses = noise_lines(setting["probes"])
+    first = len(analyses) // len(setting["probes"])
+    lines += [".control"] + analyses[:first]
+    lines += ["setplot op1", f"let reached = v({node})", f"let input = v({source})",
               f'echo "{stage}_level = $&reached"', f'echo "{stage}_input = $&input"']
-    lines += noise_lines(setting["probes"])
+    lines += analyses[first:]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -621,6 +781,7 @@ KICK_GROUPS = (("rx_mid", "int_rin0"), ("rx_out", "cell_mid"), ("int_mid", "cell
 KICK_SPLIT = {"int_rin0": "int_mid", "cell_mid": "int_a", "cell_out": "int_rin0"}
 KICK_EDGE = 100e-12
 KICK_WAVES = KICK_SETTLE_WAVES + KICKS_PER_NODE * len(KICK_GROUPS) + 2
+KICK_VECTORS = ["clk_in"] + [node for node, _ in KICK_NODES.values()] + ["k2"]
 
 
 def kick_deck(env, band, code, stop, hook):
@@ -649,6 +810,7 @@ def kick_deck(env, band, code, stop, hook):
     lines += [cell_line(env, f"xcol{r}", f"rin{r}", f"col{r}") for r in range(1, 4)]
     for label, (node, _) in KICK_NODES.items():
         lines.append(f"ik_{label} 0 {node} pwl({kick_points([], stop, hook)})")
+    lines.append(".save " + " ".join(KICK_VECTORS))
     return "\n".join(lines + [".end"]) + "\n"
 
 
@@ -730,19 +892,31 @@ def kick_fit(runner, env, work, band, code):
     # the last settling wave has crossed the column well before the pause
     first_kicked = wave_starts(KICK_SETTLE_WAVES + 1)[-1]
     pause, hook = first_kicked - 0.2e-9, first_kicked - 0.1e-9
-    vectors = ["clk_in"] + [node for node, _ in KICK_NODES.values()] + ["k2"]
+    clock = clock_points(vdd, KICK_PERIOD, stop, KICK_EDGE)
+    output = write_lines("kick.txt", KICK_VECTORS)
     placed = {}
 
+    def complete():
+        _, arrivals, _ = kick_record(work, "kick", KICK_WAVES, vdd)
+        return all(value is not None for value in arrivals["k2"])
+
     def steps(session):
-        session.send([f"stop when time > {pause:.6e}",
-                      f"tran 1p {stop:.5e} 0 {KICK_PERIOD / 200:.4e}"]
-                     + write_lines("kick_reference.txt", vectors))
+        session.run(f"tran 1p {stop:.5e} 0 {KICK_PERIOD / 200:.4e}", f"{pause:.6e}",
+                    write_lines("kick_reference.txt", KICK_VECTORS))
         placed.update(place_kicks(work, vdd))
-        session.send(["delete all"]
-                     + [f"alter @ik_{label}[pwl] = [ {kick_points(kicks, stop, hook)} ]"
-                        for label, kicks in placed["kicks"].items()]
-                     + ["resume"])
-        session.send(write_lines("kick.txt", vectors) + ['echo "kick_done = 1"'])
+        session.send([f"alter @ik_{label}[pwl] = [ {kick_points(kicks, stop, hook)} ]"
+                      for label, kicks in placed["kicks"].items()])
+        # The last wave is unkicked and reaches k2 as late as the last settling wave, so the
+        # run ends on the first clock corner past that, which is a breakpoint already.
+        _, arrivals, starts = kick_record(work, "kick_reference", KICK_SETTLE_WAVES, vdd)
+        end = wave_starts(KICK_WAVES)[-1] + arrivals["k2"][-1] - starts[-1]
+        for corner in corners_after(clock, end, stop):
+            session.run("resume", past_corner(corner), output)
+            if complete():
+                break
+        else:
+            session.run("resume", None, output)
+        session.send(['echo "kick_done = 1"'])
 
     runner.submit_session("kick", kick_deck(env, band, code, stop, hook), steps).result()
     return kick_sensitivities(work, vdd, placed)
@@ -1149,7 +1323,7 @@ def main(argv=None):
     cpu_began = os.times()
 
     # fits that need nothing else
-    chain_job = runner.submit("chain", chain_deck(env))
+    chain_job = submit_chain(runner, env, work)
     dac_job = runner.submit("dac", dac_deck(env))
     orchestration = concurrent.futures.ThreadPoolExecutor(max_workers=2)
     pd_job = orchestration.submit(pd_fit, runner, env, work)
@@ -1159,16 +1333,15 @@ def main(argv=None):
     chain_job.result()
     chain = read_chain(work, vdd)
     coordinate = fit.bias_coordinate(*dac_sweep)
-    path_jobs = {}
+    points = []
     for band, code in SCALE_POINTS:
         estimate = 8 * float(np.interp(coordinate[code], *sorted_pairs(coordinate, chain, band)))
         # clock the whole path near its own lock frequency, since its bias load depends on it
         period = min(max(estimate, 1.6e-9), 4.5e-9)
-        path_jobs[(band, code)] = runner.submit(f"path_b{band}_c{code}",
-                                                path_deck(env, band, code, period, estimate))
+        points.append((band, code, period, estimate))
+    submit_paths(runner, env, work, points).result()
     path_points, path_drift = {}, {}
-    for (band, code), job in path_jobs.items():
-        job.result()
+    for band, code in SCALE_POINTS:
         path_points[(band, code)], path_drift[(band, code)] = read_path(work, band, code, vdd)
     table, offset, gain = span_table(chain, path_points, dac_sweep)
     check_table(table)

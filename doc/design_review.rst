@@ -387,3 +387,160 @@ The matrix was read again once drawn and extracted.
      - Planted fault ``rin1_weights_reversed`` (phases bench,
        ``phase_dnl_nominal`` 1.017 LSB at tt and 0.861 at ff against 0.250
        and 0.216 clean, phases runs on patched copies of commit ea3d8be).
+
+Review of the drawn matrix
+--------------------------
+
+The drawn matrix was read again in a clean sign-off run, with a breakdown
+of one inner tap and mid net of its extraction and bands runs at 125 °C and
+1.26 V on every process. The transistor part at tt was read update by
+update, and its decisions of both signs acted three clk_div edges after
+they were taken, with eight reference cycles in every update.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Band 0 code 8 reaches 425 MHz at ss on the extracted matrix. A tap
+       carries 37.7 fF of wiring and a mid node 21.4 fF, of which 13.9 fF is
+       the matching comb with its shield and about 14 fF a node the band
+       network.
+     - serious
+     - The cell's mid and tap wiring together within 30 fF, the band
+       network within 8 fF, no comb and no shield under a tap or mid line,
+       and the schematic target taken from a drawn strip of at least eight
+       cells, so that f_high at code 8 reaches 525 MHz at ss extracted.
+     - Bands rows on the extracted matrix. Not met on the first drawn
+       matrix (``range_high``, 425.0 MHz at ss).
+   * - M2
+     - The range fails hot on every process, worst on fast silicon: f_high
+       at 125 °C and 1.26 V is 398 MHz at ff, 419 at tt and 432 at ss,
+       because the dac's reference falls 28% from -40 to 125 °C and its
+       supply and process correction takes more from ff. No sign-off corner
+       ran those points.
+     - serious
+     - The bias holds the line's delay at code 8 over temperature on every
+       process. Rows judge ff at 125 °C and ss at -40 °C, and the twelve
+       points of process, temperature and supply become a make target.
+     - ``range_high_hot`` (398.3 MHz) and ``range_high_cold`` (496.2 MHz)
+       pending, ``band_overlap_hot`` (63.9%) and ``band_overlap_cold``
+       (25.2%) met. The twelve-point target belongs to the bias redesign.
+   * - M3
+     - The loop draws 12.69 mW at tt, and the deck could not say which
+       block was over. The logic in d_cosim draws nothing in the deck.
+     - serious
+     - Every block of the loop deck gets its own supply source and the
+       loop bench prints each block's power beside ``power_mw``. The
+       logic's share comes from the flow's power report.
+     - Loop bench ``power_<block>_mw``; ``power`` and ``power_split``
+       pending.
+   * - M4
+     - The sign-off run would take about 320 core-minutes with ss running,
+       because the transistor part ran 142 to 158 reference cycles a
+       corner.
+     - serious
+     - The transistor part starts one code below lock with two short
+       decisions preloaded and stops one update after the turn. Every line
+       of the budget is priced from the measured run.
+     - Loop bench ``tr_cycles``; :doc:`cpu`; ``cpu_budget`` pending.
+   * - M5
+     - The planted fault ``matrix_chain_gap`` cut a schematic that no bench
+       simulates.
+     - serious
+     - The four planted faults act on simulated netlists:
+       ``pd_trim_inverted`` (model row), ``rin1_weights_reversed`` (phases
+       bench), ``lock_four_changes`` (logic) and the layout fault
+       ``chain_contact_left_out`` of the matrix configuration. The band
+       fault on the bands bench was retired with it.
+     - The fault runs of the sign-off. ``rin1_weights_reversed`` and
+       ``pd_trim_inverted`` stand pending while their rows fail at ss.
+   * - M6
+     - Phase DNL reads 0.250 LSB at tt and 0.216 at ff on the extracted
+       matrix against 0.086 for the matrix alone, a period-4 pattern largest
+       in column 1.
+     - moderate
+     - The interpolator is retuned against the drawn column-0 inputs, its
+       cells A and B loaded as extracted cells.
+     - ``phase_dnl_nominal``, ``phase_dnl``; ``interp_match`` pending.
+   * - M7
+     - Ripple jitter reads 36.4 ps pp at tt on the extracted matrix, and
+       the feed-forward's balance moves with load and temperature.
+     - moderate
+     - Re-read once the matrix and the bias change, with a compensation
+       that holds over process and temperature.
+     - ``ripple_jitter`` pending.
+   * - M8
+     - The bands bench stopped each case on a time clause, and ngspice
+       warned of a breakpoint in the past in most cases. A case was once
+       voided.
+     - minor
+     - The wait is carried by a timer source altered with the clock, and
+       the stop tests only circuit nodes.
+     - Bands runs at tt before and after gave identical spans, with no
+       warning left (bands bench runs of this round).
+
+A second reviewer who had no part in the plan read the specification and
+the plan as revised for M1 to M8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Both inverters of a cell are starved by the same current, so moving
+       the band network from the tap to the mid node saves nothing: the
+       ss points fit f = 64,800 MHz·fF / (C + 3.4 fF), and 525 MHz needs
+       C ≤ 120 fF.
+     - serious
+     - Budget the sum of mid and tap wiring (30 fF) and the band network
+       (8 fF), with bands on both nodes or on mid alone, whichever draws
+       the smaller network.
+     - Bands rows on the extracted matrix (``range_high`` pending).
+   * - Q2
+     - The band stepped on any tracking decision at code 55 or above. The
+       approach overshoots to L + 3, so every lock point from 52 up left its
+       band, and band 7 ended in search_failed at 250 MHz.
+     - serious
+     - The band steps on a decision taken in tracking that says short at
+       code 57 or above.
+     - Logic bench cases ``top_b3_c52`` to ``top_b7_c58`` (14 cases, all
+       pass; 10 fail on the old rule); ``tb_search``; model auto starts at
+       250 MHz at every corner (``start_failures``).
+   * - Q3
+     - The revised transistor part (78 to 94 cycles from two and four codes
+       below) still cost 15.7 to 21.9 core-minutes at tt.
+     - serious
+     - Start one code below lock with two short decisions preloaded in the
+       synchronizer, so that the turn comes at the fourth or fifth edge.
+       The four-code start belongs to the whole transistor run at tt.
+     - Loop bench transistor part, 38 reference cycles at tt and ff
+       (:doc:`cpu`); ``make loop-full``.
+   * - Q4
+     - The bang-bang dither centres half a code above the lower code, so
+       it adds up to half a code step (6.5 and 7.5 ps at T/153 and T/133)
+       to the static phase error.
+     - moderate
+     - Budget half a code step. The static phase error is the mean of the
+       settled errors at the highest code that said short and the lowest
+       that said long.
+     - ``static_phase_error``; ``code_step`` pending.
+   * - Q5
+     - The power split added to the limit with its reserve, its blocks
+       other than the matrix were 1.7 to 2.1 mW under the deck, and the
+       logic never appeared in ``power_mw``.
+     - moderate
+     - Per-block supply sources in the loop deck, the split re-priced, and
+       the logic's share from the flow.
+     - Loop bench ``power_<block>_mw``; ``power_split`` and
+       ``logic_power`` pending.

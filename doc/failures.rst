@@ -225,6 +225,17 @@ Bands deck parsed for every case
    alterparam with reset re-parsed the bands deck for every case, about 4.7 s
    each. Code, band and clock are now set with alter on sources scaled by vdd.
 
+Bands bench stop on a time breakpoint
+   Each case of the bands bench stopped on time past twait and t36 high. A
+   stop on time sets a breakpoint in the run still paused from the case
+   before, and that run had mostly paused later, so ngspice warned of a
+   breakpoint in the past in 11 of 16 cases at tt. A case was once voided
+   with vsup and every edge failed, as if the run had halted at its first
+   point, where tap (0, 9) rests high. The wait is now carried by a timer
+   source, altered with the clock for each case, which rises with the clock
+   edge at twait. The stop tests only v(timer) and v(t36), and the spans at tt
+   are unchanged.
+
 Drawn cell
 ----------
 
@@ -354,6 +365,15 @@ Dither judged against the fitted lock code at ff
    with a flip point of 23.8 and a mean error of -1.5 ps over its first
    dither cycle.
 
+Transistor part through a whole dither cycle
+   The transistor part started four codes below the fitted lock code and
+   ran to the end of the first whole dither cycle, 142 to 158 reference
+   cycles at 11 to 18 CPU s a cycle, 36 to 43 core-minutes a corner and the
+   longest run of the sign-off. It now starts one code below the settling
+   part's lock code with two short decisions preloaded in the synchronizer
+   and stops one update after decisions of both signs have acted, 38
+   cycles at tt and ff (loop bench runs of this round).
+
 Clock path, buffers and harmonic check
 --------------------------------------
 
@@ -481,6 +501,16 @@ Lock window span as a compare chain
    by a balanced tree of compares, which yosys proved equal to the chain at
    all 256 compare points.
 
+Band step on any decision near the top
+   The band stepped on any decision taken in tracking that reflected code
+   55 or above. The approach from the rewind overshoots its lock point by
+   three codes, so every lock point from 52 up left its band, and in band 7
+   a 250 MHz lock point there ended in search_failed although the bands
+   bench counts the frequency as covered at code 55. The band now steps on
+   a decision that says short at code 57 or above. The logic bench cases
+   top_b3_c52 to top_b7_c58 failed 10 of 14 on the old rule and pass on the
+   new one (logic bench runs of this round).
+
 Model
 -----
 
@@ -563,6 +593,19 @@ Narrow fine detector sweep
    A fine sweep of the coarse bracket +-3 ps found no flip at trim 24, because
    the flip point moves by more than 4.5 ps with the skews swept before it.
    The fine sweep stays at +-12 ps.
+
+Shorter runs of the span decks
+   A first clock low phase of 0.5 ns instead of a whole period left the chain
+   delays within 1e-6 ps but moved the whole-path span at band 7, code 55 by
+   0.14 ps and its last step by 0.2 ps at tt. The clock corners, shifted and
+   rounded to seven digits, moved by up to 1 fs and changed the time steps
+   from the first edge on. A stop condition 7e-21 s past a clock corner,
+   beyond ngspice's minimum break of 1e-10 step caps, added a breakpoint of its
+   own and moved the last step at band 0, code 8 by 0.07 ps. One written on
+   the corner itself was read a few bits earlier than the netlist's corner
+   and moved that breakpoint. The decks keep their clocks, and a run now ends
+   on a stop condition a few ulps past a corner, which merges into the
+   corner's breakpoint, or past the last timed edge.
 
 Testbenches and measurements
 ----------------------------

@@ -3,6 +3,7 @@ import math
 import random
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import judge
@@ -295,6 +296,9 @@ def harness_results(tmp_path_factory):
          "band": 1, "code": 33, "trim": 32, "max_updates": 20, "seed": 3},
         {"name": "bias_held", "mode": "auto", "freq_hz": 500e6, "bias_code": 63, "bias_band": 7,
          "bias_start": "running", "max_updates": 80, "seed": 3},
+        {"name": "primed", "mode": "preset", "start": "test_start", "freq_hz": 500e6,
+         "band": 1, "code": 33, "trim": 32, "bias_code": 33, "max_updates": 6, "seed": 3,
+         "preload": 2},
     ]
     work = tmp_path_factory.mktemp("harness")
     results = run_cases(nominal, cases, work, simulator="icarus")
@@ -315,6 +319,22 @@ def test_harness_pipeline_is_three_edges(harness_results):
     trace = harness_results["near_lock"]["trace"]
     assert [row[judge.CODE] for row in trace[:4]] == [33, 33, 34, 35]
     assert trace[0][judge.DEC] == 1
+
+
+def test_harness_preloaded_decisions_act_at_the_first_two_edges(harness_results):
+    # the short decision taken at code 33 acts three edges after it, as in near_lock
+    primed = [row[judge.CODE] for row in harness_results["primed"]["trace"][:4]]
+    plain = [row[judge.CODE] for row in harness_results["near_lock"]["trace"][:4]]
+    assert primed == [34, 35, 36, 37] and plain == [33, 33, 34, 35]
+
+
+def test_preload_needs_a_test_start():
+    with pytest.raises(CaseError, match="only a test_start run preloads decisions"):
+        check_case({"name": "p", "mode": "auto", "freq_hz": 5e8, "max_updates": 9,
+                    "preload": 2}, 0)
+    with pytest.raises(CaseError, match="preload must be an integer from 0 to 2"):
+        check_case({"name": "q", "mode": "preset", "start": "test_start", "freq_hz": 5e8,
+                    "max_updates": 9, "band": 1, "code": 3, "trim": 32, "preload": 3}, 0)
 
 
 def test_harness_never_locks_a_short_line(harness_results):
@@ -474,3 +494,107 @@ def test_harness_reuses_only_a_build_of_its_own(tmp_path):
 def test_harness_reports_the_state_at_release(harness_results):
     # code, band, trim and swap, with the preset already in force
     assert harness_results["near_lock"]["first_state"] == [33, 1, 32, 0]
+
+
+# model bench decks and paused runs
+@pytest.fixture(scope="module")
+def model_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_clock_corners_are_the_deck_text(model_bench):
+    lines = model_bench.clock_pwl("clk", "clk_in", 1.2, 4e-9, 10e-9)
+    assert lines[0] == ("vclk clk_src 0 pwl(0.000000e+00 0 4.000000e-09 0 4.100000e-09 1.2 "
+                        "6.000000e-09 1.2 6.100000e-09 0 8.000000e-09 0 8.100000e-09 1.2 "
+                        "1.000000e-08 1.2 1.010000e-08 0)")
+    points = model_bench.clock_points(1.2, 4e-9, 10e-9)
+    assert model_bench.corners_after(points, 6e-9, 10e-9) == [6e-9, 6.1e-9, 8e-9, 8.1e-9]
+
+
+def test_pause_past_a_corner_merges_into_it(model_bench):
+    for corner, step_cap in ((1.8e-8, 80e-12), (5.4e-8, 10e-12), (2.7e-8, 36e-12)):
+        moment = float(model_bench.past_corner(corner))
+        # later than the corner by many ulps, inside ngspice's minimum break of 1e-10 caps
+        assert corner < moment < corner + 1e-10 * step_cap
+        assert moment - corner > 8 * math.ulp(corner)
+
+
+PAUSE = ("1 : condition met: stop  when time > 1.885e-08\n"
+         "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n")
+# a pause after resume names no analysis
+RESUMED = ("2 : condition met: stop  when time > 5.4e-08\n"
+           "doAnalyses: Too many iterations without convergence\nsimulation interrupted\n")
+
+
+def test_session_log_forgives_the_pauses_it_asked_for(model_bench):
+    from common import control_failure
+    text = PAUSE + RESUMED + RESUMED + "kick_done = 1\n"
+    assert control_failure(model_bench.session_log(text, 3), model_bench.STOPPED,
+                           "kick_done") is None
+    assert control_failure(model_bench.session_log(text, 2), model_bench.STOPPED,
+                           "kick_done") is not None
+
+
+class PathRun:
+    """A stand-in for ngspice that writes the taps of a path up to each pause."""
+
+    def __init__(self, work, arrivals, stop):
+        self.work = work
+        self.moments = []
+        self.time = np.arange(0.0, stop, 5e-12)
+        self.taps = {}
+        for index, name in enumerate(["o4", "o8", "o12", "o16", "o20", "o24", "o28", "o32", "o36"]):
+            level = np.zeros_like(self.time)
+            for start, span in arrivals:
+                rise = start + span * index / 8
+                level[(self.time >= rise) & (self.time < rise + 0.8e-9)] = 1.2
+            self.taps[name] = level
+
+    def run(self, start, moment, output):
+        self.moments.append(moment)
+        end = self.time.size if moment is None else np.searchsorted(self.time, float(moment)) + 1
+        name = output[-1].split()[1]
+        columns = [self.time[:end]] + [self.taps[tap][:end] for tap in self.taps]
+        np.savetxt(self.work / name, np.column_stack(columns),
+                   header=" ".join(["time"] + list(self.taps)), comments="")
+
+
+def test_path_run_pauses_just_past_the_second_steady_wave(model_bench, tmp_path):
+    period, estimate = 2e-9, 2e-9
+    setting = model_bench.path_setting(1.2, period, estimate)
+    # o4 rises 1.2 ns after each falling clock edge, and a wave crosses in 2.1 ns
+    arrivals = [((k + 1.5) * period + 1.2e-9, 2.1e-9) for k in range(6)]
+    run = PathRun(tmp_path, arrivals, setting[0])
+    model_bench.run_path(run, tmp_path, 1.2, (0, 8, period, estimate), setting)
+    starts, spans = model_bench.path_waves(tmp_path, 0, 8, 1.2)
+    assert spans == pytest.approx([2.1e-9, 2.1e-9], abs=5e-12)
+    # clock corners until the first wave is in, then a period and a tenth after it
+    assert float(run.moments[-1]) == pytest.approx(8.2e-9 + 2.1e-9 + 1.1 * period, abs=5e-12)
+    assert all(float(moment) >= 4 * period for moment in run.moments)
+    assert None not in run.moments
+
+
+def test_path_run_goes_on_when_the_second_wave_is_late(model_bench, tmp_path):
+    period, estimate = 2e-9, 2e-9
+    setting = model_bench.path_setting(1.2, period, estimate)
+    arrivals = [((k + 1.5) * period + 1.2e-9, 2.1e-9 + (0.5e-9 if k == 3 else 0.0))
+                for k in range(6)]
+    run = PathRun(tmp_path, arrivals, setting[0])
+    model_bench.run_path(run, tmp_path, 1.2, (0, 8, period, estimate), setting)
+    _, spans = model_bench.path_waves(tmp_path, 0, 8, 1.2)
+    assert spans.size == 2 and float(run.moments[-1]) > 8.2e-9 + 2.1e-9 + 1.1 * period
+
+
+def test_stage_noise_takes_its_level_from_the_first_noise(model_bench):
+    env = {"SIGNOFF_VDD": "1.2", "SIGNOFF_HEADER": "header.spice",
+           "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_CORNER": "tt"}
+    lines = model_bench.stage_noise_deck(env, "rx", 0, 12).splitlines()
+    assert "op" not in lines
+    assert any(line.startswith(".options") and "keepopinfo" in line for line in lines)
+    noises = [index for index, line in enumerate(lines) if line.startswith("noise ")]
+    assert noises[0] < lines.index("setplot op1") < noises[1]
+    assert lines.index('echo "rx_input = $&input"') < noises[1]
