@@ -9,23 +9,22 @@ slower than on an idle machine. Each row names the run that gave it.
 Whole sign-off run
 ------------------
 
-This round's sign-off run (``.ci/run`` in a fresh clone of commit 86d0a07
+This round's sign-off run (``.ci/run`` in a fresh clone of commit e64d630
 under ``/usr/bin/time -f "%U %S %e"`` with an empty HOME, on the 8-core
-machine while the one-core ``make loop-full`` run shared it for its first
-22 minutes) took 17,341 s user and 130 s system time (291 core-minutes) in
-5,067 s of wall time. It includes the build of the logic and the layout,
-the project's 630 tests, the matrix configuration and the loop
-configuration, whose spec check ended OPEN with 17 of 31 items passed in
-4,108 s and whose faults took 790 s. Against the previous round (218
-core-minutes, commit c5eaef7) it adds the logic's flow (about 7
-core-minutes), the bringup bench, the bands bench at the two new hot and
-cold points (about 15), and the phase-row fault on the phases bench. At ss
-the loop, ripple and phases benches still stop within a minute, because
-500 MHz is out of reach there on the extracted matrix, and the two faults
-aimed at rows that fail at ss are not caught. With ss running and those
-faults caught the run would come to about 400 core-minutes, twice the
-budget (pending row ``cpu_budget``). The benches reported these CPU figures
-of their own:
+machine with nothing else running) took 12,836 s user and 105 s system time
+(216 core-minutes) in 3,416 s of wall time. It includes the set-up, the
+build of the logic and the layout, the project's 661 tests, the matrix
+configuration and the loop configuration, whose spec check ended OPEN with
+17 of 31 items passed in 2,474 s and whose faults took 770 s. Against the
+previous round (291 core-minutes, commit 86d0a07) the transistor part of
+the loop runs 60 reference cycles instead of 142 to 158, and the band fault
+on the bands bench is retired. At ss the loop, ripple and phases benches
+still stop within a minute, because 500 MHz is out of reach there on the
+extracted matrix. With ss running as tt and ff do, the loop would add about
+29 core-minutes, the ripple bench 12 and the phases bench about 9, so the
+run would come to about 266 core-minutes (pending row ``cpu_budget``). The
+benches took these CPU times, read from their own figures where they print
+them and from the wall time of their one-thread runs otherwise:
 
 .. list-table::
    :header-rows: 1
@@ -35,30 +34,35 @@ of their own:
      - ss
      - ff
    * - loop (fits, settling part, transistor part)
-     - 48.1 core-minutes (268, 457, 2162 s)
-     - stopped at the fits
-     - 55.6 (262, 508, 2567 s)
+     - 25.2 core-minutes (307, 371, 781 s)
+     - stopped at the fits (115 s)
+     - 31.2 (334, 419, 1062 s)
    * - model (fits and model)
-     - 10.0 core-minutes (517, 84 s)
-     - 9.1 (459, 87 s)
-     - 10.4 (563, 63 s)
+     - 9.6 core-minutes (491, 84 s)
+     - 8.8 (440, 86 s)
+     - 10.2 (536, 75 s)
+   * - bands
+     - 7.9 core-minutes
+     - 6.9, and 6.9 at -40 °C
+     - 8.9, and 9.9 at 125 °C
    * - ripple (search and ripple transient)
-     - 13.7 core-minutes (149, 674 s)
-     - stopped at the search
-     - 13.9 (146, 687 s)
-   * - phases, nominal transient
-     - 152 s
-     - stopped at the search
-     - 148 s
+     - 13.2 core-minutes (139, 637 s)
+     - stopped at the search (40 s)
+     - 13.0 (133, 628 s)
+   * - phases, nominal
+     - 2.6 core-minutes
+     - stopped at the search (42 s), and 16 samples of about 40 s
+     - 2.5
 
-The transistor part of the loop ran 13.7 CPU s a reference cycle at tt
-and 18.1 at ff, against 10.0 and 14.0 on the same deck in the previous
-round's run, because the machine was loaded more heavily while it ran. The
-loop alone exceeds the 25 core-minute limit a corner at tt and ff. The
-logic's flow took about 7 core-minutes in its own bench runs (400 s user
-and 27 s system at three cores), and the bringup bench about 9 CPU seconds.
-The previous round's run (commit c5eaef7) took 218 core-minutes, the one
-before it 266 on the schematic matrix, and the one before that 322.
+The transistor part of the loop ran 12.9 CPU s a reference cycle at tt and
+17.6 at ff, and both corners turned at the sixth clk_div edge, because the
+settling part's lock code (10 at tt, 21 at ff) lay one to one and a half
+codes below the code where the whole deck's decisions flip (between 11 and
+12, and between 22 and 23). The loop exceeds the 25 core-minute limit a
+corner at tt by 0.2 and at ff by 6.2 core-minutes. The faults reran the
+model bench at three corners (``pd_trim_inverted``, 769 s of wall time)
+and the phases bench at three corners (``rin1_weights_reversed``, 197 s),
+and the logic's flow took 316 s of wall time on three cores.
 
 Drawn matrix
 ------------
@@ -84,75 +88,157 @@ Budget by bench
 
 The plan prices the whole sign-off run, faults included, at 200
 core-minutes, so that CI passes within 120 minutes on a 2-core machine.
-The figures below are user plus system time under ``/usr/bin/time`` of
-``signoff sim`` runs of the previous round on the schematic matrix, one
-bench at one corner, on the 8-core
-machine with a load of 3 to 9. The same unchanged model bench read 432 and
-501 core-seconds in two runs at tt, so single figures carry about 30% of
-load. Iteration counts and paired runs started together decided each change.
+Every line below is priced from this round's sign-off run above.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Line
      - Budget (core-minutes)
      - Measured (core-minutes)
      - Where the time goes
-   * - bands, a corner
+   * - bands, a run
      - 6
-     - 5.4 (tt), 4.8 (ss), 7.4 to 8.5 (ff)
+     - 6.9 to 9.9 over five runs (three corners, ff hot, ss cold), 40.5 in
+       all
      - 16 transients; code, band and clock set by ``alter``, each halted
        past the timed edge
    * - phases, a corner, nominal
-     - 3
-     - 1.1 to 1.7 (tt), 1.1 (ss), 1.6 (ff)
+     - 2
+     - 2.6 (tt), 2.5 (ff)
      - one adaptive transient of 2 to 4 codes
    * - phases, a mismatch sample at ss
-     - 1.5
-     - 1.1 (sample 1)
-     - the same transient, 3 codes
+     - 1.1
+     - not measured, every sample stops in the search at ss
+     - the same transient
    * - ripple, a corner, with its null run
      - 8
-     - 9.6 to 10.1
-     - code search 1.5 to 1.9, ripple transient of about 68 periods at 7
-       to 8 s a period
+     - 13.2 (tt), 13.0 (ff)
+     - code search 2.2, ripple transient of about 68 periods at 9 s a
+       period
    * - model, a corner
-     - 5
-     - 7.0 to 9.3
-     - detector sweeps 80 to 90 s, chain 70 to 85 s, whole-path spans
-       about 100 s, kicks 88 s, model runs 51 to 86 s
+     - 6
+     - 9.6 (tt), 8.8 (ss), 10.2 (ff)
+     - detector sweeps, chain, whole-path spans and kicks about 100 s
+       each, model runs 75 to 86 s
    * - loop, a corner
-     - 15
-     - 35.4 (tt), 45.4 (ff)
-     - fits 172 to 229 s, settling part 305 to 329 s, transistor part
-       1595 to 2124 s
-   * - logic and reset
-     - 5 with bringup
-     - under 1
-     - Icarus and one Verilator build
+     - 20 (fits 3, settling 4, transistor 13)
+     - 25.2 (tt), 31.2 (ff)
+     - fits 5.1 to 5.6, settling part 6.2 to 7.0, transistor part 13.0
+       to 17.7 for 60 reference cycles
+   * - logic, reset and bringup
+     - 3
+     - 0.2
+     - Icarus runs
+   * - flow
+     - 10
+     - about 7
+     - the stock flow on three cores
+   * - matrix configuration
+     - 5
+     - about 4
+     - DRC, LVS, extraction and the ``spacing`` bench at three corners
+   * - build and tests
+     - 5
+     - about 17, the remainder of the whole run
+     - set-up, the layout and logic builds and the 661 tests
    * - faults
-     - 35
-     - about 30
+     - 27
+     - about 35
      - ``pd_trim_inverted`` reruns the model bench at three corners,
-       ``matrix_chain_gap`` the phases bench at three corners; in that
-       round's sign-off run both stood on rows that fail at ss and were
-       not run, and ``dac_msb_swapped`` reran the bands bench at three
-       corners (739 s of wall time for the faults)
+       ``rin1_weights_reversed`` the phases bench at three corners
 
-In this round ``rin1_weights_reversed`` replaced ``matrix_chain_gap`` and
-costs about 2.6 core-minutes a corner on the phases bench (runs on patched
-copies at tt and ff). The logic's flow adds about 7 core-minutes against
-its line of 10, and the bringup bench about 0.15.
+Two cuts were tried in this round. The model bench now pauses its chain,
+path and kick runs on clock corners just after their last timed edge, runs
+both whole-path points in one session and drops a repeated operating
+point; every figure it prints stayed identical at tt, ss and ff, for
+about 3% of its CPU (model bench runs of this round). A ripple deck that
+kept only the input stage of the 38 obufs that are not timed and the first
+stage of div8 read dj_pp_ps within 0.2% for about 10% less CPU at tt and
+ff, and was not taken, because the bench would no longer simulate those
+blocks as drawn.
 
-The loop sets the floor. Its transistor part needs 150 reference cycles at
-tt: 6 before the first clk_div edge, 3 updates before the first decision
-reaches the code, an approach of 5 updates, a first whole dither cycle of
-10 updates for the static phase error, and one update that closes the
-record. Each cycle costs 84 accepted and 17 rejected time points at tt (107
-and 32 at ff) of 4.7 Newton iterations, at 23 ms an iteration for about
-1850 PSP transistors. The steps sit at 20 to 39 ps, set by the truncation
-error and not by the 40 ps cap, and the only looser tolerance that was
-tried moved tap (0, 9) by 6.7 ps.
+The loop sets the floor. Its transistor part now starts one code below the
+settling part's lock code with two short decisions preloaded in the
+synchronizer, and stops one update after transistor decisions of both signs
+have acted, so it runs 46 to 62 reference cycles instead of 142 to 158.
+Each cycle still costs 12 to 16 CPU seconds, about 84 accepted and 17
+rejected time points at tt of 4.7 Newton iterations for about 1850 PSP
+transistors, with steps of 20 to 39 ps set by the truncation error and not
+by the 40 ps cap.
+
+Transistor part against the whole dither cycle
+----------------------------------------------
+
+The transistor part that ran to the end of its first whole dither cycle
+(commit 60a71a8) and the one that ends one update after the turn (the
+working tree of this round, with a first update of 14 periods and the fit's
+spans taken at the tenth wave) ran once each at tt and ff with
+``signoff sim signoff/tidal_taps.toml loop``, on the 8-core machine shared
+with other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, whole cycle
+     - tt, to the turn
+     - ff, whole cycle
+     - ff, to the turn
+   * - lock code of the settling part, start code
+     - 12, 8
+     - 10, 9
+     - 24, 20
+     - 22, 21
+   * - reference cycles, CPU of the transistor part
+     - 158, 1733 s
+     - 62, 745 s
+     - 142, 2164 s
+     - 54, 880 s
+   * - whole bench
+     - 40.3 core-minutes
+     - 23.9
+     - 47.7
+     - 26.1
+   * - slew of tap (0, 9)'s error over the approach
+     - 7.168 ps an update
+     - 7.243
+     - 10.554
+     - 10.435
+   * - static phase error
+     - 2.297 ps (mean over the dither cycle)
+     - 0.323 (codes 11 and 12)
+     - 4.223
+     - 3.164 (codes 22 and 23)
+   * - power over the window
+     - 12.688 mW
+     - 12.689
+     - 14.069
+     - 14.080
+   * - model against transistors
+     - 0.43%
+     - 0.94
+     - 4.49
+     - 6.88
+
+The slew and the power agree within 1.2% and 0.1%. The static phase error
+is now the mean of the errors read over the last four periods of the
+updates at the highest code that said short and the lowest that said long,
+and no longer a mean over a dither cycle, whose edges early in each update
+carry the bias's lag. Two faults of the first version of the short run were
+found in these runs. Its first update held 6 periods, and tap (0, 9) was
+still settling out of the operating point (from -23.9 to -9.3 ps at code 11
+at tt), so the decision taken in it and its error were not those of a
+settled line. It now holds 14 periods (12 in the committed bench). The
+span fit timed the second wave after the long first low phase, which reads
+15.7 ps (tt) and 27.0 ps (ff) short of the tenth, so the settling part
+locked about 2.5 codes high at ff and the short run there needed 88 cycles.
+The fit now shifts every span by the difference at its lock code, and the
+settling part's lock code at ff moved from 24 to 22, where the transistor
+deck turns. At tt the same shift moved it from 12 to 10, 1.5 codes below
+the transistor deck's flip point at 11.5, so the stand-in line and the
+whole deck still differ by about 10 ps at tt at the same code, which
+lengthens the run there (``standin_span``).
 
 Model bench
 -----------
@@ -184,28 +270,31 @@ Loop bench
      - tt
      - ff
    * - fits
-     - 172 s
-     - 229 s
+     - 307 s
+     - 334 s
    * - settling part
-     - 104 updates, 830 cycles, 305 s
-     - 102 updates, 814 cycles, 329 s
+     - 109 updates, 371 s
+     - 107 updates, 419 s
    * - transistor part
-     - 19 updates, 150 cycles, 1595 s
-     - 19 updates, 150 cycles, 2124 s
+     - 7 updates, 60 cycles, 781 s
+     - 7 updates, 60 cycles, 1062 s
    * - whole bench
-     - 35.4 core-minutes
-     - 45.4 core-minutes
+     - 25.2 core-minutes
+     - 31.2 core-minutes
 
 The fits run the codes of one search step in one ngspice session (alter,
 then tran, with every figure named by its code) and take the bias points of
 all 64 codes from one DC sweep with reltol 1e-6 and vntol 1e-9, which agrees
 with 64 separate operating points within 1 uV (3,352 iterations against
-20,259). The settling part spends 90% of its time in PSP evaluation, about
-3 ms an iteration for 234 transistors. Its taps switch only in the last three
+20,259). One more run at the lock code times the eighth wave, about 50 s.
+The settling part spends 90% of its time in PSP evaluation, about 3 ms an
+iteration for 234 transistors. Its taps switch only in the last three
 reference cycles before each clk_div edge, with a 200 ps step cap in the
-idle cycles. The transistor part stops 1.05 updates after its first whole
-dither cycle, which closes the last update about 1.4 ns after its clk_div
-edge.
+idle cycles. The transistor part's first update holds 12 periods, and the
+part stops 1.05 updates after the first transistor decisions of both signs
+have acted, which closes the last update about 1.4 ns after its clk_div
+edge. Its model comparison runs in Icarus, whose one-second build beats
+Verilator's thirty for a few updates.
 
 Whole transistor loop to a held lock
 ------------------------------------

@@ -251,7 +251,7 @@ Characteristics
 ---------------
 
 Every figure is from the sign-off run of this round (``.ci/run`` in a
-fresh clone of commit 86d0a07 with an empty HOME) unless the run column
+fresh clone of commit e64d630 with an empty HOME) unless the run column
 names another. The sign-off corners are tt (1.20 V, 25 °C, typical
 passives), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, -40 °C, bcs
 passives). Extracted means that the delay matrix is simulated from its
@@ -336,9 +336,9 @@ project's pending list with its best figure and the attempts made.
      - met
    * - Lock time from reset, worst case
      - ≤ 4,000 cycles
-     - 2204
+     - 2132
      - no lock
-     - 2324
+     - 2116
      - model bench, model fitted to extracted
      - unmet at ss
    * - Random jitter at the last tap (estimate)
@@ -385,16 +385,16 @@ project's pending list with its best figure and the attempts made.
      - met at tt, unmet at ss
    * - Static phase error after trim
      - ≤ 16 ps
-     - 2.3
+     - 0.3
      - no lock
-     - 4.2
+     - 2.9
      - loop bench, transistor part, extracted
      - unmet at ss
    * - Model against transistors, per-update slew
      - ≤ 20 %
-     - 0.43
+     - 1.26
      - no lock
-     - 4.49
+     - 7.09
      - loop bench and model, extracted
      - unmet at ss
    * - Power at 500 MHz in lock, analog deck
@@ -406,7 +406,7 @@ project's pending list with its best figure and the attempts made.
      - unmet
    * - Logic bench failures / cases
      - 0 / ≥ 10
-     - 0 / 29
+     - 0 / 43
      -
      -
      - logic bench, RTL and model
@@ -427,14 +427,14 @@ project's pending list with its best figure and the attempts made.
      - met
    * - Setup / hold slack, slow corner, 5% derate
      - ≥ 0 ns
-     - 1.514 / 0.253
+     - 2.438 / 0.249
      -
      -
      - flow bench, routed logic
      - met
    * - Setup / hold slack, fast corner, 5% derate
      - ≥ 0 ns
-     - 5.927 / 0.103
+     - 6.029 / 0.098
      -
      -
      - flow bench, routed logic
@@ -485,22 +485,20 @@ Area and power by block
 
 Only the delay matrix and the logic are drawn. The matrix is 457.0 x
 124.0 µm (56,668 µm²), and the logic, placed and routed by the stock flow,
-takes 81,055 µm² of cells (5,395 cells, fill excluded) in a die of
-416.8 µm square (flow bench run of this round). For the blocks that are not
+takes 80,071 µm² of cells (5,182 cells, fill excluded) in a die of
+171,251 µm² (flow bench of the sign-off run named under Characteristics). For the blocks that are not
 drawn, ``doc/area.py`` sums the device area of each subcircuit: the gate
 area w·l of every MOS, the body of every cap_cmim and rppd, and the
 footprint of every kit cell. Wiring, spacing and wells are not counted, so
 these figures are a floor, not a drawn area.
 
-Power is measured at 500 MHz. The loop deck, with every analog block as
-transistors and the extracted matrix, draws the total over the dither in
-lock. The loop deck does not print the share of each block yet (pending
-row ``power_split``), so the shares below come from each block's own
-bench at tt on its schematic, driven at 500 MHz with its own loads. They
-are a guide to the split, not a measurement of the locked loop. The logic's
-power comes from the flow's power report with OpenSTA's default activity at
-the typical corner, with clk_div at 62.5 MHz and pclk at 100 MHz, and is
-not part of the loop deck's figure.
+Power is measured at 500 MHz in the loop deck, with every analog block as
+transistors and the extracted matrix, over the last two updates of the
+transistor part. Every block of the deck has its own supply source, and
+the loop bench prints each one beside the total ``power_mw``, which is the
+analog deck alone. The logic in d_cosim draws nothing in the deck, so its
+share comes from the flow's power report with OpenSTA's default activity
+at the typical corner, with clk_div at 62.5 MHz and pclk at 100 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -509,7 +507,7 @@ not part of the loop deck's figure.
    * - Block
      - Instances
      - Device area (µm²)
-     - Power, block bench at tt (mW)
+     - Power, loop deck at tt (mW)
      - Budget (mW)
    * - rx
      - 1
@@ -519,27 +517,27 @@ not part of the loop deck's figure.
    * - interp
      - 1
      - 525
-     - not measured
+     - 0.81
      - 0.4
    * - matrix (drawn, 56,668 µm²)
      - 1
      - 6,465
-     - 5.1 (44 cells at 0.117)
+     - 6.16
      - 3.5
    * - dac
      - 1
      - 11,200
-     - 0.95
+     - 0.96
      - 0.8
    * - obuf with lane load
      - 40
      - 94
-     - 4.6 (0.115 each)
+     - 4.18
      - 3.9
    * - pd
      - 1
      - 179
-     - 0.19
+     - 0.18
      - 0.2
    * - div8
      - 1
@@ -554,16 +552,16 @@ not part of the loop deck's figure.
    * - kit buffers of the control word
      - 18
      - 152
-     - not measured
+     - 0.01
      -
-   * - logic (drawn, 81,055 µm² of cells)
+   * - logic (drawn, 80,071 µm² of cells)
      - 1
      -
-     - 6.95 (flow report, default activity)
+     - 7.07 (flow report, default activity)
      - 0.3
 
-The block benches ran with ``signoff sim signoff/tidal_taps.toml BENCH --corner tt`` on commit ea3d8be
-(schematic). The dac's area is mostly its decoupling capacitors (at least
+The loop deck's figures come from the loop bench at tt in the sign-off run named under
+Characteristics. The dac's area is mostly its decoupling capacitors (at least
 2 pF each on vcp and vcn). The logic's figure is far over its line in the
 power split and stands in the pending list (``logic_power``), because the
 default activity of OpenSTA has not yet been replaced by the activity of a
@@ -603,7 +601,9 @@ the offset trim starts at update 19, the trim settles and holds 25 with
 gain shift 2 from update 68, and the lock flag rises at update 85 and holds
 through update 100 (810 reference cycles), with the code at 11 and 12. Over
 the 16 held updates the mean error of tap (0, 9) is +4.4 ps and the deck
-draws 12.69 mW.
+draws 12.69 mW. The run was made on commit ea3d8be and has not been
+repeated with the band-step rule and the loop deck of the sign-off run
+named under Characteristics.
 
 Jitter and phase noise by source
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -631,4 +631,5 @@ The drawn delay matrix, 457.0 x 124.0 µm (``make layout-png``).
    :alt: routed logic
 
 The logic after the stock flow, routing layers only (``make flow-png``,
-flow bench run of this round).
+flow bench run on commit 86d0a07, before this round's band-step rule, which
+the sign-off run routed in 5,182 cells against 5,395).

@@ -524,8 +524,8 @@ the plan as revised for M1 to M8.
      - Start one code below lock with two short decisions preloaded in the
        synchronizer, so that the turn comes at the fourth or fifth edge.
        The four-code start belongs to the whole transistor run at tt.
-     - Loop bench transistor part, 38 reference cycles at tt and ff
-       (:doc:`cpu`); ``make loop-full``.
+     - Loop bench transistor part, 60 reference cycles at tt and ff in
+       the sign-off run of commit e64d630 (:doc:`cpu`); ``make loop-full``.
    * - Q4
      - The bang-bang dither centres half a code above the lower code, so
        it adds up to half a code step (6.5 and 7.5 ps at T/153 and T/133)

@@ -371,8 +371,25 @@ Transistor part through a whole dither cycle
    cycles at 11 to 18 CPU s a cycle, 36 to 43 core-minutes a corner and the
    longest run of the sign-off. It now starts one code below the settling
    part's lock code with two short decisions preloaded in the synchronizer
-   and stops one update after decisions of both signs have acted, 38
-   cycles at tt and ff (loop bench runs of this round).
+   and stops one update after decisions of both signs have acted, 60
+   cycles at tt and ff in the sign-off run of commit e64d630.
+
+First update out of the operating point
+   The short transistor part's first update held 6 reference cycles, and
+   tap (0, 9) was still settling out of the operating point over it (from
+   -23.9 to -9.3 ps at code 11 at tt), so the decision taken in it and the
+   error read at its end were not those of a settled line, and the static
+   phase error read -4.9 ps against +1.0 with a first update of 16 cycles
+   (transistor part runs of this round).
+   div8 now leaves reset later, so the first update holds 12 cycles.
+
+Span fit on the second wave
+   The loop bench's span fit timed the second wave after a long first low
+   phase, which reads 15.7 ps (tt) and 27.0 ps (ff) short of the settled
+   span, while the bias lines' mean moves by under 0.3 mV. The settling
+   part then locked 2.5 codes above the whole deck at ff, and the short
+   transistor part there ran 88 cycles. The fit now times one run at its
+   lock code to the eighth wave and shifts every span by the difference.
 
 Clock path, buffers and harmonic check
 --------------------------------------

@@ -27,7 +27,7 @@ clk_in -50R-> rx --clk_rx--> interp --rin[3:0]--> matrix 4 x 10 --t[39:0]--> obu
 ## Results
 
 Every figure below is from the sign-off run of this round, `.ci/run` in a
-fresh clone of commit 86d0a07 with an empty HOME, unless the row names
+fresh clone of commit e64d630 with an empty HOME, unless the row names
 another run. The matrix is drawn, and every bench that holds it simulates
 its extracted netlist (marked extracted). The other analog blocks are
 simulated from their schematics with estimated wire loads. Model figures
@@ -44,20 +44,20 @@ benches. All analog figures are at 500 MHz unless the row says otherwise.
 | Highest lock frequency, ss at -40 °C and 1.14 V | ≥ 500 MHz | | 496.2 | | bands bench, extracted | pending |
 | Least band overlap, ss at -40 °C and 1.14 V | ≥ 10 % | | 25.2 | | bands bench, extracted | met |
 | Failed starts of 1536 presets and the band-edge auto starts | 0 | 0 | 515 | 0 | model bench, extracted | pending (ss) |
-| Lock time from reset, worst case | ≤ 4,000 cycles | 2204 | no lock | 2324 | model bench, extracted | pending (ss) |
+| Lock time from reset, worst case | ≤ 4,000 cycles | 2132 | no lock | 2116 | model bench, extracted | pending (ss) |
 | Random jitter at the last tap (estimate) | ≤ 3 ps rms | 0.63 | 0.67 | 0.92 | model bench, extracted | met |
 | Phase DNL / INL, nominal | ≤ 0.5 / 1.0 LSB | 0.250 / 0.245 | no lock | 0.216 / 0.204 | phases bench, extracted | pending (ss) |
 | Phase DNL / INL, 16 mismatch samples, worst | ≤ 0.5 / 1.0 LSB | | no lock | | phases bench, extracted | pending (ss) |
 | Supply-ripple jitter, 20 mV pp at 10 MHz | ≤ 25 ps pp | 36.4 | no lock | 8.9 | ripple bench, extracted | pending |
 | Closed loop locks | locked | 1 | no lock | 1 | loop bench, both parts, extracted | met at tt, pending (ss) |
-| Static phase error after trim | ≤ 16 ps | 2.3 | no lock | 4.2 | loop bench, transistor part, extracted | pending (ss) |
-| Model against transistors, slew | ≤ 20 % | 0.43 | no lock | 4.49 | loop bench, transistor part and model, extracted | pending (ss) |
-| Power over the dither in lock, analog deck | ≤ 12 mW | 12.69 | | | loop bench, transistor part, extracted | pending |
-| Logic bench failures / cases | 0 / ≥ 10 | 0 / 29 | | | logic bench (RTL and model, no corner) | met |
+| Static phase error after trim | ≤ 16 ps | 0.3 | no lock | 2.9 | loop bench, transistor part, extracted | pending (ss) |
+| Model against transistors, slew | ≤ 20 % | 1.26 | no lock | 7.09 | loop bench, transistor part and model, extracted | pending (ss) |
+| Power in lock, analog deck | ≤ 12 mW | 12.69 | | | loop bench, transistor part, extracted | pending |
+| Logic bench failures / cases | 0 / ≥ 10 | 0 / 43 | | | logic bench (RTL and model, no corner) | met |
 | Outputs unknown after reset | 0 | 0 | | | reset test in Icarus | met |
 | Routing violations of the logic | 0 | 0 | | | flow bench (stock OpenROAD flow) | met |
-| Setup / hold slack of the logic, slow corner, 5% derate | ≥ 0 ns | 1.514 / 0.253 | | | flow bench | met |
-| Setup / hold slack of the logic, fast corner, 5% derate | ≥ 0 ns | 5.927 / 0.103 | | | flow bench | met |
+| Setup / hold slack of the logic, slow corner, 5% derate | ≥ 0 ns | 2.438 / 0.249 | | | flow bench | met |
+| Setup / hold slack of the logic, fast corner, 5% derate | ≥ 0 ns | 6.029 / 0.098 | | | flow bench | met |
 | Bring-up code failures / cases | 0 / ≥ 6 | 0 / 14 | | | bringup bench (C code, RTL and model, no corner) | met |
 | Phase DNL of the matrix alone, span 2 ns | ≤ 0.5 LSB | 0.086 | 0.077 | 0.092 | spacing bench, extracted, matrix configuration | met |
 
@@ -71,9 +71,11 @@ The dac's reference also slows every process when hot, and fast silicon at
 125 °C and 1.26 V is the slowest point found (398.3 MHz). Every 500 MHz
 bench therefore finds no lock point at ss, and those rows stand in
 `signoff/pending` with the range rows. The same wiring raises the analog
-deck's power at tt to 12.69 mW. power_mw is the analog deck alone: the
+deck's power at tt to 12.69 mW, of which the matrix takes 6.16 mW against
+its 3.5 mW line (the loop bench prints every block's own supply beside
+power_mw). power_mw is the analog deck alone: the
 logic in d_cosim draws nothing there, and the flow's power report gives the
-routed logic 6.95 mW at the typical corner with OpenSTA's default activity,
+routed logic 7.07 mW at the typical corner with OpenSTA's default activity,
 far over its 0.3 mW line in the power split (pending `logic_power`).
 
 The whole transistor loop with the logic in d_cosim was run once to a held
@@ -82,7 +84,8 @@ codes below lock it met the lock rule, trimmed the detector offset, took
 gain shift 2 at update 68 and held the lock flag from update 85 through
 update 100 (810 reference cycles), with +4.4 ps of mean error at tap (0, 9)
 and 12.69 mW (extracted matrix, run and CPU time in
-[doc/cpu.rst](doc/cpu.rst)).
+[doc/cpu.rst](doc/cpu.rst)). That run was made on commit ea3d8be and has not
+been repeated with this round's logic, band-step rule and loop deck.
 
 ![lock transient at tt, whole transistor loop](doc/lock_transient.png)
 
