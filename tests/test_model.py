@@ -359,13 +359,17 @@ def test_harness_counts_out_a_short_run(harness_results):
 
 
 # logic bench verdicts
-@pytest.fixture(scope="module")
-def bench():
+def load_bench(name, file):
     import importlib.util
-    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / file)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@pytest.fixture(scope="module")
+def bench():
+    return load_bench("logic_bench", "logic.py")
 
 
 def bench_result(trace, **changes):
@@ -499,11 +503,7 @@ def test_harness_reports_the_state_at_release(harness_results):
 # model bench decks and paused runs
 @pytest.fixture(scope="module")
 def model_bench():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("model_bench", "model.py")
 
 
 def test_clock_corners_are_the_deck_text(model_bench):
