@@ -105,9 +105,10 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   let ffirst = -1
   let flast = -1
   meas tran rfirst when v(t1)=half rise=1 td=2n
-  meas tran rlast when v(t4)=half rise=1 td=2n
   meas tran ffirst when v(t1)=half fall=1 td=3n
-  meas tran flast when v(t4)=half fall=1 td=3n
+  * t4 is timed from t1's own edge, because from about 700 ps a cell the first wave's fall reaches t4 after 3 ns
+  meas tran rlast when v(t4)=half rise=1 td=$&rfirst
+  meas tran flast when v(t4)=half fall=1 td=$&ffirst
   meas tran ipdiode avg @n.xdac.xdp.nsg13_lv_pmos[ids] from=0 to=2n
   meas tran indiode avg @n.xdac.xdn.nsg13_lv_nmos[ids] from=0 to=2n
   if rfirst > 0 & rlast > rfirst & ffirst > 0 & flast > ffirst

@@ -46,7 +46,11 @@ one bench. The ``-k`` is needed because a bench whose row misses stops make.
 Results
 -------
 
-Every figure below comes from ``make crossings-CORNER`` at commit ea3d8be.
+Every figure below comes from ``make crossings-CORNER`` at commit ea3d8be,
+except the dcell, dac and bands rows, which come from ``make
+crossing-CORNER-dcell``, ``-dac`` and ``-bands`` runs of this round with
+the dac of the wider in-band span (design review, Q6), whose units moved
+those figures.
 The bands and interp benches simulate the extracted matrix (Magic's
 netlist with fingers merged) and the spacing bench the matrix as signoff
 extracts it. Every other block is its schematic with estimated wire loads.
@@ -72,22 +76,22 @@ that miss are in bold.
      - 0.37
    * - dcell band overlap, six-cell chain (%)
      - 28 for the band search
-     - 35.1
-     - 64.2
-     - **27.5**
+     - 56.6
+     - **not printed**
+     - 53.3
      - **not printed**
    * - dcell share of the delay that follows the bias (%)
      - 85
-     - **52.7**
-     - **73.6**
-     - **45.4**
+     - **55.2**
+     - **not printed**
+     - **47.9**
      - **not printed**
    * - dcell supply sensitivity at band 0 code 24 (ps/mV)
      -
-     - -0.209
-     - +0.237
-     - -0.257
-     - +0.465
+     - -0.206
+     - +0.252
+     - -0.253
+     - +0.475
    * - interp A to B delay over D
      - 1
      - **1.160**
@@ -102,28 +106,28 @@ that miss are in bold.
      - **0.249, 0.619, 0.961**
    * - dac smallest code step, vcp and vcn (mV)
      - > 0
-     - 1.47, 1.37
-     - 1.52, 1.50
-     - 1.01, 1.34
-     - 1.14, 0.95
+     - 1.96, 1.81
+     - 2.12, 1.98
+     - 1.21, 1.71
+     - 1.64, 1.25
    * - dac settling after the major carry (ns)
      -
-     - 11.5
-     - 17.8
-     - 12.0
-     - 14.1
+     - 12.7
+     - 19.0
+     - 13.6
+     - 15.3
    * - dac supply slope of the diode currents, pmos and nmos
      - negative
-     - -0.26, -0.41
-     - -0.82, -0.91
-     - **+1.30, +0.78**
-     - -1.74, -1.97
+     - **+0.03**, -0.39
+     - -0.80, -0.91
+     - **+1.51, +0.86**
+     - -1.69, -1.97
    * - dac code-0 diode current, pmos (µA)
      -
-     - 474.7
-     - 259.1
-     - 433.9
-     - 261.0
+     - 504.2
+     - 273.4
+     - 441.4
+     - 280.6
    * - pd largest trim step (ps)
      - ≤ 4
      - **4.11**
@@ -174,22 +178,22 @@ that miss are in bold.
      - 240, 204
    * - bands f_low (MHz)
      - ≤ 250
-     - 226.4
-     - 194.9
-     - **251.8**
-     - 169.3
+     - 206.5
+     - 167.4
+     - 231.4
+     - 147.0
    * - bands f_high (MHz)
      - ≥ 500
-     - **496.2**
-     - **434.2**
-     - **480.9**
-     - **423.8**
+     - 501.7
+     - **443.6**
+     - **481.3**
+     - **433.3**
    * - bands overlap (%)
      - ≥ 10
-     - 25.2
-     - 58.9
-     - 15.0
-     - 53.3
+     - 50.2
+     - 71.4
+     - 45.6
+     - 67.4
    * - spacing DNL of the matrix alone (LSB)
      - ≤ 0.5
      - 0.086
@@ -202,10 +206,11 @@ every crossing, the dac stays monotonic and the detector decides with the
 right sense. The phases and ripple benches were not run at the crossings.
 
 The sign-off corners were run for comparison with ``signoff sim
-signoff/tidal_taps.toml BENCH --corner C`` at the same commit. At ss the dac
-gives 345.1 µA at code 0, vcp at 0.212 V, supply slopes of -0.50 and -0.59
-and 16.5 ns of settling, and at ff 353.6 µA. The dcell chain at ss gives a
-40.1% overlap and a supply sensitivity of -0.083 ps/mV, the pd bench at ss
+signoff/tidal_taps.toml BENCH --corner C``, the dac and dcell benches in
+runs of this round and the others at commit ea3d8be. At ss the dac gives
+361.9 µA at code 0, vcp at 0.198 V, supply slopes of -0.27 and -0.55 and
+18.0 ns of settling, and at ff 377.9 µA. The dcell chain at ss gives a
+59.1% overlap and a supply sensitivity of -0.077 ps/mV, the pd bench at ss
 a largest trim step of 3.73 ps and a flip point of 46.75 ps, and the interp
 bench at tt an A to B ratio of 1.196 with rows at 0.245, 0.635 and 0.962.
 
@@ -214,10 +219,10 @@ Locked range points
 
 The rows range_high_hot, band_overlap_hot, range_high_cold and
 band_overlap_cold judge the bands bench at each process corner's own supply
-and passives with the temperature moved to the other end. The figures come
-from ``signoff sim signoff/tidal_taps.toml bands --corner ff --at
-temp=125`` and ``--corner ss --at temp=-40`` at commit ea3d8be, on the
-extracted matrix.
+and passives with the temperature moved to the other end, and the row
+range_low_fast_cold judges f_low at ff with -40 °C and 1.14 V. The figures
+come from ``signoff sim signoff/tidal_taps.toml bands --corner ff`` and
+``--corner ss`` runs of this round, on the extracted matrix.
 
 .. list-table::
    :header-rows: 1
@@ -227,45 +232,44 @@ extracted matrix.
      - f_high (≥ 500 MHz)
      - Overlap (≥ 10%)
    * - ff, 1.26 V, 125 °C, bcs
-     - 168.8 MHz
-     - **398.3 MHz**
-     - 63.9%
+     - 141.7 MHz
+     - **404.3 MHz**
+     - 74.6%
    * - ss, 1.14 V, -40 °C, wcs
-     - 226.4 MHz
-     - **496.2 MHz**
-     - 25.2%
+     - 206.5 MHz
+     - 501.7 MHz
+     - 50.2%
+   * - ff, 1.14 V, -40 °C, bcs
+     - 240.3 MHz (≤ 250)
+     - 573.2 MHz
+     - 64.8%
 
 Misses and their causes
 -----------------------
 
 f_high at every crossing
-   Band 0 at code 8 falls short of 500 MHz at all four crossings and at both
-   locked points. The dac's reference currents are set by rppd resistors, so
-   the cell current follows the passives by about 26% either way (345.1 µA
-   at ss against 433.9 µA at ss_bcs, and 353.6 µA at ff against 261.0 µA at
+   Band 0 at code 8 falls short of 500 MHz at three of the four crossings
+   and at the hot locked point, and reaches 501.7 MHz at ss_cold. The dac's
+   reference currents are set by rppd resistors, so the cell current
+   follows the passives by about 22 to 26% either way (361.9 µA at ss
+   against 441.4 µA at ss_bcs, and 377.9 µA at ff against 280.6 µA at
    ff_wcs). Fast silicon also slows as the supply rises. At ff and 125 °C
-   the line gives 434.2 MHz at 1.14 V and 398.3 MHz at 1.26 V, and the dcell
-   chain's delay rises with supply at ff (+0.237 and +0.465 ps/mV) while it
-   falls at ss.
+   the line gives 443.6 MHz at 1.14 V and 404.3 MHz at 1.26 V, and the dcell
+   chain's delay rises with supply at ff (+0.252 and +0.475 ps/mV at ff_hot
+   and ff_wcs) while it falls at ss.
    The supply feed-forward therefore takes more current than the cells'
-   own supply gain returns on fast silicon. At ss_cold the line comes
-   within 3.8 MHz, faster than the 425.0 MHz of ss because the reference
-   rises as the temperature falls. At ss itself the extracted wiring of the
-   matrix sets the limit, as the pending row range_high records.
-
-f_low and overlap at ss_bcs
-   With bcs passives the band capacitors are smaller and the reference is
-   26% higher, so band 7 at code 55 spans 3.97 ns, under the 4 ns of
-   250 MHz. The overlap is 15.0% on the extracted matrix and 27.5% on the
-   dcell chain, under the 28% that keeps the band search's lock codes
-   between 8 and 55.
+   own supply gain returns on fast silicon. At ss_cold the line is faster
+   than the 428.3 MHz of ss because the reference rises as the temperature
+   falls. At ss itself the extracted wiring of the matrix sets the limit, as
+   the pending row range_high records.
 
 dac supply slope at ss_bcs
-   The diode currents rise with supply at ss_bcs, where they fall at every
-   other point, and vcp sits at 0.141 V at code 0. The dcell chain's delay
-   falls by 0.257 ps/mV there against 0.083 at ss, so the feed-forward adds
-   to the supply sensitivity instead of cancelling it. The ripple bench was
-   not run to show the jitter.
+   The diode currents rise with supply at ss_bcs (+1.51 and +0.86), and the
+   pmos one at ss_cold is flat (+0.03), where they fall at every other
+   point, and vcp sits at 0.136 V at code 0 at ss_bcs. The dcell chain's
+   delay falls by 0.253 ps/mV there against 0.077 at ss, so the feed-forward
+   adds to the supply sensitivity instead of cancelling it. The ripple bench
+   was not run to show the jitter.
 
 pd trim step at ss_cold
    The largest step is 4.11 ps against 4 (3.37 ps mean). At ss the same
@@ -287,12 +291,16 @@ pd flip point at ss_bcs
    At tt the widened bench reads 20.44 ps and a largest step of 2.744 ps,
    as before.
 
-dcell at ff_wcs
-   At band 6 and band 7 with code 55 a cell takes 0.74 and 0.79 ns, so the
-   first falling edge out of the operating point has not left t4 when the
-   bench's fall window opens at 3 ns. The bench then times that edge and
-   prints no band figures. The cells switch, and the bands bench gives the
-   overlap at ff_wcs on the extracted matrix.
+dcell at ff_hot and ff_wcs
+   The bench times t4 from t1's own edge. At ff_hot in band 6 at code 55 the
+   rising wave takes 766 ps a cell and the falling wave 557 ps, so the 1 ns
+   high phase of the bench's clock shrinks to 0.36 ns at t4, and in band 7
+   at code 55 it vanishes before t4; ff_wcs behaves alike. The bench prints
+   no band figures there. At code 55 the pmos and nmos bias currents part
+   on fast silicon, and at 250 MHz a row of eight such cells would narrow a
+   2 ns phase; no bench yet times the duty at the taps at the low end of
+   the range. The bands bench gives the overlap at both on the extracted
+   matrix.
 
 interp row inputs
    The row inputs are not a quarter cell apart at any crossing, and the

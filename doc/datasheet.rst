@@ -526,7 +526,7 @@ at the typical corner, with clk_div at 62.5 MHz and pclk at 100 MHz.
      - 3.5
    * - dac
      - 1
-     - 11,200
+     - 11,292
      - 0.96
      - 0.8
    * - obuf with lane load

@@ -544,3 +544,10 @@ the plan as revised for M1 to M8.
        the logic's share from the flow.
      - Loop bench ``power_<block>_mw``; ``power_split`` and
        ``logic_power`` pending.
+   * - Q6
+     - Band 7 code 55 reached only 269.5 MHz at ff, -40 °C, 1.14 V, a
+       point no corner ran.
+     - serious
+     - Binary dac units 1.35 times wider, base units 93 to 74: a wider
+       in-band span.
+     - ``range_low_fast_cold``.

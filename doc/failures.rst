@@ -663,6 +663,13 @@ Altered kick sources lost their corners
    kick source now carries a zero-valued corner before the first kicked wave,
    and both sources then match exactly.
 
+dcell bench timed the first wave at the slow end
+   The dcell bench opened its windows for t4 at 2 and 3 ns. With the dac's
+   wider in-band span a cell at ss in bands 6 and 7 at code 55 takes about
+   0.7 ns, so the first wave's fall reached t4 after 3 ns, the bench timed
+   it, and it printed no band figures at ss. t4 is now timed from t1's own
+   edge, which left every figure at tt unchanged.
+
 Phases and ripple benches
 -------------------------
 
@@ -805,3 +812,27 @@ Reference scaled down for f_low at ff
    extracted matrix. Scaling xp5 and xp6 down by 3.5% brought it to 235.1 MHz
    but tt fell to 497.9 MHz, and a wider xfm dropped every corner by about
    8%. Scaling them by 1.7% gives 243.7 MHz at ff and 508.1 MHz at tt.
+
+Band 7's slow end on fast silicon, cold, at 1.14 V
+   At ff, -40 °C and 1.14 V band 7 code 55 locked no lower than 269.5 MHz
+   (bands bench on the extracted matrix), a point that no corner ran: the ff
+   corner sits at 1.26 V, where fast silicon is slowest, because the dac's
+   supply feed-forward takes more cell current at high supply than the
+   cells' own supply gain returns. A dc run of the dac at ff, -40 °C showed
+   its output current 11% lower at 1.26 V than at 1.14 V (7.5% at ss), and
+   the cells' delay at ff hardly moves with supply, so a bias flat with
+   supply would still leave band 7 near 256 MHz; the band's span had to grow.
+   Three attempts widened the in-band span, with code 0, the fast end, kept
+   at about the current of the range plan: the binary units made k times
+   wider and the base units cut to 93 - 55(k - 1). At k = 1.25 (79 base
+   units) f_low at that point was 248.1 MHz, under the limit by 1.9 MHz, and
+   was not taken. At k = 1.35 (74 base units) it was 240.3 MHz, with every
+   range row that held before still held, but with the dump diodes left at a
+   quarter of the bias diodes the dac settled in 16.6, 20.7 and 14.7 ns at
+   tt, ss and ff against 13.6, 16.5 and 11.9, and the loop bench's
+   transistor part at tt turned between codes 14 and 15 with a static phase
+   error of 13.5 ps (0.3 before). The dump diodes scaled to 0.36 of the bias
+   diodes, the share of the current dumped at mid-code, brought settling to
+   14.8, 18.0 and 13.0 ns and the static phase error to 2.2 ps at tt and
+   5.0 at ff (loop bench runs of this round); that dac is taken. The code
+   step grows with the span, from T/153 to about T/88 at tt.

@@ -58,45 +58,45 @@ xmq pref nref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xpr pref pref vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=7 $ gives the pmos units 9/7 of the nmos unit current, the most they carry at ss code 0 and stay saturated
 
 * base currents
-xmb vcp nref vss vss sg13_lv_nmos w=4.5u l=4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=102 $ 93 units as in the range plan and 9 more that return the draw of xfo
-xpb vcn pref vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u m=106 $ 93 units and 13 more that return the draw of xfn
+xmb vcp nref vss vss sg13_lv_nmos w=4.5u l=4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=83 $ 74 units, so that code 0 keeps the current of the range plan while codes 8 to 55 span wider, and 9 more that return the draw of xfo
+xpb vcn pref vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u m=87 $ 74 units as xmb and 13 more that return the draw of xfn
 
 * binary arrays
 * a unit is steered into its diode when its bit is 0 and dumped when it is 1, so the reference never sees a code change
-xmn0 nn0 nref vss vss sg13_lv_nmos w=4.5u l=4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ 2.25 times the current of the nref diode unit, so that the vcp diode settles in one update
+xmn0 nn0 nref vss vss sg13_lv_nmos w=6.075u l=4u ng=1 as=2.066p ad=2.066p ps=12.83u pd=12.83u $ 1.35 times a base unit, for the in-band span that band 7 needs at ff -40 C 1.14 V; 3.04 times the nref diode unit
 xno0 vcp cb0 nn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small switch, a few mV of drop at the unit current
 xnd0 dumpp c0 nn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp0 np0 pref vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 times the current of the pref diode unit
+xmp0 np0 pref vdd vdd sg13_lv_pmos w=4.05u l=4u ng=1 as=1.377p ad=1.377p ps=8.78u pd=8.78u $ 1.35 times a base unit, as xmn0
 xpo0 vcn c0 np0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the nmos switch for an equal drop
 xpd0 dumpn cb0 np0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn1 nn1 nref vss vss sg13_lv_nmos w=4.5u l=4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=2
+xmn1 nn1 nref vss vss sg13_lv_nmos w=6.075u l=4u ng=1 as=2.066p ad=2.066p ps=12.83u pd=12.83u m=2
 xno1 vcp cb1 nn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd1 dumpp c1 nn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp1 np1 pref vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u m=2
+xmp1 np1 pref vdd vdd sg13_lv_pmos w=4.05u l=4u ng=1 as=1.377p ad=1.377p ps=8.78u pd=8.78u m=2
 xpo1 vcn c1 np1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpd1 dumpn cb1 np1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2 nn2 nref vss vss sg13_lv_nmos w=4.5u l=4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=4
+xmn2 nn2 nref vss vss sg13_lv_nmos w=6.075u l=4u ng=1 as=2.066p ad=2.066p ps=12.83u pd=12.83u m=4
 xno2 vcp cb2 nn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd2 dumpp c2 nn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp2 np2 pref vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u m=4
+xmp2 np2 pref vdd vdd sg13_lv_pmos w=4.05u l=4u ng=1 as=1.377p ad=1.377p ps=8.78u pd=8.78u m=4
 xpo2 vcn c2 np2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpd2 dumpn cb2 np2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn3 nn3 nref vss vss sg13_lv_nmos w=4.5u l=4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=8
+xmn3 nn3 nref vss vss sg13_lv_nmos w=6.075u l=4u ng=1 as=2.066p ad=2.066p ps=12.83u pd=12.83u m=8
 xno3 vcp cb3 nn3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switches scale with the bit from bit 3 up so the msb drop stays small
 xnd3 dumpp c3 nn3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp3 np3 pref vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u m=8
+xmp3 np3 pref vdd vdd sg13_lv_pmos w=4.05u l=4u ng=1 as=1.377p ad=1.377p ps=8.78u pd=8.78u m=8
 xpo3 vcn c3 np3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpd3 dumpn cb3 np3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn4 nn4 nref vss vss sg13_lv_nmos w=4.5u l=4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=16
+xmn4 nn4 nref vss vss sg13_lv_nmos w=6.075u l=4u ng=1 as=2.066p ad=2.066p ps=12.83u pd=12.83u m=16
 xno4 vcp cb4 nn4 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnd4 dumpp c4 nn4 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp4 np4 pref vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u m=16
+xmp4 np4 pref vdd vdd sg13_lv_pmos w=4.05u l=4u ng=1 as=1.377p ad=1.377p ps=8.78u pd=8.78u m=16
 xpo4 vcn c4 np4 vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xpd4 dumpn cb4 np4 vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmn5 nn5 nref vss vss sg13_lv_nmos w=4.5u l=4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u m=32
+xmn5 nn5 nref vss vss sg13_lv_nmos w=6.075u l=4u ng=1 as=2.066p ad=2.066p ps=12.83u pd=12.83u m=32
 xno5 vcp cb5 nn5 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xnd5 dumpp c5 nn5 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp5 np5 pref vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u m=32
+xmp5 np5 pref vdd vdd sg13_lv_pmos w=4.05u l=4u ng=1 as=1.377p ad=1.377p ps=8.78u pd=8.78u m=32
 xpo5 vcn c5 np5 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xpd5 dumpn cb5 np5 vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
@@ -107,8 +107,8 @@ xdn vcn vcn vss vss sg13_lv_nmos w=3u l=0.26u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 * dump diodes
 * dumped current goes into a diode held near the bias level instead of the rail, so the drain of an msb
 * unit hardly moves when it is steered and does not kick the bias line at the major carry
-xdpd dumpp dumpp vdd vdd sg13_lv_pmos w=2.5u l=0.26u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ a quarter of xdp, matches vcp near mid-code
-xdnd dumpn dumpn vss vss sg13_lv_nmos w=0.75u l=0.26u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ a quarter of xdn, matches vcn near mid-code
+xdpd dumpp dumpp vdd vdd sg13_lv_pmos w=3.6u l=0.26u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u $ 0.36 of xdp, the share of its current that is dumped at mid-code, so it matches vcp there
+xdnd dumpn dumpn vss vss sg13_lv_nmos w=1.08u l=0.26u ng=1 as=0.367p ad=0.367p ps=2.84u pd=2.84u $ 0.36 of xdn, matches vcn near mid-code as xdpd
 
 * decoupling
 xcp vcp vdd cap_cmim w=37u l=37u $ 2.05 pF, vcp follows vdd
