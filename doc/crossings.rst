@@ -297,10 +297,10 @@ dcell at ff_hot and ff_wcs
    high phase of the bench's clock shrinks to 0.36 ns at t4, and in band 7
    at code 55 it vanishes before t4; ff_wcs behaves alike. The bench prints
    no band figures there. At code 55 the pmos and nmos bias currents part
-   on fast silicon, and at 250 MHz a row of eight such cells would narrow a
-   2 ns phase; no bench yet times the duty at the taps at the low end of
-   the range. The bands bench gives the overlap at both on the extracted
-   matrix.
+   on fast silicon. Those points lock below 250 MHz (band 6 code 55 spans
+   about 5.3 ns at ff_hot, 189 MHz), and no bench yet times the duty at the
+   taps over the range. The bands bench gives the overlap at both on the
+   extracted matrix.
 
 interp row inputs
    The row inputs are not a quarter cell apart at any crossing, and the

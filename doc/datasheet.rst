@@ -273,51 +273,58 @@ project's pending list with its best figure and the attempts made.
      - Status
    * - Lowest lock frequency, band 7 code 55
      - ≤ 250 MHz
-     - 229.1
-     - 191.2
-     - 243.7
+     - 203.8
+     - 172.2
+     - 213.6
      - bands bench, extracted
      - met
    * - Highest lock frequency, band 0 code 8
      - ≥ 500 MHz
-     - 508.1
-     - 425.0
-     - 539.3
+     - 514.9
+     - 428.3
+     - 548.9
      - bands bench, extracted
      - unmet at ss
    * - Least band overlap
      - ≥ 10 %
-     - 44.8
-     - 31.6
-     - 55.5
+     - 62.2
+     - 54.0
+     - 69.1
      - bands bench, extracted
      - met
    * - Highest lock frequency, ff at 125 °C, 1.26 V
      - ≥ 500 MHz
      -
      -
-     - 398.3
+     - 404.3
      - bands bench, extracted
      - unmet
    * - Least band overlap, ff at 125 °C, 1.26 V
      - ≥ 10 %
      -
      -
-     - 63.9
+     - 74.6
      - bands bench, extracted
      - met
    * - Highest lock frequency, ss at -40 °C, 1.14 V
      - ≥ 500 MHz
      -
-     - 496.2
+     - 501.7
      -
      - bands bench, extracted
-     - unmet
+     - met
    * - Least band overlap, ss at -40 °C, 1.14 V
      - ≥ 10 %
      -
-     - 25.2
+     - 50.2
      -
+     - bands bench, extracted
+     - met
+   * - Lowest lock frequency, ff at -40 °C, 1.14 V
+     - ≤ 250 MHz
+     -
+     -
+     - 240.3
      - bands bench, extracted
      - met
    * - Failed starts of 1536 presets and the auto starts
@@ -336,30 +343,30 @@ project's pending list with its best figure and the attempts made.
      - met
    * - Lock time from reset, worst case
      - ≤ 4,000 cycles
-     - 2132
+     - 1868
      - no lock
-     - 2116
+     - 1932
      - model bench, model fitted to extracted
      - unmet at ss
    * - Random jitter at the last tap (estimate)
      - ≤ 3 ps rms (2 stretch)
-     - 0.63
-     - 0.67
-     - 0.92
+     - 0.59
+     - 0.62
+     - 0.93
      - model bench, .noise and kicks, extracted
      - met, stretch met
    * - Phase DNL, nominal
      - ≤ 0.5 LSB
-     - 0.250
+     - 0.254
      - no lock
-     - 0.216
+     - 0.220
      - phases bench, extracted
      - unmet at ss
    * - Phase INL, nominal
      - ≤ 1.0 LSB
-     - 0.245
+     - 0.254
      - no lock
-     - 0.204
+     - 0.216
      - phases bench, extracted
      - unmet at ss
    * - Phase DNL / INL, 16 mismatch samples, worst
@@ -371,9 +378,9 @@ project's pending list with its best figure and the attempts made.
      - unmet
    * - Supply-ripple jitter, 20 mV pp at 10 MHz
      - ≤ 25 ps pp
-     - 36.4
+     - 35.6
      - no lock
-     - 8.9
+     - 8.2
      - ripple bench, extracted
      - unmet at tt and ss
    * - Closed loop locks
@@ -385,21 +392,21 @@ project's pending list with its best figure and the attempts made.
      - met at tt, unmet at ss
    * - Static phase error after trim
      - ≤ 16 ps
-     - 0.3
+     - 2.2
      - no lock
-     - 2.9
+     - 5.0
      - loop bench, transistor part, extracted
      - unmet at ss
    * - Model against transistors, per-update slew
      - ≤ 20 %
-     - 1.26
+     - 3.25
      - no lock
-     - 7.09
+     - 5.44
      - loop bench and model, extracted
      - unmet at ss
    * - Power at 500 MHz in lock, analog deck
      - ≤ 12 mW
-     - 12.69
+     - 12.73
      -
      -
      - loop bench, transistor part, extracted
@@ -461,16 +468,20 @@ project's pending list with its best figure and the attempts made.
      - matrix configuration, drawn
      - reported
 
-At ss the extracted line reaches only 425.0 MHz at band 0 code 8, so no
+At ss the extracted line reaches only 428.3 MHz at band 0 code 8, so no
 500 MHz lock point exists there and every 500 MHz row at ss fails with it.
+Fast silicon is fastest at 1.14 V, where band 7 code 55 reaches down to
+240.3 MHz at -40 °C; typical silicon at -40 °C reaches 226.2 MHz at 1.14 V
+and 215.2 MHz at 1.26 V (bands bench runs of this round, outside CI).
 At the crossings of the specification's ranges (ss at -40 °C, ff at 125 °C
 and 1.14 V, and each process corner with the other passives) every block's
-shortest bench was run once, outside CI. The receiver, divider, harmonic
-check and the matrix's own spacing hold at all four, while the range misses
-500 MHz at all four (423.8 to 496.2 MHz), and with ss transistors and bcs
-passives f_low is 251.8 MHz and the detector's trim cancels its offset only
-about four codes from the end of its range. These misses are recorded with
-their causes in the crossings document and stand in the pending list.
+shortest bench was run once, outside CI, and the dcell, dac and bands
+benches again with the present dac. The receiver, divider, harmonic check
+and the matrix's own spacing hold at all four, while the range misses
+500 MHz at three (433.3 to 481.3 MHz, and 501.7 MHz at ss and -40 °C), and
+with ss transistors and bcs passives the detector's trim cancels its offset
+only about four codes from the end of its range. These misses are recorded
+with their causes in the crossings document and stand in the pending list.
 
 The logic's own findings from the bring-up cases also stand in the pending
 list: the start acknowledge reaches pclk with a snapshot taken before the
@@ -527,7 +538,7 @@ at the typical corner, with clk_div at 62.5 MHz and pclk at 100 MHz.
    * - dac
      - 1
      - 11,292
-     - 0.96
+     - 1.00
      - 0.8
    * - obuf with lane load
      - 40
@@ -537,7 +548,7 @@ at the typical corner, with clk_div at 62.5 MHz and pclk at 100 MHz.
    * - pd
      - 1
      - 179
-     - 0.18
+     - 0.19
      - 0.2
    * - div8
      - 1
@@ -579,7 +590,7 @@ Tuning curves
 
 The span from phase 0 to tap (0, 9) against code in every band, from the
 model bench's fits on the extracted matrix at tt, ss and ff (model bench
-runs of this round on the working tree of commit ea3d8be, ``make model-runs tuning``). The fits
+runs of this round with the dac of commit 604fe62, ``make model-runs tuning``). The fits
 hold codes 0, 8, 55 and 63 of every band, joined by straight lines. Lock at
 500 MHz needs a span of 2 ns at code 8 of band 0 or below it, which ss
 misses, and lock at 250 MHz a span of 4 ns at code 55 of band 7 or above
@@ -602,8 +613,8 @@ gain shift 2 from update 68, and the lock flag rises at update 85 and holds
 through update 100 (810 reference cycles), with the code at 11 and 12. Over
 the 16 held updates the mean error of tap (0, 9) is +4.4 ps and the deck
 draws 12.69 mW. The run was made on commit ea3d8be and has not been
-repeated with the band-step rule and the loop deck of the sign-off run
-named under Characteristics.
+repeated with the band-step rule, the loop deck and the dac of the sign-off
+run named under Characteristics.
 
 Jitter and phase noise by source
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -696,6 +696,16 @@ Metastability runs cut short
    so at ss the 0.01 ps pair never resolved and the measure failed. They now
    end half a period after the clock edge.
 
+Ripple code off the live line
+   With the dac's wider in-band span the phases search pushed the bias to
+   code 12 at tt and timed it 4.4 ps short of the period, while the ripple
+   deck's live dac held the same code 11.1 ps short, more than the 10.5 ps
+   code step, so the bench stopped without a figure. The search's pushed
+   bias sat 3.6 mV off the dac's own level on vcp, and neither a later null
+   window (wave 19 instead of 9) nor the hcheck load moved the span. Where the
+   frozen code's own span lies more than a step off, the neighbouring code on
+   the period's side now runs once in its place.
+
 Drawn matrix
 ------------
 

@@ -254,3 +254,26 @@ def near_period(span, period, step):
         raise MeasureError(f"span is {error * 1e12:+.1f} ps off the period, more than one "
                            f"code step of {step * 1e12:.1f} ps")
     return error
+
+
+def toward_period(code, span, period, step, top=63):
+    """The neighbouring code on the period's side when span lies more than one code step
+    from it, or None when span is within a step.
+
+    The span grows with the code. A frozen code whose own span is more than a step off
+    does not bracket the period, and its neighbour on the period's side is the nearer.
+    """
+    step = abs(float(step))
+    error = float(span) - _positive(period, "period")
+    if not step > 0:
+        raise MeasureError(f"code step of {step * 1e12:.1f} ps")
+    if abs(error) <= step:
+        return None
+    if not abs(error) > step:
+        raise MeasureError(f"span is {error * 1e12:+.1f} ps off the period")
+    moved = code + 1 if error < 0 else code - 1
+    if not 0 <= moved <= top:
+        raise MeasureError(f"code {code} is {error * 1e12:+.1f} ps off the period at the end "
+                           f"of the range")
+    return moved
+

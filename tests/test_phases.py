@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure.phases import (Visit, Wave, at_span, code_waves, linearity, near_period, next_code,
-                            replay, settled, settled_visits, wave)
+                            replay, settled, settled_visits, toward_period, wave)
 from measure.waves import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -363,6 +363,23 @@ def test_frozen_code_must_bracket_the_period():
         near_period(PERIOD - 12e-12, PERIOD, 9e-12)
     with pytest.raises(MeasureError, match="more than one code step"):
         near_period(np.nan, PERIOD, 9e-12)
+
+
+
+def test_frozen_code_steps_toward_the_period():
+    # a short span needs a longer line, the next code up, and a long one the code below
+    assert toward_period(12, PERIOD - 11.1e-12, PERIOD, 10.5e-12) == 13
+    assert toward_period(12, PERIOD + 11.1e-12, PERIOD, -10.5e-12) == 11
+    assert toward_period(12, PERIOD - 10.4e-12, PERIOD, 10.5e-12) is None
+    assert toward_period(12, PERIOD + 0.2e-12, PERIOD, 10.5e-12) is None
+    with pytest.raises(MeasureError, match="end of the range"):
+        toward_period(63, PERIOD - 30e-12, PERIOD, 10.5e-12)
+    with pytest.raises(MeasureError, match="end of the range"):
+        toward_period(0, PERIOD + 30e-12, PERIOD, 10.5e-12)
+    with pytest.raises(MeasureError, match="off the period"):
+        toward_period(12, np.nan, PERIOD, 10.5e-12)
+    with pytest.raises(MeasureError, match="code step"):
+        toward_period(12, PERIOD, PERIOD, 0.0)
 
 
 # hcheck load of the bench

@@ -36,23 +36,24 @@ benches. All analog figures are at 500 MHz unless the row says otherwise.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Lowest lock frequency, band 7 code 55 | ≤ 250 MHz | 229.1 | 191.2 | 243.7 | bands bench, extracted | met |
-| Highest lock frequency, band 0 code 8 | ≥ 500 MHz | 508.1 | 425.0 | 539.3 | bands bench, extracted | pending (ss) |
-| Least band overlap | ≥ 10 % | 44.8 | 31.6 | 55.5 | bands bench, extracted | met |
-| Highest lock frequency, ff at 125 °C and 1.26 V | ≥ 500 MHz | | | 398.3 | bands bench, extracted | pending |
-| Least band overlap, ff at 125 °C and 1.26 V | ≥ 10 % | | | 63.9 | bands bench, extracted | met |
-| Highest lock frequency, ss at -40 °C and 1.14 V | ≥ 500 MHz | | 496.2 | | bands bench, extracted | pending |
-| Least band overlap, ss at -40 °C and 1.14 V | ≥ 10 % | | 25.2 | | bands bench, extracted | met |
+| Lowest lock frequency, band 7 code 55 | ≤ 250 MHz | 203.8 | 172.2 | 213.6 | bands bench, extracted | met |
+| Highest lock frequency, band 0 code 8 | ≥ 500 MHz | 514.9 | 428.3 | 548.9 | bands bench, extracted | pending (ss) |
+| Least band overlap | ≥ 10 % | 62.2 | 54.0 | 69.1 | bands bench, extracted | met |
+| Highest lock frequency, ff at 125 °C and 1.26 V | ≥ 500 MHz | | | 404.3 | bands bench, extracted | pending |
+| Least band overlap, ff at 125 °C and 1.26 V | ≥ 10 % | | | 74.6 | bands bench, extracted | met |
+| Highest lock frequency, ss at -40 °C and 1.14 V | ≥ 500 MHz | | 501.7 | | bands bench, extracted | met |
+| Least band overlap, ss at -40 °C and 1.14 V | ≥ 10 % | | 50.2 | | bands bench, extracted | met |
+| Lowest lock frequency, ff at -40 °C and 1.14 V | ≤ 250 MHz | | | 240.3 | bands bench, extracted | met |
 | Failed starts of 1536 presets and the band-edge auto starts | 0 | 0 | 515 | 0 | model bench, extracted | pending (ss) |
-| Lock time from reset, worst case | ≤ 4,000 cycles | 2132 | no lock | 2116 | model bench, extracted | pending (ss) |
-| Random jitter at the last tap (estimate) | ≤ 3 ps rms | 0.63 | 0.67 | 0.92 | model bench, extracted | met |
-| Phase DNL / INL, nominal | ≤ 0.5 / 1.0 LSB | 0.250 / 0.245 | no lock | 0.216 / 0.204 | phases bench, extracted | pending (ss) |
+| Lock time from reset, worst case | ≤ 4,000 cycles | 1868 | no lock | 1932 | model bench, extracted | pending (ss) |
+| Random jitter at the last tap (estimate) | ≤ 3 ps rms | 0.59 | 0.62 | 0.93 | model bench, extracted | met |
+| Phase DNL / INL, nominal | ≤ 0.5 / 1.0 LSB | 0.254 / 0.254 | no lock | 0.220 / 0.216 | phases bench, extracted | pending (ss) |
 | Phase DNL / INL, 16 mismatch samples, worst | ≤ 0.5 / 1.0 LSB | | no lock | | phases bench, extracted | pending (ss) |
-| Supply-ripple jitter, 20 mV pp at 10 MHz | ≤ 25 ps pp | 36.4 | no lock | 8.9 | ripple bench, extracted | pending |
+| Supply-ripple jitter, 20 mV pp at 10 MHz | ≤ 25 ps pp | 35.6 | no lock | 8.2 | ripple bench, extracted | pending |
 | Closed loop locks | locked | 1 | no lock | 1 | loop bench, both parts, extracted | met at tt, pending (ss) |
-| Static phase error after trim | ≤ 16 ps | 0.3 | no lock | 2.9 | loop bench, transistor part, extracted | pending (ss) |
-| Model against transistors, slew | ≤ 20 % | 1.26 | no lock | 7.09 | loop bench, transistor part and model, extracted | pending (ss) |
-| Power in lock, analog deck | ≤ 12 mW | 12.69 | | | loop bench, transistor part, extracted | pending |
+| Static phase error after trim | ≤ 16 ps | 2.2 | no lock | 5.0 | loop bench, transistor part, extracted | pending (ss) |
+| Model against transistors, slew | ≤ 20 % | 3.25 | no lock | 5.44 | loop bench, transistor part and model, extracted | pending (ss) |
+| Power in lock, analog deck | ≤ 12 mW | 12.73 | | | loop bench, transistor part, extracted | pending |
 | Logic bench failures / cases | 0 / ≥ 10 | 0 / 43 | | | logic bench (RTL and model, no corner) | met |
 | Outputs unknown after reset | 0 | 0 | | | reset test in Icarus | met |
 | Routing violations of the logic | 0 | 0 | | | flow bench (stock OpenROAD flow) | met |
@@ -68,10 +69,10 @@ Once extracted, the line no longer reaches 500 MHz at ss. Every tap carries
 about 38 fF of wiring with its matching comb and every mid node about 21 fF,
 against 10 fF of schematic estimates, and the off band plates load band 0.
 The dac's reference also slows every process when hot, and fast silicon at
-125 °C and 1.26 V is the slowest point found (398.3 MHz). Every 500 MHz
+125 °C and 1.26 V is the slowest point found (404.3 MHz). Every 500 MHz
 bench therefore finds no lock point at ss, and those rows stand in
 `signoff/pending` with the range rows. The same wiring raises the analog
-deck's power at tt to 12.69 mW, of which the matrix takes 6.16 mW against
+deck's power at tt to 12.73 mW, of which the matrix takes 6.16 mW against
 its 3.5 mW line (the loop bench prints every block's own supply beside
 power_mw). power_mw is the analog deck alone: the
 logic in d_cosim draws nothing there, and the flow's power report gives the
@@ -85,7 +86,7 @@ gain shift 2 at update 68 and held the lock flag from update 85 through
 update 100 (810 reference cycles), with +4.4 ps of mean error at tap (0, 9)
 and 12.69 mW (extracted matrix, run and CPU time in
 [doc/cpu.rst](doc/cpu.rst)). That run was made on commit ea3d8be and has not
-been repeated with this round's logic, band-step rule and loop deck.
+been repeated with this round's logic, band-step rule, loop deck and dac.
 
 ![lock transient at tt, whole transistor loop](doc/lock_transient.png)
 
@@ -98,8 +99,10 @@ source in the datasheet by `make plot-jitter` from the same model runs.
 
 Each block's shortest bench was run once at the crossings of the
 specification's ranges (slow and cold, fast and hot at low supply, and the
-passives against the transistors). The range misses 500 MHz at all four
-crossings, and the other misses are listed in
+passives against the transistors); the dcell, dac and bands benches ran
+there again with the present dac. The range misses 500 MHz at three of the
+four crossings and reaches 501.7 MHz slow and cold, and the other misses
+are listed in
 [doc/crossings.rst](doc/crossings.rst) and in `signoff/pending`.
 
 ## Use
