@@ -9,20 +9,23 @@ slower than on an idle machine. Each row names the run that gave it.
 Whole sign-off run
 ------------------
 
-This round's sign-off run (``.ci/run`` in a fresh clone of commit e64d630
+This round's sign-off run (``.ci/run`` in a fresh clone of commit 9dd14a5
 under ``/usr/bin/time -f "%U %S %e"`` with an empty HOME, on the 8-core
-machine with nothing else running) took 12,836 s user and 105 s system time
-(216 core-minutes) in 3,416 s of wall time. It includes the set-up, the
-build of the logic and the layout, the project's 661 tests, the matrix
+machine with nothing else running) took 5,662 s user and 55 s system time
+(95 core-minutes) in 1,334 s of wall time. It includes the set-up, the
+build of the logic and the layout, the project's 662 tests, the matrix
 configuration and the loop configuration, whose spec check ended OPEN with
-17 of 31 items passed in 2,474 s and whose faults took 770 s. Against the
-previous round (291 core-minutes, commit 86d0a07) the transistor part of
-the loop runs 60 reference cycles instead of 142 to 158, and the band fault
-on the bands bench is retired. At ss the loop, ripple and phases benches
-still stop within a minute, because 500 MHz is out of reach there on the
-extracted matrix. With ss running as tt and ff do, the loop would add about
-29 core-minutes, the ripple bench 12 and the phases bench about 9, so the
-run would come to about 266 core-minutes (pending row ``cpu_budget``). The
+19 of 32 items passed in 963 s of wall time and whose faults took 289 s.
+The run before it, on commit 604fe62, took 95 core-minutes as well (5,640 s
+user, 58 s system). The previous round's run (commit e64d630) took 216
+core-minutes on a machine that ran the same decks about 2.6 times slower
+(the model bench at tt 575 s against 221 s, the loop's fits 307 s against
+110 s), so most of the drop is the machine, not the benches. At ss the
+loop, ripple and phases benches still stop within 20 s, because 500 MHz is
+out of reach there on the extracted matrix. With ss running as tt and ff
+do, the loop would add about 11 core-minutes, the ripple bench about 6 and
+the phases bench with its 16 samples about 4, so the run would come to
+about 116 core-minutes on this machine (pending row ``cpu_budget``). The
 benches took these CPU times, read from their own figures where they print
 them and from the wall time of their one-thread runs otherwise:
 
@@ -34,35 +37,35 @@ them and from the wall time of their one-thread runs otherwise:
      - ss
      - ff
    * - loop (fits, settling part, transistor part)
-     - 25.2 core-minutes (307, 371, 781 s)
-     - stopped at the fits (115 s)
-     - 31.2 (334, 419, 1062 s)
+     - 8.2 core-minutes (110, 141, 240 s)
+     - stopped at the fits (18 s)
+     - 11.1 (136, 145, 385 s)
    * - model (fits and model)
-     - 9.6 core-minutes (491, 84 s)
-     - 8.8 (440, 86 s)
-     - 10.2 (536, 75 s)
+     - 3.7 core-minutes (189, 32 s)
+     - 3.3 (162, 34 s)
+     - 3.9 (205, 31 s)
    * - bands
-     - 7.9 core-minutes
-     - 6.9, and 6.9 at -40 °C
-     - 8.9, and 9.9 at 125 °C
-   * - ripple (search and ripple transient)
-     - 13.2 core-minutes (139, 637 s)
-     - stopped at the search (40 s)
-     - 13.0 (133, 628 s)
+     - 3.2 core-minutes
+     - 2.9, and 2.6 at -40 °C
+     - 3.9, 4.1 at 125 °C, and 3.3 at -40 °C and 1.14 V
+   * - ripple (search and ripple transients)
+     - 8.8 core-minutes (58 s, and 470 s for two transients)
+     - stopped at the search (16 s)
+     - 5.3 (61, 257 s)
    * - phases, nominal
-     - 2.6 core-minutes
-     - stopped at the search (42 s), and 16 samples of about 40 s
-     - 2.5
+     - 1.0 core-minutes
+     - stopped at the search (17 s), and 16 samples of about 16 s
+     - 1.0
 
-The transistor part of the loop ran 12.9 CPU s a reference cycle at tt and
-17.6 at ff, and both corners turned at the sixth clk_div edge, because the
-settling part's lock code (10 at tt, 21 at ff) lay one to one and a half
-codes below the code where the whole deck's decisions flip (between 11 and
-12, and between 22 and 23). The loop exceeds the 25 core-minute limit a
-corner at tt by 0.2 and at ff by 6.2 core-minutes. The faults reran the
-model bench at three corners (``pd_trim_inverted``, 769 s of wall time)
-and the phases bench at three corners (``rin1_weights_reversed``, 197 s),
-and the logic's flow took 316 s of wall time on three cores.
+The transistor part of the loop ran 4.6 CPU s a reference cycle at tt and
+6.4 at ff, and turned at the fifth and sixth clk_div edge (52 and 60
+cycles), because the settling part's lock code (12 at tt, 20 at ff) lay one
+code below the whole deck's turn (between 13 and 14, and between 21 and
+22). At tt the ripple bench ran its transient twice: the search's code 12
+read 11.1 ps short of the period in the ripple deck, more than a code step,
+so code 13 ran in its place. The faults reran the model bench at three
+corners (``pd_trim_inverted``) and the phases bench at three corners
+(``rin1_weights_reversed``), 289 s of wall time together.
 
 Drawn matrix
 ------------
@@ -80,8 +83,9 @@ merged netlists, takes 29 core-seconds.
 Magic extracts every finger as a transistor, 1,590 in the matrix against 886
 after merging. On the bands bench at tt the merged netlist took 494 s
 against 745 s for Magic's, with every span within 0.42 ps, so the benches
-simulate the merged one. On the extracted matrix the bands bench takes 330
-to 460 s a corner (reference of this round, bands runs of this round).
+simulate the merged one. On the extracted matrix the bands bench took 330
+to 460 s a corner on the previous round's machine, and takes 154 to 247 s
+a run on this round's (sign-off run above).
 
 Budget by bench
 ---------------
@@ -99,13 +103,13 @@ Every line below is priced from this round's sign-off run above.
      - Where the time goes
    * - bands, a run
      - 6
-     - 6.9 to 9.9 over five runs (three corners, ff hot, ss cold), 40.5 in
-       all
+     - 2.6 to 4.1 over six runs (three corners, ff hot, ss cold, ff cold
+       at 1.14 V), 19.9 in all
      - 16 transients; code, band and clock set by ``alter``, each halted
        past the timed edge
    * - phases, a corner, nominal
      - 2
-     - 2.6 (tt), 2.5 (ff)
+     - 1.0 (tt), 1.0 (ff)
      - one adaptive transient of 2 to 4 codes
    * - phases, a mismatch sample at ss
      - 1.1
@@ -113,46 +117,48 @@ Every line below is priced from this round's sign-off run above.
      - the same transient
    * - ripple, a corner, with its null run
      - 8
-     - 13.2 (tt), 13.0 (ff)
-     - code search 2.2, ripple transient of about 68 periods at 9 s a
-       period
+     - 8.8 (tt), 5.3 (ff)
+     - code search 1.0, ripple transient of about 68 periods at 3.8 s a
+       period, run twice at tt where the search's code lies more than a
+       step off in the ripple deck
    * - model, a corner
      - 6
-     - 9.6 (tt), 8.8 (ss), 10.2 (ff)
-     - detector sweeps, chain, whole-path spans and kicks about 100 s
-       each, model runs 75 to 86 s
+     - 3.7 (tt), 3.3 (ss), 3.9 (ff)
+     - detector sweeps, chain, whole-path spans and kicks about 40 s
+       each, model runs 31 to 34 s
    * - loop, a corner
      - 20 (fits 3, settling 4, transistor 13)
-     - 25.2 (tt), 31.2 (ff)
-     - fits 5.1 to 5.6, settling part 6.2 to 7.0, transistor part 13.0
-       to 17.7 for 60 reference cycles
+     - 8.2 (tt), 11.1 (ff)
+     - fits 1.8 to 2.3, settling part 2.4, transistor part 4.0 to 6.4 for
+       52 and 60 reference cycles
    * - logic, reset and bringup
      - 3
-     - 0.2
+     - 0.1
      - Icarus runs
    * - flow
      - 10
-     - about 7
-     - the stock flow on three cores
+     - about 6
+     - the stock flow on up to three cores, 209 s of wall time
    * - matrix configuration
      - 5
-     - about 4
-     - DRC, LVS, extraction and the ``spacing`` bench at three corners
+     - about 2
+     - DRC, LVS, extraction and the ``spacing`` bench at three corners,
+       53 s of wall time
    * - build and tests
      - 5
-     - about 17, the remainder of the whole run
-     - set-up, the layout and logic builds and the 661 tests
+     - about 2, the remainder of the whole run
+     - set-up, the layout and logic builds and the 662 tests (24 s)
    * - faults
      - 27
-     - about 35
+     - about 14
      - ``pd_trim_inverted`` reruns the model bench at three corners,
        ``rin1_weights_reversed`` the phases bench at three corners
 
-Two cuts were tried in this round. The model bench now pauses its chain,
+Two cuts were tried in the previous round. The model bench now pauses its chain,
 path and kick runs on clock corners just after their last timed edge, runs
 both whole-path points in one session and drops a repeated operating
 point; every figure it prints stayed identical at tt, ss and ff, for
-about 3% of its CPU (model bench runs of this round). A ripple deck that
+about 3% of its CPU (model bench runs of that round). A ripple deck that
 kept only the input stage of the 38 obufs that are not timed and the first
 stage of div8 read dj_pp_ps within 0.2% for about 10% less CPU at tt and
 ff, and was not taken, because the bench would no longer simulate those
@@ -162,17 +168,17 @@ The loop sets the floor. Its transistor part now starts one code below the
 settling part's lock code with two short decisions preloaded in the
 synchronizer, and stops one update after transistor decisions of both signs
 have acted, so it runs 46 to 62 reference cycles instead of 142 to 158.
-Each cycle still costs 12 to 16 CPU seconds, about 84 accepted and 17
-rejected time points at tt of 4.7 Newton iterations for about 1850 PSP
-transistors, with steps of 20 to 39 ps set by the truncation error and not
-by the 40 ps cap.
+Each cycle cost 12 to 16 CPU seconds on the previous round's machine and
+4.6 to 6.4 on this round's, about 84 accepted and 17 rejected time points
+at tt of 4.7 Newton iterations for about 1850 PSP transistors, with steps
+of 20 to 39 ps set by the truncation error and not by the 40 ps cap.
 
 Transistor part against the whole dither cycle
 ----------------------------------------------
 
 The transistor part that ran to the end of its first whole dither cycle
 (commit 60a71a8) and the one that ends one update after the turn (the
-working tree of this round, with a first update of 14 periods and the fit's
+working tree of the previous round, with a first update of 14 periods and the fit's
 spans taken at the tenth wave) ran once each at tt and ff with
 ``signoff sim signoff/tidal_taps.toml loop``, on the 8-core machine shared
 with other simulations.
@@ -402,7 +408,7 @@ ps cap read dj 3% low against a 10 ps reference and was rejected. In the
 model bench a 40 ps cap moved the detector's flips by 7.5 to 12 ps and was
 rejected.
 
-Compared in this round, each against the deck as it stood:
+Compared in an earlier round, each against the deck as it stood:
 
 .. list-table::
    :header-rows: 1

@@ -251,7 +251,7 @@ Characteristics
 ---------------
 
 Every figure is from the sign-off run of this round (``.ci/run`` in a
-fresh clone of commit e64d630 with an empty HOME) unless the run column
+fresh clone of commit 9dd14a5 with an empty HOME) unless the run column
 names another. The sign-off corners are tt (1.20 V, 25 °C, typical
 passives), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, -40 °C, bcs
 passives). Extracted means that the delay matrix is simulated from its

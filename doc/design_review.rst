@@ -428,9 +428,9 @@ they were taken, with eight reference cycles in every update.
      - The bias holds the line's delay at code 8 over temperature on every
        process. Rows judge ff at 125 °C and ss at -40 °C, and the twelve
        points of process, temperature and supply become a make target.
-     - ``range_high_hot`` (398.3 MHz) and ``range_high_cold`` (496.2 MHz)
-       pending, ``band_overlap_hot`` (63.9%) and ``band_overlap_cold``
-       (25.2%) met. The twelve-point target belongs to the bias redesign.
+     - ``range_high_hot`` (404.3 MHz) pending, ``range_high_cold``
+       (501.7 MHz), ``band_overlap_hot`` (74.6%) and ``band_overlap_cold``
+       (50.2%) met. The twelve-point target belongs to the bias redesign.
    * - M3
      - The loop draws 12.69 mW at tt, and the deck could not say which
        block was over. The logic in d_cosim draws nothing in the deck.

@@ -27,7 +27,7 @@ clk_in -50R-> rx --clk_rx--> interp --rin[3:0]--> matrix 4 x 10 --t[39:0]--> obu
 ## Results
 
 Every figure below is from the sign-off run of this round, `.ci/run` in a
-fresh clone of commit e64d630 with an empty HOME, unless the row names
+fresh clone of commit 9dd14a5 with an empty HOME, unless the row names
 another run. The matrix is drawn, and every bench that holds it simulates
 its extracted netlist (marked extracted). The other analog blocks are
 simulated from their schematics with estimated wire loads. Model figures
