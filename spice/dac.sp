@@ -37,7 +37,7 @@ xp6 nref gp vdd vdd sg13_lv_pmos w=2.22u l=4u ng=1 as=0.7548p ad=0.7548p ps=5.8u
 * it acts through the gate load of the nref line, which filters it well below 1 MHz
 xrf vdd fd vss rppd w=0.5u l=442u b=0 $ about 230 kohm
 xfd fd fd vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low gate drive keeps fd low and the feed-forward large
-xfm nref fd vss vss sg13_lv_nmos w=2.93u l=2u ng=1 as=0.9962p ad=0.9962p ps=7.22u pd=7.22u $ sets the supply slope, about -0.86 of the vcp current per unit of relative vdd at tt, and takes more from ff than from tt
+xfm nref fd vss vss sg13_lv_nmos w=2.93u l=2u ng=1 as=0.9962p ad=0.9962p ps=7.22u pd=7.22u $ sets the supply slope, about -0.88 of the vcp current per unit of relative vdd at tt, and takes more from ff than from tt
 
 * fast supply feed-forward
 * xcf makes fe follow vdd above about 1 MHz, so the sinks below draw extra current in step with the ripple

@@ -14,7 +14,7 @@ xns2 sn2 vcn vss vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.36p ps=17.36u 
 
 * band capacitors on mid
 * an off bottom plate is tied to its top plate by a small nmos, because a floating plate drifts below ground and its switch clamps it on the next falling edge
-xcm0 mid bm0 cap_cmim w=2.68u l=2.68u $ 11.2 fF, sets the band step, about 27% overlap at ss where the dac spans the least
+xcm0 mid bm0 cap_cmim w=2.68u l=2.68u $ 11.2 fF, sets the band step; ss, where the dac spans the least, keeps the smallest overlap (54% on the extracted matrix)
 xsm0 bm0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 20 ps of rc with its capacitor at ss
 xtm0 bm0 bb0 mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ only holds the dc level
 xcm1 mid bm1 cap_cmim w=3.83u l=3.83u $ 22.6 fF, two units and the growth of the delay, so that the step into band 2 equals the first
