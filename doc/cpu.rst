@@ -17,7 +17,10 @@ build of the logic and the layout, the project's 662 tests, the matrix
 configuration and the loop configuration, whose spec check ended OPEN with
 19 of 32 items passed in 963 s of wall time and whose faults took 289 s.
 The run before it, on commit 604fe62, took 95 core-minutes as well (5,640 s
-user, 58 s system). The previous round's run (commit e64d630) took 216
+user, 58 s system), and the run after it, on commit d1d38f7, which changed
+only comments, took 120 (7,116 s user, 71 s system, 1,692 s of wall time)
+with every figure the same, so the same machine varies by about a quarter
+from run to run. The previous round's run (commit e64d630) took 216
 core-minutes on a machine that ran the same decks about 2.6 times slower
 (the model bench at tt 575 s against 221 s, the loop's fits 307 s against
 110 s), so most of the drop is the machine, not the benches. At ss the
