@@ -70,6 +70,22 @@ so code 13 ran in its place. The faults reran the model bench at three
 corners (``pd_trim_inverted``) and the phases bench at three corners
 (``rin1_weights_reversed``), 289 s of wall time together.
 
+The last run of this round (``.ci/run`` in a fresh clone of commit 2789890,
+which changed only documents after d1d38f7, with an empty HOME) gave every
+figure the same and took 11,650 s user and 90 s system time (196
+core-minutes) in 2,805 s of wall time, the spec check 2,047 s of wall time
+and the faults 570 s, on a machine that ran the same decks about 2.2 times
+slower than the run of commit 9dd14a5 (the loop's transistor part 10.8 CPU
+s a reference cycle at tt against 4.6, the model bench's fits at tt 414 s
+against 189). In that run the loop took 18.3 core-minutes at tt (250, 285,
+565 s) and 24.3 at ff (305, 337, 813 s), the ripple bench 19.5 at tt (135 s,
+and 1,037 s for two transients) and 11.2 at ff (137, 535 s), the model
+bench 8.0, 7.2 and 8.7 at tt, ss and ff, and the nominal phases bench about
+2.3 at tt and at ff (wall time of its one-thread run). The loop at ff thus
+comes within 0.7 core-minutes of the limit of 25 a corner, and with ss
+running as tt and ff do the whole run would come to about 260 core-minutes
+on that machine, over the 200 (pending row ``cpu_budget``).
+
 Drawn matrix
 ------------
 
