@@ -284,7 +284,7 @@ project's pending list with its best figure and the attempts made.
      - 428.3
      - 548.9
      - bands bench, extracted
-     - unmet at ss
+     - unmet at ss and at 125 °C on every process
    * - Least band overlap
      - ≥ 10 %
      - 62.2
@@ -470,6 +470,10 @@ project's pending list with its best figure and the attempts made.
 
 At ss the extracted line reaches only 428.3 MHz at band 0 code 8, so no
 500 MHz lock point exists there and every 500 MHz row at ss fails with it.
+At 125 °C and 1.26 V the line reaches only 424.5 MHz at tt and 437.3 MHz
+at ss as well (bands bench runs of this round, outside CI; design review,
+M2), so 500 MHz is out of reach when hot on every process and the 500 MHz
+rows fail there.
 Fast silicon is fastest at 1.14 V, where band 7 code 55 reaches down to
 240.3 MHz at -40 °C; typical silicon at -40 °C reaches 226.2 MHz at 1.14 V
 and 215.2 MHz at 1.26 V (bands bench runs of this round, outside CI).

@@ -37,7 +37,7 @@ benches. All analog figures are at 500 MHz unless the row says otherwise.
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
 | Lowest lock frequency, band 7 code 55 | ≤ 250 MHz | 203.8 | 172.2 | 213.6 | bands bench, extracted | met |
-| Highest lock frequency, band 0 code 8 | ≥ 500 MHz | 514.9 | 428.3 | 548.9 | bands bench, extracted | pending (ss) |
+| Highest lock frequency, band 0 code 8 | ≥ 500 MHz | 514.9 | 428.3 | 548.9 | bands bench, extracted | pending (ss, and 125 °C on every process) |
 | Least band overlap | ≥ 10 % | 62.2 | 54.0 | 69.1 | bands bench, extracted | met |
 | Highest lock frequency, ff at 125 °C and 1.26 V | ≥ 500 MHz | | | 404.3 | bands bench, extracted | pending |
 | Least band overlap, ff at 125 °C and 1.26 V | ≥ 10 % | | | 74.6 | bands bench, extracted | met |
@@ -69,10 +69,12 @@ Once extracted, the line no longer reaches 500 MHz at ss. Every tap carries
 about 38 fF of wiring with its matching comb and every mid node about 21 fF,
 against 10 fF of schematic estimates, and the off band plates load band 0.
 The dac's reference also slows every process when hot, and fast silicon at
-125 °C and 1.26 V is the slowest point found (404.3 MHz). Every 500 MHz
-bench therefore finds no lock point at ss, and those rows stand in
-`signoff/pending` with the range rows. The same wiring raises the analog
-deck's power at tt to 12.73 mW, of which the matrix takes 6.16 mW against
+125 °C and 1.26 V is the slowest point found (404.3 MHz); tt and ss reach
+only 424.5 and 437.3 MHz there (bands bench runs outside CI), so 500 MHz is
+out of reach when hot on every process. Every 500 MHz bench therefore
+finds no lock point at ss, none exists at 125 °C on any process, and those
+rows stand in `signoff/pending` with the range rows. The same wiring raises
+the analog deck's power at tt to 12.73 mW, of which the matrix takes 6.16 mW against
 its 3.5 mW line (the loop bench prints every block's own supply beside
 power_mw). power_mw is the analog deck alone: the
 logic in d_cosim draws nothing there, and the flow's power report gives the
