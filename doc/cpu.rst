@@ -70,7 +70,7 @@ so code 13 ran in its place. The faults reran the model bench at three
 corners (``pd_trim_inverted``) and the phases bench at three corners
 (``rin1_weights_reversed``), 289 s of wall time together.
 
-The last run of this round (``.ci/run`` in a fresh clone of commit 2789890,
+A later run (``.ci/run`` in a fresh clone of commit 2789890,
 which changed only documents after d1d38f7, with an empty HOME) gave every
 figure the same and took 11,650 s user and 90 s system time (196
 core-minutes) in 2,805 s of wall time, the spec check 2,047 s of wall time
@@ -85,6 +85,17 @@ bench 8.0, 7.2 and 8.7 at tt, ss and ff, and the nominal phases bench about
 comes within 0.7 core-minutes of the limit of 25 a corner, and with ss
 running as tt and ff do the whole run would come to about 260 core-minutes
 on that machine, over the 200 (pending row ``cpu_budget``).
+
+The run after that (``.ci/run`` in a fresh clone of commit 7f7422b, which
+changed only documents, with an empty HOME) gave every figure the same and
+went over both limits on the same kind of machine: 13,459 s user and 107 s
+system time (226 core-minutes) in 3,315 s of wall time, the spec check
+2,339 s of wall time and the faults 765 s. The loop took 21.0
+core-minutes at tt (283, 404, 573 s) and 28.1 at ff (345, 385, 953 s, the
+transistor part 15.8 CPU s a reference cycle), over the 25 a corner, the
+ripple bench 21.9 at tt (155, 1,159 s) and 12.7 at ff (161, 600 s), the
+model bench 8.9, 8.1 and 9.7 at tt, ss and ff, and the nominal phases
+bench about 2.4 at tt and 2.5 at ff.
 
 Drawn matrix
 ------------
